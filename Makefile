@@ -1,0 +1,71 @@
+# ============================================================================
+# Makefile                chargeramp-synth build, benches and tests
+# ============================================================================
+
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+export PDK := ihp-sg13g2
+XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM     := xschem -q -x -r --rcfile $(XSCHEMRC)
+CONFIG     := signoff/chargeramp.toml
+CORNER     ?= typ_1p20V_27C
+
+CELLS      := $(notdir $(patsubst %/,%,$(wildcard cells/*/)))
+NETLISTS   := $(CELLS:%=build/cells/%.spice)
+SYMBOLS    := $(foreach c,$(CELLS),cells/$(c)/$(c).sym)
+
+.PHONY: all netlists symbols test loop sim signoff clean python-deps
+.SECONDEXPANSION:
+
+all: netlists
+
+# ---- netlists from the xschem cells ----------------------------------------
+netlists: $(NETLISTS)
+
+build/cells/%.spice: cells/$$*/$$*.sch | build/cells $(HOME)/.xschem
+	$(XSCHEM) -n -s --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o build/cells -N $*.spice $<
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder
+$(HOME)/.xschem build/cells:
+	mkdir -p $@
+
+# ---- symbols, written by xschem from each schematic's pins ------------------
+symbols: | $(HOME)/.xschem
+	for c in $(CELLS); do \
+	  $(XSCHEM) --tcl 'set undo_type memory' \
+	    --command "xschem load [file normalize cells/$$c/$$c.sch]; xschem make_symbol; exit" \
+	    >/dev/null 2>&1 ; \
+	  test -s cells/$$c/$$c.sym || { echo "no symbol for $$c"; exit 1; } ; \
+	done
+
+# ---- Python packages that the plots import ------------------------------------
+python-deps:
+	python3 -c 'import numpy, matplotlib' 2>/dev/null || python3 -m pip install --quiet numpy matplotlib
+
+# ---- main job: the transistor loop at one corner ------------------------------
+LOOP_RUN := build/signoff/chargeramp.sim.loop/spec/loop/$(CORNER)
+
+loop: netlists python-deps
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+	python3 scripts/plot_lock.py $(LOOP_RUN)/command.log doc/lock_transient.png
+
+# ---- unit tests, logic bench, then sign-off -------------------------------------
+test: netlists
+	tclsh tests/all.tcl
+	$(MAKE) -C tb test
+	$(MAKE) signoff
+
+sim: netlists
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ---- sign-off, every configuration in signoff/ --------------------------------
+signoff: netlists
+	for c in signoff/*.toml; do \
+	  case $$c in *.limits.toml) continue ;; esac ; \
+	  signoff run $$c || exit 1 ; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,171 @@
+===========================================================
+chargeramp-synth design review
+===========================================================
+
+1. Findings of the plan's review
+================================
+
+The plan was reviewed against the specification before design work. Each
+finding below gives its failing case, its severity (A blocks the design, B
+misses a binding row, C degrades margin), the fix taken into the plan, and the
+test or run that covers it. A finding whose test is not built yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 4 30 32
+
+   * - No.
+     - Failing case
+     - Sev.
+     - Fix
+     - Test or run
+   * - 1
+     - All logic on the divided clock: with the bias off at reset there is no
+       divided clock, so the sequencer never starts; the divided clock also
+       reaches 190 MHz during band search.
+     - A
+     - Sequencer, band search and lock detection on the reference; accumulator
+       and LMS on the divided clock, constrained at 5.0 ns; registers on
+       ``pclk``; each domain watches another for a stopped clock.
+     - Not covered yet: the sequencer, its reset test and the flow are not
+       built.
+   * - 2
+     - Nothing holds vctrl during band search, so it starts at 0 V and half the
+       channels lock below the 0.30 V window floor.
+     - A
+     - ``bias`` provides a buffered ``vmid`` (0.575 V) and ``cp`` has ``hold``,
+       which ties vctrl (and C1 through R) to it; 5 us are allowed.
+     - Deck ``hold_start`` (bias, cp and lpf from power-up with ``hold``
+       asserted, vctrl within 5 mV of ``vmid`` after 5 us). The model's band
+       search from 0 V is not built yet.
+   * - 3
+     - LMS stalls on the static offset between pump and BBPD, or runs away on
+       an integer channel.
+     - B
+     - Offset loop trims the BBPD's reference delay to a ones density of 1/2;
+       LMS regresses on r minus its mean and freezes on integer channels.
+     - Not covered yet: LMS, the offset loop and the model are not built.
+   * - 4
+     - LMS pairs a BBPD decision with the residue of the wrong edge.
+     - B
+     - Decision for edge k retimed on the falling reference edge, read at edge
+       k+1 and paired with r_k; the DTC code for edge k is set at edge k-1.
+     - The code-at-edge-k-1 half is in the accumulator and its bench
+       (``tb_accumulator``) and runs in the loop bench. The LMS pairing test is
+       not built yet.
+   * - 5
+     - LMS waits for a lock that the uncalibrated DTC prevents.
+     - A
+     - Offset loop and LMS start when the loop closes; lock is declared after g
+       settles.
+     - Not covered yet: LMS, lock detection and the model are not built.
+   * - 6
+     - Peaking over 2.5 dB at the fast corner.
+     - B
+     - C1/C2 = 20 with R 6 kOhm, C1 120 pF, C2 6 pF, Icp 220 uA at
+       150 MHz/V, and the 3-bit pump trim set from the Kvco measurement.
+     - Not covered yet: the model's sweep and the ``blocks`` bench are not
+       built.
+   * - 7
+     - A band step too large for the varactor's span leaves targets that need
+       vctrl above the up source's headroom.
+     - A
+     - Band step near 0.6 % against a span near 1.8 % a band; band search keeps
+       the nearer of the last two bands.
+     - ``vco`` bench prints the largest band step over that band's span
+       (``step_to_span_max``, at most 1/3) at each corner. The model's band
+       search at band edges is not built yet.
+   * - 8
+     - Oscillator swing breaks the 1.65 V device rating.
+     - B
+     - Tail near 4 mA, differential amplitude under 1.4 V at the fast corner.
+     - Row ``vco_stress`` in the ``vco`` bench, every band, every corner.
+   * - 9
+     - The fractional-spur budget left out peaking and the rounding line.
+     - B
+     - Loop of finding 6 and a 9-bit DTC with a 0.70 ps LSB.
+     - Not covered yet: the ``blocks`` bench is not built.
+   * - 10
+     - A 30-cycle transistor run cannot show a hold after a step.
+     - B
+     - The all-transistor run starts in lock from the settling run's end state,
+       checks count, sign and power over cycles 1 to 10, applies a 20 ps step
+       at cycle 10 and runs to cycle 60.
+     - ``loop`` bench, every phase error logged cycle by cycle (rows
+       ``first_lock``, ``loop_holds``, ``loop_count``, ``loop_sign``).
+   * - 11
+     - The phase-step comparison cannot see a Kvco error.
+     - C
+     - ``vco`` bench measures Kvco at the lock point; the loop bench prints Icp
+       and Kvco at lock.
+     - Not covered yet: the comparison row and its planted fault need the model.
+   * - 12
+     - A lost reference rails vctrl before the pump stops.
+     - C
+     - The pump stops within 2 ns of a missing edge while locked, or the droop
+       is stated in the datasheet.
+     - Deck ``ref_loss`` (pfd, cp and lpf in lock, then no reference; vctrl
+       over 50 ns).
+   * - 13
+     - CPU time of the loop bench over the CI aim.
+     - C
+     - Phase-domain oscillator and dividers in the settling run; the loop bench
+       measures only what the step response needs.
+     - Run times and time steps per oscillator period are recorded in the
+       datasheet's bench table.
+
+2. Cases of the second review
+=============================
+
+A second reading of the plan raised the cases below. Each was worked on paper
+and is kept either as a row of the project's configuration or, where its part
+is not built yet, as a rule for that part and an entry of the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - No.
+     - Failing case
+     - Rule or fix
+     - Test or run
+   * - R1
+     - On a channel within 2 MHz of an integer (4.5001 GHz) the residue wraps
+       every 10 us and the loop tracks each 60 ps jump; the BBPD signs then
+       correlate with r minus its mean the wrong way for most of the wrap, so
+       a sign-only LMS drives g away and reports a false failure.
+     - LMS on near-integer channels trains at a fraction 0.05 away and
+       rescales, or correlates against r filtered by the loop's error
+       transfer.
+     - Not built yet (LMS); listed as pending.
+   * - R2
+     - A Kvco count of 700 reference cycles with vmid stepped by 0.1 V differs
+       by only 4.7 counts, so one count is a 21 % Kvco error and Icp times
+       Kvco can be 27 % off, pushing the bandwidth outside 1.0 to 2.2 MHz.
+     - Each Kvco count spans at least 8192 reference cycles; the ``blocks``
+       bench sets the pump trim through the same counting with its worst
+       rounding.
+     - Not built yet (band search, model); listed as pending.
+   * - R3
+     - A mismatch sample with a 2.8 ps step mid-range passes the 1.5 ps INL
+       row but carries a 0.67 ps second harmonic, a -38.4 dBc fractional spur
+       at the loop's peak.
+     - The ``dtc`` bench prints the largest INL harmonic of every run.
+     - Row ``dtc_inl_harmonic`` of the project's configuration, at most
+       0.45 ps on every mismatch sample at every corner.
+   * - R4
+     - The loop closes at an arbitrary divider phase after ``hold``; slewing a
+       6.6 ns error, settling and calibrating take about 5.3 us, over the lock
+       time row, while a 100 ps start passes it.
+     - The sequencer resets the PFD and the CMOS dividers and releases them on
+       a reference edge as ``hold`` ends; ``lock_time`` is measured from the
+       worst remaining phase, frequency and gain errors together.
+     - Not built yet (sequencer, model); listed as pending.
+   * - R5
+     - A band chosen at -40 C with vctrl at 0.75 V leaves 0.10 V of window;
+       warming to 125 C moves the tank's common mode and the varactor's bias
+       by more than that, so lock is lost.
+     - A bench fixes the band at one temperature and supply extreme and finds
+       vctrl at the others; the varactor span and the lock-point range keep it
+       within 0.30 to 0.85 V.
+     - Not built yet; listed as pending.

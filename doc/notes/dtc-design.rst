@@ -1,0 +1,87 @@
+============================
+DTC: constant-slope design
+============================
+
+1. Design
+=========
+
+Two ramp nodes, ``rp`` and ``rn``, start from code-dependent voltages and run
+towards each other. A cascoded PMOS source charges ``rp`` with 200 uA and a
+matched, cascoded NMOS sink discharges ``rn`` with 200 uA, both mirrored from the
+50 uA diode at ``ibias``. Each ramp node carries 0.17 pF of cap_cmim, so each
+slope is about 1 V/ns and the two nodes close at 2 V/ns. The comparator fires
+where they cross, at vdd/2 for every code.
+
+The start voltages come from two 9-bit binary cap_cmim DACs (unit 2.13 fF, one
+instance per bit, each side trimmed so that the edge term keeps the ratio
+binary). Each DAC top plate (``dp``, ``dn``) and its ramp node form one floating
+island while the DTC is idle. During reset the islands are clamped to vss and
+vdd with every bottom plate at its reset level. After reset the bottom plates
+follow the code, and charge sharing moves each island by vdd·C_sel/C_total, the
+same amount on both sides and in opposite directions. Because the island only
+tracks the bottom plates linearly, the code may change at any time before the
+next input edge. At the rising edge of ``in`` the share switches open, so the
+ramp continues on its own 0.2 pF and the slope at the crossing is the same for
+every code. The DAC span is 0.3·vdd on each side, which gives an LSB of
+vdd·C_unit/I, about 0.7 ps.
+
+The comparator follows the thesis "Jitter Reduction on High-Speed Clock
+Signals", Chapter 4, section 4.3. Two NMOS pairs see the ramps. Pair A is
+balanced and pair B has its ``rp`` device twice as wide, a built-in input shift
+that makes B fire first (about 20 ps earlier at typical). B switches the output NMOS off
+and A then switches the output PMOS on, so the rising edge of ``out`` has no
+crowbar. On reset the order reverses by itself. A weak keeper holds ``out``
+between the two crossings, which gives the Schmitt hysteresis. Both ramp nodes
+see the comparator only through a bootstrapped device (``rn``) or an off device
+with a few fF of gate (``rp``), so the ramp capacitance stays flat over the DAC
+span.
+
+A kit flip-flop (``XFR``) starts the ramp on the rising edge of ``in``. The
+comparator output sets a latch (``rst``) that clamps both islands, forces the
+bottom plates to their reset level and clears the ramp flop. Three kit delay
+gates end the reset after about 1.5 ns.
+
+2. Ports
+========
+
+The ports are listed below in the subcircuit's order.
+
+=============  =========  ============================================================
+Port           Direction  Requirement
+=============  =========  ============================================================
+vdd            supply     1.2 V ±5 %
+vss            supply     ground
+in             input      CMOS clock, rising edge starts the ramp, high for at least 1 ns
+code[8:0]      input      CMOS, may change until 1.5 ns after a rising edge of ``in``
+out            output     CMOS, rises t0 + code·LSB after ``in``, high about 0.9 ns
+ibias          input      50 uA into a diode NMOS, 0.52 V at typical
+=============  =========  ============================================================
+
+The code used at an edge of ``in`` is the one present 2 ns before it. The next
+rising edge of ``in`` must come at least 4 ns after the previous one, so that
+the reset and the precharge complete. ``out`` is sized for a kit flip-flop clock
+pin and a kit buffer.
+
+3. Results
+==========
+
+The figures below come from the schematic, with the deck ``benches/dtc.sp``
+and the bias cell feeding ``ibias``. They are listed with the corner of the run.
+
+Only the typical corner has been run so far. Its delays were written with 1 ps
+steps above 1000 ps (see the note on lost digits), so the range and the LSB
+below are good to about 1 ps and 0.002 ps, and the INL of that run is not a
+result. The corrected deck has been checked on four codes only.
+
+=======================  ==============  ===========================================
+Figure                   typ_1p20V_27C   Note
+=======================  ==============  ===========================================
+range_ps                 365             code 511 minus code 0, ±1 ps
+lsb_ps                   0.714           range / 511
+t0 (code 0 delay)        867 ps          from ``in`` at vdd/2 to ``out`` at vdd/2
+power                    1.25 mW         DTC supply alone, at the bench's 200 MHz
+ibias pin                0.515 V         with the bias cell
+CPU time                 664 s           one core, 25 ps maximum step
+=======================  ==============  ===========================================
+
+The slow and fast corners and the mismatch samples have not been run.

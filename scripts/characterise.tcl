@@ -1,0 +1,664 @@
+#!/usr/bin/env tclsh
+# ============================================================================
+# characterise.tcl        block and loop benches at one corner
+# ============================================================================
+#
+# Usage: tclsh scripts/characterise.tcl loop
+# Run by signoff as a command bench, with SIGNOFF_HEADER, SIGNOFF_NETLIST,
+# SIGNOFF_DIR and SIGNOFF_CORNER set.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts spice.tcl]
+source [file join $root scripts measure.tcl]
+
+proc fail {message} {
+    puts stderr "characterise: $message"
+    puts "characterise: $message"
+    exit 1
+}
+
+proc note {message} {
+    puts "# $message"
+    flush stdout
+}
+
+# ---- environment -------------------------------------------------------------------
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set (run through signoff, or set it by hand)"
+    }
+}
+set header  $::env(SIGNOFF_HEADER)
+set netlist $::env(SIGNOFF_NETLIST)
+set work    $::env(SIGNOFF_DIR)
+set corner  $::env(SIGNOFF_CORNER)
+set vdd     $::env(SIGNOFF_VDD)
+foreach path [list $header $netlist] {
+    if {![file readable $path]} { fail "missing file $path" }
+}
+
+# every cell the loop needs must be in the netlist
+set fh [open $netlist]
+set cell_text [read $fh]
+close $fh
+foreach cell {bias pfd cp lpf vco div23_cml cml2cmos div23_cmos dtc bbpd outbuf} {
+    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s" $cell_text]} {
+        fail "the netlist has no subcircuit $cell"
+    }
+}
+set stdcells [expr {[regexp -nocase {\.subckt\s+sg13g2_} $cell_text] ? "" : [spice::stdcells]}]
+
+# ---- channel and loop constants ------------------------------------------------------
+set fref     150e6
+set tref     [expr {1.0 / $fref}]
+set nint     30
+set frac     0.25
+set nratio   [expr {$nint + $frac}]
+set fch      [expr {$nratio * $fref}]
+set tvco     [expr {1.0 / $fch}]
+set window   {0.30 0.85}
+set lockband {0.40 0.75}
+set phase0   50e-12
+set settle_cycles 50
+set xtor_cycles   10
+set hold_limit    10e-12
+
+array set code_of_trim {cp 4 bbpd 32}
+
+spice::write_spiceinit $work
+note "corner $corner, channel N $nratio ([format %.4f [expr {$fch / 1e9}]] GHz)"
+
+# ---- deck writing ------------------------------------------------------------------------
+proc deck_head {title} {
+    global header netlist stdcells root
+    set lines [list "* $title" ".include $header" ".include $netlist"]
+    if {$stdcells ne ""} { lappend lines ".include $stdcells" }
+    lappend lines ".include [file join $root cells chargeramp.spice]"
+    lappend lines ".include [file join $root models coil_pi.spice]"
+    # The tank kick (.ic) can leave the operating point without a solution on
+    # some bands; a 1 Tohm shunt on every node restores it and loads nothing.
+    lappend lines ".options method=trap rshunt=1e12"
+    return [join $lines \n]
+}
+
+# Static control bits from kit tie cells, as the logic's outputs would be.
+proc tie_lines {} {
+    return [join {
+        "xtiehi tie1 vdd 0 sg13g2_tiehi"
+        "xtielo tie0 vdd 0 sg13g2_tielo"
+    } \n]
+}
+
+proc bits {value width} {
+    set out {}
+    for {set i [expr {$width - 1}]} {$i >= 0} {incr i -1} {
+        lappend out [expr {($value >> $i) & 1 ? "tie1" : "tie0"}]
+    }
+    return $out
+}
+
+proc write_file {path text} {
+    set fh [open $path w]
+    puts $fh $text
+    close $fh
+}
+
+proc simulate {name text} {
+    global work
+    write_file [file join $work $name.sp] $text
+    set started [clock milliseconds]
+    if {[spice::run $work $name.sp $name.log]} {
+        fail "simulation $name failed; see [file join $work $name.log]"
+    }
+    note "$name took [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
+    return [spice::figures [file join $work $name.log]]
+}
+
+proc figure {figures name} {
+    if {![dict exists $figures $name]} {
+        fail "the run printed no $name"
+    }
+    set value [dict get $figures $name]
+    if {$value < 0} { fail "$name is $value: the measure found nothing" }
+    return $value
+}
+
+# ---- filter capacitors, read from the lpf netlist ---------------------------------------
+# C2 sits from vctrl to ground; C1 from the resistor's far node to ground. The
+# sign check weighs each node's voltage step by its capacitance.
+proc filter_caps {} {
+    global cell_text
+    # Tcl makes a whole expression greedy after its first quantifier, so the
+    # subcircuit is cut out by index rather than by one lazy match.
+    set start [string first ".subckt lpf " [string tolower $cell_text]]
+    set stop [string first ".ends" [string tolower $cell_text] $start]
+    if {$start < 0 || $stop < 0} {
+        fail "cannot read the lpf subcircuit"
+    }
+    set body [string range $cell_text $start $stop]
+    lassign [regexp -inline {^\S+\s+\S+\s+(\S+)\s+(\S+)} $body] -> port_vctrl port_vss
+    set c1 0.0
+    set c2 0.0
+    set node1 ""
+    foreach line [split $body \n] {
+        if {![regexp -nocase {^\s*x\S*\s+(\S+)\s+(\S+)\s+cap_cmim\s+(.*)$} $line -> a b params]} continue
+        set w 0; set l 0; set m 1
+        foreach {all key value} [regexp -all -inline {(\w+)\s*=\s*(\S+)} $params] {
+            set $key [spice_number $value]
+        }
+        set c [expr {1.5e-3 * $w * $l * $m}]
+        set other [expr {$a eq $port_vss ? $b : $a}]
+        if {$other eq $port_vctrl} {
+            set c2 [expr {$c2 + $c}]
+        } else {
+            set c1 [expr {$c1 + $c}]
+            set node1 $other
+        }
+    }
+    if {$c1 <= 0 || $c2 <= 0 || $node1 eq ""} {
+        fail "lpf: found C1 $c1 F on '$node1' and C2 $c2 F"
+    }
+    return [list $c1 $c2 $node1]
+}
+
+proc spice_number {text} {
+    set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {[regexp -nocase {^([-+0-9.eE]+)(meg|[tgkmunpf])?} $text -> number unit]} {
+        if {$unit eq ""} { return $number }
+        return [expr {$number * [dict get $scale [string tolower $unit]]}]
+    }
+    fail "not a number: $text"
+}
+
+# ---- oscillator with its real loads --------------------------------------------------
+# The rf part (oscillator, prescaler chain, output buffer) with the coil, the
+# bias cell and 200 fF on each clock output, so that the tank is loaded as in
+# the loop. Band bits come from sources through kit buffers, so one deck can
+# step through bands.
+proc rf_lines {} {
+    set lines {}
+    lappend lines "xbias vdd 0 tie1 tie0 tie0 ibias_cp ibias_vco ibias_cml ibias_dtc ibias_buf vmid bias"
+    lappend lines "xrf vdd 0 tankp tankn ct vctrl ibias_vco ibias_cml ibias_buf band4 band3 band2 band1 band0 [bits 14 4] div outp outn chargeramp_rf"
+    lappend lines [load_lines]
+    for {set i 0} {$i < 5} {incr i} {
+        lappend lines "vband$i bandsrc$i 0 dc 0" "rband$i bandsrc$i bandin$i 50" "xband$i band$i bandin$i vdd 0 sg13g2_buf_1"
+    }
+    lappend lines [bias_sinks {ibias_cp ibias_dtc}] "vctl vctl_src 0 0.575" "rctl vctl_src vctrl 1k"
+    return [join $lines \n]
+}
+
+# Coil and the 200 fF ADC clock input on each output.
+proc load_lines {} {
+    return [join {
+        "xcoil tankp tankn ct 0 coil_pi"
+        "xloadp outp 0 cap_cmim w=11.55u l=11.55u m=1"
+        "xloadn outn 0 cap_cmim w=11.55u l=11.55u m=1"
+    } \n]
+}
+
+proc band_alters {band} {
+    global vdd
+    set lines {}
+    for {set i 0} {$i < 5} {incr i} {
+        lappend lines "alter vband$i dc=[expr {($band >> $i) & 1 ? $vdd : 0}]"
+    }
+    return [join $lines \n]
+}
+
+# Unused bias outputs, each into a diode NMOS as its consumer would load it.
+proc bias_sinks {names} {
+    set lines {}
+    foreach name $names {
+        lappend lines "xsink_$name $name $name 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1"
+    }
+    return [join $lines \n]
+}
+
+# Tank common mode at the operating point, to start the oscillator from a
+# small differential kick.
+proc tank_common_mode {} {
+    set body [list [deck_head "tank operating point"] "vsupply vdd 0 {vdd}" [tie_lines] [rf_lines] \
+        ".control" "op" "let cm = (v(tankp) + v(tankn)) / 2" {echo "tank_cm = $&cm"} ".endc" ".end"]
+    return [figure [simulate tank_op [join $body \n]] tank_cm]
+}
+
+proc kick {} {
+    global tank_cm
+    return "v(tankp)=[expr {$tank_cm + 0.05}] v(tankn)=[expr {$tank_cm - 0.05}]"
+}
+
+# Oscillator frequency from the tank's rising zero crossings after t0.
+proc tank_frequency {table t0} {
+    set t [measure::column $table time]
+    set diff [measure::difference [measure::column $table v(tankp)] [measure::column $table v(tankn)]]
+    set edges [lmap e [measure::crossings $t $diff 0.0 rise] {expr {$e > $t0 ? $e : [continue]}}]
+    if {[llength $edges] < 10} {
+        fail "[llength $edges] oscillator cycles after [expr {$t0 * 1e9}] ns"
+    }
+    return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+}
+
+# Oscillator frequency from the tank's rising zero crossings in [t0, t1].
+proc tank_frequency_window {table t0 t1} {
+    set t [measure::column $table time]
+    set diff [measure::difference [measure::column $table v(tankp)] [measure::column $table v(tankn)]]
+    set edges [lmap e [measure::crossings $t $diff 0.0 rise] {expr {$e > $t0 && $e < $t1 ? $e : [continue]}}]
+    if {[llength $edges] < 10} {
+        fail "[llength $edges] oscillator cycles between [expr {$t0 * 1e9}] and [expr {$t1 * 1e9}] ns"
+    }
+    return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+}
+
+# Coarse scan of three bands at mid-window; the band whose frequency meets
+# the channel there is interpolated (frequency against band is smooth).
+proc coarse_band {} {
+    global work fch
+    set bands {0 16 31}
+    set body [list [deck_head "coarse band scan"] "vsupply vdd 0 {vdd}" [tie_lines] [rf_lines] \
+        ".ic [kick]" ".save v(tankp) v(tankn)" ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=12"]
+    foreach band $bands {
+        lappend body [band_alters $band] "tran 4p 10n" "wrdata coarse_$band.txt v(tankp) v(tankn)" "destroy all"
+    }
+    lappend body ".endc" ".end"
+    simulate coarse [join $body \n]
+    set freqs [lmap band $bands {tank_frequency [measure::read_table [file join $work coarse_$band.txt]] 4e-9}]
+    note "coarse scan at 0.575 V: [lmap b $bands f $freqs {format {%d:%.4f} $b [expr {$f / 1e9}]}] GHz"
+    set fit [measure::fit_quadratic $bands $freqs]
+    if {[catch {measure::solve_fit $fit $fch 0 31} band]} {
+        fail "no band reaches [format %.4f [expr {$fch / 1e9}]] GHz at 0.575 V"
+    }
+    return [expr {round($band)}]
+}
+
+# Nodes of the oscillator that settle over tens of ns after start-up (the
+# varactor gates' bias and the tank's centre tap). Their settled values are
+# taken from one long run and given as initial conditions to every later
+# run, so that the frequency is read in steady state.
+set slow_nodes {xrf.xvco.varp xrf.xvco.varn xrf.xvco.vbias}
+
+proc warm_state {band} {
+    global work slow_nodes
+    set saves [lmap node $slow_nodes {string cat "v($node)"}]
+    set body [list [deck_head "oscillator warm-up"] "vsupply vdd 0 {vdd}" [tie_lines] [rf_lines] \
+        ".ic [kick]" ".save v(tankp) v(tankn) $saves" ".control" [band_alters $band] \
+        "tran 4p 50n" "set wr_singlescale" "set wr_vecnames" "set numdgt=12" \
+        "wrdata warm.txt v(tankp) v(tankn) $saves" ".endc" ".end"]
+    simulate warm [join $body \n]
+    set table [measure::read_table [file join $work warm.txt]]
+    set t [measure::column $table time]
+    set state {}
+    foreach node $slow_nodes {
+        lappend state $node [measure::window_mean $t [measure::column $table v($node)] 45e-9 50e-9]
+    }
+    note [format "warm oscillator at 0.575 V: %.5f GHz over 40 to 50 ns" [expr {[tank_frequency $table 40e-9] / 1e9}]]
+    return $state
+}
+
+proc warm_ic {state} {
+    return [join [lmap {node value} $state {format "v(%s)=%.6f" $node $value}] " "]
+}
+
+# ---- accumulator in d_cosim -----------------------------------------------------------
+# The logic runs in Icarus; its outputs reach the analog blocks through kit
+# buffers, so the DTC and the divider see real edges.
+proc compile_accumulator {preset gain} {
+    global root work nratio
+    set ratio [expr {round($nratio * 65536)}]
+    set vvp [file join $work accumulator.vvp]
+    if {[catch {exec iverilog -g2012 -s accumulator_cosim -o $vvp \
+            -P accumulator_cosim.RATIO=$ratio -P accumulator_cosim.GAIN=$gain \
+            -P accumulator_cosim.PRESET=$preset \
+            [file join $root rtl accumulator_cosim.sv] [file join $root rtl accumulator.sv]} message]} {
+        fail "iverilog: $message"
+    }
+    return $vvp
+}
+
+proc accumulator_lines {vvp clock reset} {
+    global vdd
+    # d_cosim puts the first node of a list on the vector's top bit:
+    # in = {rst_n, clk}, out = {code[8:0], p[3:0]}
+    set pins {code8 code7 code6 code5 code4 code3 code2 code1 code0 p3 p2 p1 p0}
+    set digital [lmap pin $pins {string cat d_$pin}]
+    set raw [lmap pin $pins {string cat raw_$pin}]
+    set lines [list \
+        ".model acc_in adc_bridge in_low=[expr {0.5 * $vdd}] in_high=[expr {0.5 * $vdd}] rise_delay=1e-12 fall_delay=1e-12" \
+        ".model acc_out dac_bridge out_low=0 out_high=$vdd t_rise=30p t_fall=30p" \
+        ".model acc_logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=1e-12" \
+        "aacc_in \[$reset $clock\] \[d_reset d_clock\] acc_in" \
+        "aacc \[d_reset d_clock\] \[$digital\] acc_logic" \
+        "aacc_out \[$digital\] \[$raw\] acc_out"]
+    foreach pin $pins {
+        lappend lines "xdrv_$pin $pin raw_$pin vdd 0 sg13g2_buf_1"
+    }
+    return [join $lines \n]
+}
+
+# Reset source: low for the first 2 ns, then released.
+proc reset_lines {} {
+    return "vrst rst_n 0 pwl(0 0 2n 0 2.05n {vdd})"
+}
+
+# ---- reference -------------------------------------------------------------------------------
+# PWL edges with 50 ps transitions through 50 ohm into the core's input buffer,
+# at the given rising-edge times.
+proc reference_lines {edges} {
+    global tref vdd
+    set points [list 0 0]
+    foreach t $edges {
+        lappend points [format %.6e [expr {$t - 25e-12}]] 0 [format %.6e [expr {$t + 25e-12}]] $vdd
+        set fall [expr {$t + 0.5 * $tref}]
+        lappend points [format %.6e [expr {$fall - 25e-12}]] $vdd [format %.6e [expr {$fall + 25e-12}]] 0
+    }
+    return [join [list "vref ref_src 0 pwl($points)" "rref ref_src ref_in 50"] \n]
+}
+
+# Reference edges for a run whose first DTC edge comes at fb0. The DTC's
+# first edge after the operating point is late, because its DAC was never
+# precharged, so the first reference edge is placed on it and the rest on
+# the grid that the first edge would have had (nominal), less the lock point.
+proc reference_edges {fb0 nominal lock count} {
+    global tref
+    set edges [list [expr {$fb0 - $lock}]]
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend edges [expr {$nominal + $k * $tref - $lock}]
+    }
+    return $edges
+}
+
+proc idle_reference_lines {} {
+    return [join [list "vref ref_src 0 dc 0" "rref ref_src ref_in 50"] \n]
+}
+
+proc core_line {{hold tie0} {vstep {tie0 tie0}}} {
+    global code_of_trim
+    return "xcore vdd 0 ref_in div vctrl ibias_vco ibias_cml ibias_buf tie1 $vstep $hold [bits $code_of_trim(cp) 3] code8 code7 code6 code5 code4 code3 code2 code1 code0 [bits $code_of_trim(bbpd) 6] bbq dtcout chargeramp_core"
+}
+
+# The whole loop on transistors, with the logic in d_cosim.
+proc full_lines {band vvp {hold tie0} {vstep {tie0 tie0}}} {
+    return [join [list "vsupply vdd 0 {vdd}" [tie_lines] [core_line $hold $vstep] \
+        "xrf vdd 0 tankp tankn ct vctrl ibias_vco ibias_cml ibias_buf [bits $band 5] p3 p2 p1 p0 div outp outn chargeramp_rf" \
+        [load_lines] [accumulator_lines $vvp div rst_n] [reset_lines]] \n]
+}
+
+# ---- oscillator gain ------------------------------------------------------------------------
+# Three control voltages a tenth of a volt apart, as the sequencer's Kvco
+# measurement steps vmid, on the rf part with its real loads, started from
+# the settled state. The all-transistor run trims the lock point again in
+# the whole loop, so this fit sets the settling run's oscillator.
+proc oscillator_fit {band warm} {
+    global work
+    set voltages {0.475 0.575 0.675}
+    set body [list [deck_head "oscillator gain"] "vsupply vdd 0 {vdd}" [tie_lines] [rf_lines] \
+        ".ic [kick] [warm_ic $warm]" ".save v(tankp) v(tankn) v(vctrl)" ".control" [band_alters $band] \
+        "set wr_singlescale" "set wr_vecnames" "set numdgt=12"]
+    set index 0
+    foreach v $voltages {
+        lappend body "alter vctl dc=$v" "tran 4p 12n" "wrdata kvco_$index.txt v(tankp) v(tankn) v(vctrl)" "destroy all"
+        incr index
+    }
+    lappend body ".endc" ".end"
+    simulate kvco [join $body \n]
+    set freqs {}
+    for {set i 0} {$i < 3} {incr i} {
+        lappend freqs [tank_frequency [measure::read_table [file join $work kvco_$i.txt]] 4e-9]
+    }
+    note "oscillator: [lmap v $voltages f $freqs {format {%.3f V %.5f GHz} $v [expr {$f / 1e9}]}]"
+    return [list $voltages $freqs]
+}
+
+# ---- DTC gain at this corner ------------------------------------------------------------
+# Two edges at code 0, then two at code 511, from sources through kit buffers.
+# The gain in codes per oscillator period sets the accumulator's preset g.
+proc dtc_gain {} {
+    global tref vdd tvco
+    set body [list [deck_head "DTC gain"] "vsupply vdd 0 {vdd}" [tie_lines] [idle_reference_lines] [core_line] \
+        [bias_sinks {ibias_vco ibias_cml ibias_buf}] \
+        "vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p [expr {0.5 * $tref}] $tref)" "rclk clk_src clk_in 50" \
+        "xclk div clk_in vdd 0 sg13g2_buf_2" \
+        "vcode code_src 0 pwl(0 0 [expr {2e-9 + 1.2 * $tref}] 0 [expr {2e-9 + 1.2 * $tref + 50e-12}] {vdd})" \
+        "rcode code_src code_in 50"]
+    foreach pin {code8 code7 code6 code5 code4 code3 code2 code1 code0} {
+        lappend body "xdrv_$pin $pin code_in vdd 0 sg13g2_buf_1"
+    }
+    lappend body ".ic v(vctrl)=0.575" ".tran 10p [expr {2e-9 + 3.9 * $tref}]" ".control" "run"
+    foreach k {1 2 3 4} {
+        lappend body "meas tran d$k trig v(div) val=[expr {0.5 * $vdd}] rise=$k targ v(dtcout) val=[expr {0.5 * $vdd}] rise=$k"
+    }
+    lappend body {echo "dtc_d1 = $&d1"} {echo "dtc_d2 = $&d2"} {echo "dtc_d3 = $&d3"} {echo "dtc_d4 = $&d4"} ".endc" ".end"
+    set figures [simulate dtc_gain [join $body \n]]
+    set d0 [figure $figures dtc_d2]
+    set d511 [figure $figures dtc_d4]
+    set lsb [expr {($d511 - $d0) / 511.0}]
+    if {$lsb <= 0} { fail "DTC delay does not grow with code ([expr {$d0 * 1e12}] ps to [expr {$d511 * 1e12}] ps)" }
+    note [format "DTC: %.2f ps at code 0, %.2f ps at 511, LSB %.3f ps" [expr {$d0 * 1e12}] [expr {$d511 * 1e12}] [expr {$lsb * 1e12}]]
+    return [list $lsb $d0 [expr {$tvco / $lsb}]]
+}
+
+# ---- shared measurement of a loop run -----------------------------------------------------
+proc loop_edges {table} {
+    global vdd tref
+    set t [measure::column $table time]
+    set ref [measure::crossings $t [measure::column $table v(xcore.ref)] [expr {0.5 * $vdd}] rise]
+    set fb [measure::crossings $t [measure::column $table v(dtcout)] [expr {0.5 * $vdd}] rise]
+    return [list $ref $fb]
+}
+
+# Net charge into the filter over each reference cycle, from the two capacitor
+# voltages half a period either side of the reference edge.
+proc cycle_charges {table ref_edges c1 c2} {
+    global tref
+    set t [measure::column $table time]
+    set vc [measure::column $table v(vctrl)]
+    set v1 [measure::column $table v(c1node)]
+    set charges {}
+    foreach edge $ref_edges {
+        set before [expr {$edge - 0.5 * $tref}]
+        set after [expr {$edge + 0.5 * $tref}]
+        lappend charges [expr {$c1 * ([measure::value_at $t $v1 $after] - [measure::value_at $t $v1 $before])
+                             + $c2 * ([measure::value_at $t $vc $after] - [measure::value_at $t $vc $before])}]
+    }
+    return $charges
+}
+
+proc log_cycles {run errors lock} {
+    set k 0
+    foreach e $errors {
+        incr k
+        puts [format "%s cycle %3d  phase error %8.2f ps  from lock point %8.2f ps" $run $k [expr {$e * 1e12}] [expr {($e - $lock) * 1e12}]]
+    }
+}
+
+# ---- settling run ------------------------------------------------------------------------------
+# Behavioural oscillator and dividers fitted at this corner, every other block
+# on transistors, from the preset codes and control voltage. With edges empty
+# the reference stays low (to find the first DTC edge).
+proc settle_deck {name vlock fit phi0 edges stop vvp c1node} {
+    global tref nratio frac fref
+    lassign $fit c0 c1 c2
+    set tfirst [expr {2 * $tref}]
+    set body [list [deck_head "settling run $name"] \
+        ".include [file join $::root models osc_div.spice]" \
+        "vsupply vdd 0 {vdd}" [tie_lines] [core_line] [bias_sinks {ibias_vco ibias_cml ibias_buf}] \
+        "xosc vctrl div vdd 0 osc_div fref=$fref nratio=$nratio frac=$frac c0=$c0 c1=$c1 c2=$c2 phi0=$phi0 tfirst=$tfirst acc1=0" \
+        [accumulator_lines $vvp div rst_n] [reset_lines] \
+        [expr {[llength $edges] ? [reference_lines $edges] : [idle_reference_lines]}] \
+        ".ic v(vctrl)=$vlock v(xcore.xlpf.$c1node)=$vlock" \
+        ".save v(xcore.ref) v(dtcout) v(div) v(vctrl) v(xcore.xlpf.$c1node)" \
+        ".tran 2p $stop 0 100p" ".control" "run" "set wr_singlescale" "set wr_vecnames" "set numdgt=12" \
+        "let c1node = v(xcore.xlpf.$c1node)" \
+        "wrdata $name.txt v(xcore.ref) v(dtcout) v(div) v(vctrl) c1node" "rusage" ".endc" ".end"]
+    return [join $body \n]
+}
+
+# ---- all-transistor run ----------------------------------------------------------------------
+proc xtor_deck {name band warm vctrl vc1 edges stop vvp c1node} {
+    set body [list [deck_head "all-transistor loop $name"] [full_lines $band $vvp] \
+        [expr {[llength $edges] ? [reference_lines $edges] : [idle_reference_lines]}] \
+        ".ic v(vctrl)=$vctrl v(xcore.xlpf.$c1node)=$vc1 [kick] [warm_ic $warm]" \
+        ".save v(xcore.ref) v(dtcout) v(div) v(tankp) v(tankn) v(p3) v(p2) v(p1) v(p0) v(vctrl) v(xcore.xlpf.$c1node) i(vsupply)" \
+        ".tran 4p $stop" ".control" "run" "set wr_singlescale" "set wr_vecnames" "set numdgt=12" \
+        "let c1node = v(xcore.xlpf.$c1node)" "let isupply = i(vsupply)" \
+        "wrdata $name.txt v(xcore.ref) v(dtcout) v(div) v(tankp) v(tankn) v(p3) v(p2) v(p1) v(p0) v(vctrl) c1node isupply" \
+        "rusage" ".endc" ".end"]
+    return [join $body \n]
+}
+
+# First divided edge and first DTC edge of a run with the reference held.
+proc first_edges {table} {
+    global vdd
+    set t [measure::column $table time]
+    set div [measure::crossings $t [measure::column $table v(div)] [expr {0.5 * $vdd}] rise]
+    set fb [measure::crossings $t [measure::column $table v(dtcout)] [expr {0.5 * $vdd}] rise]
+    if {[llength $div] < 1 || [llength $fb] < 1} {
+        fail "no divided or DTC edge in the run with the reference held"
+    }
+    return [list [lindex $div 0] [lindex $fb 0]]
+}
+
+# Divider moduli chosen by the logic: p as it stands 3 ns after each divided
+# edge sets the count that ends at the next one.
+proc chosen_moduli {table div_edges} {
+    global vdd
+    set t [measure::column $table time]
+    set moduli {}
+    foreach edge [lrange $div_edges 0 end-1] {
+        set p 0
+        foreach bit {3 2 1 0} {
+            set level [measure::value_at $t [measure::column $table v(p$bit)] [expr {$edge + 3e-9}]]
+            set p [expr {2 * $p + ($level > 0.5 * $vdd)}]
+        }
+        lappend moduli [expr {16 + $p}]
+    }
+    return $moduli
+}
+
+# ============================================================================
+# loop bench
+# ============================================================================
+proc loop_bench {} {
+    global work vdd tref tvco fch frac nint phase0 settle_cycles xtor_cycles hold_limit tank_cm lockband
+
+    lassign [filter_caps] c1 c2 c1node
+    note [format "filter: C1 %.1f pF on %s, C2 %.2f pF" [expr {$c1 * 1e12}] $c1node [expr {$c2 * 1e12}]]
+
+    # oscillator and DTC at this corner
+    set tank_cm [tank_common_mode]
+    set band [coarse_band]
+    lassign [dtc_gain] lsb t0 g
+    set gain [expr {round($g * 64)}]
+    set vvp [compile_accumulator 0 $gain]
+    set vlock ""
+    for {set attempt 0} {$attempt < 3} {incr attempt} {
+        set warm [warm_state $band]
+        lassign [oscillator_fit $band $warm] voltages freqs
+        set fit [measure::fit_quadratic $voltages $freqs]
+        if {![catch {measure::solve_fit $fit $fch {*}$lockband} vlock]} break
+        note "band $band has no lock point in $lockband V"
+        incr band [expr {[lindex $freqs 1] < $fch ? 1 : -1}]
+        set vlock ""
+    }
+    if {$vlock eq ""} { fail "no band locks within $lockband V" }
+    set kvco [expr {[lindex $fit 1] + 2 * [lindex $fit 2] * $vlock}]
+    note [format "band %d, lock point %.4f V, Kvco %.1f MHz/V, DTC gain %.2f codes a period" $band $vlock [expr {$kvco / 1e6}] $g]
+
+    # settling run: first edges with the reference held, then the run with
+    # the divided edges late by phase0
+    set stop [expr {3.3 * $tref}]
+    simulate settle_first [settle_deck settle_first $vlock $fit 0 {} $stop $vvp $c1node]
+    lassign [first_edges [measure::read_table [file join $work settle_first.txt]]] div0 fb0
+    set nominal [expr {$div0 + $t0}]
+    set edges [reference_edges [expr {$fb0 + $phase0}] $nominal 0.0 $settle_cycles]
+    set stop [expr {[lindex $edges end] + 0.5 * $tref}]
+    simulate settle [settle_deck settle $vlock $fit [expr {-$phase0}] $edges $stop $vvp $c1node]
+    set table [measure::read_table [file join $work settle.txt]]
+    lassign [loop_edges $table] ref fb
+    set pairs [measure::phase_errors [lrange $ref 1 end] $fb $tref]
+    set errors [lmap pair $pairs {lindex $pair 1}]
+    set lock [measure::mean [lrange $errors end-9 end]]
+    log_cycles settle $errors $lock
+    set spread [measure::held_error $errors $lock 10]
+    set drift [expr {abs($lock - [measure::mean [lrange $errors end-19 end-10]])}]
+    set settle_locked [expr {$spread <= $hold_limit && $drift <= 2e-12}]
+    set settled_at [llength $errors]
+    for {set k [expr {[llength $errors] - 1}]} {$k >= 0} {incr k -1} {
+        if {abs([lindex $errors $k] - $lock) > $hold_limit} break
+        set settled_at $k
+    }
+    set t [measure::column $table time]
+    set t_end [expr {[lindex $ref end] + 0.4 * $tref}]
+    set vctrl_end [measure::value_at $t [measure::column $table v(vctrl)] $t_end]
+    set vc1_end [measure::value_at $t [measure::column $table c1node] $t_end]
+    set preset [expr {round(fmod([llength $fb] * $frac, 1.0) * 65536) % 65536}]
+    note [format "settling run: lock point %.2f ps, within 10 ps from cycle %d, end vctrl %.4f V, C1 %.4f V" \
+        [expr {$lock * 1e12}] [expr {$settled_at + 1}] $vctrl_end $vc1_end]
+
+    # all-transistor run: find the first edges with the reference held, and
+    # trim the preset control voltage by the oscillator's measured error
+    set vvp [compile_accumulator $preset $gain]
+    set code0 [expr {min(511, round($g * $preset / 65536.0))}]
+    for {set attempt 0} {$attempt < 2} {incr attempt} {
+        simulate xtor_first [xtor_deck xtor_first $band $warm $vctrl_end $vc1_end {} 12e-9 $vvp $c1node]
+        set table [measure::read_table [file join $work xtor_first.txt]]
+        lassign [first_edges $table] div0 fb0
+        set f_osc [tank_frequency_window $table 3e-9 $div0]
+        set error [expr {($f_osc - $fch) / $fch}]
+        note [format "held run: oscillator %.6f GHz (%.1f ppm from the channel) at vctrl %.5f V" \
+            [expr {$f_osc / 1e9}] [expr {$error * 1e6}] $vctrl_end]
+        if {abs($error) < 20e-6} break
+        set shift [expr {-($f_osc - $fch) / $kvco}]
+        set vctrl_end [expr {$vctrl_end + $shift}]
+        set vc1_end [expr {$vc1_end + $shift}]
+    }
+    set nominal [expr {$div0 + $t0 + $code0 * $lsb}]
+    set edges [reference_edges $fb0 $nominal $lock $xtor_cycles]
+    set stop [expr {[lindex $edges end] + 0.5 * $tref}]
+    simulate xtor [xtor_deck xtor $band $warm $vctrl_end $vc1_end $edges $stop $vvp $c1node]
+
+    set table [measure::read_table [file join $work xtor.txt]]
+    set t [measure::column $table time]
+    lassign [loop_edges $table] ref fb
+    set ref [lrange $ref 1 $xtor_cycles]
+    set pairs [measure::phase_errors $ref $fb $tref]
+    set errors [lmap pair $pairs {lindex $pair 1}]
+    log_cycles xtor $errors $lock
+    set held [measure::held_error $errors $lock 10]
+    set xtor_locked [expr {$held <= $hold_limit}]
+
+    # divider count against the logic's moduli
+    set div [measure::crossings $t [measure::column $table v(div)] [expr {0.5 * $vdd}] rise]
+    set osc [measure::crossings $t [measure::difference [measure::column $table v(tankp)] [measure::column $table v(tankn)]] 0.0 rise]
+    set counts [measure::cycle_counts $osc $div]
+    set moduli [chosen_moduli $table $div]
+    set count_errors [measure::count_errors $counts $moduli]
+    puts "xtor counts  $counts"
+    puts "xtor moduli  $moduli"
+
+    # pump sign, cycle by cycle
+    set charges [cycle_charges $table $ref $c1 $c2]
+    lassign [measure::sign_errors $errors $charges $lock 2e-12] sign_errors judged
+    note "pump sign judged on $judged cycles"
+
+    # supply power over the judged cycles
+    set current [measure::window_mean $t [measure::column $table isupply] [lindex $ref 0] [lindex $ref end]]
+    set power [expr {-$current * $vdd * 1e3}]
+
+    puts "# figures: settling run (behavioural oscillator and dividers) and all-transistor run, schematic, $::corner"
+    puts [format "settle_locked = %d" $settle_locked]
+    puts [format "settle_cycles = %d" [expr {$settled_at + 1}]]
+    puts [format "lock_offset_ps = %.3f" [expr {$lock * 1e12}]]
+    puts [format "xtor_locked = %d" $xtor_locked]
+    puts [format "xtor_held_error_ps = %.3f" [expr {$held * 1e12}]]
+    puts [format "xtor_count_errors = %d" $count_errors]
+    puts [format "xtor_sign_errors = %d" $sign_errors]
+    puts [format "power_mw = %.3f" $power]
+    puts [format "kvco_mhz_per_v = %.2f" [expr {$kvco / 1e6}]]
+    puts [format "dtc_lsb_ps = %.4f" [expr {$lsb * 1e12}]]
+}
+
+if {[lindex $argv 0] eq "loop"} {
+    loop_bench
+} else {
+    fail "usage: characterise.tcl loop"
+}

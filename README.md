@@ -1,0 +1,63 @@
+# chargeramp-synth
+
+chargeramp-synth is a 4.4 to 4.6 GHz fractional-N charge-pump PLL that clocks
+the RF-sampling ADC of a data-converter chip. It runs from a 150 MHz reference
+on IHP SG13G2 at 1.2 V ±5 % and −40 to 125 °C. A first-order accumulator picks
+moduli 29, 30 or 31 (N = 29.33 to 30.67), and a constant-slope DTC delays each
+divided edge by the accumulator's residue so that the phase detector sees no
+quantisation error. The DTC ramps a MIM capacitor with matched PMOS and NMOS
+current sources from a start voltage set by a 9-bit capacitor DAC, and a
+level-shifted differential Schmitt comparator fires at the crossing. The loop
+bandwidth is 1.5 MHz.
+
+## Block diagram
+
+```
+ref_in ──► buffer ─────────────────► PFD ──► CP ──► LPF ──► vctrl
+              │                       ▲                       │
+              │          dtc_out ─────┤                       ▼
+              │                       │    coil (pi, Q 10) ─ VCO ──► outbuf ──► clk_out_p/n
+              └──► BBPD ◄─────────────┘                       │
+                     │            DTC ◄── CMOS 2/3 ×3 ◄── CML-to-CMOS ◄── CML 2/3
+                     ▼             ▲ code[8:0]                 ▲ p[3:0]
+                  logic: accumulator (d_cosim in the loop runs)
+bias ──► CP, VCO, CML 2/3, DTC, outbuf, vmid
+```
+
+Every analog block is an xschem schematic of kit devices in `cells/`. The loop
+above the cells is SPICE (`cells/chargeramp.spice`), the coil is a pi model
+outside every cell (`models/coil_pi.spice`), and the logic is SystemVerilog
+(`rtl/`).
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+Two commands do all the set-up on a fresh machine of this kind (the tools and
+the IHP SG13G2 kit come with the machine; missing Debian and Python packages
+are installed by the commands):
+
+| Command | What it does |
+|---|---|
+| `make loop` | The main job: the whole loop on transistors at the typical corner. Prints its figures and writes `doc/lock_transient.png`. |
+| `make test` | Builds the netlists, runs the unit tests and the logic bench, then `signoff run` on every configuration in `signoff/`. CI (`.ci/run`) calls it. |
+
+`make sim BENCH=vco CORNER=slow_1p14V_125C` runs one bench at one corner, and
+`tclsh scripts/rundeck.tcl benches/tb_cp.sp` runs a block's own testbench.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on these machines
+(`signoff help`). It runs the benches at the typical, slow and fast corners and
+holds each figure to the specification's limits, which stand unedited in
+`signoff/chargeramp.limits.toml`. Its last line is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+stands in `signoff/pending`, with its reason. That list also names every part
+of the specification not built yet.
+
+## Documents
+
+The datasheet and the design review are in `doc/`, with one short note per
+design failure in `doc/notes/`.
