@@ -38,6 +38,7 @@ symbols: | $(HOME)/.xschem
 	    --command "xschem load [file normalize cells/$$c/$$c.sch]; xschem make_symbol; exit" \
 	    >/dev/null 2>&1 ; \
 	  test -s cells/$$c/$$c.sym || { echo "no symbol for $$c"; exit 1; } ; \
+	  echo "T {generated from $$c.sch by make symbols} -130 -60 0 0 0.15 0.15 {}" >> cells/$$c/$$c.sym ; \
 	done
 
 # ---- Python packages that the plots import ------------------------------------

@@ -24,7 +24,7 @@ xdbuf b_buf b_buf vss vss sg13_lv_nmos w=10u l=1u ng=2 m=1
 xcp vdd vss ibias_cp hi lo lo hold vmid lo hi lo hi vctrl cp
 xlpf vctrl vss lpf
 
-* ---- varactor gate estimate until the vco cell exists ------------------------
+* ---- oscillator control-pin load, about 1 pF -----------------------------------
 xcvar vctrl vss cap_cmim w=26e-6 l=26e-6 m=1
 
 .options method=trap

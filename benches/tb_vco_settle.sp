@@ -48,7 +48,7 @@ XCadcp     clk_outp    vss         cap_cmim w=11.55e-6 l=11.55e-6 m=1
 XCadcn     clk_outn    vss         cap_cmim w=11.55e-6 l=11.55e-6 m=1
 
 * ---- start-up kick ------------------------------------------------------------
-* A 0.4 pC charge pulse into one tank node starts the oscillation from the
+* A 0.3 pC charge pulse into one tank node starts the oscillation from the
 * operating point. Unlike an .ic across the tank, it puts no DC current in
 * the coil and leaves every bias node at its operating point.
 Ikick      vss         tankp       PULSE(0 10m 0.1n 10p 10p 20p 1)

@@ -88,11 +88,19 @@ test or run that covers it. A finding whose test is not built yet says so.
    * - 10
      - A 30-cycle transistor run cannot show a hold after a step.
      - B
-     - The all-transistor run starts in lock from the settling run's end state,
-       checks count, sign and power over cycles 1 to 10, applies a 20 ps step
-       at cycle 10 and runs to cycle 60.
+     - The plan's fix is a 60-cycle all-transistor run with a 20 ps step at
+       cycle 10. Measured at typical, the whole loop on transistors costs
+       about 10 s of CPU per simulated ns, so 60 cycles would take over an
+       hour a corner, past the 30 minutes beyond which the specification
+       allows two runs in place of one. The loop bench therefore runs the
+       settling run (behavioural oscillator and dividers, every other block
+       on transistors, from preset codes and a 50 ps phase error) and ten
+       reference cycles on transistors alone, started in lock from the
+       settling run's end state. The step response on transistors is not
+       covered.
      - ``loop`` bench, every phase error logged cycle by cycle (rows
-       ``first_lock``, ``loop_holds``, ``loop_count``, ``loop_sign``).
+       ``first_lock``, ``loop_holds``, ``loop_count``, ``loop_sign``,
+       ``loop_settles``).
    * - 11
      - The phase-step comparison cannot see a Kvco error.
      - C

@@ -62,9 +62,26 @@ module accumulator (
         end
     end
 
+    // The code moves on the falling edge, after the DTC has fired for the
+    // edge in progress, because a DAC bit that switches during the ramp pulls
+    // that edge by up to 15 ps. The DTC samples the new code when its reset
+    // ends, well before the next rising edge.
+    logic       running_fall;
+    logic [8:0] code_fall;
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            running_fall <= 1'b0;
+            code_fall    <= '0;
+        end else begin
+            running_fall <= running;
+            code_fall    <= code_q;
+        end
+    end
+
     // ---- outputs -----------------------------------------------------------
     assign residue = residue_now;
-    assign p       = running ? p_q    : ratio[19:16];
-    assign code    = running ? code_q : dtc_code(gain, preset);
+    assign p       = running      ? p_q       : ratio[19:16];
+    assign code    = running_fall ? code_fall : dtc_code(gain, preset);
 
 endmodule

@@ -75,9 +75,10 @@ proc deck_head {title} {
     if {$stdcells ne ""} { lappend lines ".include $stdcells" }
     lappend lines ".include [file join $root cells chargeramp.spice]"
     lappend lines ".include [file join $root models coil_pi.spice]"
-    # The tank kick (.ic) can leave the operating point without a solution on
-    # some bands; a 1 Tohm shunt on every node restores it and loads nothing.
-    lappend lines ".options method=trap rshunt=1e12"
+    # The divider latches can leave the operating point without a solution on
+    # some bands and corners; a 100 Mohm shunt on every node restores it and
+    # loads vctrl by about 6 nA, a static phase offset under 0.2 ps.
+    lappend lines ".options method=trap rshunt=1e8"
     return [join $lines \n]
 }
 
@@ -183,7 +184,7 @@ proc rf_lines {} {
     for {set i 0} {$i < 5} {incr i} {
         lappend lines "vband$i bandsrc$i 0 dc 0" "rband$i bandsrc$i bandin$i 50" "xband$i band$i bandin$i vdd 0 sg13g2_buf_1"
     }
-    lappend lines [bias_sinks {ibias_cp ibias_dtc}] "vctl vctl_src 0 0.575" "rctl vctl_src vctrl 1k"
+    lappend lines [bias_sinks {ibias_cp ibias_dtc}] "vctl vctl_src 0 0.575" "rctl vctl_src vctrl 1k" [kick_lines]
     return [join $lines \n]
 }
 
@@ -214,17 +215,10 @@ proc bias_sinks {names} {
     return [join $lines \n]
 }
 
-# Tank common mode at the operating point, to start the oscillator from a
-# small differential kick.
-proc tank_common_mode {} {
-    set body [list [deck_head "tank operating point"] "vsupply vdd 0 {vdd}" [tie_lines] [rf_lines] \
-        ".control" "op" "let cm = (v(tankp) + v(tankn)) / 2" {echo "tank_cm = $&cm"} ".endc" ".end"]
-    return [figure [simulate tank_op [join $body \n]] tank_cm]
-}
-
-proc kick {} {
-    global tank_cm
-    return "v(tankp)=[expr {$tank_cm + 0.05}] v(tankn)=[expr {$tank_cm - 0.05}]"
+# Start-up kick: 0.3 pC into one tank node from the operating point, which
+# puts no DC current in the coil and leaves every bias node where it was.
+proc kick_lines {} {
+    return "ikick tankp 0 pulse(0 10m 100p 10p 10p 20p 1)"
 }
 
 # Oscillator frequency from the tank's rising zero crossings after t0.
@@ -255,7 +249,7 @@ proc coarse_band {} {
     global work fch
     set bands {0 16 31}
     set body [list [deck_head "coarse band scan"] "vsupply vdd 0 {vdd}" [tie_lines] [rf_lines] \
-        ".ic [kick]" ".save v(tankp) v(tankn)" ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=12"]
+        ".save v(tankp) v(tankn)" ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=12"]
     foreach band $bands {
         lappend body [band_alters $band] "tran 4p 10n" "wrdata coarse_$band.txt v(tankp) v(tankn)" "destroy all"
     }
@@ -270,33 +264,6 @@ proc coarse_band {} {
     return [expr {round($band)}]
 }
 
-# Nodes of the oscillator that settle over tens of ns after start-up (the
-# varactor gates' bias and the tank's centre tap). Their settled values are
-# taken from one long run and given as initial conditions to every later
-# run, so that the frequency is read in steady state.
-set slow_nodes {xrf.xvco.varp xrf.xvco.varn xrf.xvco.vbias}
-
-proc warm_state {band} {
-    global work slow_nodes
-    set saves [lmap node $slow_nodes {string cat "v($node)"}]
-    set body [list [deck_head "oscillator warm-up"] "vsupply vdd 0 {vdd}" [tie_lines] [rf_lines] \
-        ".ic [kick]" ".save v(tankp) v(tankn) $saves" ".control" [band_alters $band] \
-        "tran 4p 50n" "set wr_singlescale" "set wr_vecnames" "set numdgt=12" \
-        "wrdata warm.txt v(tankp) v(tankn) $saves" ".endc" ".end"]
-    simulate warm [join $body \n]
-    set table [measure::read_table [file join $work warm.txt]]
-    set t [measure::column $table time]
-    set state {}
-    foreach node $slow_nodes {
-        lappend state $node [measure::window_mean $t [measure::column $table v($node)] 45e-9 50e-9]
-    }
-    note [format "warm oscillator at 0.575 V: %.5f GHz over 40 to 50 ns" [expr {[tank_frequency $table 40e-9] / 1e9}]]
-    return $state
-}
-
-proc warm_ic {state} {
-    return [join [lmap {node value} $state {format "v(%s)=%.6f" $node $value}] " "]
-}
 
 # ---- accumulator in d_cosim -----------------------------------------------------------
 # The logic runs in Icarus; its outputs reach the analog blocks through kit
@@ -314,6 +281,8 @@ proc compile_accumulator {preset gain} {
     return $vvp
 }
 
+# ngspice lower-cases the image's path, and corner folders carry capitals, so
+# the image is named relative to the run folder, where ngspice runs.
 proc accumulator_lines {vvp clock reset} {
     global vdd
     # d_cosim puts the first node of a list on the vector's top bit:
@@ -324,7 +293,7 @@ proc accumulator_lines {vvp clock reset} {
     set lines [list \
         ".model acc_in adc_bridge in_low=[expr {0.5 * $vdd}] in_high=[expr {0.5 * $vdd}] rise_delay=1e-12 fall_delay=1e-12" \
         ".model acc_out dac_bridge out_low=0 out_high=$vdd t_rise=30p t_fall=30p" \
-        ".model acc_logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=1e-12" \
+        ".model acc_logic d_cosim simulation=\"ivlng\" sim_args=\[\"[file tail $vvp]\"\] delay=1e-12" \
         "aacc_in \[$reset $clock\] \[d_reset d_clock\] acc_in" \
         "aacc \[d_reset d_clock\] \[$digital\] acc_logic" \
         "aacc_out \[$digital\] \[$raw\] acc_out"]
@@ -353,15 +322,17 @@ proc reference_lines {edges} {
     return [join [list "vref ref_src 0 pwl($points)" "rref ref_src ref_in 50"] \n]
 }
 
-# Reference edges for a run whose first DTC edge comes at fb0. The DTC's
-# first edge after the operating point is late, because its DAC was never
-# precharged, so the first reference edge is placed on it and the rest on
-# the grid that the first edge would have had (nominal), less the lock point.
-proc reference_edges {fb0 nominal lock count} {
+# Reference edges, as the source must place them, for a run whose first DTC
+# edge comes at fb0. The DTC's first edge after the operating point is late,
+# because its DAC was never precharged, so the first reference edge is placed
+# on it and the rest on the grid that the first edge would have had
+# (nominal), less the lock point. Every edge is moved earlier by the delay of
+# the core's input buffer, so that the PFD sees the intended times.
+proc reference_edges {fb0 nominal lock count buffer} {
     global tref
-    set edges [list [expr {$fb0 - $lock}]]
+    set edges [list [expr {$fb0 - $lock - $buffer}]]
     for {set k 1} {$k <= $count} {incr k} {
-        lappend edges [expr {$nominal + $k * $tref - $lock}]
+        lappend edges [expr {$nominal + $k * $tref - $lock - $buffer}]
     }
     return $edges
 }
@@ -379,7 +350,7 @@ proc core_line {{hold tie0} {vstep {tie0 tie0}}} {
 proc full_lines {band vvp {hold tie0} {vstep {tie0 tie0}}} {
     return [join [list "vsupply vdd 0 {vdd}" [tie_lines] [core_line $hold $vstep] \
         "xrf vdd 0 tankp tankn ct vctrl ibias_vco ibias_cml ibias_buf [bits $band 5] p3 p2 p1 p0 div outp outn chargeramp_rf" \
-        [load_lines] [accumulator_lines $vvp div rst_n] [reset_lines]] \n]
+        [load_lines] [kick_lines] [accumulator_lines $vvp div rst_n] [reset_lines]] \n]
 }
 
 # ---- oscillator gain ------------------------------------------------------------------------
@@ -387,11 +358,11 @@ proc full_lines {band vvp {hold tie0} {vstep {tie0 tie0}}} {
 # measurement steps vmid, on the rf part with its real loads, started from
 # the settled state. The all-transistor run trims the lock point again in
 # the whole loop, so this fit sets the settling run's oscillator.
-proc oscillator_fit {band warm} {
+proc oscillator_fit {band} {
     global work
     set voltages {0.475 0.575 0.675}
     set body [list [deck_head "oscillator gain"] "vsupply vdd 0 {vdd}" [tie_lines] [rf_lines] \
-        ".ic [kick] [warm_ic $warm]" ".save v(tankp) v(tankn) v(vctrl)" ".control" [band_alters $band] \
+        ".save v(tankp) v(tankn) v(vctrl)" ".control" [band_alters $band] \
         "set wr_singlescale" "set wr_vecnames" "set numdgt=12"]
     set index 0
     foreach v $voltages {
@@ -413,7 +384,8 @@ proc oscillator_fit {band warm} {
 # The gain in codes per oscillator period sets the accumulator's preset g.
 proc dtc_gain {} {
     global tref vdd tvco
-    set body [list [deck_head "DTC gain"] "vsupply vdd 0 {vdd}" [tie_lines] [idle_reference_lines] [core_line] \
+    set probe [expr {2e-9 + 3.5 * $tref}]
+    set body [list [deck_head "DTC gain"] "vsupply vdd 0 {vdd}" [tie_lines] [reference_lines [list $probe]] [core_line] \
         [bias_sinks {ibias_vco ibias_cml ibias_buf}] \
         "vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p [expr {0.5 * $tref}] $tref)" "rclk clk_src clk_in 50" \
         "xclk div clk_in vdd 0 sg13g2_buf_2" \
@@ -426,14 +398,18 @@ proc dtc_gain {} {
     foreach k {1 2 3 4} {
         lappend body "meas tran d$k trig v(div) val=[expr {0.5 * $vdd}] rise=$k targ v(dtcout) val=[expr {0.5 * $vdd}] rise=$k"
     }
-    lappend body {echo "dtc_d1 = $&d1"} {echo "dtc_d2 = $&d2"} {echo "dtc_d3 = $&d3"} {echo "dtc_d4 = $&d4"} ".endc" ".end"
+    lappend body "meas tran tbuf when v(xcore.ref)=[expr {0.5 * $vdd}] rise=1" "let dbuf = tbuf - $probe" \
+        {echo "dtc_d1 = $&d1"} {echo "dtc_d2 = $&d2"} {echo "dtc_d3 = $&d3"} {echo "dtc_d4 = $&d4"} \
+        {echo "ref_buffer = $&dbuf"} ".endc" ".end"
     set figures [simulate dtc_gain [join $body \n]]
     set d0 [figure $figures dtc_d2]
     set d511 [figure $figures dtc_d4]
+    set buffer [figure $figures ref_buffer]
     set lsb [expr {($d511 - $d0) / 511.0}]
     if {$lsb <= 0} { fail "DTC delay does not grow with code ([expr {$d0 * 1e12}] ps to [expr {$d511 * 1e12}] ps)" }
-    note [format "DTC: %.2f ps at code 0, %.2f ps at 511, LSB %.3f ps" [expr {$d0 * 1e12}] [expr {$d511 * 1e12}] [expr {$lsb * 1e12}]]
-    return [list $lsb $d0 [expr {$tvco / $lsb}]]
+    note [format "DTC: %.2f ps at code 0, %.2f ps at 511, LSB %.3f ps; reference buffer %.1f ps" \
+        [expr {$d0 * 1e12}] [expr {$d511 * 1e12}] [expr {$lsb * 1e12}] [expr {$buffer * 1e12}]]
+    return [list $lsb $d0 [expr {$tvco / $lsb}] $buffer]
 }
 
 # ---- shared measurement of a loop run -----------------------------------------------------
@@ -451,7 +427,7 @@ proc cycle_charges {table ref_edges c1 c2} {
     global tref
     set t [measure::column $table time]
     set vc [measure::column $table v(vctrl)]
-    set v1 [measure::column $table v(c1node)]
+    set v1 [measure::column $table c1node]
     set charges {}
     foreach edge $ref_edges {
         set before [expr {$edge - 0.5 * $tref}]
@@ -486,17 +462,17 @@ proc settle_deck {name vlock fit phi0 edges stop vvp c1node} {
         [expr {[llength $edges] ? [reference_lines $edges] : [idle_reference_lines]}] \
         ".ic v(vctrl)=$vlock v(xcore.xlpf.$c1node)=$vlock" \
         ".save v(xcore.ref) v(dtcout) v(div) v(vctrl) v(xcore.xlpf.$c1node)" \
-        ".tran 2p $stop 0 100p" ".control" "run" "set wr_singlescale" "set wr_vecnames" "set numdgt=12" \
+        ".tran 2p $stop 0 20p" ".control" "run" "set wr_singlescale" "set wr_vecnames" "set numdgt=12" \
         "let c1node = v(xcore.xlpf.$c1node)" \
         "wrdata $name.txt v(xcore.ref) v(dtcout) v(div) v(vctrl) c1node" "rusage" ".endc" ".end"]
     return [join $body \n]
 }
 
 # ---- all-transistor run ----------------------------------------------------------------------
-proc xtor_deck {name band warm vctrl vc1 edges stop vvp c1node} {
+proc xtor_deck {name band vctrl vc1 edges stop vvp c1node} {
     set body [list [deck_head "all-transistor loop $name"] [full_lines $band $vvp] \
         [expr {[llength $edges] ? [reference_lines $edges] : [idle_reference_lines]}] \
-        ".ic v(vctrl)=$vctrl v(xcore.xlpf.$c1node)=$vc1 [kick] [warm_ic $warm]" \
+        ".ic v(vctrl)=$vctrl v(xcore.xlpf.$c1node)=$vc1" \
         ".save v(xcore.ref) v(dtcout) v(div) v(tankp) v(tankn) v(p3) v(p2) v(p1) v(p0) v(vctrl) v(xcore.xlpf.$c1node) i(vsupply)" \
         ".tran 4p $stop" ".control" "run" "set wr_singlescale" "set wr_vecnames" "set numdgt=12" \
         "let c1node = v(xcore.xlpf.$c1node)" "let isupply = i(vsupply)" \
@@ -505,16 +481,28 @@ proc xtor_deck {name band warm vctrl vc1 edges stop vvp c1node} {
     return [join $body \n]
 }
 
-# First divided edge and first DTC edge of a run with the reference held.
+# First two divided edges and DTC edges of a run with the reference held.
 proc first_edges {table} {
     global vdd
     set t [measure::column $table time]
     set div [measure::crossings $t [measure::column $table v(div)] [expr {0.5 * $vdd}] rise]
     set fb [measure::crossings $t [measure::column $table v(dtcout)] [expr {0.5 * $vdd}] rise]
-    if {[llength $div] < 1 || [llength $fb] < 1} {
-        fail "no divided or DTC edge in the run with the reference held"
+    if {[llength $div] < 2 || [llength $fb] < 2} {
+        fail "fewer than two divided or DTC edges in the run with the reference held"
     }
-    return [list [lindex $div 0] [lindex $fb 0]]
+    return [concat [lrange $div 0 1] [lrange $fb 0 1]]
+}
+
+# Reference grid for a run whose first two edges were found with the
+# reference held. The second edge gives the DTC's delay in place (its first
+# edge after the operating point is late, because the DAC was never
+# precharged); the grid is where the first edge would have been.
+proc nominal_first {first code0 code1 lsb} {
+    lassign $first div0 div1 fb0 fb1
+    set t0 [expr {$fb1 - $div1 - $code1 * $lsb}]
+    note [format "DTC delay in place %.2f ps at code 0, first edge late by %.2f ps" \
+        [expr {$t0 * 1e12}] [expr {($fb0 - $div0 - $t0 - $code0 * $lsb) * 1e12}]]
+    return [expr {$div0 + $t0 + $code0 * $lsb}]
 }
 
 # Divider moduli chosen by the logic: p as it stands 3 ns after each divided
@@ -538,21 +526,19 @@ proc chosen_moduli {table div_edges} {
 # loop bench
 # ============================================================================
 proc loop_bench {} {
-    global work vdd tref tvco fch frac nint phase0 settle_cycles xtor_cycles hold_limit tank_cm lockband
+    global work vdd tref tvco fch frac nint phase0 settle_cycles xtor_cycles hold_limit lockband
 
     lassign [filter_caps] c1 c2 c1node
     note [format "filter: C1 %.1f pF on %s, C2 %.2f pF" [expr {$c1 * 1e12}] $c1node [expr {$c2 * 1e12}]]
 
     # oscillator and DTC at this corner
-    set tank_cm [tank_common_mode]
     set band [coarse_band]
-    lassign [dtc_gain] lsb t0 g
+    lassign [dtc_gain] lsb t0 g buffer
     set gain [expr {round($g * 64)}]
     set vvp [compile_accumulator 0 $gain]
     set vlock ""
     for {set attempt 0} {$attempt < 3} {incr attempt} {
-        set warm [warm_state $band]
-        lassign [oscillator_fit $band $warm] voltages freqs
+        lassign [oscillator_fit $band] voltages freqs
         set fit [measure::fit_quadratic $voltages $freqs]
         if {![catch {measure::solve_fit $fit $fch {*}$lockband} vlock]} break
         note "band $band has no lock point in $lockband V"
@@ -565,11 +551,11 @@ proc loop_bench {} {
 
     # settling run: first edges with the reference held, then the run with
     # the divided edges late by phase0
-    set stop [expr {3.3 * $tref}]
+    set stop [expr {3.6 * $tref}]
     simulate settle_first [settle_deck settle_first $vlock $fit 0 {} $stop $vvp $c1node]
-    lassign [first_edges [measure::read_table [file join $work settle_first.txt]]] div0 fb0
-    set nominal [expr {$div0 + $t0}]
-    set edges [reference_edges [expr {$fb0 + $phase0}] $nominal 0.0 $settle_cycles]
+    set first [first_edges [measure::read_table [file join $work settle_first.txt]]]
+    set nominal [nominal_first $first 0 [expr {round($g * $frac)}] $lsb]
+    set edges [reference_edges [expr {[lindex $first 2] + $phase0}] $nominal 0.0 $settle_cycles $buffer]
     set stop [expr {[lindex $edges end] + 0.5 * $tref}]
     simulate settle [settle_deck settle $vlock $fit [expr {-$phase0}] $edges $stop $vvp $c1node]
     set table [measure::read_table [file join $work settle.txt]]
@@ -594,27 +580,16 @@ proc loop_bench {} {
     note [format "settling run: lock point %.2f ps, within 10 ps from cycle %d, end vctrl %.4f V, C1 %.4f V" \
         [expr {$lock * 1e12}] [expr {$settled_at + 1}] $vctrl_end $vc1_end]
 
-    # all-transistor run: find the first edges with the reference held, and
-    # trim the preset control voltage by the oscillator's measured error
+    # all-transistor run: find the first edges with the reference held
     set vvp [compile_accumulator $preset $gain]
     set code0 [expr {min(511, round($g * $preset / 65536.0))}]
-    for {set attempt 0} {$attempt < 2} {incr attempt} {
-        simulate xtor_first [xtor_deck xtor_first $band $warm $vctrl_end $vc1_end {} 12e-9 $vvp $c1node]
-        set table [measure::read_table [file join $work xtor_first.txt]]
-        lassign [first_edges $table] div0 fb0
-        set f_osc [tank_frequency_window $table 3e-9 $div0]
-        set error [expr {($f_osc - $fch) / $fch}]
-        note [format "held run: oscillator %.6f GHz (%.1f ppm from the channel) at vctrl %.5f V" \
-            [expr {$f_osc / 1e9}] [expr {$error * 1e6}] $vctrl_end]
-        if {abs($error) < 20e-6} break
-        set shift [expr {-($f_osc - $fch) / $kvco}]
-        set vctrl_end [expr {$vctrl_end + $shift}]
-        set vc1_end [expr {$vc1_end + $shift}]
-    }
-    set nominal [expr {$div0 + $t0 + $code0 * $lsb}]
-    set edges [reference_edges $fb0 $nominal $lock $xtor_cycles]
+    simulate xtor_first [xtor_deck xtor_first $band $vctrl_end $vc1_end {} 20e-9 $vvp $c1node]
+    set first [first_edges [measure::read_table [file join $work xtor_first.txt]]]
+    set code1 [expr {min(511, round($g * fmod($preset / 65536.0 + $frac, 1.0)))}]
+    set nominal [nominal_first $first $code0 $code1 $lsb]
+    set edges [reference_edges [lindex $first 2] $nominal $lock $xtor_cycles $buffer]
     set stop [expr {[lindex $edges end] + 0.5 * $tref}]
-    simulate xtor [xtor_deck xtor $band $warm $vctrl_end $vc1_end $edges $stop $vvp $c1node]
+    simulate xtor [xtor_deck xtor $band $vctrl_end $vc1_end $edges $stop $vvp $c1node]
 
     set table [measure::read_table [file join $work xtor.txt]]
     set t [measure::column $table time]

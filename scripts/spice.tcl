@@ -77,7 +77,7 @@ proc spice::run {dir deck log} {
     set text [read $fh]
     close $fh
     if {$status} { return 1 }
-    if {[regexp -line {^(Error|.*simulation interrupted|.*Timestep too small)} $text]} { return 1 }
+    if {[regexp -line {^(Error|.*simulation interrupted|.*Timestep too small|.*Unable to open input file)} $text]} { return 1 }
     return 0
 }
 

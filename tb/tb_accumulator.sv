@@ -83,6 +83,7 @@ module tb_accumulator;
         longint count;
         longint first;
         longint carry;
+        longint previous;
         real    error;
         real    worst;
 
@@ -110,6 +111,15 @@ module tb_accumulator;
             // values for edge k, held since edge k-1
             check_known($sformatf("%s edge %0d", name, k));
             check(residue == acc, $sformatf("%s edge %0d: residue %0d, expected %0d", name, k, residue, acc));
+            // the code holds edge k-1's value until the falling edge, then
+            // follows
+            if (k > 1) begin
+                check(code == expected_code(g, previous),
+                      $sformatf("%s edge %0d: code %0d moved before the falling edge", name, k, code));
+                @(negedge clk);
+                #(PERIOD / 8);
+                check_known($sformatf("%s edge %0d, falling", name, k));
+            end
             check(code == expected_code(g, acc),
                   $sformatf("%s edge %0d: code %0d, expected %0d", name, k, code, expected_code(g, acc)));
             count += 16 + p;
@@ -127,6 +137,7 @@ module tb_accumulator;
             #(PERIOD / 4);
 
             // reference for edge k+1
+            previous = acc;
             acc   = acc + frac;
             carry = acc / ONE;
             acc   = acc % ONE;

@@ -4,6 +4,99 @@ K {}
 V {}
 S {}
 E {}
+T {W 2u: drives the 18 um trim driver} 260 50 0 0 0.2 0.2 {}
+T {W 4u: PMOS twice the NMOS} 680 50 0 0 0.2 0.2 {}
+T {W 4u: falling edge unused} 1100 50 0 0 0.2 0.2 {}
+T {W 14u: 0.4 ps per switched unit} 1520 50 0 0 0.2 0.2 {}
+T {1 units of 2.3 fF, bit 0} 1940 50 0 0 0.2 0.2 {}
+T {1 units: halves the switched step} 2360 50 0 0 0.2 0.2 {}
+T {1 x 0.5u: on resistance well below the driver} 260 230 0 0 0.2 0.2 {}
+T {2 units of 2.3 fF, bit 1} 680 230 0 0 0.2 0.2 {}
+T {2 units: halves the switched step} 1100 230 0 0 0.2 0.2 {}
+T {2 x 0.5u: on resistance well below the driver} 1520 230 0 0 0.2 0.2 {}
+T {4 units of 2.3 fF, bit 2} 1940 230 0 0 0.2 0.2 {}
+T {4 units: halves the switched step} 2360 230 0 0 0.2 0.2 {}
+T {4 x 0.5u: on resistance well below the driver} 260 410 0 0 0.2 0.2 {}
+T {8 units of 2.3 fF, bit 3} 680 410 0 0 0.2 0.2 {}
+T {8 units: halves the switched step} 1100 410 0 0 0.2 0.2 {}
+T {8 x 0.5u: on resistance well below the driver} 1520 410 0 0 0.2 0.2 {}
+T {16 units of 2.3 fF, bit 4} 1940 410 0 0 0.2 0.2 {}
+T {16 units: halves the switched step} 2360 410 0 0 0.2 0.2 {}
+T {16 x 0.5u: on resistance well below the driver} 260 590 0 0 0.2 0.2 {}
+T {32 units of 2.3 fF, bit 5} 680 590 0 0 0.2 0.2 {}
+T {32 units: halves the switched step} 1100 590 0 0 0.2 0.2 {}
+T {32 x 0.5u: on resistance well below the driver} 1520 590 0 0 0.2 0.2 {}
+T {W 2u: sharpens the slow trim-node edge} 1940 590 0 0 0.2 0.2 {}
+T {W 4u: PMOS twice the NMOS} 2360 590 0 0 0.2 0.2 {}
+T {W 4u: drives the latch clock} 260 770 0 0 0.2 0.2 {}
+T {W 8u: about 20 ps into 20 fF} 680 770 0 0 0.2 0.2 {}
+T {wire load estimate, 20 um} 1100 770 0 0 0.2 0.2 {}
+T {wire load estimate, 20 um} 1520 770 0 0 0.2 0.2 {}
+T {W 2u: matches the clock path} 1940 770 0 0 0.2 0.2 {}
+T {W 4u: matches the clock path} 2360 770 0 0 0.2 0.2 {}
+T {W 4u: matches the clock path} 260 950 0 0 0.2 0.2 {}
+T {W 14u: matches the clock path} 680 950 0 0 0.2 0.2 {}
+T {replica of bit 0} 1100 950 0 0 0.2 0.2 {}
+T {replica of bit 0} 1520 950 0 0 0.2 0.2 {}
+T {replica switch, code 32} 1940 950 0 0 0.2 0.2 {}
+T {replica of bit 1} 2360 950 0 0 0.2 0.2 {}
+T {replica of bit 1} 260 1130 0 0 0.2 0.2 {}
+T {replica switch, code 32} 680 1130 0 0 0.2 0.2 {}
+T {replica of bit 2} 1100 1130 0 0 0.2 0.2 {}
+T {replica of bit 2} 1520 1130 0 0 0.2 0.2 {}
+T {replica switch, code 32} 1940 1130 0 0 0.2 0.2 {}
+T {replica of bit 3} 2360 1130 0 0 0.2 0.2 {}
+T {replica of bit 3} 260 1310 0 0 0.2 0.2 {}
+T {replica switch, code 32} 680 1310 0 0 0.2 0.2 {}
+T {replica of bit 4} 1100 1310 0 0 0.2 0.2 {}
+T {replica of bit 4} 1520 1310 0 0 0.2 0.2 {}
+T {replica switch, code 32} 1940 1310 0 0 0.2 0.2 {}
+T {replica of bit 5} 2360 1310 0 0 0.2 0.2 {}
+T {replica of bit 5} 260 1490 0 0 0.2 0.2 {}
+T {replica switch, code 32} 680 1490 0 0 0.2 0.2 {}
+T {W 2u: matches the clock path} 1100 1490 0 0 0.2 0.2 {}
+T {W 4u: matches the clock path} 1520 1490 0 0 0.2 0.2 {}
+T {W 4u: matches the clock path} 1940 1490 0 0 0.2 0.2 {}
+T {W 8u: matches the clock path} 2360 1490 0 0 0.2 0.2 {}
+T {wire load estimate, 20 um} 260 1670 0 0 0.2 0.2 {}
+T {wire load estimate, 20 um} 680 1670 0 0 0.2 0.2 {}
+T {dummy of the tail gate} 1100 1670 0 0 0.2 0.2 {}
+T {dummy of the precharge gates} 1520 1670 0 0 0.2 0.2 {}
+T {6.0 k: upper leg of the threshold divider} 1940 1670 0 0 0.2 0.2 {}
+T {24.0 k: lower leg of the threshold divider} 2360 1670 0 0 0.2 0.2 {}
+T {54 fF: holds vref against kickback} 260 1850 0 0 0.2 0.2 {}
+T {W 8u: tail, fast regeneration} 680 1850 0 0 0.2 0.2 {}
+T {W 4u: input pair} 1100 1850 0 0 0.2 0.2 {}
+T {W 4u: input pair} 1520 1850 0 0 0.2 0.2 {}
+T {W 2u: cross-coupled NMOS} 1940 1850 0 0 0.2 0.2 {}
+T {W 2u: cross-coupled NMOS} 2360 1850 0 0 0.2 0.2 {}
+T {W 1u: cross-coupled PMOS} 260 2030 0 0 0.2 0.2 {}
+T {W 1u: cross-coupled PMOS} 680 2030 0 0 0.2 0.2 {}
+T {W 1u: precharge} 1100 2030 0 0 0.2 0.2 {}
+T {W 1u: precharge} 1520 2030 0 0 0.2 0.2 {}
+T {W 0.5u: precharge of the inner node} 1940 2030 0 0 0.2 0.2 {}
+T {W 0.5u: precharge of the inner node} 2360 2030 0 0 0.2 0.2 {}
+T {wire load estimate, 6 um} 260 2210 0 0 0.2 0.2 {}
+T {wire load estimate, 6 um} 680 2210 0 0 0.2 0.2 {}
+T {W 1u: same load on both latch outputs} 1100 2210 0 0 0.2 0.2 {}
+T {W 2u: PMOS twice the NMOS} 1520 2210 0 0 0.2 0.2 {}
+T {W 1u: same load on both latch outputs} 1940 2210 0 0 0.2 0.2 {}
+T {W 2u: PMOS twice the NMOS} 2360 2210 0 0 0.2 0.2 {}
+T {W 1u: NOR, q side} 260 2390 0 0 0.2 0.2 {}
+T {W 1u: NOR, q side} 680 2390 0 0 0.2 0.2 {}
+T {W 2u: NOR, q side} 1100 2390 0 0 0.2 0.2 {}
+T {W 2u: NOR, q side} 1520 2390 0 0 0.2 0.2 {}
+T {W 1u: NOR, inverted side} 1940 2390 0 0 0.2 0.2 {}
+T {W 1u: NOR, inverted side} 2360 2390 0 0 0.2 0.2 {}
+T {W 2u: NOR, inverted side} 260 2570 0 0 0.2 0.2 {}
+T {W 2u: NOR, inverted side} 680 2570 0 0 0.2 0.2 {}
+T {W 0.5u: light load on the latch} 1100 2570 0 0 0.2 0.2 {}
+T {W 1u: PMOS twice the NMOS} 1520 2570 0 0 0.2 0.2 {}
+T {dummy, balances the latch} 1940 2570 0 0 0.2 0.2 {}
+T {dummy, balances the latch} 2360 2570 0 0 0.2 0.2 {}
+T {W 2u: drives a flop input and wire} 260 2750 0 0 0.2 0.2 {}
+T {W 1u: drives a flop input and wire} 680 2750 0 0 0.2 0.2 {}
+T {wire load estimate, 15 um} 1100 2750 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -280 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -260 0 0 {name=p3 lab=d}
@@ -407,96 +500,3 @@ C {lab_pin.sym} 640 2800 0 0 {name=l302 lab=vss}
 C {capa.sym} 1040 2800 0 0 {name=CW7 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1040 2770 0 0 {name=l303 lab=q}
 C {lab_pin.sym} 1040 2830 0 0 {name=l304 lab=vss}
-T {W 2u: drives the 18 um trim driver} 260 50 0 0 0.2 0.2 {}
-T {W 4u: PMOS twice the NMOS} 680 50 0 0 0.2 0.2 {}
-T {W 4u: falling edge unused} 1100 50 0 0 0.2 0.2 {}
-T {W 14u: 0.4 ps per switched unit} 1520 50 0 0 0.2 0.2 {}
-T {1 units of 2.3 fF, bit 0} 1940 50 0 0 0.2 0.2 {}
-T {1 units: halves the switched step} 2360 50 0 0 0.2 0.2 {}
-T {1 x 0.5u: on resistance well below the driver} 260 230 0 0 0.2 0.2 {}
-T {2 units of 2.3 fF, bit 1} 680 230 0 0 0.2 0.2 {}
-T {2 units: halves the switched step} 1100 230 0 0 0.2 0.2 {}
-T {2 x 0.5u: on resistance well below the driver} 1520 230 0 0 0.2 0.2 {}
-T {4 units of 2.3 fF, bit 2} 1940 230 0 0 0.2 0.2 {}
-T {4 units: halves the switched step} 2360 230 0 0 0.2 0.2 {}
-T {4 x 0.5u: on resistance well below the driver} 260 410 0 0 0.2 0.2 {}
-T {8 units of 2.3 fF, bit 3} 680 410 0 0 0.2 0.2 {}
-T {8 units: halves the switched step} 1100 410 0 0 0.2 0.2 {}
-T {8 x 0.5u: on resistance well below the driver} 1520 410 0 0 0.2 0.2 {}
-T {16 units of 2.3 fF, bit 4} 1940 410 0 0 0.2 0.2 {}
-T {16 units: halves the switched step} 2360 410 0 0 0.2 0.2 {}
-T {16 x 0.5u: on resistance well below the driver} 260 590 0 0 0.2 0.2 {}
-T {32 units of 2.3 fF, bit 5} 680 590 0 0 0.2 0.2 {}
-T {32 units: halves the switched step} 1100 590 0 0 0.2 0.2 {}
-T {32 x 0.5u: on resistance well below the driver} 1520 590 0 0 0.2 0.2 {}
-T {W 2u: sharpens the slow trim-node edge} 1940 590 0 0 0.2 0.2 {}
-T {W 4u: PMOS twice the NMOS} 2360 590 0 0 0.2 0.2 {}
-T {W 4u: drives the latch clock} 260 770 0 0 0.2 0.2 {}
-T {W 8u: about 20 ps into 20 fF} 680 770 0 0 0.2 0.2 {}
-T {wire load estimate, 20 um} 1100 770 0 0 0.2 0.2 {}
-T {wire load estimate, 20 um} 1520 770 0 0 0.2 0.2 {}
-T {W 2u: matches the clock path} 1940 770 0 0 0.2 0.2 {}
-T {W 4u: matches the clock path} 2360 770 0 0 0.2 0.2 {}
-T {W 4u: matches the clock path} 260 950 0 0 0.2 0.2 {}
-T {W 14u: matches the clock path} 680 950 0 0 0.2 0.2 {}
-T {replica of bit 0} 1100 950 0 0 0.2 0.2 {}
-T {replica of bit 0} 1520 950 0 0 0.2 0.2 {}
-T {replica switch, code 32} 1940 950 0 0 0.2 0.2 {}
-T {replica of bit 1} 2360 950 0 0 0.2 0.2 {}
-T {replica of bit 1} 260 1130 0 0 0.2 0.2 {}
-T {replica switch, code 32} 680 1130 0 0 0.2 0.2 {}
-T {replica of bit 2} 1100 1130 0 0 0.2 0.2 {}
-T {replica of bit 2} 1520 1130 0 0 0.2 0.2 {}
-T {replica switch, code 32} 1940 1130 0 0 0.2 0.2 {}
-T {replica of bit 3} 2360 1130 0 0 0.2 0.2 {}
-T {replica of bit 3} 260 1310 0 0 0.2 0.2 {}
-T {replica switch, code 32} 680 1310 0 0 0.2 0.2 {}
-T {replica of bit 4} 1100 1310 0 0 0.2 0.2 {}
-T {replica of bit 4} 1520 1310 0 0 0.2 0.2 {}
-T {replica switch, code 32} 1940 1310 0 0 0.2 0.2 {}
-T {replica of bit 5} 2360 1310 0 0 0.2 0.2 {}
-T {replica of bit 5} 260 1490 0 0 0.2 0.2 {}
-T {replica switch, code 32} 680 1490 0 0 0.2 0.2 {}
-T {W 2u: matches the clock path} 1100 1490 0 0 0.2 0.2 {}
-T {W 4u: matches the clock path} 1520 1490 0 0 0.2 0.2 {}
-T {W 4u: matches the clock path} 1940 1490 0 0 0.2 0.2 {}
-T {W 8u: matches the clock path} 2360 1490 0 0 0.2 0.2 {}
-T {wire load estimate, 20 um} 260 1670 0 0 0.2 0.2 {}
-T {wire load estimate, 20 um} 680 1670 0 0 0.2 0.2 {}
-T {dummy of the tail gate} 1100 1670 0 0 0.2 0.2 {}
-T {dummy of the precharge gates} 1520 1670 0 0 0.2 0.2 {}
-T {6.0 k: upper leg of the threshold divider} 1940 1670 0 0 0.2 0.2 {}
-T {24.0 k: lower leg of the threshold divider} 2360 1670 0 0 0.2 0.2 {}
-T {54 fF: holds vref against kickback} 260 1850 0 0 0.2 0.2 {}
-T {W 8u: tail, fast regeneration} 680 1850 0 0 0.2 0.2 {}
-T {W 4u: input pair} 1100 1850 0 0 0.2 0.2 {}
-T {W 4u: input pair} 1520 1850 0 0 0.2 0.2 {}
-T {W 2u: cross-coupled NMOS} 1940 1850 0 0 0.2 0.2 {}
-T {W 2u: cross-coupled NMOS} 2360 1850 0 0 0.2 0.2 {}
-T {W 1u: cross-coupled PMOS} 260 2030 0 0 0.2 0.2 {}
-T {W 1u: cross-coupled PMOS} 680 2030 0 0 0.2 0.2 {}
-T {W 1u: precharge} 1100 2030 0 0 0.2 0.2 {}
-T {W 1u: precharge} 1520 2030 0 0 0.2 0.2 {}
-T {W 0.5u: precharge of the inner node} 1940 2030 0 0 0.2 0.2 {}
-T {W 0.5u: precharge of the inner node} 2360 2030 0 0 0.2 0.2 {}
-T {wire load estimate, 6 um} 260 2210 0 0 0.2 0.2 {}
-T {wire load estimate, 6 um} 680 2210 0 0 0.2 0.2 {}
-T {W 1u: same load on both latch outputs} 1100 2210 0 0 0.2 0.2 {}
-T {W 2u: PMOS twice the NMOS} 1520 2210 0 0 0.2 0.2 {}
-T {W 1u: same load on both latch outputs} 1940 2210 0 0 0.2 0.2 {}
-T {W 2u: PMOS twice the NMOS} 2360 2210 0 0 0.2 0.2 {}
-T {W 1u: NOR, q side} 260 2390 0 0 0.2 0.2 {}
-T {W 1u: NOR, q side} 680 2390 0 0 0.2 0.2 {}
-T {W 2u: NOR, q side} 1100 2390 0 0 0.2 0.2 {}
-T {W 2u: NOR, q side} 1520 2390 0 0 0.2 0.2 {}
-T {W 1u: NOR, inverted side} 1940 2390 0 0 0.2 0.2 {}
-T {W 1u: NOR, inverted side} 2360 2390 0 0 0.2 0.2 {}
-T {W 2u: NOR, inverted side} 260 2570 0 0 0.2 0.2 {}
-T {W 2u: NOR, inverted side} 680 2570 0 0 0.2 0.2 {}
-T {W 0.5u: light load on the latch} 1100 2570 0 0 0.2 0.2 {}
-T {W 1u: PMOS twice the NMOS} 1520 2570 0 0 0.2 0.2 {}
-T {dummy, balances the latch} 1940 2570 0 0 0.2 0.2 {}
-T {dummy, balances the latch} 2360 2570 0 0 0.2 0.2 {}
-T {W 2u: drives a flop input and wire} 260 2750 0 0 0.2 0.2 {}
-T {W 1u: drives a flop input and wire} 680 2750 0 0 0.2 0.2 {}
-T {wire load estimate, 15 um} 1100 2750 0 0 0.2 0.2 {}

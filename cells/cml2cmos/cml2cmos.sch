@@ -4,6 +4,31 @@ K {}
 V {}
 S {}
 E {}
+T {W 2u: threshold low in the amplifier swing, duty near 50 %} 2760 90 0 0 0.2 0.2 {}
+T {W 2u: as MP1N} 240 290 0 0 0.2 0.2 {}
+T {W 2u: as MN1P} 600 290 0 0 0.2 0.2 {}
+T {W 2u: equal to the NMOS for a low threshold} 960 290 0 0 0.2 0.2 {}
+T {W 2u: restores full swing} 1320 290 0 0 0.2 0.2 {}
+T {W 4u: twice the NMOS for equal edges} 1680 290 0 0 0.2 0.2 {}
+T {W 2u: as MN2P} 2040 290 0 0 0.2 0.2 {}
+T {W 4u: twice the NMOS for equal edges} 2400 290 0 0 0.2 0.2 {}
+T {W 0.5u: weak cross-coupling aligns both sides} 2760 290 0 0 0.2 0.2 {}
+T {W 1u: twice the NMOS for equal edges} 240 490 0 0 0.2 0.2 {}
+T {W 0.5u: as MN3P} 600 490 0 0 0.2 0.2 {}
+T {W 1u: twice the NMOS for equal edges} 960 490 0 0 0.2 0.2 {}
+T {W 3u: drives the first CMOS cell} 1320 490 0 0 0.2 0.2 {}
+T {W 6u: twice the NMOS for equal edges} 1680 490 0 0 0.2 0.2 {}
+T {wire load estimate, 30 um} 2040 490 0 0 0.2 0.2 {}
+T {W 2u L 0.5u: about 0.2 mA from vdd, no bias pin} 240 690 0 0 0.2 0.2 {}
+T {W 2u: DC-coupled pair, no drift with the 2/3 pattern} 600 690 0 0 0.2 0.2 {}
+T {W 2u: as MIP1} 960 690 0 0 0.2 0.2 {}
+T {W 2u: mirror load, single-ended output} 1320 690 0 0 0.2 0.2 {}
+T {W 2u: as MLP1} 1680 690 0 0 0.2 0.2 {}
+T {W 2u L 0.5u: as MTP} 240 890 0 0 0.2 0.2 {}
+T {W 2u: mirrored copy for the other phase} 600 890 0 0 0.2 0.2 {}
+T {W 2u: as MIN1} 960 890 0 0 0.2 0.2 {}
+T {W 2u: as MLP1} 1320 890 0 0 0.2 0.2 {}
+T {W 2u: as MLP1} 1680 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2720 100 0 0 {name=MN1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 300 0 0 {name=MP1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 300 0 0 {name=MN1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -132,28 +157,3 @@ C {iopin.sym} -200 -380 0 0 {name=p2 lab=vss}
 C {ipin.sym} -200 -360 0 0 {name=p3 lab=inp}
 C {ipin.sym} -200 -340 0 0 {name=p4 lab=inn}
 C {opin.sym} -200 -320 0 0 {name=p5 lab=out}
-T {W 2u: threshold low in the amplifier swing, duty near 50 %} 2760 90 0 0 0.2 0.2 {}
-T {W 2u: as MP1N} 240 290 0 0 0.2 0.2 {}
-T {W 2u: as MN1P} 600 290 0 0 0.2 0.2 {}
-T {W 2u: equal to the NMOS for a low threshold} 960 290 0 0 0.2 0.2 {}
-T {W 2u: restores full swing} 1320 290 0 0 0.2 0.2 {}
-T {W 4u: twice the NMOS for equal edges} 1680 290 0 0 0.2 0.2 {}
-T {W 2u: as MN2P} 2040 290 0 0 0.2 0.2 {}
-T {W 4u: twice the NMOS for equal edges} 2400 290 0 0 0.2 0.2 {}
-T {W 0.5u: weak cross-coupling aligns both sides} 2760 290 0 0 0.2 0.2 {}
-T {W 1u: twice the NMOS for equal edges} 240 490 0 0 0.2 0.2 {}
-T {W 0.5u: as MN3P} 600 490 0 0 0.2 0.2 {}
-T {W 1u: twice the NMOS for equal edges} 960 490 0 0 0.2 0.2 {}
-T {W 3u: drives the first CMOS cell} 1320 490 0 0 0.2 0.2 {}
-T {W 6u: twice the NMOS for equal edges} 1680 490 0 0 0.2 0.2 {}
-T {wire load estimate, 30 um} 2040 490 0 0 0.2 0.2 {}
-T {W 2u L 0.5u: about 0.2 mA from vdd, no bias pin} 240 690 0 0 0.2 0.2 {}
-T {W 2u: DC-coupled pair, no drift with the 2/3 pattern} 600 690 0 0 0.2 0.2 {}
-T {W 2u: as MIP1} 960 690 0 0 0.2 0.2 {}
-T {W 2u: mirror load, single-ended output} 1320 690 0 0 0.2 0.2 {}
-T {W 2u: as MLP1} 1680 690 0 0 0.2 0.2 {}
-T {W 2u L 0.5u: as MTP} 240 890 0 0 0.2 0.2 {}
-T {W 2u: mirrored copy for the other phase} 600 890 0 0 0.2 0.2 {}
-T {W 2u: as MIN1} 960 890 0 0 0.2 0.2 {}
-T {W 2u: as MLP1} 1320 890 0 0 0.2 0.2 {}
-T {W 2u: as MLP1} 1680 890 0 0 0.2 0.2 {}

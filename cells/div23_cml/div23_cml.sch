@@ -4,6 +4,97 @@ K {}
 V {}
 S {}
 E {}
+T {W 4u L 0.5u: 50 uA diode near 0.55 V} 240 90 0 0 0.2 0.2 {}
+T {wire load estimate, 40 um} 600 90 0 0 0.2 0.2 {}
+T {L 9.6u: clock bias 0.8 vdd, tail above 0.18 V at slow} 960 90 0 0 0.2 0.2 {}
+T {L 38.5u: 20 kOhm, clock gates at 0.8 V} 1320 90 0 0 0.2 0.2 {}
+T {600 fF: holds the clock bias against kickback} 1680 90 0 0 0.2 0.2 {}
+T {73 fF: lower tank load, 0.3 V at the clock gates} 2040 90 0 0 0.2 0.2 {}
+T {73 fF: lower tank load, 0.3 V at the clock gates} 2400 90 0 0 0.2 0.2 {}
+T {20 kOhm: input corner near 80 MHz} 2760 90 0 0 0.2 0.2 {}
+T {20 kOhm: as RIP} 240 290 0 0 0.2 0.2 {}
+T {wire load estimate, 50 um} 600 290 0 0 0.2 0.2 {}
+T {wire load estimate, 50 um} 960 290 0 0 0.2 0.2 {}
+T {m 8: 0.4 mA per latch} 1320 290 0 0 0.2 0.2 {}
+T {W 5u: keeps the tail node above 0.25 V} 1680 290 0 0 0.2 0.2 {}
+T {W 5u: as the track device} 2040 290 0 0 0.2 0.2 {}
+T {W 4u: loop gain near 3 in hold} 2400 290 0 0 0.2 0.2 {}
+T {W 4u: as MXam1} 2760 290 0 0 0.2 0.2 {}
+T {L 4u: about 1 kOhm, 0.4 V swing at 0.4 mA} 240 490 0 0 0.2 0.2 {}
+T {L 4u: about 1 kOhm, 0.4 V swing at 0.4 mA} 600 490 0 0 0.2 0.2 {}
+T {W 4u: data pair} 960 490 0 0 0.2 0.2 {}
+T {W 4u: data pair} 1320 490 0 0 0.2 0.2 {}
+T {W 12u: three times the pair so B wins against outn} 1680 490 0 0 0.2 0.2 {}
+T {m 8: 0.4 mA per latch} 2040 490 0 0 0.2 0.2 {}
+T {W 5u: keeps the tail node above 0.25 V} 2400 490 0 0 0.2 0.2 {}
+T {W 5u: as the track device} 2760 490 0 0 0.2 0.2 {}
+T {W 4u: loop gain near 3 in hold} 240 690 0 0 0.2 0.2 {}
+T {W 4u: as MXas1} 600 690 0 0 0.2 0.2 {}
+T {L 4u: about 1 kOhm, 0.4 V swing at 0.4 mA} 960 690 0 0 0.2 0.2 {}
+T {L 4u: about 1 kOhm, 0.4 V swing at 0.4 mA} 1320 690 0 0 0.2 0.2 {}
+T {W 4u: data pair} 1680 690 0 0 0.2 0.2 {}
+T {W 4u: data pair} 2040 690 0 0 0.2 0.2 {}
+T {m 8: 0.4 mA per latch} 2400 690 0 0 0.2 0.2 {}
+T {W 5u: keeps the tail node above 0.25 V} 2760 690 0 0 0.2 0.2 {}
+T {W 5u: as the track device} 240 890 0 0 0.2 0.2 {}
+T {W 4u: loop gain near 3 in hold} 600 890 0 0 0.2 0.2 {}
+T {W 4u: as MXbm1} 960 890 0 0 0.2 0.2 {}
+T {L 4u: about 1 kOhm, 0.4 V swing at 0.4 mA} 1320 890 0 0 0.2 0.2 {}
+T {L 4u: about 1 kOhm, 0.4 V swing at 0.4 mA} 1680 890 0 0 0.2 0.2 {}
+T {W 4u: CMOS-driven switch, 20 mV drop} 2040 890 0 0 0.2 0.2 {}
+T {W 4u: data pair} 2400 890 0 0 0.2 0.2 {}
+T {W 4u: data pair} 2760 890 0 0 0.2 0.2 {}
+T {W 4u: forces B low when disabled} 240 1090 0 0 0.2 0.2 {}
+T {m 8: 0.4 mA per latch} 600 1090 0 0 0.2 0.2 {}
+T {W 5u: keeps the tail node above 0.25 V} 960 1090 0 0 0.2 0.2 {}
+T {W 5u: as the track device} 1320 1090 0 0 0.2 0.2 {}
+T {W 4u: loop gain near 3 in hold} 1680 1090 0 0 0.2 0.2 {}
+T {W 4u: as MXbs1} 2040 1090 0 0 0.2 0.2 {}
+T {L 4u: about 1 kOhm, 0.4 V swing at 0.4 mA} 2400 1090 0 0 0.2 0.2 {}
+T {L 4u: about 1 kOhm, 0.4 V swing at 0.4 mA} 2760 1090 0 0 0.2 0.2 {}
+T {W 4u: data pair} 240 1290 0 0 0.2 0.2 {}
+T {W 4u: data pair} 600 1290 0 0 0.2 0.2 {}
+T {m 4: 0.2 mA per mod latch} 960 1290 0 0 0.2 0.2 {}
+T {W 3u: keeps the tail node above 0.25 V} 1320 1290 0 0 0.2 0.2 {}
+T {W 3u: as the track device} 1680 1290 0 0 0.2 0.2 {}
+T {W 4u: loop gain near 3 in hold} 2040 1290 0 0 0.2 0.2 {}
+T {W 4u: as MXmm1} 2400 1290 0 0 0.2 0.2 {}
+T {L 4u: about 1 kOhm, 0.2 V swing at 0.2 mA} 2760 1290 0 0 0.2 0.2 {}
+T {L 4u: about 1 kOhm, 0.2 V swing at 0.2 mA} 240 1490 0 0 0.2 0.2 {}
+T {W 4u: CMOS-driven switch} 600 1490 0 0 0.2 0.2 {}
+T {W 4u: data pair} 960 1490 0 0 0.2 0.2 {}
+T {W 4u: data pair} 1320 1490 0 0 0.2 0.2 {}
+T {W 4u: forces M low without modin} 1680 1490 0 0 0.2 0.2 {}
+T {m 4: 0.2 mA per mod latch} 2040 1490 0 0 0.2 0.2 {}
+T {W 3u: keeps the tail node above 0.25 V} 2400 1490 0 0 0.2 0.2 {}
+T {W 3u: as the track device} 2760 1490 0 0 0.2 0.2 {}
+T {W 4u: loop gain near 3 in hold} 240 1690 0 0 0.2 0.2 {}
+T {W 4u: as MXms1} 600 1690 0 0 0.2 0.2 {}
+T {L 4u: about 1 kOhm, 0.2 V swing at 0.2 mA} 960 1690 0 0 0.2 0.2 {}
+T {L 4u: about 1 kOhm, 0.2 V swing at 0.2 mA} 1320 1690 0 0 0.2 0.2 {}
+T {W 4u: data pair} 1680 1690 0 0 0.2 0.2 {}
+T {W 4u: data pair} 2040 1690 0 0 0.2 0.2 {}
+T {W 1u: NAND pull-up} 2400 1690 0 0 0.2 0.2 {}
+T {W 1u: NAND pull-up} 2760 1690 0 0 0.2 0.2 {}
+T {W 1u: series pair, twice a unit NMOS} 240 1890 0 0 0.2 0.2 {}
+T {W 1u: as MNE1} 600 1890 0 0 0.2 0.2 {}
+T {W 1u: drives one switch gate} 960 1890 0 0 0.2 0.2 {}
+T {W 2u: twice the NMOS for equal edges} 1320 1890 0 0 0.2 0.2 {}
+T {W 1u: drives one switch gate} 1680 1890 0 0 0.2 0.2 {}
+T {W 2u: twice the NMOS for equal edges} 2040 1890 0 0 0.2 0.2 {}
+T {m 2: 100 uA for the mod converter} 2400 1890 0 0 0.2 0.2 {}
+T {W 1u: input pair} 2760 1890 0 0 0.2 0.2 {}
+T {W 1u: input pair} 240 2090 0 0 0.2 0.2 {}
+T {W 1u: diode load} 600 2090 0 0 0.2 0.2 {}
+T {W 1u: diode load} 960 2090 0 0 0.2 0.2 {}
+T {W 1u: copies the M side} 1320 2090 0 0 0.2 0.2 {}
+T {W 1u: pulls level high for M low} 1680 2090 0 0 0.2 0.2 {}
+T {W 0.5u: diode of the pull-down mirror} 2040 2090 0 0 0.2 0.2 {}
+T {W 0.5u: pulls level low for M high} 2400 2090 0 0 0.2 0.2 {}
+T {W 0.5u: small load only} 2760 2090 0 0 0.2 0.2 {}
+T {W 1u: twice the NMOS for equal edges} 240 2290 0 0 0.2 0.2 {}
+T {wire load estimate, 60 um} 600 2290 0 0 0.2 0.2 {}
+T {wire load estimate, 60 um} 960 2290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MNB l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {capa.sym} 560 100 0 0 {name=CW1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/rppd.sym} 920 100 0 0 {name=RBT w=0.5u l=9.6u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -421,94 +512,3 @@ C {opin.sym} -200 -280 0 0 {name=p7 lab=modout}
 C {opin.sym} -200 -260 0 0 {name=p8 lab=outp}
 C {opin.sym} -200 -240 0 0 {name=p9 lab=outn}
 C {ipin.sym} -200 -220 0 0 {name=p10 lab=ibias}
-T {W 4u L 0.5u: 50 uA diode near 0.55 V} 240 90 0 0 0.2 0.2 {}
-T {wire load estimate, 40 um} 600 90 0 0 0.2 0.2 {}
-T {L 9.6u: clock bias 0.8 vdd, tail above 0.18 V at slow} 960 90 0 0 0.2 0.2 {}
-T {L 38.5u: 20 kOhm, clock gates at 0.8 V} 1320 90 0 0 0.2 0.2 {}
-T {600 fF: holds the clock bias against kickback} 1680 90 0 0 0.2 0.2 {}
-T {73 fF: lower tank load, 0.3 V at the clock gates} 2040 90 0 0 0.2 0.2 {}
-T {73 fF: lower tank load, 0.3 V at the clock gates} 2400 90 0 0 0.2 0.2 {}
-T {20 kOhm: input corner near 80 MHz} 2760 90 0 0 0.2 0.2 {}
-T {20 kOhm: as RIP} 240 290 0 0 0.2 0.2 {}
-T {wire load estimate, 50 um} 600 290 0 0 0.2 0.2 {}
-T {wire load estimate, 50 um} 960 290 0 0 0.2 0.2 {}
-T {m 8: 0.4 mA per latch} 1320 290 0 0 0.2 0.2 {}
-T {W 5u: keeps the tail node above 0.25 V} 1680 290 0 0 0.2 0.2 {}
-T {W 5u: as the track device} 2040 290 0 0 0.2 0.2 {}
-T {W 4u: loop gain near 3 in hold} 2400 290 0 0 0.2 0.2 {}
-T {W 4u: as MXam1} 2760 290 0 0 0.2 0.2 {}
-T {L 4u: about 1 kOhm, 0.4 V swing at 0.4 mA} 240 490 0 0 0.2 0.2 {}
-T {L 4u: about 1 kOhm, 0.4 V swing at 0.4 mA} 600 490 0 0 0.2 0.2 {}
-T {W 4u: data pair} 960 490 0 0 0.2 0.2 {}
-T {W 4u: data pair} 1320 490 0 0 0.2 0.2 {}
-T {W 12u: three times the pair so B wins against outn} 1680 490 0 0 0.2 0.2 {}
-T {m 8: 0.4 mA per latch} 2040 490 0 0 0.2 0.2 {}
-T {W 5u: keeps the tail node above 0.25 V} 2400 490 0 0 0.2 0.2 {}
-T {W 5u: as the track device} 2760 490 0 0 0.2 0.2 {}
-T {W 4u: loop gain near 3 in hold} 240 690 0 0 0.2 0.2 {}
-T {W 4u: as MXas1} 600 690 0 0 0.2 0.2 {}
-T {L 4u: about 1 kOhm, 0.4 V swing at 0.4 mA} 960 690 0 0 0.2 0.2 {}
-T {L 4u: about 1 kOhm, 0.4 V swing at 0.4 mA} 1320 690 0 0 0.2 0.2 {}
-T {W 4u: data pair} 1680 690 0 0 0.2 0.2 {}
-T {W 4u: data pair} 2040 690 0 0 0.2 0.2 {}
-T {m 8: 0.4 mA per latch} 2400 690 0 0 0.2 0.2 {}
-T {W 5u: keeps the tail node above 0.25 V} 2760 690 0 0 0.2 0.2 {}
-T {W 5u: as the track device} 240 890 0 0 0.2 0.2 {}
-T {W 4u: loop gain near 3 in hold} 600 890 0 0 0.2 0.2 {}
-T {W 4u: as MXbm1} 960 890 0 0 0.2 0.2 {}
-T {L 4u: about 1 kOhm, 0.4 V swing at 0.4 mA} 1320 890 0 0 0.2 0.2 {}
-T {L 4u: about 1 kOhm, 0.4 V swing at 0.4 mA} 1680 890 0 0 0.2 0.2 {}
-T {W 4u: CMOS-driven switch, 20 mV drop} 2040 890 0 0 0.2 0.2 {}
-T {W 4u: data pair} 2400 890 0 0 0.2 0.2 {}
-T {W 4u: data pair} 2760 890 0 0 0.2 0.2 {}
-T {W 4u: forces B low when disabled} 240 1090 0 0 0.2 0.2 {}
-T {m 8: 0.4 mA per latch} 600 1090 0 0 0.2 0.2 {}
-T {W 5u: keeps the tail node above 0.25 V} 960 1090 0 0 0.2 0.2 {}
-T {W 5u: as the track device} 1320 1090 0 0 0.2 0.2 {}
-T {W 4u: loop gain near 3 in hold} 1680 1090 0 0 0.2 0.2 {}
-T {W 4u: as MXbs1} 2040 1090 0 0 0.2 0.2 {}
-T {L 4u: about 1 kOhm, 0.4 V swing at 0.4 mA} 2400 1090 0 0 0.2 0.2 {}
-T {L 4u: about 1 kOhm, 0.4 V swing at 0.4 mA} 2760 1090 0 0 0.2 0.2 {}
-T {W 4u: data pair} 240 1290 0 0 0.2 0.2 {}
-T {W 4u: data pair} 600 1290 0 0 0.2 0.2 {}
-T {m 4: 0.2 mA per mod latch} 960 1290 0 0 0.2 0.2 {}
-T {W 3u: keeps the tail node above 0.25 V} 1320 1290 0 0 0.2 0.2 {}
-T {W 3u: as the track device} 1680 1290 0 0 0.2 0.2 {}
-T {W 4u: loop gain near 3 in hold} 2040 1290 0 0 0.2 0.2 {}
-T {W 4u: as MXmm1} 2400 1290 0 0 0.2 0.2 {}
-T {L 4u: about 1 kOhm, 0.2 V swing at 0.2 mA} 2760 1290 0 0 0.2 0.2 {}
-T {L 4u: about 1 kOhm, 0.2 V swing at 0.2 mA} 240 1490 0 0 0.2 0.2 {}
-T {W 4u: CMOS-driven switch} 600 1490 0 0 0.2 0.2 {}
-T {W 4u: data pair} 960 1490 0 0 0.2 0.2 {}
-T {W 4u: data pair} 1320 1490 0 0 0.2 0.2 {}
-T {W 4u: forces M low without modin} 1680 1490 0 0 0.2 0.2 {}
-T {m 4: 0.2 mA per mod latch} 2040 1490 0 0 0.2 0.2 {}
-T {W 3u: keeps the tail node above 0.25 V} 2400 1490 0 0 0.2 0.2 {}
-T {W 3u: as the track device} 2760 1490 0 0 0.2 0.2 {}
-T {W 4u: loop gain near 3 in hold} 240 1690 0 0 0.2 0.2 {}
-T {W 4u: as MXms1} 600 1690 0 0 0.2 0.2 {}
-T {L 4u: about 1 kOhm, 0.2 V swing at 0.2 mA} 960 1690 0 0 0.2 0.2 {}
-T {L 4u: about 1 kOhm, 0.2 V swing at 0.2 mA} 1320 1690 0 0 0.2 0.2 {}
-T {W 4u: data pair} 1680 1690 0 0 0.2 0.2 {}
-T {W 4u: data pair} 2040 1690 0 0 0.2 0.2 {}
-T {W 1u: NAND pull-up} 2400 1690 0 0 0.2 0.2 {}
-T {W 1u: NAND pull-up} 2760 1690 0 0 0.2 0.2 {}
-T {W 1u: series pair, twice a unit NMOS} 240 1890 0 0 0.2 0.2 {}
-T {W 1u: as MNE1} 600 1890 0 0 0.2 0.2 {}
-T {W 1u: drives one switch gate} 960 1890 0 0 0.2 0.2 {}
-T {W 2u: twice the NMOS for equal edges} 1320 1890 0 0 0.2 0.2 {}
-T {W 1u: drives one switch gate} 1680 1890 0 0 0.2 0.2 {}
-T {W 2u: twice the NMOS for equal edges} 2040 1890 0 0 0.2 0.2 {}
-T {m 2: 100 uA for the mod converter} 2400 1890 0 0 0.2 0.2 {}
-T {W 1u: input pair} 2760 1890 0 0 0.2 0.2 {}
-T {W 1u: input pair} 240 2090 0 0 0.2 0.2 {}
-T {W 1u: diode load} 600 2090 0 0 0.2 0.2 {}
-T {W 1u: diode load} 960 2090 0 0 0.2 0.2 {}
-T {W 1u: copies the M side} 1320 2090 0 0 0.2 0.2 {}
-T {W 1u: pulls level high for M low} 1680 2090 0 0 0.2 0.2 {}
-T {W 0.5u: diode of the pull-down mirror} 2040 2090 0 0 0.2 0.2 {}
-T {W 0.5u: pulls level low for M high} 2400 2090 0 0 0.2 0.2 {}
-T {W 0.5u: small load only} 2760 2090 0 0 0.2 0.2 {}
-T {W 1u: twice the NMOS for equal edges} 240 2290 0 0 0.2 0.2 {}
-T {wire load estimate, 60 um} 600 2290 0 0 0.2 0.2 {}
-T {wire load estimate, 60 um} 960 2290 0 0 0.2 0.2 {}

@@ -4,6 +4,57 @@ K {}
 V {}
 S {}
 E {}
+T {W 0.5u: falling-edge clock for the mod flop} 240 90 0 0 0.2 0.2 {}
+T {W 1u: twice the NMOS for equal edges} 600 90 0 0 0.2 0.2 {}
+T {W 2u: three PMOS in series charge x in half a period} 960 90 0 0 0.2 0.2 {}
+T {W 2u: as MPA1} 1320 90 0 0 0.2 0.2 {}
+T {W 2u: as MPA1} 1680 90 0 0 0.2 0.2 {}
+T {W 0.5u: NOR pull-down} 2040 90 0 0 0.2 0.2 {}
+T {W 0.5u: NOR pull-down} 2400 90 0 0 0.2 0.2 {}
+T {W 1u: precharge} 2760 90 0 0 0.2 0.2 {}
+T {W 1u: evaluate} 240 290 0 0 0.2 0.2 {}
+T {W 1u: evaluate} 600 290 0 0 0.2 0.2 {}
+T {W 1.5u: output stage pull-up} 960 290 0 0 0.2 0.2 {}
+T {W 1u: output stage pull-down} 1320 290 0 0 0.2 0.2 {}
+T {W 1u: output stage pull-down} 1680 290 0 0 0.2 0.2 {}
+T {W 0.5u: feeds B, M and the output stage} 2040 290 0 0 0.2 0.2 {}
+T {W 1u: twice the NMOS for equal edges} 2400 290 0 0 0.2 0.2 {}
+T {W 1.5u: drives the next cell clock} 2760 290 0 0 0.2 0.2 {}
+T {W 3u: twice the NMOS for equal edges} 240 490 0 0 0.2 0.2 {}
+T {W 1u: NAND pull-up} 600 490 0 0 0.2 0.2 {}
+T {W 1u: NAND pull-up} 960 490 0 0 0.2 0.2 {}
+T {W 1u: series pair} 1320 490 0 0 0.2 0.2 {}
+T {W 1u: series pair} 1680 490 0 0 0.2 0.2 {}
+T {W 2u: three PMOS in series charge x in half a period} 2040 490 0 0 0.2 0.2 {}
+T {W 2u: as MPB1} 2400 490 0 0 0.2 0.2 {}
+T {W 2u: as MPB1} 2760 490 0 0 0.2 0.2 {}
+T {W 0.5u: NOR pull-down} 240 690 0 0 0.2 0.2 {}
+T {W 0.5u: NOR pull-down} 600 690 0 0 0.2 0.2 {}
+T {W 1u: precharge} 960 690 0 0 0.2 0.2 {}
+T {W 1u: evaluate} 1320 690 0 0 0.2 0.2 {}
+T {W 1u: evaluate} 1680 690 0 0 0.2 0.2 {}
+T {W 1.5u: output stage pull-up} 2040 690 0 0 0.2 0.2 {}
+T {W 1u: output stage pull-down} 2400 690 0 0 0.2 0.2 {}
+T {W 1u: output stage pull-down} 2760 690 0 0 0.2 0.2 {}
+T {W 0.5u: slow path} 240 890 0 0 0.2 0.2 {}
+T {W 1u: twice the NMOS for equal edges} 600 890 0 0 0.2 0.2 {}
+T {W 2u: three PMOS in series charge x in half a period} 960 890 0 0 0.2 0.2 {}
+T {W 2u: as MPM1} 1320 890 0 0 0.2 0.2 {}
+T {W 2u: as MPM1} 1680 890 0 0 0.2 0.2 {}
+T {W 0.5u: NOR pull-down} 2040 890 0 0 0.2 0.2 {}
+T {W 0.5u: NOR pull-down} 2400 890 0 0 0.2 0.2 {}
+T {W 1u: precharge} 2760 890 0 0 0.2 0.2 {}
+T {W 1u: evaluate} 240 1090 0 0 0.2 0.2 {}
+T {W 1u: evaluate} 600 1090 0 0 0.2 0.2 {}
+T {W 1.5u: output stage pull-up} 960 1090 0 0 0.2 0.2 {}
+T {W 1u: output stage pull-down} 1320 1090 0 0 0.2 0.2 {}
+T {W 1u: output stage pull-down} 1680 1090 0 0 0.2 0.2 {}
+T {W 0.5u: isolates the dynamic node} 2040 1090 0 0 0.2 0.2 {}
+T {W 1u: twice the NMOS for equal edges} 2400 1090 0 0 0.2 0.2 {}
+T {W 1u: drives the previous cell and a kit buffer} 2760 1090 0 0 0.2 0.2 {}
+T {W 2u: twice the NMOS for equal edges} 240 1290 0 0 0.2 0.2 {}
+T {wire load estimate, 30 um} 600 1290 0 0 0.2 0.2 {}
+T {wire load estimate, 15 um} 960 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MNCK l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 100 0 0 {name=MPCK l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 920 100 0 0 {name=MPA1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -262,54 +313,3 @@ C {ipin.sym} -200 -340 0 0 {name=p4 lab=p}
 C {ipin.sym} -200 -320 0 0 {name=p5 lab=modin}
 C {opin.sym} -200 -300 0 0 {name=p6 lab=modout}
 C {opin.sym} -200 -280 0 0 {name=p7 lab=out}
-T {W 0.5u: falling-edge clock for the mod flop} 240 90 0 0 0.2 0.2 {}
-T {W 1u: twice the NMOS for equal edges} 600 90 0 0 0.2 0.2 {}
-T {W 2u: three PMOS in series charge x in half a period} 960 90 0 0 0.2 0.2 {}
-T {W 2u: as MPA1} 1320 90 0 0 0.2 0.2 {}
-T {W 2u: as MPA1} 1680 90 0 0 0.2 0.2 {}
-T {W 0.5u: NOR pull-down} 2040 90 0 0 0.2 0.2 {}
-T {W 0.5u: NOR pull-down} 2400 90 0 0 0.2 0.2 {}
-T {W 1u: precharge} 2760 90 0 0 0.2 0.2 {}
-T {W 1u: evaluate} 240 290 0 0 0.2 0.2 {}
-T {W 1u: evaluate} 600 290 0 0 0.2 0.2 {}
-T {W 1.5u: output stage pull-up} 960 290 0 0 0.2 0.2 {}
-T {W 1u: output stage pull-down} 1320 290 0 0 0.2 0.2 {}
-T {W 1u: output stage pull-down} 1680 290 0 0 0.2 0.2 {}
-T {W 0.5u: feeds B, M and the output stage} 2040 290 0 0 0.2 0.2 {}
-T {W 1u: twice the NMOS for equal edges} 2400 290 0 0 0.2 0.2 {}
-T {W 1.5u: drives the next cell clock} 2760 290 0 0 0.2 0.2 {}
-T {W 3u: twice the NMOS for equal edges} 240 490 0 0 0.2 0.2 {}
-T {W 1u: NAND pull-up} 600 490 0 0 0.2 0.2 {}
-T {W 1u: NAND pull-up} 960 490 0 0 0.2 0.2 {}
-T {W 1u: series pair} 1320 490 0 0 0.2 0.2 {}
-T {W 1u: series pair} 1680 490 0 0 0.2 0.2 {}
-T {W 2u: three PMOS in series charge x in half a period} 2040 490 0 0 0.2 0.2 {}
-T {W 2u: as MPB1} 2400 490 0 0 0.2 0.2 {}
-T {W 2u: as MPB1} 2760 490 0 0 0.2 0.2 {}
-T {W 0.5u: NOR pull-down} 240 690 0 0 0.2 0.2 {}
-T {W 0.5u: NOR pull-down} 600 690 0 0 0.2 0.2 {}
-T {W 1u: precharge} 960 690 0 0 0.2 0.2 {}
-T {W 1u: evaluate} 1320 690 0 0 0.2 0.2 {}
-T {W 1u: evaluate} 1680 690 0 0 0.2 0.2 {}
-T {W 1.5u: output stage pull-up} 2040 690 0 0 0.2 0.2 {}
-T {W 1u: output stage pull-down} 2400 690 0 0 0.2 0.2 {}
-T {W 1u: output stage pull-down} 2760 690 0 0 0.2 0.2 {}
-T {W 0.5u: slow path} 240 890 0 0 0.2 0.2 {}
-T {W 1u: twice the NMOS for equal edges} 600 890 0 0 0.2 0.2 {}
-T {W 2u: three PMOS in series charge x in half a period} 960 890 0 0 0.2 0.2 {}
-T {W 2u: as MPM1} 1320 890 0 0 0.2 0.2 {}
-T {W 2u: as MPM1} 1680 890 0 0 0.2 0.2 {}
-T {W 0.5u: NOR pull-down} 2040 890 0 0 0.2 0.2 {}
-T {W 0.5u: NOR pull-down} 2400 890 0 0 0.2 0.2 {}
-T {W 1u: precharge} 2760 890 0 0 0.2 0.2 {}
-T {W 1u: evaluate} 240 1090 0 0 0.2 0.2 {}
-T {W 1u: evaluate} 600 1090 0 0 0.2 0.2 {}
-T {W 1.5u: output stage pull-up} 960 1090 0 0 0.2 0.2 {}
-T {W 1u: output stage pull-down} 1320 1090 0 0 0.2 0.2 {}
-T {W 1u: output stage pull-down} 1680 1090 0 0 0.2 0.2 {}
-T {W 0.5u: isolates the dynamic node} 2040 1090 0 0 0.2 0.2 {}
-T {W 1u: twice the NMOS for equal edges} 2400 1090 0 0 0.2 0.2 {}
-T {W 1u: drives the previous cell and a kit buffer} 2760 1090 0 0 0.2 0.2 {}
-T {W 2u: twice the NMOS for equal edges} 240 1290 0 0 0.2 0.2 {}
-T {wire load estimate, 30 um} 600 1290 0 0 0.2 0.2 {}
-T {wire load estimate, 15 um} 960 1290 0 0 0.2 0.2 {}

@@ -4,6 +4,53 @@ K {}
 V {}
 S {}
 E {}
+T {2 x 2u/0.5u: diode for 50 uA, about 0.5 V} 260 50 0 0 0.2 0.2 {}
+T {64 x 2u/0.5u: 1.6 mA tail} 680 50 0 0 0.2 0.2 {}
+T {54 fF: blocks the tank common mode} 1100 50 0 0 0.2 0.2 {}
+T {54 fF: blocks the tank common mode} 1520 50 0 0 0.2 0.2 {}
+T {21 k: gate bias, RC 1.5 ns} 1940 50 0 0 0.2 0.2 {}
+T {21 k: gate bias, RC 1.5 ns} 2360 50 0 0 0.2 0.2 {}
+T {7.3 k: upper leg, vg near 0.9 V} 260 230 0 0 0.2 0.2 {}
+T {21 k: lower leg, vg near 0.9 V} 680 230 0 0 0.2 0.2 {}
+T {96 fF: quiet gate bias} 1100 230 0 0 0.2 0.2 {}
+T {2 x 6u: switches fully at 0.3 V per side} 1520 230 0 0 0.2 0.2 {}
+T {2 x 6u: switches fully at 0.3 V per side} 1940 230 0 0 0.2 0.2 {}
+T {820 ohm: load, 0.5 V swing} 2360 230 0 0 0.2 0.2 {}
+T {820 ohm: load, 0.5 V swing} 260 410 0 0 0.2 0.2 {}
+T {wire load estimate, 15 um} 680 410 0 0 0.2 0.2 {}
+T {wire load estimate, 15 um} 1100 410 0 0 0.2 0.2 {}
+T {65 fF: 4 x the inverter gate} 1520 410 0 0 0.2 0.2 {}
+T {65 fF: 4 x the inverter gate} 1940 410 0 0 0.2 0.2 {}
+T {21 k: holds the input at the trip point} 2360 410 0 0 0.2 0.2 {}
+T {21 k: holds the input at the trip point} 260 590 0 0 0.2 0.2 {}
+T {W 3u: first stage} 680 590 0 0 0.2 0.2 {}
+T {W 6u: equal rise and fall} 1100 590 0 0 0.2 0.2 {}
+T {W 8u: fanout 2.5} 1520 590 0 0 0.2 0.2 {}
+T {W 16u: equal rise and fall} 1940 590 0 0 0.2 0.2 {}
+T {W 16u: fanout 2.5} 2360 590 0 0 0.2 0.2 {}
+T {W 40u: equal rise and fall} 260 770 0 0 0.2 0.2 {}
+T {W 44u: 200 fF in 30 ps} 680 770 0 0 0.2 0.2 {}
+T {W 88u: 200 fF in 30 ps} 1100 770 0 0 0.2 0.2 {}
+T {wire load estimate, 15 um} 1520 770 0 0 0.2 0.2 {}
+T {wire load estimate, 50 um} 1940 770 0 0 0.2 0.2 {}
+T {W 3u: first stage} 2360 770 0 0 0.2 0.2 {}
+T {W 6u: equal rise and fall} 260 950 0 0 0.2 0.2 {}
+T {W 8u: fanout 2.5} 680 950 0 0 0.2 0.2 {}
+T {W 16u: equal rise and fall} 1100 950 0 0 0.2 0.2 {}
+T {W 16u: fanout 2.5} 1520 950 0 0 0.2 0.2 {}
+T {W 40u: equal rise and fall} 1940 950 0 0 0.2 0.2 {}
+T {W 44u: 200 fF in 30 ps} 2360 950 0 0 0.2 0.2 {}
+T {W 88u: 200 fF in 30 ps} 260 1130 0 0 0.2 0.2 {}
+T {wire load estimate, 15 um} 680 1130 0 0 0.2 0.2 {}
+T {wire load estimate, 50 um} 1100 1130 0 0 0.2 0.2 {}
+T {W 2u: a quarter of stage 2, pulls the pair together} 1520 1130 0 0 0.2 0.2 {}
+T {W 4u: PMOS twice the NMOS} 1940 1130 0 0 0.2 0.2 {}
+T {W 2u: a quarter of stage 2, pulls the pair together} 2360 1130 0 0 0.2 0.2 {}
+T {W 4u: PMOS twice the NMOS} 260 1310 0 0 0.2 0.2 {}
+T {W 4u: holds the drive inputs complementary} 680 1310 0 0 0.2 0.2 {}
+T {W 8u: PMOS twice the NMOS} 1100 1310 0 0 0.2 0.2 {}
+T {W 4u: holds the drive inputs complementary} 1520 1310 0 0 0.2 0.2 {}
+T {W 8u: PMOS twice the NMOS} 1940 1310 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -280 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -260 0 0 {name=p3 lab=inp}
@@ -208,50 +255,3 @@ C {lab_pin.sym} 1900 1390 0 0 {name=l147 lab=dp}
 C {lab_pin.sym} 1860 1360 0 0 {name=l148 lab=dn}
 C {lab_pin.sym} 1900 1330 0 0 {name=l149 lab=vdd}
 C {lab_pin.sym} 1900 1360 0 0 {name=l150 lab=vdd}
-T {2 x 2u/0.5u: diode for 50 uA, about 0.5 V} 260 50 0 0 0.2 0.2 {}
-T {64 x 2u/0.5u: 1.6 mA tail} 680 50 0 0 0.2 0.2 {}
-T {54 fF: blocks the tank common mode} 1100 50 0 0 0.2 0.2 {}
-T {54 fF: blocks the tank common mode} 1520 50 0 0 0.2 0.2 {}
-T {21 k: gate bias, RC 1.5 ns} 1940 50 0 0 0.2 0.2 {}
-T {21 k: gate bias, RC 1.5 ns} 2360 50 0 0 0.2 0.2 {}
-T {7.3 k: upper leg, vg near 0.9 V} 260 230 0 0 0.2 0.2 {}
-T {21 k: lower leg, vg near 0.9 V} 680 230 0 0 0.2 0.2 {}
-T {96 fF: quiet gate bias} 1100 230 0 0 0.2 0.2 {}
-T {2 x 6u: switches fully at 0.3 V per side} 1520 230 0 0 0.2 0.2 {}
-T {2 x 6u: switches fully at 0.3 V per side} 1940 230 0 0 0.2 0.2 {}
-T {820 ohm: load, 0.5 V swing} 2360 230 0 0 0.2 0.2 {}
-T {820 ohm: load, 0.5 V swing} 260 410 0 0 0.2 0.2 {}
-T {wire load estimate, 15 um} 680 410 0 0 0.2 0.2 {}
-T {wire load estimate, 15 um} 1100 410 0 0 0.2 0.2 {}
-T {65 fF: 4 x the inverter gate} 1520 410 0 0 0.2 0.2 {}
-T {65 fF: 4 x the inverter gate} 1940 410 0 0 0.2 0.2 {}
-T {21 k: holds the input at the trip point} 2360 410 0 0 0.2 0.2 {}
-T {21 k: holds the input at the trip point} 260 590 0 0 0.2 0.2 {}
-T {W 3u: first stage} 680 590 0 0 0.2 0.2 {}
-T {W 6u: equal rise and fall} 1100 590 0 0 0.2 0.2 {}
-T {W 8u: fanout 2.5} 1520 590 0 0 0.2 0.2 {}
-T {W 16u: equal rise and fall} 1940 590 0 0 0.2 0.2 {}
-T {W 16u: fanout 2.5} 2360 590 0 0 0.2 0.2 {}
-T {W 40u: equal rise and fall} 260 770 0 0 0.2 0.2 {}
-T {W 44u: 200 fF in 30 ps} 680 770 0 0 0.2 0.2 {}
-T {W 88u: 200 fF in 30 ps} 1100 770 0 0 0.2 0.2 {}
-T {wire load estimate, 15 um} 1520 770 0 0 0.2 0.2 {}
-T {wire load estimate, 50 um} 1940 770 0 0 0.2 0.2 {}
-T {W 3u: first stage} 2360 770 0 0 0.2 0.2 {}
-T {W 6u: equal rise and fall} 260 950 0 0 0.2 0.2 {}
-T {W 8u: fanout 2.5} 680 950 0 0 0.2 0.2 {}
-T {W 16u: equal rise and fall} 1100 950 0 0 0.2 0.2 {}
-T {W 16u: fanout 2.5} 1520 950 0 0 0.2 0.2 {}
-T {W 40u: equal rise and fall} 1940 950 0 0 0.2 0.2 {}
-T {W 44u: 200 fF in 30 ps} 2360 950 0 0 0.2 0.2 {}
-T {W 88u: 200 fF in 30 ps} 260 1130 0 0 0.2 0.2 {}
-T {wire load estimate, 15 um} 680 1130 0 0 0.2 0.2 {}
-T {wire load estimate, 50 um} 1100 1130 0 0 0.2 0.2 {}
-T {W 2u: a quarter of stage 2, pulls the pair together} 1520 1130 0 0 0.2 0.2 {}
-T {W 4u: PMOS twice the NMOS} 1940 1130 0 0 0.2 0.2 {}
-T {W 2u: a quarter of stage 2, pulls the pair together} 2360 1130 0 0 0.2 0.2 {}
-T {W 4u: PMOS twice the NMOS} 260 1310 0 0 0.2 0.2 {}
-T {W 4u: holds the drive inputs complementary} 680 1310 0 0 0.2 0.2 {}
-T {W 8u: PMOS twice the NMOS} 1100 1310 0 0 0.2 0.2 {}
-T {W 4u: holds the drive inputs complementary} 1520 1310 0 0 0.2 0.2 {}
-T {W 8u: PMOS twice the NMOS} 1940 1310 0 0 0.2 0.2 {}

@@ -66,22 +66,30 @@ pin and a kit buffer.
 ==========
 
 The figures below come from the schematic, with the deck ``benches/dtc.sp``
-and the bias cell feeding ``ibias``. They are listed with the corner of the run.
+run through ``signoff sim signoff/chargeramp.toml dtc --samples 0`` at each
+corner, the bias cell feeding ``ibias``, and ``scripts/dtc_post.tcl``.
 
-Only the typical corner has been run so far. Its delays were written with 1 ps
-steps above 1000 ps (see the note on lost digits), so the range and the LSB
-below are good to about 1 ps and 0.002 ps, and the INL of that run is not a
-result. The corrected deck has been checked on four codes only.
+=======================  =============  ===============  ===============
+Figure                   typ_1p20V_27C  slow_1p14V_125C  fast_1p26V_m40C
+=======================  =============  ===============  ===============
+range_ps                 367.07         492.65           282.16
+lsb_ps                   0.7183         0.9641           0.5522
+inl_ps                   1.127          2.048            0.877
+inl_harmonic_ps          0.581          1.086            0.495
+dnl_max_ps               0.178          0.966            0.668
+code 0 delay             865.4 ps       1176.3 ps        645.2 ps
+power                    1.25 mW        0.99 mW          1.56 mW
+CPU time                 about 710 s    799 s            about 710 s
+=======================  =============  ===============  ===============
 
-=======================  ==============  ===========================================
-Figure                   typ_1p20V_27C   Note
-=======================  ==============  ===========================================
-range_ps                 365             code 511 minus code 0, ±1 ps
-lsb_ps                   0.714           range / 511
-t0 (code 0 delay)        867 ps          from ``in`` at vdd/2 to ``out`` at vdd/2
-power                    1.25 mW         DTC supply alone, at the bench's 200 MHz
-ibias pin                0.515 V         with the bias cell
-CPU time                 664 s           one core, 25 ps maximum step
-=======================  ==============  ===========================================
+The INL at slow misses the 1.5 ps row, and the LSB at slow is above the
+0.90 ps budget. At every corner the INL is a smooth bow, largest at both ends
+and in the middle. In a 2 ps run at typical the closing slope of the two ramps
+at the crossing is 1.3 % steeper at code 0 than at code 511, which is enough
+for a bow of about 1 ps. The bow has not been corrected yet.
 
-The slow and fast corners and the mismatch samples have not been run.
+The DNL at typical comes from the step at code 256. At slow, code 12 reads
+about 0.95 ps early, and at fast codes 118, 134 and 168 read about 0.55 ps
+early, while the other steps scatter by a few hundredths of a picosecond. These
+single codes have not been checked against a finer time step, so the DNL at
+slow and fast is an upper bound. The mismatch samples have not been run.

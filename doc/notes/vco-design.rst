@@ -5,7 +5,7 @@ Oscillator (vco)
 ---------
 
 The oscillator is a cross-coupled pair of sg13_lv NMOS devices (160 um /
-0.13 um each) with their sources at ``vss``. A PMOS mirror feeds about 4 mA
+0.13 um each) with their sources at ``vss``. A PMOS mirror feeds about 5.2 mA
 from ``vdd`` into the centre tap of the coil through ``ct``, so the tank common
 mode sits near one Vgs (0.45 to 0.65 V). This keeps every thin-oxide device
 within 1.65 V with the swing added.
@@ -17,9 +17,10 @@ PMOS devices hold both bank nodes at ``ct``, and when it is on, small NMOS
 devices hold them at 0 V. A band bit high switches its capacitors out, so the
 frequency rises with the band code. The varactors (sg13_lv_nmos, rfmode=1)
 have source and drain at ``vctrl``. Their gates are coupled to the tank
-through 1.7 pF and biased at 0.87 vdd through 2.3 kOhm, which places the
-steepest part of their C-V curve inside the control window, so the frequency
-rises with ``vctrl``.
+through 0.86 pF and biased at ``vdd`` through 0.4 kOhm, which places the
+steep part of their C-V curve inside the control window, so the frequency
+rises with ``vctrl``. The low bias impedance lets the gates settle within
+about 1 ns of start-up (see ``vco-bias-settling.rst``).
 
 The coil is ``models/coil_pi.spice`` (``coil_pi p n ct vss``): 0.5 nH and
 1.41 ohm from each end to the centre tap (Q of 10 at 4.5 GHz) and 50 fF from
@@ -33,11 +34,11 @@ The ports, in subcircuit order, are listed below.
 =============  =========  ====================================================
 Port           Direction  Use
 =============  =========  ====================================================
-``vdd``        supply     1.2 V +-5 %, 4.5 mA at typical (3.7 to 5.5 mA)
+``vdd``        supply     1.2 V +-5 %, 4.8 mA at slow (tb_vco)
 ``vss``        supply     ground
 ``tankp``      inout      coil end, prescaler and output buffer inputs
 ``tankn``      inout      coil end, prescaler and output buffer inputs
-``ct``         output     coil centre tap, 4 mA DC
+``ct``         output     coil centre tap, about 4.4 mA DC at slow
 ``ibias``      input      50 uA from ``bias``, diode to ``vss`` (0.54 to 0.59 V)
 ``vctrl``      input      0.30 to 0.85 V, 0.94 pF inside, no DC current
 ``band[4:0]``  input      CMOS levels, static, high raises the frequency
@@ -56,24 +57,21 @@ through kit inverters (deck ``benches/vco.sp``, post-processed by
 Figure                 typ_1p20V    slow_1p14V   fast_1p26V
                        _27C         _125C        _m40C
 =====================  ===========  ===========  ===========
-f_low_ghz              4.160        4.037        4.286
-f_high_ghz             4.847        4.733        4.963
-overlap_min_mhz        50.9         41.6         59.7
-step_to_span_max       0.263        0.317        0.225
-kvco_mhz_per_v         162          145          175
-stress_max_v           1.39         1.29         1.50
-amplitude_max_v        0.89         0.79         0.97
-CPU time (s)           241          200          242
+f_low_ghz              4.182        4.064        4.312
+f_high_ghz             4.859        4.772        4.950
+overlap_min_mhz        61.6         66.4         49.0
+step_to_span_max       0.232        0.222        0.265
+kvco_mhz_per_v         204          240          116
+stress_max_v           1.51         1.42         1.60
+amplitude_max_v        0.84         0.73         0.93
+CPU time (s)           283          249          264
 =====================  ===========  ===========  ===========
 
-At typical the band step is 0.37 to 0.49 % and the span over the window is
-1.60 to 2.07 % per band. The bench runs each band for 2.7 ns at a fixed 5 ps
-step (44 steps per period at 4.5 GHz) and reads the frequency over periods 4
-to 10, corrected for the trapezoidal rule's phase error. Note that the
-varactor gate bias is still settling then: on band 16 at typical the
-frequency falls by about 3 MHz over the following 20 ns. The amplitude is the
-largest differential peak over the run, so it includes the start-up
-overshoot.
+The bench runs each band for 2.7 ns at a fixed 5 ps step (44 steps per
+period at 4.5 GHz) and reads the frequency over periods 4 to 10, corrected
+for the trapezoidal rule's phase error. Note that the frequency is not fully
+settled then (``vco-bias-settling.rst``). The amplitude is the largest
+differential peak over the run, so it includes the start-up overshoot.
 
 4. Start-up
 -----------
@@ -86,10 +84,12 @@ listed below.
 Figure                 typ_1p20V    slow_1p14V   fast_1p26V
                        _27C         _125C        _m40C
 =====================  ===========  ===========  ===========
-startup_time_ns        1.6          2.7          1.1
-amplitude_v (8-10 ns)  0.65         0.47         0.78
-vco_current_ma         4.52         3.69         5.54
+startup_growth_per_ns  (not run)    0.98         (not run)
+startup_time_ns        (not run)    2.4          (not run)
+amplitude_v (8-10 ns)  (not run)    0.50         (not run)
 =====================  ===========  ===========  ===========
 
-An AC run of the biased tank on that band at the slow corner gives a loop
-gain of about 1.5 (gm/2 of 9.5 mS against 6.3 mS).
+Before the bias change the slow corner gave a growth of 0.93 per ns, a
+start-up time of 2.7 ns and 0.47 V, and an AC run of the biased tank gave a
+loop gain of about 1.5 (gm/2 of 9.5 mS against 6.3 mS). The faster growth
+now shows a margin at least as large.

@@ -34,3 +34,6 @@ typical on band 16 the frequency read 1 to 2.5 ns after start-up lies about
 3 MHz above the value after 25 ns. This offset is common to every band, so it
 barely moves the overlap, the step ratio or Kvco, but it does bias the
 absolute band edges by that amount.
+
+The gate bias was later moved to ``vdd`` through 0.4 kOhm, which removes
+this drift (``vco-bias-settling.rst``).

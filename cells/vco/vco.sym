@@ -1,0 +1,33 @@
+v {xschem version=3.4.7 file_version=1.2}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+T {@symname} -31.5 -6 0 0 0.3 0.3 {}
+T {@name} 135 -62 0 0 0.2 0.2 {}
+P 4 5 130 -50 -130 -50 -130 50 130 50 130 -50 {}
+B 5 147.5 -42.5 152.5 -37.5 {name=vdd dir=inout}
+L 7 130 -40 150 -40 {}
+T {vdd} 125 -44 0 1 0.2 0.2 {}
+B 5 147.5 -22.5 152.5 -17.5 {name=vss dir=inout}
+L 7 130 -20 150 -20 {}
+T {vss} 125 -24 0 1 0.2 0.2 {}
+B 5 147.5 -2.5 152.5 2.5 {name=tankp dir=inout}
+L 7 130 0 150 0 {}
+T {tankp} 125 -4 0 1 0.2 0.2 {}
+B 5 147.5 17.5 152.5 22.5 {name=tankn dir=inout}
+L 7 130 20 150 20 {}
+T {tankn} 125 16 0 1 0.2 0.2 {}
+B 5 147.5 37.5 152.5 42.5 {name=ct dir=out}
+L 4 130 40 150 40 {}
+T {ct} 125 36 0 1 0.2 0.2 {}
+B 5 -152.5 -42.5 -147.5 -37.5 {name=ibias dir=in}
+L 4 -150 -40 -130 -40 {}
+T {ibias} -125 -44 0 0 0.2 0.2 {}
+B 5 -152.5 -22.5 -147.5 -17.5 {name=vctrl dir=in}
+L 4 -150 -20 -130 -20 {}
+T {vctrl} -125 -24 0 0 0.2 0.2 {}
+B 5 -152.5 -2.5 -147.5 2.5 {name=band[4:0] dir=in}
+L 4 -150 0 -130 0 {}
+T {band[4:0]} -125 -4 0 0 0.2 0.2 {}
+T {generated from vco.sch by make symbols} -130 -60 0 0 0.15 0.15 {}
