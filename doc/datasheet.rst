@@ -69,14 +69,227 @@ at each end. It stays outside every cell.
 3. Results
 ==========
 
-RESULTS_SECTION
+3.1 Loop
+--------
+
+The loop bench (``scripts/characterise.tcl loop``) measures the oscillator and
+the DTC at the corner, runs the settling run, and then ten reference cycles
+with every block on transistors, started in lock from the settling run's end
+state. Its figures at typical are listed below, from the schematic, on channel
+N = 30.25 (4.5375 GHz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - Largest phase error from the lock point, cycles 1 to 10
+     - LOOP_HELD
+     - all-transistor run
+   * - Divider count errors
+     - LOOP_COUNT
+     - all-transistor run
+   * - Pump sign errors
+     - LOOP_SIGN
+     - all-transistor run
+   * - Supply power, output buffer loaded
+     - LOOP_POWER
+     - all-transistor run
+   * - Lock point (static phase offset)
+     - LOOP_LOCK
+     - settling run
+   * - Settled within 10 ps of the lock point
+     - LOOP_SETTLED
+     - settling run (behavioural oscillator and dividers)
+   * - Oscillator gain at the lock point
+     - LOOP_KVCO
+     - oscillator fit on the rf part with its loads
+
+Phase errors of every cycle are printed in the bench's log and plotted in
+``doc/lock_transient.png``.
+
+3.2 Oscillator
+--------------
+
+The oscillator bench sweeps every band at both ends of the control window
+(0.30 and 0.85 V) with the prescaler, the output buffer and the bias cell on
+the tank. The table gives its figures from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_27C
+     - slow_1p14V_125C
+     - fast_1p26V_m40C
+     - Limit
+   * - Lowest frequency (GHz)
+     - 4.182
+     - 4.064
+     - 4.312
+     - at most 4.4
+   * - Highest frequency (GHz)
+     - 4.859
+     - 4.772
+     - 4.950
+     - at least 4.6
+   * - Smallest band overlap (MHz)
+     - 61.6
+     - 66.4
+     - 49.0
+     - at least 10
+   * - Largest band step over band span
+     - 0.232
+     - 0.222
+     - 0.265
+     - at most 1/3
+   * - Kvco at the lock point (MHz/V)
+     - 204
+     - 240
+     - 116
+     -
+   * - Largest terminal voltage of a tank device (V)
+     - 1.513
+     - 1.415
+     - 1.601
+     - at most 1.65
+
+3.3 DTC
+-------
+
+The DTC bench steps through all 512 codes in one transient. Its figures from
+the schematic are listed below; mismatch samples have not been run outside
+sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_27C
+     - slow_1p14V_125C
+     - fast_1p26V_m40C
+     - Limit
+   * - Range (ps)
+     - 367.07
+     - 492.65
+     - 282.16
+     - at least 240
+   * - LSB (ps)
+     - 0.7183
+     - 0.9641
+     - 0.5522
+     - under 2
+   * - INL after a least-squares line (ps)
+     - 1.127
+     - 2.048
+     - 0.877
+     - at most 1.5
+   * - Largest INL harmonic (ps)
+     - 0.581
+     - 1.086
+     - 0.495
+     - at most 0.45 (project row)
+
+3.4 Detector, pump, filter and bias
+-----------------------------------
+
+The blocks' own testbenches give the figures below at typical, from the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Testbench
+   * - PFD reset pulse (typ / slow / fast)
+     - 202 / 239 / 164 ps
+     - ``tb_pfd``
+   * - Pump up and down current, trim 4
+     - 223.4 and 222.8 uA
+     - ``tb_cp``
+   * - Pump mismatch over 0.30 to 0.85 V
+     - 1.89 %
+     - ``tb_cp``
+   * - Bias output current (typ / slow / fast)
+     - 50.5 / 42.5 / 59.6 uA
+     - ``tb_bias``
+   * - vctrl under hold, 5 us after power-up (typ / slow / fast)
+     - 0.055 / 0.223 / 0.009 mV from vmid
+     - ``hold_start``
+   * - vctrl change in 50 ns after the reference stops
+     - -515 mV
+     - ``ref_loss``
+
+With no reference edge the PFD holds DN and the pump is not stopped, so vctrl
+falls to about 0.05 V within 50 ns of a lost reference. That droop is stated
+here in place of a pump stop, and the sequencer must rerun band search after
+the reference returns.
+
 
 4. Benches and run time
 =======================
 
-RUNTIME_SECTION
+The table gives the CPU time of one run of each sign-off bench on one core,
+measured at typical on this machine while other runs shared it, against the
+plan's budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Budget
+     - Measured
+     - Time steps
+   * - ``vco``
+     - 3
+     - 3 min
+     - 4.7 min
+     - 4 ps fixed, about 55 a period
+   * - ``dtc``
+     - 3 + 24
+     - 1.5 min
+     - 12 to 13 min
+     - 25 ps with marks around each crossing, about 200 a code
+   * - ``loop``
+     - 3
+     - 15 min
+     - LOOP_CPU
+     - 4 ps in the all-transistor run, about LOOP_STEPS a period
+   * - ``hold_start``
+     - 3
+     -
+     - 3 s
+     -
+   * - ``ref_loss``
+     - 3
+     -
+     - 75 s
+     -
+
+The whole loop on transistors costs about 10 s of CPU per simulated ns (about
+5 ms of device evaluation an iteration, three iterations a step and a step of
+1.4 ps on average), so the 60-cycle run of the plan would take over an hour a
+corner. The loop bench uses the specification's two-run form in its place.
+
 
 5. Known limitations
 ====================
 
-LIMITS_SECTION
+The items below are open. Each stands in ``signoff/pending`` with its reason.
+
+- The phase-domain model, the ``blocks`` and ``spur`` benches, the logic
+  beyond the accumulator, its flow, the register map and the bring-up code are
+  not built.
+- The DTC's INL misses at the slow corner (2.05 ps), and its largest INL
+  harmonic is over 0.45 ps at every corner. The INL is a smooth bow from the
+  ramps' closing slope, which changes by 1.3 % over the code range.
+- The output buffer does not toggle at the slow corner, the prescaler fails at
+  5.5 GHz at the slow corner, and the first CMOS divider cell divides by 2 at
+  3.3 GHz there.
+- The bang-bang flop's trim covers 15.9 ps at the fast corner, short of
+  +-12 ps.
+- The loop rows at the slow and fast corners are not met yet.
+

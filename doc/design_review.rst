@@ -50,9 +50,10 @@ test or run that covers it. A finding whose test is not built yet says so.
      - B
      - Decision for edge k retimed on the falling reference edge, read at edge
        k+1 and paired with r_k; the DTC code for edge k is set at edge k-1.
-     - The code-at-edge-k-1 half is in the accumulator and its bench
-       (``tb_accumulator``) and runs in the loop bench. The LMS pairing test is
-       not built yet.
+     - The code for edge k is computed at edge k-1 and moved on that cycle's
+       falling edge, after the DTC has fired; the accumulator's bench
+       (``tb_accumulator``) checks both, and the loop bench runs it in
+       d_cosim. The LMS pairing test is not built yet.
    * - 5
      - LMS waits for a lock that the uncalibrated DTC prevents.
      - A

@@ -446,6 +446,14 @@ proc log_cycles {run errors lock} {
     }
 }
 
+# The PFD's flops are dynamic, and at the operating point their state nodes
+# can settle with UP asserted, which pumps vctrl up before the first edge.
+# Both flops start reset, as after any reference and feedback edge pair.
+proc pfd_reset_ic {} {
+    global vdd
+    return "v(xcore.xpfd.b_u)=$vdd v(xcore.xpfd.b_d)=$vdd"
+}
+
 # ---- settling run ------------------------------------------------------------------------------
 # Behavioural oscillator and dividers fitted at this corner, every other block
 # on transistors, from the preset codes and control voltage. With edges empty
@@ -460,7 +468,7 @@ proc settle_deck {name vlock fit phi0 edges stop vvp c1node} {
         "xosc vctrl div vdd 0 osc_div fref=$fref nratio=$nratio frac=$frac c0=$c0 c1=$c1 c2=$c2 phi0=$phi0 tfirst=$tfirst acc1=0" \
         [accumulator_lines $vvp div rst_n] [reset_lines] \
         [expr {[llength $edges] ? [reference_lines $edges] : [idle_reference_lines]}] \
-        ".ic v(vctrl)=$vlock v(xcore.xlpf.$c1node)=$vlock" \
+        ".ic v(vctrl)=$vlock v(xcore.xlpf.$c1node)=$vlock [pfd_reset_ic]" \
         ".save v(xcore.ref) v(dtcout) v(div) v(vctrl) v(xcore.xlpf.$c1node)" \
         ".tran 2p $stop 0 20p" ".control" "run" "set wr_singlescale" "set wr_vecnames" "set numdgt=12" \
         "let c1node = v(xcore.xlpf.$c1node)" \
@@ -472,7 +480,7 @@ proc settle_deck {name vlock fit phi0 edges stop vvp c1node} {
 proc xtor_deck {name band vctrl vc1 edges stop vvp c1node} {
     set body [list [deck_head "all-transistor loop $name"] [full_lines $band $vvp] \
         [expr {[llength $edges] ? [reference_lines $edges] : [idle_reference_lines]}] \
-        ".ic v(vctrl)=$vctrl v(xcore.xlpf.$c1node)=$vc1" \
+        ".ic v(vctrl)=$vctrl v(xcore.xlpf.$c1node)=$vc1 [pfd_reset_ic]" \
         ".save v(xcore.ref) v(dtcout) v(div) v(tankp) v(tankn) v(p3) v(p2) v(p1) v(p0) v(vctrl) v(xcore.xlpf.$c1node) i(vsupply)" \
         ".tran 4p $stop" ".control" "run" "set wr_singlescale" "set wr_vecnames" "set numdgt=12" \
         "let c1node = v(xcore.xlpf.$c1node)" "let isupply = i(vsupply)" \
@@ -564,9 +572,10 @@ proc loop_bench {} {
     set errors [lmap pair $pairs {lindex $pair 1}]
     set lock [measure::mean [lrange $errors end-9 end]]
     log_cycles settle $errors $lock
-    set spread [measure::held_error $errors $lock 10]
-    set drift [expr {abs($lock - [measure::mean [lrange $errors end-19 end-10]])}]
-    set settle_locked [expr {$spread <= $hold_limit && $drift <= 2e-12}]
+    # held: the last 20 cycles within 10 ps of the lock point, which is the
+    # mean of the last 10
+    set spread [measure::held_error $errors $lock 20]
+    set settle_locked [expr {$spread <= $hold_limit}]
     set settled_at [llength $errors]
     for {set k [expr {[llength $errors] - 1}]} {$k >= 0} {incr k -1} {
         if {abs([lindex $errors $k] - $lock) > $hold_limit} break
@@ -583,8 +592,21 @@ proc loop_bench {} {
     # all-transistor run: find the first edges with the reference held
     set vvp [compile_accumulator $preset $gain]
     set code0 [expr {min(511, round($g * $preset / 65536.0))}]
-    simulate xtor_first [xtor_deck xtor_first $band $vctrl_end $vc1_end {} 20e-9 $vvp $c1node]
-    set first [first_edges [measure::read_table [file join $work xtor_first.txt]]]
+    # The oscillator in the whole loop runs a few MHz off the fit on the rf
+    # part alone, so the preset is trimmed by its frequency before the first
+    # DTC edge, read with the reference held.
+    for {set attempt 0} {$attempt < 2} {incr attempt} {
+        simulate xtor_first [xtor_deck xtor_first $band $vctrl_end $vc1_end {} 20e-9 $vvp $c1node]
+        set table [measure::read_table [file join $work xtor_first.txt]]
+        set first [first_edges $table]
+        set f_osc [tank_frequency_window $table 2e-9 [lindex $first 2]]
+        note [format "held run: oscillator %.6f GHz, %.1f ppm from the channel, at vctrl %.5f V" \
+            [expr {$f_osc / 1e9}] [expr {($f_osc - $fch) / $fch * 1e6}] $vctrl_end]
+        if {abs($f_osc - $fch) < 20e-6 * $fch} break
+        set shift [expr {-($f_osc - $fch) / $kvco}]
+        set vctrl_end [expr {$vctrl_end + $shift}]
+        set vc1_end [expr {$vc1_end + $shift}]
+    }
     set code1 [expr {min(511, round($g * fmod($preset / 65536.0 + $frac, 1.0)))}]
     set nominal [nominal_first $first $code0 $code1 $lsb]
     set edges [reference_edges [lindex $first 2] $nominal $lock $xtor_cycles $buffer]

@@ -31,7 +31,28 @@ outside every cell (`models/coil_pi.spice`), and the logic is SystemVerilog
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the schematic (no block is drawn yet). Each names
+the bench and corner that made it; the full tables are in the datasheet
+(`doc/datasheet.rst`).
+
+| Row | Specification | Figure | Bench, corner | Status |
+|---|---|---|---|---|
+| First lock on transistors | within 10 ps over the last ten cycles | LOOP_HELD | `loop`, typ_1p20V_27C | LOOP_FIRST |
+| Power, whole loop in lock | at most 90 mW | LOOP_POWER | `loop`, typ_1p20V_27C | met |
+| Divider count against the logic's moduli | no error | LOOP_COUNT | `loop`, typ_1p20V_27C | LOOP_COUNT_STATUS |
+| Pump correction sign | no error | LOOP_SIGN | `loop`, typ_1p20V_27C | LOOP_SIGN_STATUS |
+| Oscillator coverage | 4.4 to 4.6 GHz | 4.182 to 4.859 GHz (typ), 4.064 to 4.772 (slow), 4.312 to 4.950 (fast) | `vco`, each corner | met |
+| Band overlap | at least 10 MHz | 49.0 MHz worst (fast) | `vco`, each corner | met |
+| Oscillator device stress | at most 1.65 V | 1.601 V worst (fast) | `vco`, each corner | met |
+| DTC range | at least 240 ps | 367.1 / 492.7 / 282.2 ps | `dtc`, typ / slow / fast | met |
+| DTC LSB | under 2 ps | 0.718 / 0.964 / 0.552 ps | `dtc`, typ / slow / fast | met |
+| DTC INL after a least-squares line | at most 1.5 ps | 1.127 / 2.048 / 0.877 ps | `dtc`, typ / slow / fast | open (slow) |
+| vctrl under hold | within 5 mV of vmid | 0.055 / 0.223 / 0.009 mV | `hold_start`, typ / slow / fast | met |
+
+Rows of the model (lock time, bandwidth, peaking, jitter, fractional spur), the
+reference-spur bench, the logic, its flow and the bring-up code are not built
+yet and stand in `signoff/pending`.
+
 
 ## Use
 
