@@ -256,8 +256,9 @@ plan's budget.
    * - ``loop``
      - 3
      - 15 min
-     - LOOP_CPU
-     - 4 ps in the all-transistor run, about LOOP_STEPS a period
+     - about 30 min
+     - 4 ps at most in the all-transistor run, 3.7 ps on average (59 an
+       oscillator period); 112 a reference cycle in the settling run
    * - ``hold_start``
      - 3
      -
@@ -269,10 +270,13 @@ plan's budget.
      - 75 s
      -
 
-The whole loop on transistors costs about 10 s of CPU per simulated ns (about
-5 ms of device evaluation an iteration, three iterations a step and a step of
-1.4 ps on average), so the 60-cycle run of the plan would take over an hour a
-corner. The loop bench uses the specification's two-run form in its place.
+The whole loop on transistors costs about 6.8 s of CPU per simulated ns
+(about 5 ms of device evaluation an iteration and three iterations a step),
+so the 60-cycle run of the plan would take about 45 minutes by itself and
+over an hour with the oscillator fit and the settling run. The loop bench
+uses the specification's two-run form in its place. Of the loop bench's
+30 minutes at typical, the settling run takes 12, the two held runs 5 and
+the ten all-transistor cycles 9.
 
 
 5. Known limitations

@@ -91,8 +91,8 @@ test or run that covers it. A finding whose test is not built yet says so.
      - B
      - The plan's fix is a 60-cycle all-transistor run with a 20 ps step at
        cycle 10. Measured at typical, the whole loop on transistors costs
-       about 10 s of CPU per simulated ns, so 60 cycles would take over an
-       hour a corner, past the 30 minutes beyond which the specification
+       about 6.8 s of CPU per simulated ns, so 60 cycles with the oscillator
+       fit and the settling run would take over an hour a corner, past the 30 minutes beyond which the specification
        allows two runs in place of one. The loop bench therefore runs the
        settling run (behavioural oscillator and dividers, every other block
        on transistors, from preset codes and a 50 ps phase error) and ten
@@ -121,7 +121,9 @@ test or run that covers it. A finding whose test is not built yet says so.
      - Phase-domain oscillator and dividers in the settling run; the loop bench
        measures only what the step response needs.
      - Run times and time steps per oscillator period are recorded in the
-       datasheet's bench table.
+       datasheet's bench table. The ``dtc`` bench (12 to 13 min a run) and the
+       ``loop`` bench (about 30 min at typical) are over their budgets and
+       stand in the pending list.
 
 2. Cases of the second review
 =============================
