@@ -76,7 +76,9 @@ The loop bench (``scripts/characterise.tcl loop``) measures the oscillator and
 the DTC at the corner, runs the settling run, and then ten reference cycles
 with every block on transistors, started in lock from the settling run's end
 state. Its figures at typical are listed below, from the schematic, on channel
-N = 30.25 (4.5375 GHz).
+N = 30.25 (4.5375 GHz), from ``signoff sim signoff/chargeramp.toml loop``. At the
+slow and fast corners the bench stops before the all-transistor run, whose
+operating point does not converge there.
 
 .. list-table::
    :header-rows: 1
@@ -85,25 +87,25 @@ N = 30.25 (4.5375 GHz).
      - Value
      - Run
    * - Largest phase error from the lock point, cycles 1 to 10
-     - LOOP_HELD
+     - 1.96 ps
      - all-transistor run
    * - Divider count errors
-     - LOOP_COUNT
+     - 0 of 10 cycles
      - all-transistor run
    * - Pump sign errors
-     - LOOP_SIGN
+     - 0 (no cycle lay more than 2 ps from the lock point, so none was judged)
      - all-transistor run
    * - Supply power, output buffer loaded
-     - LOOP_POWER
+     - 24.0 mW
      - all-transistor run
    * - Lock point (static phase offset)
-     - LOOP_LOCK
+     - 0.56 ps
      - settling run
    * - Settled within 10 ps of the lock point
-     - LOOP_SETTLED
+     - from cycle 26 of 50, last 20 held
      - settling run (behavioural oscillator and dividers)
    * - Oscillator gain at the lock point
-     - LOOP_KVCO
+     - 165.1 MHz/V
      - oscillator fit on the rf part with its loads
 
 Phase errors of every cycle are printed in the bench's log and plotted in

@@ -672,6 +672,7 @@ proc loop_bench {} {
     puts [format "xtor_held_error_ps = %.3f" [expr {$held * 1e12}]]
     puts [format "xtor_count_errors = %d" $count_errors]
     puts [format "xtor_sign_errors = %d" $sign_errors]
+    puts [format "xtor_sign_judged = %d" $judged]
     puts [format "power_mw = %.3f" $power]
     puts [format "kvco_mhz_per_v = %.2f" [expr {$kvco / 1e6}]]
     puts [format "dtc_lsb_ps = %.4f" [expr {$lsb * 1e12}]]

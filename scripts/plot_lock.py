@@ -39,7 +39,7 @@ def main():
     settle.plot(range(1, len(runs["settle"]) + 1), runs["settle"], ".-", markersize=2)
     settle.set_title("settling run (behavioural oscillator)", fontsize=9)
     xtor.plot(range(1, len(runs["xtor"]) + 1), runs["xtor"], ".-", markersize=3, color="C3")
-    xtor.set_title("all-transistor run, 20 ps step at cycle 10", fontsize=9)
+    xtor.set_title("all-transistor run, started in lock", fontsize=9)
     for axis in (settle, xtor):
         axis.axhspan(-10, 10, color="0.9")
         axis.set_xlabel("reference cycle")

@@ -37,10 +37,11 @@ the bench and corner that made it; the full tables are in the datasheet
 
 | Row | Specification | Figure | Bench, corner | Status |
 |---|---|---|---|---|
-| First lock on transistors | within 10 ps over the last ten cycles | LOOP_HELD | `loop`, typ_1p20V_27C | LOOP_FIRST |
-| Power, whole loop in lock | at most 90 mW | LOOP_POWER | `loop`, typ_1p20V_27C | met |
-| Divider count against the logic's moduli | no error | LOOP_COUNT | `loop`, typ_1p20V_27C | LOOP_COUNT_STATUS |
-| Pump correction sign | no error | LOOP_SIGN | `loop`, typ_1p20V_27C | LOOP_SIGN_STATUS |
+| First lock on transistors | within 10 ps over the last ten cycles | 1.96 ps from the lock point | `loop` (all-transistor run), typ_1p20V_27C | met |
+| Power, whole loop in lock | at most 90 mW | 24.0 mW | `loop` (all-transistor run), typ_1p20V_27C | met |
+| Divider count against the logic's moduli | no error | 0 of 10 cycles | `loop` (all-transistor run), typ_1p20V_27C | met at typical; slow and fast open |
+| Pump correction sign | no error | 0 errors, 0 cycles judged (all within 2 ps of the lock point) | `loop` (all-transistor run), typ_1p20V_27C | open |
+| Settling from a 50 ps phase error | reaches and holds 10 ps | within 10 ps from cycle 26, last 20 cycles held | `loop` (settling run, behavioural oscillator), typ_1p20V_27C | met at typical; slow and fast open |
 | Oscillator coverage | 4.4 to 4.6 GHz | 4.182 to 4.859 GHz (typ), 4.064 to 4.772 (slow), 4.312 to 4.950 (fast) | `vco`, each corner | met |
 | Band overlap | at least 10 MHz | 49.0 MHz worst (fast) | `vco`, each corner | met |
 | Oscillator device stress | at most 1.65 V | 1.601 V worst (fast) | `vco`, each corner | met |
@@ -49,7 +50,8 @@ the bench and corner that made it; the full tables are in the datasheet
 | DTC INL after a least-squares line | at most 1.5 ps | 1.127 / 2.048 / 0.877 ps | `dtc`, typ / slow / fast | open (slow) |
 | vctrl under hold | within 5 mV of vmid | 0.055 / 0.223 / 0.009 mV | `hold_start`, typ / slow / fast | met |
 
-Rows of the model (lock time, bandwidth, peaking, jitter, fractional spur), the
+The loop bench stops at the slow and fast corners, where the all-transistor
+run's operating point does not converge. Rows of the model (lock time, bandwidth, peaking, jitter, fractional spur), the
 reference-spur bench, the logic, its flow and the bring-up code are not built
 yet and stand in `signoff/pending`.
 
