@@ -246,13 +246,7 @@ proc kick_lines {} {
 
 # Oscillator frequency from the tank's rising zero crossings after t0.
 proc tank_frequency {table t0} {
-    set t [measure::column $table time]
-    set diff [measure::difference [measure::column $table v(tankp)] [measure::column $table v(tankn)]]
-    set edges [lmap e [measure::crossings $t $diff 0.0 rise] {expr {$e > $t0 ? $e : [continue]}}]
-    if {[llength $edges] < 10} {
-        fail "[llength $edges] oscillator cycles after [expr {$t0 * 1e9}] ns"
-    }
-    return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+    return [tank_frequency_window $table $t0 Inf]
 }
 
 # Oscillator frequency from the tank's rising zero crossings in [t0, t1].
