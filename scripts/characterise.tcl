@@ -551,7 +551,7 @@ proc chosen_moduli {table div_edges} {
 # loop bench
 # ============================================================================
 proc loop_bench {} {
-    global work vdd tref tvco fch frac nint phase0 settle_cycles xtor_cycles hold_limit lockband
+    global work vdd tref fch frac phase0 settle_cycles xtor_cycles hold_limit lockband
 
     lassign [filter_caps] c1 c2 c1node
     note [format "filter: C1 %.1f pF on %s, C2 %.2f pF" [expr {$c1 * 1e12}] $c1node [expr {$c2 * 1e12}]]
