@@ -14,7 +14,7 @@ CELLS      := $(notdir $(patsubst %/,%,$(wildcard cells/*/)))
 NETLISTS   := $(CELLS:%=build/cells/%.spice)
 SYMBOLS    := $(foreach c,$(CELLS),cells/$(c)/$(c).sym)
 
-.PHONY: all netlists symbols test loop sim signoff clean python-deps
+.PHONY: all netlists symbols test loop sim swap signoff clean python-deps
 .SECONDEXPANSION:
 
 all: netlists
@@ -60,6 +60,17 @@ test: netlists
 
 sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ---- bring-up swap sequence, one step a core ------------------------------------
+SWAP_STEPS := 0 1 2 3 4 5 7 8
+
+swap: netlists
+	$(MAKE) -k -j8 $(SWAP_STEPS:%=swap-step-%)
+	grep -h "swap step\|settle_locked\|settle_cycles\|xtor_locked\|xtor_held" \
+	    $(SWAP_STEPS:%=build/swap/$(CORNER)/step%/command.log)
+
+swap-step-%:
+	tclsh scripts/swap.tcl $* $(CORNER) >/dev/null
 
 # ---- sign-off, every configuration in signoff/ --------------------------------
 signoff: netlists

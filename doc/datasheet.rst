@@ -80,6 +80,14 @@ N = 30.25 (4.5375 GHz), from ``signoff sim signoff/chargeramp.toml loop``. At th
 slow and fast corners the bench stops before the all-transistor run, whose
 operating point does not converge there.
 
+The lock point is the static phase offset: the phase error at which the net
+charge into the filter over a reference cycle is zero, from a least-squares
+line of charge against error over the settling run. About 2 fC leaves the
+filter every cycle at zero error, so the loop rests 7.1 ps late. The
+settling run starts 50 ps late and overshoots the lock point by about 7 ps, and
+its return follows the filter zero (0.72 us), so the all-transistor run starts
+about 6.7 ps early of the lock point, inside the 10 ps band.
+
 .. list-table::
    :header-rows: 1
 
@@ -87,22 +95,25 @@ operating point does not converge there.
      - Value
      - Run
    * - Largest phase error from the lock point, cycles 1 to 10
-     - 1.96 ps
+     - 6.75 ps
      - all-transistor run
    * - Divider count errors
      - 0 of 10 cycles
      - all-transistor run
    * - Pump sign errors
-     - 0 (no cycle lay more than 2 ps from the lock point, so none was judged)
+     - 0 of 10 judged cycles
      - all-transistor run
    * - Supply power, output buffer loaded
      - 24.0 mW
      - all-transistor run
    * - Lock point (static phase offset)
-     - 0.56 ps
+     - 7.11 ps
+     - settling run
+   * - Pump charge per ps of phase error
+     - 0.3 fC
      - settling run
    * - Settled within 10 ps of the lock point
-     - from cycle 26 of 50, last 20 held
+     - from cycle 22 of 50, last 20 held
      - settling run (behavioural oscillator and dividers)
    * - Oscillator gain at the lock point
      - 165.1 MHz/V
@@ -221,14 +232,16 @@ schematic.
    * - vctrl under hold, 5 us after power-up (typ / slow / fast)
      - 0.055 / 0.223 / 0.009 mV from vmid
      - ``hold_start``
-   * - vctrl change in 50 ns after the reference stops
-     - -515 mV
+   * - vctrl change in 50 ns after the reference stops (typ / slow / fast)
+     - -515 / -491 / -514 mV
      - ``ref_loss``
 
 With no reference edge the PFD holds DN and the pump is not stopped, so vctrl
-falls to about 0.05 V within 50 ns of a lost reference. That droop is stated
-here in place of a pump stop, and the sequencer must rerun band search after
-the reference returns.
+falls to between 0.04 and 0.07 V within 50 ns of a lost reference. That droop
+is stated here in place of a pump stop, and the sequencer must rerun band
+search after the reference returns. The project's stretch row
+``ref_loss_droop`` prints the droop at every corner in ``signoff run`` against
+the 10 mV that a pump stopping within 2 ns would allow. It gates nothing.
 
 
 4. Benches and run time
@@ -259,7 +272,7 @@ plan's budget.
    * - ``loop``
      - 3
      - 15 min
-     - about 30 min
+     - 27 min
      - 4 ps at most in the all-transistor run, 3.7 ps on average (59 an
        oscillator period); 112 a reference cycle in the settling run
    * - ``hold_start``
@@ -278,8 +291,9 @@ The whole loop on transistors costs about 6.8 s of CPU per simulated ns
 so the 60-cycle run of the plan would take about 45 minutes by itself and
 over an hour with the oscillator fit and the settling run. The loop bench
 uses the specification's two-run form in its place. Of the loop bench's
-30 minutes at typical, the settling run takes 12, the two held runs 5 and
-the ten all-transistor cycles 9.
+27 minutes at typical (``signoff sim``, with seven other runs on the machine),
+the settling run takes 10, the two held runs 4, the ten all-transistor cycles
+9.5 and the oscillator and DTC measurements 3.5.
 
 
 5. Known limitations

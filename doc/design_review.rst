@@ -105,8 +105,8 @@ test or run that covers it. A finding whose test is not built yet says so.
    * - 11
      - The phase-step comparison cannot see a Kvco error.
      - C
-     - ``vco`` bench measures Kvco at the lock point; the loop bench prints Icp
-       and Kvco at lock.
+     - The ``vco`` and loop benches print Kvco at the lock point, and the
+       pump's own testbench (``tb_cp``) its up and down currents.
      - Not covered yet: the comparison row and its planted fault need the model.
    * - 12
      - A lost reference rails vctrl before the pump stops.
@@ -114,7 +114,8 @@ test or run that covers it. A finding whose test is not built yet says so.
      - The pump stops within 2 ns of a missing edge while locked, or the droop
        is stated in the datasheet.
      - Deck ``ref_loss`` (pfd, cp and lpf in lock, then no reference; vctrl
-       over 50 ns).
+       over 50 ns), printed at every corner by the stretch row
+       ``ref_loss_droop``; the droop is stated in the datasheet.
    * - 13
      - CPU time of the loop bench over the CI aim.
      - C

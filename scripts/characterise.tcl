@@ -3,9 +3,10 @@
 # characterise.tcl        block and loop benches at one corner
 # ============================================================================
 #
-# Usage: tclsh scripts/characterise.tcl loop
-# Run by signoff as a command bench, with SIGNOFF_HEADER, SIGNOFF_NETLIST,
-# SIGNOFF_DIR and SIGNOFF_CORNER set.
+# Usage: tclsh scripts/characterise.tcl loop | swap STEP
+# Run by signoff as a command bench (loop), or by scripts/swap.tcl (swap),
+# with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and
+# SIGNOFF_VDD set.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts spice.tcl]
@@ -411,7 +412,7 @@ proc dtc_gain {} {
     foreach pin {code8 code7 code6 code5 code4 code3 code2 code1 code0} {
         lappend body "xdrv_$pin $pin code_in vdd 0 sg13g2_buf_1"
     }
-    lappend body ".ic v(vctrl)=0.575" ".tran 10p [expr {2e-9 + 3.9 * $tref}]" ".control" "run"
+    lappend body ".ic v(vctrl)=0.575 [start_state_ic]" ".tran 10p [expr {2e-9 + 3.9 * $tref}]" ".control" "run"
     foreach k {1 2 3 4} {
         lappend body "meas tran d$k trig v(div) val=[expr {0.5 * $vdd}] rise=$k targ v(dtcout) val=[expr {0.5 * $vdd}] rise=$k"
     }
@@ -439,7 +440,9 @@ proc loop_edges {table} {
 }
 
 # Net charge into the filter over each reference cycle, from the two capacitor
-# voltages half a period either side of the reference edge.
+# voltages 0.3 of a period before the reference edge and 0.7 after. Both are
+# averaged over 1 ns, because the reference's falling edge half a period away
+# kicks vctrl by hundreds of uV and the tank leaves its ripple on it.
 proc cycle_charges {table ref_edges c1 c2} {
     global tref
     set t [measure::column $table time]
@@ -447,10 +450,14 @@ proc cycle_charges {table ref_edges c1 c2} {
     set v1 [measure::column $table c1node]
     set charges {}
     foreach edge $ref_edges {
-        set before [expr {$edge - 0.5 * $tref}]
-        set after [expr {$edge + 0.5 * $tref}]
-        lappend charges [expr {$c1 * ([measure::value_at $t $v1 $after] - [measure::value_at $t $v1 $before])
-                             + $c2 * ([measure::value_at $t $vc $after] - [measure::value_at $t $vc $before])}]
+        set q 0.0
+        foreach at [list [expr {$edge - 0.3 * $tref}] [expr {$edge + 0.7 * $tref}]] sign {-1 1} {
+            set t0 [expr {$at - 0.5e-9}]
+            set t1 [expr {$at + 0.5e-9}]
+            set q [expr {$q + $sign * ($c1 * [measure::window_mean $t $v1 $t0 $t1]
+                                      + $c2 * [measure::window_mean $t $vc $t0 $t1])}]
+        }
+        lappend charges $q
     }
     return $charges
 }
@@ -466,9 +473,27 @@ proc log_cycles {run errors lock} {
 # The PFD's flops are dynamic, and at the operating point their state nodes
 # can settle with UP asserted, which pumps vctrl up before the first edge.
 # Both flops start reset, as after any reference and feedback edge pair.
-proc pfd_reset_ic {} {
-    global vdd
-    return "v(xcore.xpfd.b_u)=$vdd v(xcore.xpfd.b_d)=$vdd"
+proc start_state_ic {{rf 0}} {
+    global vdd behavioural
+    set ic {}
+    if {"pfd" in $behavioural} {
+        lappend ic "v(xcore.xpfd.uq)=0" "v(xcore.xpfd.dq)=0"
+    } else {
+        lappend ic "v(xcore.xpfd.b_u)=$vdd" "v(xcore.xpfd.b_d)=$vdd"
+    }
+    # the DTC model's edge flop is bistable at the operating point too
+    if {"dtc" in $behavioural} { lappend ic "v(xcore.xdtc.go)=0" }
+    # The divider models start cleared, so that no divided edge comes before
+    # the first full count.
+    if {$rf} {
+        foreach {cell instances} {div23_cml xpre div23_cmos {xdiv1 xdiv2 xdiv3}} {
+            if {$cell ni $behavioural} continue
+            foreach instance $instances {
+                foreach state {am as bm bs mm ms} { lappend ic "v(xrf.$instance.$state)=0" }
+            }
+        }
+    }
+    return [join $ic]
 }
 
 # ---- settling run ------------------------------------------------------------------------------
@@ -485,7 +510,7 @@ proc settle_deck {name vlock fit phi0 edges stop vvp c1node} {
         "xosc vctrl div vdd 0 osc_div fref=$fref nratio=$nratio frac=$frac c0=$c0 c1=$c1 c2=$c2 phi0=$phi0 tfirst=$tfirst acc1=0" \
         [accumulator_lines $vvp div rst_n] [reset_lines] \
         [expr {[llength $edges] ? [reference_lines $edges] : [idle_reference_lines]}] \
-        ".ic v(vctrl)=$vlock v(xcore.xlpf.$c1node)=$vlock [pfd_reset_ic]" \
+        ".ic v(vctrl)=$vlock v(xcore.xlpf.$c1node)=$vlock [start_state_ic]" \
         ".save v(xcore.ref) v(dtcout) v(div) v(vctrl) v(xcore.xlpf.$c1node)" \
         ".tran 2p $stop 0 20p" ".control" "run" "set wr_singlescale" "set wr_vecnames" "set numdgt=12" \
         "let c1node = v(xcore.xlpf.$c1node)" \
@@ -497,7 +522,7 @@ proc settle_deck {name vlock fit phi0 edges stop vvp c1node} {
 proc xtor_deck {name band vctrl vc1 edges stop vvp c1node} {
     set body [list [deck_head "all-transistor loop $name"] [full_lines $band $vvp] \
         [expr {[llength $edges] ? [reference_lines $edges] : [idle_reference_lines]}] \
-        ".ic v(vctrl)=$vctrl v(xcore.xlpf.$c1node)=$vc1 [pfd_reset_ic]" \
+        ".ic v(vctrl)=$vctrl v(xcore.xlpf.$c1node)=$vc1 [start_state_ic 1]" \
         ".save v(xcore.ref) v(dtcout) v(div) v(tankp) v(tankn) v(p3) v(p2) v(p1) v(p0) v(vctrl) v(xcore.xlpf.$c1node) i(vsupply)" \
         ".tran 4p $stop" ".control" "run" "set wr_singlescale" "set wr_vecnames" "set numdgt=12" \
         "let c1node = v(xcore.xlpf.$c1node)" "let isupply = i(vsupply)" \
@@ -550,7 +575,7 @@ proc chosen_moduli {table div_edges} {
 # ============================================================================
 # loop bench
 # ============================================================================
-proc loop_bench {} {
+proc loop_bench {{parts all}} {
     global work vdd tref fch frac phase0 settle_cycles xtor_cycles hold_limit lockband
 
     lassign [filter_caps] c1 c2 c1node
@@ -585,12 +610,19 @@ proc loop_bench {} {
     simulate settle [settle_deck settle $vlock $fit [expr {-$phase0}] $edges $stop $vvp $c1node]
     set table [measure::read_table [file join $work settle.txt]]
     lassign [loop_edges $table] ref fb
-    set pairs [measure::phase_errors [lrange $ref 1 end] $fb $tref]
+    set ref [lrange $ref 1 end]
+    set pairs [measure::phase_errors $ref $fb $tref]
     set errors [lmap pair $pairs {lindex $pair 1}]
-    set lock [measure::mean [lrange $errors end-9 end]]
+    # The lock point is the static phase offset, where the pump's net charge
+    # a cycle is zero. The first cycle starts from the operating point and
+    # the last one's window runs past the end, so neither is fitted.
+    set charges [cycle_charges $table [lrange $ref 1 end-1] $c1 $c2]
+    lassign [measure::balance_point [lrange $errors 1 end-1] $charges] lock slope
+    note [format "settling run: pump charge %.1f fC a ps of phase error, zero at %.2f ps" \
+        [expr {$slope * 1e3}] [expr {$lock * 1e12}]]
+    set settled [measure::mean [lrange $errors end-9 end]]
     log_cycles settle $errors $lock
-    # held: the last 20 cycles within 10 ps of the lock point, which is the
-    # mean of the last 10
+    # held: the last 20 cycles within 10 ps of the lock point
     set spread [measure::held_error $errors $lock 20]
     set settle_locked [expr {$spread <= $hold_limit}]
     set settled_at [llength $errors]
@@ -603,8 +635,15 @@ proc loop_bench {} {
     set vctrl_end [measure::value_at $t [measure::column $table v(vctrl)] $t_end]
     set vc1_end [measure::value_at $t [measure::column $table c1node] $t_end]
     set preset [expr {round(fmod([llength $fb] * $frac, 1.0) * 65536) % 65536}]
-    note [format "settling run: lock point %.2f ps, within 10 ps from cycle %d, end vctrl %.4f V, C1 %.4f V" \
-        [expr {$lock * 1e12}] [expr {$settled_at + 1}] $vctrl_end $vc1_end]
+    note [format "settling run: within 10 ps of the lock point from cycle %d, last ten cycles at %.2f ps, end vctrl %.4f V, C1 %.4f V" \
+        [expr {$settled_at + 1}] [expr {$settled * 1e12}] $vctrl_end $vc1_end]
+    if {$parts eq "settle"} {
+        puts "# figures: settling run (behavioural oscillator and dividers), schematic, $::corner"
+        puts [format "settle_locked = %d" $settle_locked]
+        puts [format "settle_cycles = %d" [expr {$settled_at + 1}]]
+        puts [format "lock_offset_ps = %.3f" [expr {$lock * 1e12}]]
+        return
+    }
 
     # all-transistor run: find the first edges with the reference held
     set vvp [compile_accumulator $preset $gain]
@@ -626,8 +665,10 @@ proc loop_bench {} {
     }
     set code1 [expr {min(511, round($g * fmod($preset / 65536.0 + $frac, 1.0)))}]
     set nominal [nominal_first $first $code0 $code1 $lsb]
-    set edges [reference_edges [lindex $first 2] $nominal $lock $xtor_cycles $buffer]
-    set stop [expr {[lindex $edges end] + $buffer + 0.6 * $tref}]
+    # The reference continues the settling run's last cycles, so the run
+    # starts where that one ended, off the lock point by the loop's own tail.
+    set edges [reference_edges [lindex $first 2] $nominal $settled $xtor_cycles $buffer]
+    set stop [expr {[lindex $edges end] + $buffer + 0.9 * $tref}]
     simulate xtor [xtor_deck xtor $band $vctrl_end $vc1_end $edges $stop $vvp $c1node]
 
     set table [measure::read_table [file join $work xtor.txt]]
@@ -672,8 +713,57 @@ proc loop_bench {} {
     puts [format "dtc_lsb_ps = %.4f" [expr {$lsb * 1e12}]]
 }
 
-if {[lindex $argv 0] eq "loop"} {
-    loop_bench
-} else {
-    fail "usage: characterise.tcl loop"
+# ============================================================================
+# swap sequence
+# ============================================================================
+# Bring-up order of the loop: every block starts as its behavioural model
+# (models/bhv) and goes to transistors one at a time. Steps 0 to 5 are
+# settling runs with the phase-domain oscillator; step 6 is the loop bench's
+# own settling run and is not repeated. Steps 7 and 8 are whole loop benches
+# with the rf blocks behavioural, then only the oscillator behavioural; the
+# loop bench itself is the last step.
+set core_order {bias lpf cp pfd bbpd dtc}
+set rf_cells   {vco div23_cml cml2cmos div23_cmos outbuf}
+
+proc swap_netlist {cells} {
+    global cell_text work root netlist
+    set out [open [file join $work cells_swap.spice] w]
+    set skip 0
+    foreach line [split $cell_text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name] && [string tolower $name] in $cells} {
+            set skip 1
+        }
+        if {!$skip} { puts $out $line }
+        if {$skip && [regexp -nocase {^\s*\.ends} $line]} { set skip 0 }
+    }
+    foreach cell $cells {
+        set path [file join $root models bhv $cell.spice]
+        if {![file readable $path]} { fail "missing model $path" }
+        puts $out ".include $path"
+    }
+    close $out
+    set netlist [file join $work cells_swap.spice]
+}
+
+proc swap_step {step} {
+    global core_order rf_cells behavioural
+    switch -- $step {
+        0 - 1 - 2 - 3 - 4 - 5 {
+            set behavioural [lrange $core_order $step end]
+            set parts settle
+        }
+        7 { set behavioural $rf_cells; set parts all }
+        8 { set behavioural {vco}; set parts all }
+        default { fail "swap step $step: steps are 0 to 5, 7 and 8" }
+    }
+    note "swap step $step: behavioural [expr {[llength $behavioural] ? $behavioural : {none}}]"
+    swap_netlist $behavioural
+    loop_bench $parts
+}
+
+set behavioural {}
+switch -- [lindex $argv 0] {
+    loop { loop_bench }
+    swap { swap_step [lindex $argv 1] }
+    default { fail "usage: characterise.tcl loop | swap STEP" }
 }

@@ -163,6 +163,31 @@ proc measure::sign_errors {errors charges lock deadband} {
     return [list $wrong $judged]
 }
 
+# Phase error at which the pump's net charge a cycle is zero, from the
+# least-squares line q = slope * (e - e0) through (error, charge) pairs.
+# Returns {e0 slope}. A slope that is not positive has no balance point.
+proc measure::balance_point {errors charges} {
+    if {[llength $errors] != [llength $charges]} {
+        error "measure: [llength $errors] errors against [llength $charges] charges"
+    }
+    set n [llength $errors]
+    if {$n < 3} { error "measure: a balance point needs three or more cycles" }
+    set e_mean [mean $errors]
+    set q_mean [mean $charges]
+    set see 0.0
+    set seq 0.0
+    foreach e $errors q $charges {
+        set see [expr {$see + ($e - $e_mean) ** 2}]
+        set seq [expr {$seq + ($e - $e_mean) * ($q - $q_mean)}]
+    }
+    if {$see <= 0} { error "measure: the errors do not vary, so no balance point" }
+    set slope [expr {$seq / $see}]
+    if {$slope <= 0} {
+        error "measure: charge falls as the error grows (slope $slope), so no balance point"
+    }
+    return [list [expr {$e_mean - $q_mean / $slope}] $slope]
+}
+
 # ---- statistics and held error ------------------------------------------------
 
 proc measure::mean {values} {

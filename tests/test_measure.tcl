@@ -95,6 +95,52 @@ test sign-lock-point "errors are judged about the lock point" -body {
     measure::sign_errors {6e-12 2e-12} {1e-15 -1e-15} 5e-12 0.5e-12
 } -result {0 2}
 
+# ---- balance point ------------------------------------------------------------------------
+# 300 uA a second of error (0.3 fC a ps), with 2.1 fC drawn off every cycle:
+# the charge is zero at +7 ps
+proc pump_charges {errors} {
+    lmap e $errors {expr {3e-4 * $e - 2.1e-15}}
+}
+
+test balance-known "a pump that loses charge each cycle balances late" -body {
+    set errors {50e-12 30e-12 12e-12 -4e-12 1e-12}
+    lassign [measure::balance_point $errors [pump_charges $errors]] e0 slope
+    list [near $e0 7e-12 1e-15] [near $slope 3e-4 1e-9]
+} -result {1 1}
+
+test balance-order "the answer does not depend on the order of the cycles" -body {
+    set errors {-4e-12 1e-12 12e-12 30e-12 50e-12}
+    lassign [measure::balance_point $errors [pump_charges $errors]] e0 slope
+    near $e0 7e-12 1e-15
+} -result 1
+
+test balance-gain "twice the pump current halves the offset" -body {
+    set errors {50e-12 30e-12 12e-12 -4e-12}
+    lassign [measure::balance_point $errors [lmap e $errors {expr {6e-4 * $e - 2.1e-15}}]] e0 slope
+    list [near $e0 3.5e-12 1e-15] [near $slope 6e-4 1e-9]
+} -result {1 1}
+
+test balance-swapped "a swapped pump has no balance point" -body {
+    set errors {50e-12 30e-12 12e-12}
+    measure::balance_point $errors [lmap e $errors {expr {-3e-4 * $e}}]
+} -returnCodes error -match glob -result "*charge falls*"
+
+test balance-flat "errors that do not vary fail" -body {
+    measure::balance_point {5e-12 5e-12 5e-12} {1e-15 2e-15 3e-15}
+} -returnCodes error -match glob -result "*do not vary*"
+
+test balance-short "two cycles fail" -body {
+    measure::balance_point {5e-12 6e-12} {1e-15 2e-15}
+} -returnCodes error -match glob -result "*three or more*"
+
+test balance-length "lists of unequal length fail" -body {
+    measure::balance_point {5e-12 6e-12 7e-12} {1e-15 2e-15}
+} -returnCodes error -match glob -result "*errors against*"
+
+test balance-garbled "a word among the charges fails" -body {
+    measure::balance_point {5e-12 6e-12 7e-12} {1e-15 x 2e-15}
+} -returnCodes error -match glob -result "*"
+
 # ---- held error, means -------------------------------------------------------------------
 test held-worst "the worst of the last values is found in either order" -body {
     list [expr {[measure::held_error {50 1 -3 2} 0 3] == 3}] [expr {[measure::held_error {50 2 -3 1} 0 3] == 3}]

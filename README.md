@@ -37,11 +37,11 @@ the bench and corner that made it; the full tables are in the datasheet
 
 | Row | Specification | Figure | Bench, corner | Status |
 |---|---|---|---|---|
-| First lock on transistors | within 10 ps over the last ten cycles | 1.96 ps from the lock point | `loop` (all-transistor run), typ_1p20V_27C | met |
+| First lock on transistors | within 10 ps over the last ten cycles | 6.75 ps from the lock point | `loop` (all-transistor run), typ_1p20V_27C | met |
 | Power, whole loop in lock | at most 90 mW | 24.0 mW | `loop` (all-transistor run), typ_1p20V_27C | met |
 | Divider count against the logic's moduli | no error | 0 of 10 cycles | `loop` (all-transistor run), typ_1p20V_27C | met at typical; slow and fast open |
-| Pump correction sign | no error | 0 errors, 0 cycles judged (all within 2 ps of the lock point) | `loop` (all-transistor run), typ_1p20V_27C | open |
-| Settling from a 50 ps phase error | reaches and holds 10 ps | within 10 ps from cycle 26, last 20 cycles held | `loop` (settling run, behavioural oscillator), typ_1p20V_27C | met at typical; slow and fast open |
+| Pump correction sign | no error | 0 errors on 10 judged cycles | `loop` (all-transistor run), typ_1p20V_27C | met at typical; slow and fast open |
+| Settling from a 50 ps phase error | reaches and holds 10 ps | within 10 ps from cycle 22, last 20 cycles held | `loop` (settling run, behavioural oscillator), typ_1p20V_27C | met at typical; slow and fast open |
 | Oscillator coverage | 4.4 to 4.6 GHz | 4.182 to 4.859 GHz (typ), 4.064 to 4.772 (slow), 4.312 to 4.950 (fast) | `vco`, each corner | met |
 | Band overlap | at least 10 MHz | 49.0 MHz worst (fast) | `vco`, each corner | met |
 | Oscillator device stress | at most 1.65 V | 1.601 V worst (fast) | `vco`, each corner | met |
@@ -50,8 +50,10 @@ the bench and corner that made it; the full tables are in the datasheet
 | DTC INL after a least-squares line | at most 1.5 ps | 1.127 / 2.048 / 0.877 ps | `dtc`, typ / slow / fast | open (slow) |
 | vctrl under hold | within 5 mV of vmid | 0.055 / 0.223 / 0.009 mV | `hold_start`, typ / slow / fast | met |
 
-The loop bench stops at the slow and fast corners, where the all-transistor
-run's operating point does not converge. Rows of the model (lock time, bandwidth, peaking, jitter, fractional spur), the
+The lock point is the loop's static phase offset, 7.1 ps at typical: the
+phase error at which the pump's net charge a reference cycle is zero, fitted
+over the settling run. The loop bench stops at the slow and fast corners,
+where the all-transistor run's operating point does not converge. Rows of the model (lock time, bandwidth, peaking, jitter, fractional spur), the
 reference-spur bench, the logic, its flow and the bring-up code are not built
 yet and stand in `signoff/pending`.
 
@@ -67,7 +69,9 @@ are installed by the commands):
 | `make loop` | The main job: the whole loop on transistors at the typical corner. Prints its figures and writes `doc/lock_transient.png`. |
 | `make test` | Builds the netlists, runs the unit tests and the logic bench, then `signoff run` on every configuration in `signoff/`. CI (`.ci/run`) calls it. |
 
-`make sim BENCH=vco CORNER=slow_1p14V_125C` runs one bench at one corner, and
+`make sim BENCH=vco CORNER=slow_1p14V_125C` runs one bench at one corner,
+`make swap` runs the loop's bring-up sequence (every block from its
+behavioural model in `models/bhv/` to transistors, one at a time), and
 `tclsh scripts/rundeck.tcl benches/tb_cp.sp` runs a block's own testbench.
 
 ## Sign-off
