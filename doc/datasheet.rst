@@ -172,9 +172,9 @@ the tank. The table gives its figures from the schematic.
 -------
 
 The DTC bench steps through all 512 codes in one transient. Its figures from
-the schematic are listed below. Two mismatch samples at the slow corner gave
-an INL of 1.75 and 1.79 ps and a largest harmonic of 1.10 and 1.11 ps; the
-other samples are left to sign-off.
+the schematic are listed below. In the sign-off run of CI, eight mismatch
+samples at each corner gave an INL of 0.87 to 2.08 ps (9 of 24 over 1.5 ps,
+worst at the slow corner) and a largest harmonic of 0.45 to 1.17 ps.
 
 .. list-table::
    :header-rows: 1
