@@ -40,6 +40,17 @@ all-transistor run's hold and sign are judged about it. The all-transistor
 run starts where the settling run ended (its last ten cycles' mean), so its
 cycles lie a few ps early of the lock point and each has a sign to judge.
 
+The first all-transistor run judged about the new lock point gave 4 sign
+errors in 10 cycles (``signoff sim``, typical). The charge had been read from
+the capacitor voltages half a period either side of the reference edge,
+which is where the reference falls, and that edge kicks vctrl by about
+500 uV with the sign alternating from cycle to cycle. The voltages are now
+averaged over 1 ns at 0.3 of a period before the edge and 0.7 after, and the
+same run's cycles then all carried -1.6 to -2.0 fC, as the settling run's fit
+predicts. The later window made the next run stop on its last cycle, whose
+window ran past the end of the simulation, so the all-transistor run now
+continues 0.9 of a period past its last reference edge instead of 0.6.
+
 The source of the 2 fC a cycle has not been traced. Switch charge in the pump
 is the first candidate, because the mismatch of the up and down currents at
 vctrl 0.565 V (about 0.3 %) accounts for only 0.1 fC.
