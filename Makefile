@@ -41,9 +41,13 @@ symbols: | $(HOME)/.xschem
 	  echo "T {generated from $$c.sch by make symbols} -130 -60 0 0 0.15 0.15 {}" >> cells/$$c/$$c.sym ; \
 	done
 
-# ---- Python packages that the plots import ------------------------------------
+# ---- Python packages: model, plots, logic bench, register map ----------------
+PY_IMPORTS  := numpy, scipy, matplotlib, pytest, cocotb, peakrdl_regblock, peakrdl_cheader, systemrdl
+PY_PACKAGES := numpy scipy matplotlib pytest 'cocotb>=2.1,<2.2' peakrdl peakrdl-regblock \
+               peakrdl-cheader systemrdl-compiler
+
 python-deps:
-	python3 -c 'import numpy, matplotlib' 2>/dev/null || python3 -m pip install --quiet numpy matplotlib
+	python3 -c 'import $(PY_IMPORTS)' 2>/dev/null || python3 -m pip install --quiet $(PY_PACKAGES)
 
 # ---- main job: the transistor loop at one corner ------------------------------
 LOOP_RUN := build/signoff/chargeramp.sim.loop/spec/loop/$(CORNER)
@@ -53,7 +57,7 @@ loop: netlists python-deps
 	python3 scripts/plot_lock.py $(LOOP_RUN)/command.log doc/lock_transient.png
 
 # ---- unit tests, logic bench, then sign-off -------------------------------------
-test: netlists
+test: netlists python-deps
 	tclsh tests/all.tcl
 	$(MAKE) -C tb test
 	$(MAKE) signoff
