@@ -56,9 +56,10 @@ loop: netlists python-deps
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	python3 scripts/plot_lock.py $(LOOP_RUN)/command.log doc/lock_transient.png
 
-# ---- unit tests, logic bench, then sign-off -------------------------------------
+# ---- unit tests, model tests, logic bench, then sign-off ------------------------
 test: netlists python-deps
 	tclsh tests/all.tcl
+	python3 -m pytest -q -p no:cacheprovider model/tests
 	$(MAKE) -C tb test
 	$(MAKE) signoff
 
