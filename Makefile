@@ -14,7 +14,7 @@ CELLS      := $(notdir $(patsubst %/,%,$(wildcard cells/*/)))
 NETLISTS   := $(CELLS:%=build/cells/%.spice)
 SYMBOLS    := $(foreach c,$(CELLS),cells/$(c)/$(c).sym)
 
-.PHONY: all netlists symbols test loop sim swap signoff clean python-deps
+.PHONY: all netlists symbols test loop sim swap signoff clean python-deps dtc-full
 .SECONDEXPANSION:
 
 all: netlists
@@ -61,6 +61,7 @@ test: netlists python-deps
 	tclsh tests/all.tcl
 	python3 -m pytest -q -p no:cacheprovider model/tests
 	$(MAKE) -C tb test
+	$(MAKE) -C tb logic-unit
 	$(MAKE) signoff
 
 sim: netlists
@@ -83,6 +84,13 @@ signoff: netlists
 	  case $$c in *.limits.toml) continue ;; esac ; \
 	  signoff run $$c || exit 1 ; \
 	done
+
+# ---- full 512-code DTC table at one corner, outside CI ------------------------
+DTC_FULL_RUN := build/dtc_full/$(CORNER)
+
+dtc-full: netlists
+	tclsh scripts/rundeck.tcl benches/dtc_full.sp $(CORNER) $(abspath $(DTC_FULL_RUN))
+	tclsh scripts/dtc_post.tcl --measured $(DTC_FULL_RUN)/dtc_delays.txt
 
 clean:
 	rm -rf build

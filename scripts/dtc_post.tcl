@@ -1,23 +1,31 @@
 #!/usr/bin/env tclsh
 # ============================================================================
-# dtc_post.tcl            DTC range, LSB, INL and INL harmonics
+# dtc_post.tcl            DTC table by superposition, INL and harmonics
 # ============================================================================
 #
-# Usage: tclsh scripts/dtc_post.tcl [FILE]
+# Usage: tclsh scripts/dtc_post.tcl [--measured] [FILE]
 # FILE defaults to dtc_delays.txt in $SIGNOFF_DIR, else in the current folder.
-# Each line holds a code and its delay in ps.
+# --measured takes the figures from a full 512-code table instead of the
+# rebuilt one.
 
 namespace eval dtc_post {
     variable codes 512
+    variable fine  8
+
+    # codes that must be measured besides the base, to check superposition
+    variable checked {9 10 11 12 13 14 15 31 63 127 255}
+
+    # A checked code further than this from its rebuilt delay is listed. The
+    # comparison is made in whole hundredths, the resolution of the deck.
+    variable tolerance_ps 0.1
 }
 
-# ---- delay table -------------------------------------------------------------
+# ---- delay file ----------------------------------------------------------------
 
-# Returns the delays as a list indexed by code. Fails on a missing file, a
-# garbled line, a code out of range or given twice, or a missing code.
-proc dtc_post::read_delays {path {count ""}} {
+# Returns a dict of code to delay. Fails on a missing file, a garbled line, or
+# a code out of range or given twice.
+proc dtc_post::read_table {path} {
     variable codes
-    if {$count eq ""} { set count $codes }
     if {![file readable $path]} {
         error "dtc_post: no delay file at $path"
     }
@@ -29,37 +37,105 @@ proc dtc_post::read_delays {path {count ""}} {
     set row 0
     foreach line [split $text \n] {
         incr row
-        if {[string trim $line] eq ""} { continue }
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} { continue }
         set fields [regexp -all -inline {\S+} $line]
         lassign $fields code delay
         if {[llength $fields] != 2
                 || ![string is integer -strict $code]
                 || ![string is double -strict $delay]} {
-            error "dtc_post: $path line $row is garbled: '[string trim $line]'"
+            error "dtc_post: $path line $row is garbled: '$line'"
         }
-        if {$code < 0 || $code >= $count} {
-            error "dtc_post: $path line $row: code $code is outside 0 to [expr {$count - 1}]"
+        if {$code < 0 || $code >= $codes} {
+            error "dtc_post: $path line $row: code $code is outside 0 to [expr {$codes - 1}]"
         }
         if {[dict exists $table $code]} {
             error "dtc_post: $path line $row: code $code is given twice"
         }
         dict set table $code $delay
     }
-
-    if {[dict size $table] != $count} {
-        set missing {}
-        for {set code 0} {$code < $count} {incr code} {
-            if {![dict exists $table $code]} { lappend missing $code }
-        }
-        error "dtc_post: $path holds [dict size $table] codes, not $count\
-            (missing [lrange $missing 0 7][expr {[llength $missing] > 8 ? " ..." : ""}])"
+    if {[dict size $table] == 0} {
+        error "dtc_post: $path holds no delay"
     }
+    return $table
+}
 
+proc dtc_post::list_missing {path missing what} {
+    set shown [lrange $missing 0 7]
+    if {[llength $missing] > 8} { lappend shown ... }
+    error "dtc_post: $path lacks $what: $shown ([llength $missing] missing)"
+}
+
+# Codes 0 to 7, every 8th code and the checked codes.
+proc dtc_post::required_codes {} {
+    variable codes
+    variable fine
+    variable checked
+    set required {}
+    for {set code 0} {$code < $codes} {incr code} {
+        if {$code < $fine || $code % $fine == 0 || $code in $checked} {
+            lappend required $code
+        }
+    }
+    return $required
+}
+
+proc dtc_post::check_required {table path} {
+    set missing {}
+    foreach code [required_codes] {
+        if {![dict exists $table $code]} { lappend missing $code }
+    }
+    if {[llength $missing] > 0} {
+        list_missing $path $missing "codes needed for superposition"
+    }
+}
+
+# Returns the delays of every code as a list indexed by code.
+proc dtc_post::full_list {table path} {
+    variable codes
     set delays {}
-    for {set code 0} {$code < $count} {incr code} {
-        lappend delays [dict get $table $code]
+    set missing {}
+    for {set code 0} {$code < $codes} {incr code} {
+        if {[dict exists $table $code]} {
+            lappend delays [dict get $table $code]
+        } else {
+            lappend missing $code
+        }
+    }
+    if {[llength $missing] > 0} {
+        list_missing $path $missing "codes of the full table"
     }
     return $delays
+}
+
+# ---- superposition -------------------------------------------------------------
+
+# delay(8a + b) = delay(8a) + delay(b) - delay(0), for every code.
+proc dtc_post::rebuild {table} {
+    variable codes
+    variable fine
+    set zero [dict get $table 0]
+    set delays {}
+    for {set code 0} {$code < $codes} {incr code} {
+        set coarse [expr {$code - $code % $fine}]
+        set low [expr {$code % $fine}]
+        lappend delays [expr {[dict get $table $coarse] + [dict get $table $low] - $zero}]
+    }
+    return $delays
+}
+
+# Returns {code measured rebuilt difference} for every measured code that is
+# not part of the base, in code order.
+proc dtc_post::superposition_check {table rebuilt} {
+    variable fine
+    set rows {}
+    foreach code [lsort -integer [dict keys $table]] {
+        if {$code < $fine || $code % $fine == 0} { continue }
+        set measured [dict get $table $code]
+        set built [lindex $rebuilt $code]
+        lappend rows [list $code $measured $built [expr {$measured - $built}]]
+    }
+    return $rows
 }
 
 # ---- least-squares line and INL ----------------------------------------------
@@ -151,19 +227,71 @@ proc dtc_post::figures {delays} {
         dnl_max_ps      $dnl]
 }
 
+proc dtc_post::write_inl {path delays command} {
+    set deviations [inl $delays]
+    set fh [open $path w]
+    puts $fh "# code delay_ps inl_ps, written by $command"
+    set code 0
+    foreach d $delays v $deviations {
+        puts $fh [format "%3d %9.3f %7.3f" $code $d $v]
+        incr code
+    }
+    close $fh
+}
+
+# ---- whole run -----------------------------------------------------------------
+
+# Returns the figures and the checked rows, and writes the INL table.
+proc dtc_post::analyse {path measured inl_path command} {
+    set table [read_table $path]
+    check_required $table $path
+    set rebuilt [rebuild $table]
+    set rows [superposition_check $table $rebuilt]
+
+    set delays [expr {$measured ? [full_list $table $path] : $rebuilt}]
+    set result [figures $delays]
+    set worst 0.0
+    foreach row $rows {
+        set difference [lindex $row 3]
+        if {abs($difference) > $worst} { set worst [expr {abs($difference)}] }
+    }
+    dict set result superposition_error_ps $worst
+
+    write_inl $inl_path $delays $command
+    return [list $result $rows]
+}
+
 # ---- main --------------------------------------------------------------------
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set measured 0
+    if {[lindex $argv 0] eq "--measured"} {
+        set measured 1
+        set argv [lrange $argv 1 end]
+    }
     set path [lindex $argv 0]
     if {$path eq ""} {
         set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
         set path [file join $folder dtc_delays.txt]
     }
-    if {[catch {dtc_post::figures [dtc_post::read_delays $path]} result]} {
-        puts stderr $result
+    set inl_path [file join [file dirname $path] dtc_inl.txt]
+    set command "tclsh scripts/dtc_post.tcl [expr {$measured ? "--measured " : ""}][file tail $path]"
+
+    if {[catch {dtc_post::analyse $path $measured $inl_path $command} outcome]} {
+        puts stderr $outcome
         exit 1
     }
+    lassign $outcome result rows
+
+    # Lines without an equals sign, so that signoff reads none of them as a figure.
+    foreach row $rows {
+        lassign $row code measured_ps rebuilt_ps difference
+        if {round(abs($difference) * 100) > round($dtc_post::tolerance_ps * 100)} {
+            puts [format "superposition miss at code %d: measured %.2f ps, rebuilt %.2f ps, off by %+.2f ps" \
+                $code $measured_ps $rebuilt_ps $difference]
+        }
+    }
     dict for {name value} $result {
-        puts [format "%-15s = %.4f" $name $value]
+        puts [format "%-22s = %.4f" $name $value]
     }
 }

@@ -65,9 +65,10 @@ pin and a kit buffer.
 3. Results
 ==========
 
-The figures below come from the schematic, with the deck ``benches/dtc.sp``
-run through ``signoff sim signoff/chargeramp.toml dtc --samples 0`` at each
-corner, the bias cell feeding ``ibias``, and ``scripts/dtc_post.tcl``.
+The figures below come from the schematic, with the full 512-code deck (now
+``benches/dtc_full.sp``; the sign-off bench ``benches/dtc.sp`` measures 82
+codes and rebuilds the rest) run through ``signoff sim`` at each corner, the
+bias cell feeding ``ibias``, and ``scripts/dtc_post.tcl``.
 
 =======================  =============  ===============  ===============
 Figure                   typ_1p20V_27C  slow_1p14V_125C  fast_1p26V_m40C
