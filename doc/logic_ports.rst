@@ -28,7 +28,7 @@ are asserted. Setting ``control.enable`` starts the sequence:
    ``hold``, ``pfd_rst`` and ``div_rst`` are released on the same rising
    edge of ``ref``.
 5. The offset loop and the LMS start at once from ``gain_init``. Lock is
-   declared once the LMS is in its finest step and the BBPD ones count of
+   declared once the LMS reports g settled and the BBPD ones count of
    two windows of 64 divided edges is each within 32 +- 12. A window
    outside 32 +- 28 ends the lock.
 
@@ -40,13 +40,17 @@ asserted.
 The LMS pairs the decision for edge k with the residue r_k and adds
 sign(bbq) x (r_k - rbar) to a correlation, where rbar is a first-order
 low-pass of r with a corner near 1.5 MHz. When the correlation passes 1024
-(in units of 2^-10) g moves by one step, 2, 1, 1/2 and then 1/4 code, and
-three reversals of direction move it to the next step. g is frozen on an
-integer channel and while ``lms_enable`` is 0, and ``fail`` is set when g
-would leave 160 to 480 codes. The offset loop moves ``btrim`` by one code
-each time the ones excess reaches 8, 16, 32 or 64 in the same four steps.
-A one means the reference came late, so an excess of ones lowers
-``btrim``.
+(in units of 2^-10) g moves by one step, 2, 1, 1/2 and then 1/4 code. The
+gain loop holds while the decision has kept its value for 16 divided edges,
+because such a run means the error is outside the BBPD's range. The step
+shrinks when the net move of g over a block of four steps is zero or turns
+against that of the block before, and when 512 updates pass without a step.
+One more such event in the finest step marks g as settled. g is frozen, and
+counts as settled, on an integer channel and while ``lms_enable`` is 0, and
+``fail`` is set when g would leave 160 to 480 codes. The offset loop moves
+``btrim`` by one code each time the ones excess reaches 8, 16, 32 or 64 in
+the same four steps. A one means the reference came late, so an excess of
+ones lowers ``btrim``.
 
 2. Ports
 --------
@@ -102,8 +106,8 @@ Vector    Nodes, top bit first
 ========  ==================================================================
 
 Its parameters are ``LOCKED`` (1 starts in ``TRACK`` with the offset loop and
-the LMS in their finest step), ``RATIO``, ``GAIN``, ``PRESET``, ``BAND``,
-``TRIM`` and ``BTRIM``.
+the LMS in their finest step and g settled), ``RATIO``, ``GAIN``,
+``PRESET``, ``BAND``, ``TRIM`` and ``BTRIM``.
 
 3. Registers
 ------------

@@ -21,11 +21,14 @@ TRIM_MIDDLE = 32
 TRIM_CODES = 64
 MEAN_WEIGHT = 1.0 / 64
 
-# LMS gear: the step halves, down to the last, whenever the net move of g
-# over a block of updates turns against that of the block before.
+# LMS gear, as in the logic: the moves of g are tallied in whole steps, and
+# the step halves, down to the last, whenever the net move over a block of
+# tallied steps is zero or turns against that of the block before, or when
+# a long run of updates tallies no step at all (near an integer channel).
 LMS_FIRST_STEP = 2.0
 LMS_LAST_STEP = 0.25
-LMS_BLOCK = 32
+LMS_STEP_BLOCK = 4
+LMS_QUIET_UPDATES = 512
 
 # The offset loop moves the trim one step once its decisions lean this
 # many either way, so it stays slower than the loop's own tail.
@@ -66,12 +69,15 @@ def run(loop, params, alpha, gain_preset, phase0, frequency_error, cycles=RUN_CY
     residue = 0.0
     code = 0
     previous = None
+    last_decision = 0
     run_length = 0
     lean = 0
-    updates = 0
     step = LMS_FIRST_STEP
-    block_move = 0.0
-    last_block_move = 0.0
+    pending = 0.0
+    block_steps = 0
+    block_move = 0
+    last_block_move = 0
+    quiet = 0
     errors = []
     for cycle in range(cycles):
         # PFD error of this edge
@@ -88,25 +94,38 @@ def run(loop, params, alpha, gain_preset, phase0, frequency_error, cycles=RUN_CY
         if abs(lean) >= OFFSET_COUNT:
             trim = min(TRIM_CODES - 1, max(0, trim + late))
             lean = 0
-        run_length = run_length + 1 if previous is not None and late == previous[0] else 1
 
         # regressor through 1 - H/N
         mean_r += MEAN_WEIGHT * (residue - mean_r)
         regressor = residue - mean_r + shadow_phase
         shadow_phase += shadow.advance(regressor)
 
-        # LMS on the previous edge's decision, read one edge later
-        if previous is not None and not frozen and run_length < LMS_HOLD_RUN:
+        # LMS on the previous edge's decision, read one edge later; the run
+        # ends at that decision, as the logic sees it
+        if previous is not None:
             decision, paired = previous
+            run_length = run_length + 1 if run_length and decision == last_decision else 1
+            last_decision = decision
+        if previous is not None and not frozen and run_length < LMS_HOLD_RUN:
             move = -step * decision * paired
             gain += move
-            block_move += move
-            updates += 1
-            if updates % LMS_BLOCK == 0:
-                if block_move * last_block_move < 0:
+            pending += move
+            if abs(pending) >= step:
+                block_move += 1 if pending > 0 else -1
+                block_steps += 1
+                pending = 0.0
+                quiet = 0
+                if block_steps == LMS_STEP_BLOCK:
+                    if block_move == 0 or block_move * last_block_move < 0:
+                        step = max(LMS_LAST_STEP, 0.5 * step)
+                    last_block_move = block_move
+                    block_move = 0
+                    block_steps = 0
+            else:
+                quiet += 1
+                if quiet == LMS_QUIET_UPDATES:
                     step = max(LMS_LAST_STEP, 0.5 * step)
-                last_block_move = block_move
-                block_move = 0.0
+                    quiet = 0
         previous = (late, regressor)
 
         # next residue and its code, set one edge ahead

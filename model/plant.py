@@ -27,13 +27,19 @@ TRIM_MIDDLE = 32
 JITTER_BATCH = 4096
 
 
+def _rail(voltage):
+    """A filter node cannot leave the supply, where the pump runs out of headroom."""
+    return min(VDD, max(0.0, voltage))
+
+
 class Plant:
     """Phase-domain plant with the ports that the logic drives.
 
     Inputs (attributes, set between events): band (0..31), p (modulus 16+p),
     code (DTC, 0..511), trim (pump, 0..7), btrim (BBPD delay, 0..63), hold,
     vstep (-1, 0 or +1), bias (enable).  Methods: next_event(), run_until(),
-    step_reference(), stop_reference(), start_reference(), reset_pfd_divider().
+    step_reference(), stop_reference(), start_reference(), reset_pfd_divider(),
+    stall_divider(), release_divider(), charge_to_vmid().
 
     next_event() returns (time, name, value) with name "ref", "div", "dtc"
     or "bbpd" (value q: 1 when the DTC edge came before the flop's clock).
@@ -104,6 +110,7 @@ class Plant:
         self.reference_on = True
         self.reference_shift = 0.0
         self.reference_index = 0
+        self.divider_stalled = False
         self.events = []
         self.sequence = 0
         self.pfd_errors = []
@@ -151,6 +158,21 @@ class Plant:
         self._drop("latch")
         self.count_modulus = self.modulus
         self.remaining = float(self.count_modulus)
+
+    # ---- divider and filter -----------------------------------------------------------
+    def stall_divider(self):
+        """No divided edge until release; oscillator and pump keep running."""
+        self.divider_stalled = True
+
+    def release_divider(self):
+        """Count restarts from the current time with the current modulus."""
+        self.divider_stalled = False
+        self.count_modulus = self.modulus
+        self.remaining = float(self.count_modulus)
+
+    def charge_to_vmid(self):
+        """Both filter nodes at vmid, as after a long hold."""
+        self.v1 = self.v2 = self.vmid
 
     # ---- event queue -----------------------------------------------------------------
     def _schedule(self, time, name, value=None):
@@ -209,7 +231,7 @@ class Plant:
 
     def _until_divided(self, current):
         """Seconds to the next divided edge, or None."""
-        if not self.bias:
+        if not self.bias or self.divider_stalled:
             return None
         f0 = self.table.frequency(self.band, self.v2)
         slope = self.table.gain(self.band, self.v2)
@@ -235,9 +257,9 @@ class Plant:
             f0 = self.table.frequency(self.band, self.v2)
             slope = self.table.gain(self.band, self.v2)
         v1, v2, area = self._evolve(span, current)
-        if self.bias:
+        if self.bias and not self.divider_stalled:
             self.remaining -= f0 * span + slope * (area - self.v2 * span)
-        self.v1, self.v2 = v1, v2
+        self.v1, self.v2 = _rail(v1), _rail(v2)
         self.time += span
 
     # ---- events ----------------------------------------------------------------------------

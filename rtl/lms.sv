@@ -11,7 +11,9 @@ module lms #(
     parameter int          MEAN_SHIFT       = 4,
     parameter int          LMS_THRESHOLD    = 1024,
     parameter int          OFFSET_THRESHOLD = 8,
-    parameter int          REVERSALS        = 3,
+    parameter int          HOLD_RUN         = 16,
+    parameter int          STEP_BLOCK       = 4,
+    parameter int          QUIET_UPDATES    = 512,
     parameter logic [15:0] GAIN_MIN         = 16'd10240,
     parameter logic [15:0] GAIN_MAX         = 16'd30720
 ) (
@@ -61,18 +63,68 @@ module lms #(
     // ========================================================================
 
     localparam int CORRELATION_BITS = $clog2(LMS_THRESHOLD) + 3;
+    localparam int RUN_BITS         = $clog2(HOLD_RUN + 1);
 
     logic signed [CORRELATION_BITS-1:0] correlation;
     logic signed [CORRELATION_BITS-1:0] correlation_next;
     logic [15:0]                        gain_step;
     logic                               frozen;
-    logic                               last_up;
-    logic [3:0]                         reversals;
+    logic                               decision_last;
+    logic [RUN_BITS-1:0]                run_length;
+    logic [RUN_BITS-1:0]                run_length_next;
+    logic                               held;
+    logic                               update;
+    logic                               step_up;
+    logic                               step_down;
 
     assign frozen           = !lms_enable || frac == 16'd0;
     assign gain_step        = 16'd128 >> gear;
     assign correlation_next = decision ? correlation + CORRELATION_BITS'(deviation_scaled)
                                        : correlation - CORRELATION_BITS'(deviation_scaled);
+
+    // A run of equal decisions means the error is outside the flop's range,
+    // where a decision says nothing about g, so the gain loop holds. This also
+    // stops g walking on the static offset between pump and BBPD.
+    assign run_length_next = (decision != decision_last)         ? RUN_BITS'(1)
+                           : (run_length == RUN_BITS'(HOLD_RUN)) ? run_length
+                           :                                       run_length + RUN_BITS'(1);
+    assign held            = run_length_next == RUN_BITS'(HOLD_RUN);
+    assign update          = !frozen && !held;
+    assign step_up         = update && correlation_next >= LMS_THRESHOLD;
+    assign step_down       = update && correlation_next <= -LMS_THRESHOLD;
+
+    // ---- gear ------------------------------------------------------------------
+    // Blocks are counted in steps of g, not in updates, because on a slow
+    // ramp of r the steps come in bursts at each wrap and a block of updates
+    // between two bursts holds only noise.
+    localparam int BLOCK_BITS = $clog2(STEP_BLOCK);
+    localparam int NET_BITS   = BLOCK_BITS + 2;
+    localparam int QUIET_BITS = $clog2(QUIET_UPDATES);
+
+    logic [BLOCK_BITS-1:0]      block_steps;
+    logic signed [NET_BITS-1:0] net_move;
+    logic signed [NET_BITS-1:0] net_move_next;
+    logic signed [NET_BITS-1:0] last_net_move;
+    logic [QUIET_BITS-1:0]      quiet;
+    logic                       block_end;
+    logic                       turned;
+    logic                       still;
+    logic                       shift;
+    logic                       converged;
+
+    assign net_move_next = step_up   ? net_move + NET_BITS'(1)
+                         : step_down ? net_move - NET_BITS'(1)
+                         :             net_move;
+    assign block_end     = (step_up || step_down) && block_steps == BLOCK_BITS'(STEP_BLOCK - 1);
+    assign turned        = net_move_next == 0 ||
+                           (net_move_next > 0 && last_net_move < 0) ||
+                           (net_move_next < 0 && last_net_move > 0);
+
+    // Near an integer channel only the wraps of r carry anything about g,
+    // so a long stretch of updates without a step also shrinks the step.
+    assign still         = update && !step_up && !step_down &&
+                           quiet == QUIET_BITS'(QUIET_UPDATES - 1);
+    assign shift         = (block_end && turned) || still;
 
     // ========================================================================
     // Offset loop
@@ -93,64 +145,85 @@ module lms #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            residue_held <= '0;
-            mean_state   <= '0;
-            correlation  <= '0;
-            vote         <= '0;
-            gain         <= START_GAIN;
-            btrim        <= START_BTRIM;
-            gear         <= START_GEAR;
-            last_up      <= 1'b0;
-            reversals    <= '0;
-            fail         <= 1'b0;
+            residue_held  <= '0;
+            mean_state    <= '0;
+            correlation   <= '0;
+            vote          <= '0;
+            gain          <= START_GAIN;
+            btrim         <= START_BTRIM;
+            gear          <= START_GEAR;
+            decision_last <= 1'b0;
+            run_length    <= '0;
+            block_steps   <= '0;
+            net_move      <= '0;
+            last_net_move <= '0;
+            quiet         <= '0;
+            converged     <= START_GEAR == LAST_GEAR;
+            fail          <= 1'b0;
         end else if (!run) begin
-            residue_held <= residue;
-            mean_state   <= {residue, {MEAN_SHIFT{1'b0}}};
-            correlation  <= '0;
-            vote         <= '0;
-            gain         <= gain_init;
-            gear         <= START_GEAR;
-            last_up      <= 1'b0;
-            reversals    <= '0;
-            fail         <= 1'b0;
+            residue_held  <= residue;
+            mean_state    <= {residue, {MEAN_SHIFT{1'b0}}};
+            correlation   <= '0;
+            vote          <= '0;
+            gain          <= gain_init;
+            gear          <= START_GEAR;
+            decision_last <= decision;
+            run_length    <= '0;
+            block_steps   <= '0;
+            net_move      <= '0;
+            last_net_move <= '0;
+            quiet         <= '0;
+            converged     <= START_GEAR == LAST_GEAR;
+            fail          <= 1'b0;
         end else begin
-            residue_held <= residue;
-            mean_state   <= (16+MEAN_SHIFT+1)'(mean_state + residue_held - mean);
+            residue_held  <= residue;
+            mean_state    <= (16+MEAN_SHIFT+1)'(mean_state + residue_held - mean);
+            decision_last <= decision;
+            run_length    <= run_length_next;
 
-            // gain update once the correlation passes its threshold
+            // gain step once the correlation passes its threshold
             if (frozen) begin
                 correlation <= '0;
-            end else if (correlation_next >= LMS_THRESHOLD ||
-                         correlation_next <= -LMS_THRESHOLD) begin
+            end else if (step_up) begin
                 correlation <= '0;
-                if (correlation_next > 0) begin
-                    if (gain > GAIN_MAX - gain_step) begin
-                        gain <= GAIN_MAX;
-                        fail <= 1'b1;
-                    end else begin
-                        gain <= gain + gain_step;
-                    end
+                if (gain > GAIN_MAX - gain_step) begin
+                    gain <= GAIN_MAX;
+                    fail <= 1'b1;
                 end else begin
-                    if (gain < GAIN_MIN + gain_step) begin
-                        gain <= GAIN_MIN;
-                        fail <= 1'b1;
-                    end else begin
-                        gain <= gain - gain_step;
-                    end
+                    gain <= gain + gain_step;
                 end
-
-                // gear shift after a few reversals of direction
-                last_up <= correlation_next > 0;
-                if (last_up != (correlation_next > 0) && gear != LAST_GEAR) begin
-                    if (reversals == 4'(REVERSALS - 1)) begin
-                        gear      <= gear + 2'd1;
-                        reversals <= '0;
-                    end else begin
-                        reversals <= reversals + 4'd1;
-                    end
+            end else if (step_down) begin
+                correlation <= '0;
+                if (gain < GAIN_MIN + gain_step) begin
+                    gain <= GAIN_MIN;
+                    fail <= 1'b1;
+                end else begin
+                    gain <= gain - gain_step;
                 end
-            end else begin
+            end else if (update) begin
                 correlation <= correlation_next;
+            end
+
+            // net move over each block of steps
+            if (step_up || step_down) begin
+                block_steps <= block_steps + BLOCK_BITS'(1);
+                quiet       <= '0;
+                if (block_end) begin
+                    net_move      <= '0;
+                    last_net_move <= net_move_next;
+                end else begin
+                    net_move <= net_move_next;
+                end
+            end else if (update) begin
+                quiet <= quiet + QUIET_BITS'(1);
+            end
+
+            // One more shift in the last gear marks g as settled.
+            if (shift) begin
+                if (gear == LAST_GEAR)
+                    converged <= 1'b1;
+                else
+                    gear <= gear + 2'd1;
             end
 
             // BBPD trim, a one means the reference arrived late
@@ -170,6 +243,6 @@ module lms #(
         end
     end
 
-    assign settled = gear == LAST_GEAR || frozen;
+    assign settled = converged || frozen;
 
 endmodule

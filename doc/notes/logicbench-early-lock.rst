@@ -26,8 +26,8 @@ it does not hold the lock flag back.
 3. Fix
 ------
 
-Not made here (the logic is another part's). A gear shift that also needs
-a number of updates in the same direction to be absent, or a lock test that
-looks at the size of the phase error and not only its sign balance, would
-hold the flag until g has converged. The case stays in the bench as a
-listed miss.
+The gain loop now counts its moves in blocks of four steps and shrinks the
+step only when a block's net move is zero or reverses the last one, and g
+counts as settled only after one more such event at the finest step. The
+case passes (lock 7.28 us after closing, g 0.28 % low). The attempts are in
+the note on the LMS misses.

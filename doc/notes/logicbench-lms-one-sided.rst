@@ -26,8 +26,8 @@ the wrap gives at most one step back, so g walks in one direction.
 3. Fix
 ------
 
-Not made here (the logic is another part's). The model's gain loop holds
-after 16 equal decisions (``model/lock.py``, ``LMS_HOLD_RUN``), because such
-a run says the error is outside the flop's range and carries nothing about
-g. The same rule in ``rtl/lms.sv`` would stop the walk. The cases stay in
-the bench as listed misses until then.
+The gain loop in ``rtl/lms.sv`` now holds while the decision has kept one
+value for 16 divided edges, as the model's does, because such a run says
+the error is outside the flop's range and carries nothing about g. The four
+cases pass (g ends where it was preset, +1.75 % and +1.74 %). The attempts
+are in the note on the LMS misses.

@@ -23,6 +23,7 @@ fitted gain.
 3. Fix
 ------
 
-Not made here (the logic is another part's). Either the gear must also
-shift on time on a channel this close to an integer, or lock must not wait
-for the last gear there. The case stays in the bench as a listed miss.
+The step in ``rtl/lms.sv`` now also shrinks after 512 updates with no step,
+so the last gear is reached on a channel this close to an integer. The case
+passes (lock flag set, g 2.84 % off 25 us after closing, still converging
+over later wraps). The attempts are in the note on the LMS misses.

@@ -37,7 +37,17 @@ typical, and the worst remains N = 30.0037 at 5.45 µs (typed-in
 typical figures). A step that halved every 64 updates instead gave 3.73 µs
 there, but took 7.1 µs on ordinary channels with the slow corner's LSB
 (0.964 ps, so the preset g is about 38 % high), against 4.6 µs with the rule
-above, so it was not kept. The near-integer channel stays open
-until the logic's rule for case R1 is known. The second review allows two
-rules: train g at a fraction 0.05 away and rescale, or correlate with r
-filtered by the loop's error transfer. The model follows the second.
+above, so it was not kept. The second review allows two rules for case
+R1: train g at a fraction 0.05 away and rescale, or correlate with r
+filtered by the loop's error transfer. The model and the logic follow the
+second.
+
+4. Later change
+---------------
+
+The model's gear rule now follows the logic's (the note on the LMS misses):
+moves counted in blocks of four steps, the step shrinking when a block's net
+move is zero or reverses, and also after 512 updates with no step. With it
+the worst lock time at typical fell from 5.45 to 3.73 µs (N = 30.0037,
+typed-in typical figures). The slow and fast typed-in files still give
+about 9.2 µs on that channel.

@@ -88,3 +88,44 @@ def test_bbpd_sign(typical, btrim, ones):
     _, events = locked(typical, btrim)
     decisions = [value for _, name, value in events[-400:] if name == "bbpd"]
     assert decisions and all(value == ones for value in decisions)
+
+
+# ---- divider stall, filter start and rails ---------------------------------------
+def test_divider_stall_and_release(typical):
+    plant = held(typical)
+    divided_times(plant, 2)
+    plant.stall_divider()
+    stalled = plant.run_until(plant.time + 1e-6)
+    assert not any(name == "div" for _, name, _ in stalled)
+    assert any(name == "ref" for _, name, _ in stalled)
+
+    plant.release_divider()
+    released = plant.time
+    first, second = divided_times(plant, 2)
+    period = plant.modulus / plant.frequency
+    assert first - released == pytest.approx(period, rel=1e-6)
+    assert second - first == pytest.approx(period, rel=1e-6)
+
+
+def test_charge_to_vmid(typical):
+    plant = Plant(typical, seed=2, edge_jitter=False)
+    plant.bias = True
+    plant.vstep = -1
+    plant.charge_to_vmid()
+    assert plant.v1 == plant.v2 == pytest.approx(0.475, abs=1e-12)
+    assert plant.vctrl == plant.vmid
+
+
+def test_vctrl_stays_within_rails(typical):
+    # With the divider stalled every reference edge starts an up pulse that
+    # no DTC edge ends, so the pump drives vctrl into the upper rail.
+    plant, _ = locked(typical)
+    plant.stall_divider()
+    plant.run_until(plant.time + 5e-6)
+    assert plant.vctrl == pytest.approx(1.2, abs=1e-9)
+    assert plant.v1 <= 1.2
+
+
+def test_rail_clamp():
+    from model.plant import VDD, _rail
+    assert _rail(1.7) == VDD and _rail(-0.3) == 0.0 and _rail(0.6) == 0.6

@@ -200,12 +200,12 @@ class LoopBench:
         plant.p = out.p
         plant.code = out.code
         plant.btrim = out.btrim
-        plant.v1 = plant.v2 = plant.vmid
+        plant.charge_to_vmid()
         plant.run_until((now - self.origin_ps) * 1e-12)
         if not self.reference_on:
             plant.stop_reference()
         if self.divider_stalled:
-            plant.remaining = 1e15
+            plant.stall_divider()
         self.plant = plant
 
     @property
@@ -364,19 +364,17 @@ class LoopBench:
         await self.enable()
 
     # ---- faults of the plant -------------------------------------------------------
-    # The plant has no divider stall of its own, so its count is pushed out of
-    # reach and later restarted. The oscillator and the pump keep running.
     def stall_divider(self):
         self.divider_stalled = True
         self.dut.divider_stall.value = 1
         if self.plant is not None:
-            self.plant.remaining = 1e15
+            self.plant.stall_divider()
 
     def release_divider(self):
         self.divider_stalled = False
         self.dut.divider_stall.value = 0
         if self.plant is not None:
-            self.plant.remaining = float(self.plant.modulus)
+            self.plant.release_divider()
 
     async def stop_reference(self):
         await self.sync()
