@@ -27,8 +27,11 @@ test or run that covers it. A finding whose test is not built yet says so.
      - Sequencer, band search and lock detection on the reference; accumulator
        and LMS on the divided clock, constrained at 5.0 ns; registers on
        ``pclk``; each domain watches another for a stopped clock.
-     - Not covered yet: the sequencer, its reset test and the flow are not
-       built.
+     - Logic bench (``logic``, Icarus): the reset test finds every output of
+       ``ctrl`` known with no divided clock until ``en`` rises
+       (``logic_reset``), the cold starts begin from reset, and
+       ``stopped_divider`` asserts ``hold`` 71 ns after the divided clock
+       stops. The flow at 5.0 ns is not built yet.
    * - 2
      - Nothing holds vctrl during band search, so it starts at 0 V and half the
        channels lock below the 0.30 V window floor.
@@ -44,7 +47,12 @@ test or run that covers it. A finding whose test is not built yet says so.
      - B
      - Offset loop trims the BBPD's reference delay to a ones density of 1/2;
        LMS regresses on r minus its mean and freezes on integer channels.
-     - Not covered yet: LMS, the offset loop and the model are not built.
+     - Logic bench cases ``offset_on_*`` and ``offset_off_*`` (pump
+       mismatch and +-2 ps BBPD offset at N = 30 + 1/150, 30 + 1/256 and
+       30.000, offset loop on and off). With the offset loop on every case
+       locks with g within 0.22 % at the fractional channels; with it off g
+       holds where it was preset. The gain loop also holds after 16 equal
+       decisions.
    * - 4
      - LMS pairs a BBPD decision with the residue of the wrong edge.
      - B
@@ -53,20 +61,28 @@ test or run that covers it. A finding whose test is not built yet says so.
      - The code for edge k is computed at edge k-1 and moved on that cycle's
        falling edge, after the DTC has fired; the accumulator's bench
        (``tb_accumulator``) checks both, and the loop bench runs it in
-       d_cosim. The LMS pairing test is not built yet.
+       d_cosim. Logic bench cases ``fraction_*_gain_high`` and
+       ``_low`` (fractions 1/150, 1/3, 1/2, 2/3, g preset +-10 %, BBPD
+       latency 2 ns) end within 0.41 % of the fitted g; the planted fault
+       ``lms_extra_latency`` (one more cycle in the pairing) makes 17 cases
+       fail and is caught by ``logic_bench``.
    * - 5
      - LMS waits for a lock that the uncalibrated DTC prevents.
      - A
      - Offset loop and LMS start when the loop closes; lock is declared after g
        settles.
-     - Not covered yet: LMS, lock detection and the model are not built.
+     - Logic bench cold starts at the typical, slow and fast parameters and
+       cases ``gain_preset_high_23`` and ``_low_23``: the phase settles
+       2.2 to 3.2 us after the loop closes and g ends within 0.6 %. The
+       model's ``lock_time`` in the ``blocks`` bench at every corner.
    * - 6
      - Peaking over 2.5 dB at the fast corner.
      - B
      - C1/C2 = 20 with R 6 kOhm, C1 120 pF, C2 6 pF, Icp 220 uA at
        150 MHz/V, and the 3-bit pump trim set from the Kvco measurement.
-     - Not covered yet: the model's sweep and the ``blocks`` bench are not
-       built.
+     - ``blocks`` bench at every corner: the model's bandwidth and peaking,
+       worst over the channel set, with the trim chosen from two Kvco counts
+       of 8192 cycles (rows ``bandwidth`` and ``peaking``).
    * - 7
      - A band step too large for the varactor's span leaves targets that need
        vctrl above the up source's headroom.
@@ -85,7 +101,11 @@ test or run that covers it. A finding whose test is not built yet says so.
      - The fractional-spur budget left out peaking and the rounding line.
      - B
      - Loop of finding 6 and a 9-bit DTC with a 0.70 ps LSB.
-     - Not covered yet: the ``blocks`` bench is not built.
+     - ``blocks`` bench at every corner: the model's worst fractional spur
+       over a 1 MHz channel grid, near-integer channels, N = 30.0037 and
+       channels where g times alpha is near an integer, with the INL table
+       measured in the same run (rows ``frac_spur`` and
+       ``frac_spur_stretch``).
    * - 10
      - A 30-cycle transistor run cannot show a hold after a step.
      - B
@@ -149,7 +169,10 @@ is not built yet, as a rule for that part and an entry of the pending list.
      - LMS on near-integer channels trains at a fraction 0.05 away and
        rescales, or correlates against r filtered by the loop's error
        transfer.
-     - Not built yet (LMS); listed as pending.
+     - Logic bench case ``near_integer_4g5001``: lock is flagged and g is
+       2.8 % off after 25 us from a 5 % error (the LMS correlates against r
+       through a first-order high-pass near the loop bandwidth). The model's
+       lock time includes N = 30.0037 at every corner.
    * - R2
      - A Kvco count of 700 reference cycles with vmid stepped by 0.1 V differs
        by only 4.7 counts, so one count is a 21 % Kvco error and Icp times
@@ -157,7 +180,11 @@ is not built yet, as a rule for that part and an entry of the pending list.
      - Each Kvco count spans at least 8192 reference cycles; the ``blocks``
        bench sets the pump trim through the same counting with its worst
        rounding.
-     - Not built yet (band search, model); listed as pending.
+     - Band search in ``rtl/band_search.sv`` counts 8192 reference cycles at
+       each step of ``vstep`` (logic bench cold starts: counts 8205 and 8145
+       at typical, Icp times Kvco within 7.2 % of nominal at every corner).
+       The ``blocks`` bench chooses the trim through the same counting in the
+       model.
    * - R3
      - A mismatch sample with a 2.8 ps step mid-range passes the 1.5 ps INL
        row but carries a 0.67 ps second harmonic, a -38.4 dBc fractional spur
@@ -172,7 +199,10 @@ is not built yet, as a rule for that part and an entry of the pending list.
      - The sequencer resets the PFD and the CMOS dividers and releases them on
        a reference edge as ``hold`` ends; ``lock_time`` is measured from the
        worst remaining phase, frequency and gain errors together.
-     - Not built yet (sequencer, model); listed as pending.
+     - The sequencer asserts ``pfd_rst`` and ``div_rst`` and releases them
+       with ``hold`` on one reference edge (logic bench cold starts). The
+       model's ``lock_time`` starts from an error of up to 0.9 reference
+       periods with the preset g and the counted Kvco.
    * - R5
      - A band chosen at -40 C with vctrl at 0.75 V leaves 0.10 V of window;
        warming to 125 C moves the tank's common mode and the varactor's bias
