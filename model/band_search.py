@@ -16,7 +16,8 @@ KVCO_STEP_V = 0.1
 SEARCH_MODULUS = 30
 BAND_BITS = 5
 TRIM_REFERENCE = 4
-NOMINAL_PRODUCT = 220e-6 * 150e6     # Icp * Kvco, A*Hz/V
+KVCO_NOMINAL = 55                    # count difference at 150 MHz/V, as in the logic
+SEARCH_OFFSET_V = 0.1                # band search at vmid + 0.1 V, as in the logic
 
 
 def count_edges(f_osc, cycles, fref, modulus=SEARCH_MODULUS, phase=0.5):
@@ -44,14 +45,28 @@ def search(table, target, fref, vmid, cycles=SEARCH_CYCLES):
     return band
 
 
-def measure_kvco(table, band, fref, vmid, count_error=0, cycles=KVCO_CYCLES):
-    """Kvco from counts at vmid +- 0.1 V; count_error is added to the upper count."""
+def kvco_counts(table, band, fref, vmid, count_error=0, cycles=KVCO_CYCLES):
+    """Divided-edge counts at vmid - 0.1 V and vmid + 0.1 V; count_error is added to the upper one."""
     low = count_edges(table.frequency(band, vmid - KVCO_STEP_V), cycles, fref)
     high = count_edges(table.frequency(band, vmid + KVCO_STEP_V), cycles, fref) + count_error
+    return low, high
+
+
+def measure_kvco(table, band, fref, vmid, count_error=0, cycles=KVCO_CYCLES):
+    """Kvco from counts at vmid +- 0.1 V; count_error is added to the upper count."""
+    low, high = kvco_counts(table, band, fref, vmid, count_error, cycles)
     return (high - low) * SEARCH_MODULUS * fref / cycles / (2 * KVCO_STEP_V)
 
 
-def choose_trim(kvco, trim_currents):
-    """Trim code whose DC current times Kvco is nearest 220 uA * 150 MHz/V."""
-    return min(range(len(trim_currents)),
-               key=lambda code: abs(trim_currents[code] * kvco - NOMINAL_PRODUCT))
+def choose_trim(delta):
+    """Pump trim from the count difference alone, as the sequencer picks it.
+
+    The logic knows nothing of the pump's current: it takes the loop gain as
+    (6 + trim) times the count difference and keeps the last code whose
+    product stays under the midpoint to KVCO_NOMINAL counts (rtl/band_search.sv).
+    """
+    trim = 0
+    for code in range(1, 8):
+        if (2 * (6 + code) - 1) * delta < 20 * KVCO_NOMINAL:
+            trim = code
+    return trim

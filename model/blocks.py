@@ -81,8 +81,9 @@ class Channel:
         self.ratio = ratio
         self.target = ratio * fref
         self.vmid = 0.5 * (window[0] + window[1])
-        self.band = band_search.search(table, self.target, fref, self.vmid)
-        self.frequency_error = table.frequency(self.band, self.vmid) - self.target
+        search_v = self.vmid + band_search.SEARCH_OFFSET_V
+        self.band = band_search.search(table, self.target, fref, search_v)
+        self.frequency_error = table.frequency(self.band, search_v) - self.target
         self.vlock = table.lock_point(self.band, self.target)
         if self.vlock is None:
             raise ParameterError(f"band {self.band} never reaches {self.target / 1e9:.4f} GHz")
@@ -90,8 +91,8 @@ class Channel:
         trims = params["pump"]["trim_current_a"]
         self.loops = {}
         for count_error in COUNT_ERRORS:
-            counted = band_search.measure_kvco(table, self.band, fref, self.vmid, count_error)
-            trim = band_search.choose_trim(counted, trims)
+            low, high = band_search.kvco_counts(table, self.band, fref, self.vmid, count_error)
+            trim = band_search.choose_trim(high - low)
             kq = params["pump"]["gain_a"] * trims[trim] / trims[band_search.TRIM_REFERENCE]
             filt = params["filter"]
             self.loops[count_error] = Loop(kq, self.kvco, ratio, filt["r_ohm"], filt["c1_f"],

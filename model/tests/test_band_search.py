@@ -51,14 +51,22 @@ def test_count_is_whole_edges():
     assert band_search.count_edges(4.5e9 * (1 - 1e-6), 1024, FREF, 30, phase=0.0) == 1023
 
 
-TRIMS = [220e-6 * (0.6 + 0.1 * code) for code in range(8)]
+def counts_at(kvco):
+    return kvco * 2 * band_search.KVCO_STEP_V * band_search.KVCO_CYCLES / (band_search.SEARCH_MODULUS * FREF)
 
 
-@pytest.mark.parametrize("kvco, code", [(150e6, 4), (200e6, 1), (110e6, 7), (165e6, 3)])
-def test_trim_nearest_product(kvco, code):
-    assert band_search.choose_trim(kvco, TRIMS) == code
+@pytest.mark.parametrize("kvco, code", [(150e6, 4), (200e6, 2), (110e6, 7), (165e6, 3), (75e6, 7), (400e6, 0)])
+def test_trim_from_counts(kvco, code):
+    assert band_search.choose_trim(round(counts_at(kvco))) == code
 
 
-def test_trim_either_order():
-    reversed_trims = TRIMS[::-1]
-    assert band_search.choose_trim(200e6, reversed_trims) == 7 - 1
+def test_trim_ignores_pump_current():
+    # a pump at half its current keeps the trim that the counts give
+    assert band_search.choose_trim(55) == 4
+    assert band_search.choose_trim(56) == band_search.choose_trim(55)
+
+
+def test_trim_falls_as_kvco_rises():
+    codes = [band_search.choose_trim(delta) for delta in range(30, 100, 5)]
+    assert codes == sorted(codes, reverse=True)
+    assert codes[0] == 7 and codes[-1] == 0
