@@ -5,6 +5,9 @@
 `timescale 1ps/1ps
 
 // One input and one output vector, because d_cosim maps ports by position.
+// ngspice-45's Icarus bridge never leaves time 0 with this 33-bit output
+// vector, so decks instantiate a narrower wrapper of it: loop_cosim (code,
+// p and btrim, for the loop bench) or ref_loss_cosim (hold and pfd_rst).
 // The register port is idle and pclk runs from the reference, so the
 // parameters below set the channel, the gain and the start.
 module ctrl_cosim #(
