@@ -14,7 +14,7 @@ CELLS      := $(notdir $(patsubst %/,%,$(wildcard cells/*/)))
 NETLISTS   := $(CELLS:%=build/cells/%.spice)
 SYMBOLS    := $(foreach c,$(CELLS),cells/$(c)/$(c).sym)
 
-.PHONY: all netlists symbols test loop sim swap signoff clean python-deps dtc-full
+.PHONY: all netlists symbols test loop sim swap signoff clean python-deps dtc-full loop-100ps
 .SECONDEXPANSION:
 
 all: netlists
@@ -84,6 +84,10 @@ signoff: netlists
 	  case $$c in *.limits.toml) continue ;; esac ; \
 	  signoff run $$c || exit 1 ; \
 	done
+
+# ---- settling run from the plan's 100 ps start, outside CI ---------------------
+loop-100ps: netlists python-deps
+	tclsh scripts/swap.tcl 6 $(CORNER) 100 100
 
 # ---- full 512-code DTC table at one corner, outside CI ------------------------
 DTC_FULL_RUN := build/dtc_full/$(CORNER)

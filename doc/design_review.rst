@@ -133,9 +133,13 @@ test or run that covers it. A finding whose test is not built yet says so.
      - C
      - The pump stops within 2 ns of a missing edge while locked, or the droop
        is stated in the datasheet.
-     - Deck ``ref_loss`` (pfd, cp and lpf in lock, then no reference; vctrl
-       over 50 ns), printed at every corner by the stretch row
-       ``ref_loss_droop``; the droop is stated in the datasheet.
+     - Bench ``ref_loss`` (bias, pfd, cp and lpf in lock on transistors, the
+       logic in d_cosim, then no reference): the logic's ``hold`` reaches the
+       pump 40 ns after the first missing edge, after a droop of about
+       0.5 V, and returns vctrl to within 5 mV of ``vmid`` (project row
+       ``ref_loss_hold_to_vmid``). The droop is printed at every corner by the
+       stretch row ``ref_loss_droop`` and stated in the datasheet; the 2 ns
+       stop is not met.
    * - 13
      - CPU time of the loop bench over the CI aim.
      - C
@@ -211,3 +215,48 @@ is not built yet, as a rule for that part and an entry of the pending list.
        vctrl at the others; the varactor span and the lock-point range keep it
        within 0.30 to 0.85 V.
      - Not built yet; listed as pending.
+
+3. Review of the first loop
+===========================
+
+The landed first loop was reviewed by reading its netlists, benches and
+scripts and by running them. The findings below belong to the logic, the
+model and the loop bench; L3 and L5 to L12 concern the blocks at every corner
+and are listed in the pending list until they are mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 4 30 32
+
+   * - No.
+     - Failing case
+     - Sev.
+     - Fix
+     - Test or run
+   * - L13
+     - The lost-reference flag rises in the divided domain but reaches the
+       sequencer only through a synchroniser clocked by the stopped reference,
+       so ``hold`` never rises.
+     - A
+     - The divided-domain flag asserts ``hold`` and ``pfd_rst`` directly; the
+       sequencer clears it through ``div_rst`` when the reference returns and
+       runs band search again.
+     - Logic bench case ``lost_reference`` (``hold`` 47 ns after the reference
+       stops, relock after its return) and the ``ref_loss`` bench with the
+       logic in d_cosim (``hold`` at the pump after 40 ns, vctrl back within
+       5 mV of ``vmid``).
+   * - L14
+     - Two planted circuit faults would not be caught where they were aimed:
+       two swapped low trim bits leave the bandwidth inside its row, and up
+       and down swapped between detector and pump either balance at the
+       mirrored offset or crash the bench.
+     - B
+     - A halved mirror ratio in the pump's bias, aimed at ``bandwidth``; the
+       up-and-down swap belongs with the signed charge-gain row of the
+       detector-and-pump bench.
+     - Fault ``halved_pump_bias`` in ``signoff run`` (the pump's current and
+       charge gain fall to 0.55 and 0.57 of their values at typical). It is
+       not caught yet, because the clean bandwidth is already over 2.2 MHz,
+       and stands in the pending list. The logic fault
+       ``lms_extra_latency`` is caught by ``logic_bench``.
+

@@ -3,7 +3,7 @@
 # characterise.tcl        block and loop benches at one corner
 # ============================================================================
 #
-# Usage: tclsh scripts/characterise.tcl loop | swap STEP
+# Usage: tclsh scripts/characterise.tcl loop | swap STEP [--start S] [--cycles N]
 # Run by signoff as a command bench (loop), or by scripts/swap.tcl (swap),
 # with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and
 # SIGNOFF_VDD set.
@@ -11,6 +11,9 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts spice.tcl]
 source [file join $root scripts measure.tcl]
+
+# model.step is imported from the project's root, wherever the bench runs
+set ::env(PYTHONPATH) [join [concat [list $root] [expr {[info exists ::env(PYTHONPATH)] ? [list $::env(PYTHONPATH)] : {}}]] :]
 
 proc fail {message} {
     puts stderr "characterise: $message"
@@ -85,7 +88,14 @@ set lockband {0.40 0.75}
 set phase0   50e-12
 set settle_cycles 50
 set xtor_cycles   10
-set hold_limit    10e-12
+set hold_limit    $measure::lock_band
+set sign_deadband 2e-12
+
+# The all-transistor run starts 5 ps early of the lock point and the
+# reference moves 10 ps earlier from cycle 6, so the error changes sign
+# inside the 10 ps band and every cycle has a charge to judge.
+set xtor_start    -5e-12
+set xtor_step     {6 -10e-12}
 
 array set code_of_trim {cp 4 bbpd 32}
 
@@ -195,6 +205,32 @@ proc spice_number {text} {
     fail "not a number: $text"
 }
 
+# Filter resistor from the rppd devices between vctrl and the C1 node, at the
+# kit's 260 ohm a square. The end resistance (about 18 ohm an end at 2 um)
+# is left out.
+proc filter_resistor {c1node} {
+    global cell_text
+    set start [string first ".subckt lpf " [string tolower $cell_text]]
+    set stop [string first ".ends" [string tolower $cell_text] $start]
+    set body [string range $cell_text $start $stop]
+    lassign [regexp -inline {^\S+\s+\S+\s+(\S+)} $body] -> port_vctrl
+    set conductance 0.0
+    foreach line [split $body \n] {
+        if {![regexp -nocase {^\s*x\S*\s+(\S+)\s+(\S+)\s+\S+\s+rppd\s+(.*)$} $line -> node_a node_b params]} continue
+        if {[lsort [list $node_a $node_b]] ne [lsort [list $port_vctrl $c1node]]} {
+            fail "lpf: rppd from $node_a to $node_b, not between $port_vctrl and $c1node"
+        }
+        set w 0; set l 0; set m 1; set b 0
+        foreach {all key value} [regexp -all -inline {(\w+)\s*=\s*(\S+)} $params] {
+            set $key [spice_number $value]
+        }
+        if {[catch {measure::rppd_resistance $w $l $m $b 260.0} r]} { fail "lpf: $r" }
+        set conductance [expr {$conductance + 1.0 / $r}]
+    }
+    if {$conductance <= 0} { fail "lpf: no rppd between vctrl and $c1node" }
+    return [expr {1.0 / $conductance}]
+}
+
 # ---- oscillator with its real loads --------------------------------------------------
 # The rf part (oscillator, prescaler chain, output buffer) with the coil, the
 # bias cell and 200 fF on each clock output, so that the tank is loaded as in
@@ -254,11 +290,8 @@ proc tank_frequency {table t0} {
 proc tank_frequency_window {table t0 t1} {
     set t [measure::column $table time]
     set diff [measure::difference [measure::column $table v(tankp)] [measure::column $table v(tankn)]]
-    set edges [lmap e [measure::crossings $t $diff 0.0 rise] {expr {$e > $t0 && $e < $t1 ? $e : [continue]}}]
-    if {[llength $edges] < 10} {
-        fail "[llength $edges] oscillator cycles between [expr {$t0 * 1e9}] and [expr {$t1 * 1e9}] ns"
-    }
-    return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+    if {[catch {measure::frequency $t $diff $t0 $t1} f]} { fail "oscillator: $f" }
+    return $f
 }
 
 # Coarse scan of three bands at mid-window; the band whose frequency meets
@@ -344,13 +377,22 @@ proc reference_lines {edges} {
 # edge comes at fb0. The DTC's first edge after the operating point is late,
 # because its DAC was never precharged, so the first reference edge is placed
 # on it and the rest on the grid that the first edge would have had
-# (nominal), less the lock point. Every edge is moved earlier by the delay of
-# the core's input buffer, so that the PFD sees the intended times.
-proc reference_edges {fb0 nominal lock count buffer} {
+# (nominal), less the offset. The second DTC edge can still be a few ps off
+# the delay that the DTC keeps from then on, so the second reference edge is
+# moved by second. Each {cycle step} pair moves the edges of that grid cycle
+# and later by step. Every edge is moved earlier by the delay of the core's
+# input buffer, so that the PFD sees the intended times.
+proc reference_edges {fb0 nominal offset count buffer {steps {}} {second 0.0}} {
     global tref
-    set edges [list [expr {$fb0 - $lock - $buffer}]]
+    set edges [list [expr {$fb0 - $offset - $buffer}]]
     for {set k 1} {$k <= $count} {incr k} {
-        lappend edges [expr {$nominal + $k * $tref - $lock - $buffer}]
+        set moved 0.0
+        foreach pair $steps {
+            lassign $pair cycle step
+            if {$k >= $cycle} { set moved [expr {$moved + $step}] }
+        }
+        if {$k == 1} { set moved [expr {$moved + $second}] }
+        lappend edges [expr {$nominal + $k * $tref - $offset - $buffer + $moved}]
     }
     return $edges
 }
@@ -446,28 +488,11 @@ proc loop_edges {table} {
 proc cycle_charges {table ref_edges c1 c2} {
     global tref
     set t [measure::column $table time]
-    set vc [measure::column $table v(vctrl)]
-    set v1 [measure::column $table c1node]
-    set charges {}
-    foreach edge $ref_edges {
-        set q 0.0
-        foreach at [list [expr {$edge - 0.3 * $tref}] [expr {$edge + 0.7 * $tref}]] sign {-1 1} {
-            set t0 [expr {$at - 0.5e-9}]
-            set t1 [expr {$at + 0.5e-9}]
-            set q [expr {$q + $sign * ($c1 * [measure::window_mean $t $v1 $t0 $t1]
-                                      + $c2 * [measure::window_mean $t $vc $t0 $t1])}]
-        }
-        lappend charges $q
+    set nodes [list [list [measure::column $table c1node] $c1] [list [measure::column $table v(vctrl)] $c2]]
+    if {[catch {measure::cycle_charges $t $nodes $ref_edges [expr {0.3 * $tref}] [expr {0.7 * $tref}] 1e-9} charges]} {
+        fail "cycle charges: $charges"
     }
     return $charges
-}
-
-proc log_cycles {run errors lock} {
-    set k 0
-    foreach e $errors {
-        incr k
-        puts [format "%s cycle %3d  phase error %8.2f ps  from lock point %8.2f ps" $run $k [expr {$e * 1e12}] [expr {($e - $lock) * 1e12}]]
-    }
 }
 
 # The PFD's flops are dynamic, and at the operating point their state nodes
@@ -531,57 +556,128 @@ proc xtor_deck {name band vctrl vc1 edges stop vvp c1node} {
     return [join $body \n]
 }
 
-# First two divided edges and DTC edges of a run with the reference held.
-proc first_edges {table} {
+# First divided edges and DTC edges of a run with the reference held:
+# {div fb}, count of each.
+proc first_edges {table {count 2}} {
     global vdd
     set t [measure::column $table time]
     set div [measure::crossings $t [measure::column $table v(div)] [expr {0.5 * $vdd}] rise]
     set fb [measure::crossings $t [measure::column $table v(dtcout)] [expr {0.5 * $vdd}] rise]
-    if {[llength $div] < 2 || [llength $fb] < 2} {
-        fail "fewer than two divided or DTC edges in the run with the reference held"
+    if {[llength $div] < $count || [llength $fb] < $count} {
+        fail "fewer than $count divided or DTC edges in the run with the reference held"
     }
-    return [concat [lrange $div 0 1] [lrange $fb 0 1]]
+    return [list [lrange $div 0 $count-1] [lrange $fb 0 $count-1]]
 }
 
-# Reference grid for a run whose first two edges were found with the
-# reference held. The second edge gives the DTC's delay in place (its first
-# edge after the operating point is late, because the DAC was never
-# precharged); the grid is where the first edge would have been.
-proc nominal_first {first code0 code1 lsb} {
-    lassign $first div0 div1 fb0 fb1
-    set t0 [expr {$fb1 - $div1 - $code1 * $lsb}]
-    note [format "DTC delay in place %.2f ps at code 0, first edge late by %.2f ps" \
-        [expr {$t0 * 1e12}] [expr {($fb0 - $div0 - $t0 - $code0 * $lsb) * 1e12}]]
-    return [expr {$div0 + $t0 + $code0 * $lsb}]
+# DTC delay at code 0 in place, from edge k of a held run.
+proc dtc_delay {first codes lsb k} {
+    lassign $first div fb
+    return [expr {[lindex $fb $k] - [lindex $div $k] - [lindex $codes $k] * $lsb}]
+}
+
+# Reference grid (where the first DTC edge would have been) of a run whose
+# first three edges were found with the reference held, from the delay at the
+# third. Returns {grid second}, second being how far the second edge lies
+# off that grid. The first edge after the operating point can be hundreds of
+# ps late, because the DAC was never precharged, and the second a few ps.
+proc nominal_first {first codes lsb} {
+    lassign $first div fb
+    set t0 [dtc_delay $first $codes $lsb 2]
+    set late [expr {[dtc_delay $first $codes $lsb 0] - $t0}]
+    set second [expr {[dtc_delay $first $codes $lsb 1] - $t0}]
+    note [format "DTC delay in place %.2f ps at code 0, first edge off by %.2f ps, second by %.2f ps" \
+        [expr {$t0 * 1e12}] [expr {$late * 1e12}] [expr {$second * 1e12}]]
+    return [list [expr {[lindex $div 0] + $t0 + [lindex $codes 0] * $lsb}] $second]
 }
 
 # Divider moduli chosen by the logic: p as it stands 3 ns after each divided
 # edge sets the count that ends at the next one.
 proc chosen_moduli {table div_edges} {
     global vdd
-    set t [measure::column $table time]
-    set moduli {}
-    foreach edge [lrange $div_edges 0 end-1] {
-        set p 0
-        foreach bit {3 2 1 0} {
-            set level [measure::value_at $t [measure::column $table v(p$bit)] [expr {$edge + 3e-9}]]
-            set p [expr {2 * $p + ($level > 0.5 * $vdd)}]
-        }
-        lappend moduli [expr {16 + $p}]
-    }
+    if {[catch {measure::moduli $table $div_edges 3e-9 $vdd} moduli]} { fail "moduli: $moduli" }
     return $moduli
 }
 
 # ============================================================================
 # loop bench
 # ============================================================================
+# A failed comparison with the model is reported at the end, so that the
+# runs after it still print their figures; the bench then exits non-zero.
+set deferred {}
+
+proc defer {message} {
+    puts "characterise: $message"
+    flush stdout
+    lappend ::deferred $message
+}
+
+proc finish {} {
+    if {[llength $::deferred]} {
+        fail "[llength $::deferred] check(s) could not run: [join $::deferred {; }]"
+    }
+}
+
+# Step response of the model (model.step) from a request in the run folder.
+proc step_model {name params} {
+    global work
+    set path [file join $work $name.json]
+    write_file $path [measure::step_request $params]
+    set errors_path [file join $work $name.err]
+    if {[catch {exec -ignorestderr python3 -m model.step $path 2> $errors_path} answer]} {
+        set fh [open $errors_path]
+        set message [string trim [read $fh]]
+        close $fh
+        error "model.step on $name.json: [expr {$message ne "" ? $message : $answer}]"
+    }
+    return [measure::step_errors $answer [dict get $params cycles]]
+}
+
+proc log_cycles {run errors lock {model {}}} {
+    set k 0
+    foreach e $errors {
+        set line [format "%s cycle %3d  phase error %8.2f ps  from lock point %8.2f ps" $run [expr {$k + 1}] [expr {$e * 1e12}] [expr {($e - $lock) * 1e12}]]
+        if {[llength $model]} {
+            append line [format "  model %8.2f ps" [expr {[lindex $model $k] * 1e12}]]
+        }
+        puts $line
+        incr k
+    }
+}
+
+proc figures {title pairs} {
+    puts "# figures: $title, schematic, $::corner"
+    foreach {name format value} $pairs {
+        puts [format "%s = $format" $name $value]
+    }
+    flush stdout
+}
+
+# Oscillator frequency in the whole loop with the reference held, from vctrl
+# and C1 both at v, up to the first DTC edge (after which the PFD holds DN
+# and vctrl falls). Returns {frequency first_edges}, with count edges.
+proc held_run {name band v vvp c1node stop count} {
+    global work fch
+    simulate $name [xtor_deck $name $band $v $v {} $stop $vvp $c1node]
+    set table [measure::read_table [file join $work $name.txt]]
+    set t [measure::column $table time]
+    set fb [measure::crossings $t [measure::column $table v(dtcout)] [expr {0.5 * $::vdd}] rise]
+    set first {}
+    if {$count > 0} { set first [first_edges $table $count] }
+    set f [tank_frequency_window $table 2e-9 [expr {[llength $fb] ? [lindex $fb 0] : $stop}]]
+    note [format "held run at %.5f V: oscillator %.6f GHz, %.1f ppm from the channel" \
+        $v [expr {$f / 1e9}] [expr {($f - $fch) / $fch * 1e6}]]
+    return [list $f $first]
+}
+
 proc loop_bench {{parts all}} {
-    global work vdd tref fch frac phase0 settle_cycles xtor_cycles hold_limit lockband
+    global work vdd tref fref fch nratio frac phase0 settle_cycles xtor_cycles hold_limit lockband
+    global xtor_start xtor_step sign_deadband
 
     lassign [filter_caps] c1 c2 c1node
-    note [format "filter: C1 %.1f pF on %s, C2 %.2f pF" [expr {$c1 * 1e12}] $c1node [expr {$c2 * 1e12}]]
+    set r [filter_resistor $c1node]
+    note [format "filter: R %.0f ohm, C1 %.1f pF on %s, C2 %.2f pF" $r [expr {$c1 * 1e12}] $c1node [expr {$c2 * 1e12}]]
 
-    # oscillator and DTC at this corner
+    # ---- oscillator and DTC at this corner
     set band [coarse_band]
     lassign [dtc_gain] lsb t0 g buffer
     set gain [expr {round($g * 64)}]
@@ -599,87 +695,86 @@ proc loop_bench {{parts all}} {
     set kvco [expr {[lindex $fit 1] + 2 * [lindex $fit 2] * $vlock}]
     note [format "band %d, lock point %.4f V, Kvco %.1f MHz/V, DTC gain %.2f codes a period" $band $vlock [expr {$kvco / 1e6}] $g]
 
-    # settling run: first edges with the reference held, then the run with
-    # the divided edges late by phase0
-    set stop [expr {3.6 * $tref}]
-    simulate settle_first [settle_deck settle_first $vlock $fit 0 {} $stop $vvp $c1node]
-    set first [first_edges [measure::read_table [file join $work settle_first.txt]]]
-    set nominal [nominal_first $first 0 [expr {round($g * $frac)}] $lsb]
-    set edges [reference_edges [expr {[lindex $first 2] + $phase0}] $nominal 0.0 $settle_cycles $buffer]
+    # ---- settling run
+    simulate settle_first [settle_deck settle_first $vlock $fit 0 {} [expr {4.6 * $tref}] $vvp $c1node]
+    set first [first_edges [measure::read_table [file join $work settle_first.txt]] 3]
+    set codes [lmap k {0 1 2} {expr {min(511, round($g * fmod($k * $frac, 1.0)))}}]
+    lassign [nominal_first $first $codes $lsb] nominal second
+    set edges [reference_edges [expr {[lindex $first 1 0] + $phase0}] $nominal 0.0 $settle_cycles $buffer {} $second]
     set stop [expr {[lindex $edges end] + 0.5 * $tref}]
     simulate settle [settle_deck settle $vlock $fit [expr {-$phase0}] $edges $stop $vvp $c1node]
     set table [measure::read_table [file join $work settle.txt]]
     lassign [loop_edges $table] ref fb
     set ref [lrange $ref 1 end]
-    set pairs [measure::phase_errors $ref $fb $tref]
-    set errors [lmap pair $pairs {lindex $pair 1}]
+    set errors [lmap pair [measure::phase_errors $ref $fb $tref] {lindex $pair 1}]
+
     # The lock point is the static phase offset, where the pump's net charge
     # a cycle is zero. The first cycle starts from the operating point and
     # the last one's window runs past the end, so neither is fitted.
     set charges [cycle_charges $table [lrange $ref 1 end-1] $c1 $c2]
-    lassign [measure::balance_point [lrange $errors 1 end-1] $charges] lock slope
+    if {[catch {measure::balance_point [lrange $errors 1 end-1] $charges} balance]} {
+        fail "settling run: $balance"
+    }
+    lassign $balance lock slope
     note [format "settling run: pump charge %.1f fC a ps of phase error, zero at %.2f ps" \
         [expr {$slope * 1e3}] [expr {$lock * 1e12}]]
-    set settled [measure::mean [lrange $errors end-9 end]]
-    log_cycles settle $errors $lock
-    # held: the last 20 cycles within 10 ps of the lock point
-    set spread [measure::held_error $errors $lock 20]
-    set settle_locked [expr {$spread <= $hold_limit}]
-    set settled_at [llength $errors]
-    for {set k [expr {[llength $errors] - 1}]} {$k >= 0} {incr k -1} {
-        if {abs([lindex $errors $k] - $lock) > $hold_limit} break
-        set settled_at $k
-    }
+    set settle_locked [measure::locked $errors $lock 20]
+    set settle_cycle [expr {[measure::settle_index $errors $lock $hold_limit] + 1}]
     set t [measure::column $table time]
     set t_end [expr {[lindex $ref end] + 0.4 * $tref}]
-    set vctrl_end [measure::value_at $t [measure::column $table v(vctrl)] $t_end]
     set vc1_end [measure::value_at $t [measure::column $table c1node] $t_end]
     set preset [expr {round(fmod([llength $fb] * $frac, 1.0) * 65536) % 65536}]
-    note [format "settling run: within 10 ps of the lock point from cycle %d, last ten cycles at %.2f ps, end vctrl %.4f V, C1 %.4f V" \
-        [expr {$settled_at + 1}] [expr {$settled * 1e12}] $vctrl_end $vc1_end]
+
+    # model from the same start, relative to the lock point
+    set relative [lmap e $errors {expr {$e - $lock}}]
+    set model_setup [dict create fref_hz $fref ratio $nratio kvco_hz_per_v $kvco gain_a $slope \
+        r_ohm $r c1_f $c1 c2_f $c2 phase0_s [lindex $relative 0] cycles [llength $errors]]
+    set model {}
+    set pairs [list settle_locked %d $settle_locked settle_cycles %d $settle_cycle \
+        lock_offset_ps %.3f [expr {$lock * 1e12}]]
+    if {[catch {step_model settle_step $model_setup} model]} {
+        defer "settling run against the model: $model"
+        set model {}
+    } else {
+        lappend pairs model_error_pct %.2f [measure::model_error_pct $relative $model [lindex $relative 0]]
+    }
+    log_cycles settle $errors $lock $model
+    lappend pairs icp_model_ua %.1f [expr {$slope * 1e6}] kvco_model_mhz_per_v %.2f [expr {$kvco / 1e6}] \
+        kvco_mhz_per_v %.2f [expr {$kvco / 1e6}] dtc_lsb_ps %.4f [expr {$lsb * 1e12}]
+    note [format "settling run: start %.2f ps from the lock point, within 10 ps from cycle %d, C1 %.4f V at the end" \
+        [expr {[lindex $relative 0] * 1e12}] $settle_cycle $vc1_end]
+    figures "settling run (behavioural oscillator and dividers)" $pairs
     if {$parts eq "settle"} {
-        puts "# figures: settling run (behavioural oscillator and dividers), schematic, $::corner"
-        puts [format "settle_locked = %d" $settle_locked]
-        puts [format "settle_cycles = %d" [expr {$settled_at + 1}]]
-        puts [format "lock_offset_ps = %.3f" [expr {$lock * 1e12}]]
+        finish
         return
     }
 
-    # all-transistor run: find the first edges with the reference held
+    # ---- all-transistor run
+    # A short held run 20 mV below the settling run's end gives the
+    # frequency error, and a second one trimmed by it gives Kvco in the whole
+    # loop, the start (vctrl and C1 equal, as in lock) and the first edges.
     set vvp [compile_accumulator $preset $gain]
-    set code0 [expr {min(511, round($g * $preset / 65536.0))}]
-    # The oscillator in the whole loop runs a few MHz off the fit on the rf
-    # part alone, so the preset is trimmed by its frequency before the first
-    # DTC edge, read with the reference held.
-    for {set attempt 0} {$attempt < 2} {incr attempt} {
-        simulate xtor_first [xtor_deck xtor_first $band $vctrl_end $vc1_end {} 20e-9 $vvp $c1node]
-        set table [measure::read_table [file join $work xtor_first.txt]]
-        set first [first_edges $table]
-        set f_osc [tank_frequency_window $table 2e-9 [lindex $first 2]]
-        note [format "held run: oscillator %.6f GHz, %.1f ppm from the channel, at vctrl %.5f V" \
-            [expr {$f_osc / 1e9}] [expr {($f_osc - $fch) / $fch * 1e6}] $vctrl_end]
-        if {abs($f_osc - $fch) < 20e-6 * $fch} break
-        set shift [expr {-($f_osc - $fch) / $kvco}]
-        set vctrl_end [expr {$vctrl_end + $shift}]
-        set vc1_end [expr {$vc1_end + $shift}]
-    }
-    set code1 [expr {min(511, round($g * fmod($preset / 65536.0 + $frac, 1.0)))}]
-    set nominal [nominal_first $first $code0 $code1 $lsb]
-    # The reference continues the settling run's last cycles, so the run
-    # starts where that one ended, off the lock point by the loop's own tail.
-    set edges [reference_edges [lindex $first 2] $nominal $settled $xtor_cycles $buffer]
+    set v_a [expr {$vc1_end - 0.02}]
+    lassign [held_run xtor_held_a $band $v_a $vvp $c1node 12e-9 0] f_a
+    set v_start [expr {$v_a - ($f_a - $fch) / $kvco}]
+    lassign [held_run xtor_held_b $band $v_start $vvp $c1node [expr {4.1 * $tref}] 3] f_b first
+    set kvco_loop [expr {($f_b - $f_a) / ($v_start - $v_a)}]
+    note [format "whole loop: Kvco %.1f MHz/V, start at %.5f V" [expr {$kvco_loop / 1e6}] $v_start]
+
+    set codes [lmap k {0 1 2} {expr {min(511, round($g * fmod($preset / 65536.0 + $k * $frac, 1.0)))}}]
+    lassign [nominal_first $first $codes $lsb] nominal second
+    set edges [reference_edges [lindex $first 1 0] $nominal [expr {$lock + $xtor_start}] $xtor_cycles $buffer \
+        [list $xtor_step] $second]
     set stop [expr {[lindex $edges end] + $buffer + 0.9 * $tref}]
-    simulate xtor [xtor_deck xtor $band $vctrl_end $vc1_end $edges $stop $vvp $c1node]
+    simulate xtor [xtor_deck xtor $band $v_start $v_start $edges $stop $vvp $c1node]
 
     set table [measure::read_table [file join $work xtor.txt]]
     set t [measure::column $table time]
     lassign [loop_edges $table] ref fb
     set ref [lrange $ref 1 $xtor_cycles]
-    set pairs [measure::phase_errors $ref $fb $tref]
-    set errors [lmap pair $pairs {lindex $pair 1}]
-    log_cycles xtor $errors $lock
+    set errors [lmap pair [measure::phase_errors $ref $fb $tref] {lindex $pair 1}]
+    set relative [lmap e $errors {expr {$e - $lock}}]
     set held [measure::held_error $errors $lock 10]
-    set xtor_locked [expr {$held <= $hold_limit}]
 
     # divider count against the logic's moduli
     set div [measure::crossings $t [measure::column $table v(div)] [expr {0.5 * $vdd}] rise]
@@ -690,27 +785,60 @@ proc loop_bench {{parts all}} {
     puts "xtor counts  $counts"
     puts "xtor moduli  $moduli"
 
-    # pump sign, cycle by cycle
+    # pump sign and charge gain, cycle by cycle
     set charges [cycle_charges $table $ref $c1 $c2]
-    lassign [measure::sign_errors $errors $charges $lock 2e-12] sign_errors judged
-    note "pump sign judged on $judged cycles"
+    lassign [measure::sign_errors $errors $charges $lock $slope $sign_deadband] sign_errors judged
+    lassign [measure::least_squares $errors $charges] icp_run
+    puts "xtor charges [lmap q $charges {format %.2f [expr {$q * 1e15}]}] fC"
+    note "pump sign judged on $judged of [llength $errors] cycles"
 
-    # supply power over the judged cycles
-    set current [measure::window_mean $t [measure::column $table isupply] [lindex $ref 0] [lindex $ref end]]
-    set power [expr {-$current * $vdd * 1e3}]
+    if {[catch {measure::supply_power $t [measure::column $table isupply] $vdd [lindex $ref 0] [lindex $ref end]} power]} {
+        fail "power: $power"
+    }
 
-    puts "# figures: settling run (behavioural oscillator and dividers) and all-transistor run, schematic, $::corner"
-    puts [format "settle_locked = %d" $settle_locked]
-    puts [format "settle_cycles = %d" [expr {$settled_at + 1}]]
-    puts [format "lock_offset_ps = %.3f" [expr {$lock * 1e12}]]
-    puts [format "xtor_locked = %d" $xtor_locked]
-    puts [format "xtor_held_error_ps = %.3f" [expr {$held * 1e12}]]
-    puts [format "xtor_count_errors = %d" $count_errors]
-    puts [format "xtor_sign_errors = %d" $sign_errors]
-    puts [format "xtor_sign_judged = %d" $judged]
-    puts [format "power_mw = %.3f" $power]
-    puts [format "kvco_mhz_per_v = %.2f" [expr {$kvco / 1e6}]]
-    puts [format "dtc_lsb_ps = %.4f" [expr {$lsb * 1e12}]]
+    # model from the same start, with the same reference step
+    lassign $xtor_step step_cycle step_size
+    set model_setup [dict replace $model_setup phase0_s [lindex $relative 0] cycles [llength $errors] \
+        ref_steps [list [list [expr {$step_cycle - 1}] $step_size]]]
+    set pairs [list xtor_locked %d [measure::locked $errors $lock 10] xtor_held_error_ps %.3f [expr {$held * 1e12}] \
+        xtor_error_min_ps %.3f [expr {[tcl::mathfunc::min {*}$relative] * 1e12}] \
+        xtor_error_max_ps %.3f [expr {[tcl::mathfunc::max {*}$relative] * 1e12}] \
+        xtor_count_errors %d $count_errors xtor_sign_errors %d $sign_errors xtor_sign_judged %d $judged \
+        power_mw %.3f [expr {$power * 1e3}] icp_run_ua %.1f [expr {$icp_run * 1e6}] \
+        kvco_run_mhz_per_v %.2f [expr {$kvco_loop / 1e6}] \
+        icp_run_vs_model_pct %.2f [expr {100 * ($icp_run / $slope - 1)}] \
+        kvco_run_vs_model_pct %.2f [expr {100 * ($kvco_loop / $kvco - 1)}]]
+    if {[catch {step_model xtor_step $model_setup} model]} {
+        defer "all-transistor run against the model: $model"
+        set model {}
+    } else {
+        lappend pairs xtor_model_gap_ps %.3f [expr {[measure::largest_gap $relative $model] * 1e12}]
+    }
+    log_cycles xtor $errors $lock $model
+    figures "all-transistor run" $pairs
+    finish
+}
+
+# Options of the loop bench: the settling run's start error and length.
+proc loop_options {options} {
+    global phase0 settle_cycles
+    foreach {option value} $options {
+        switch -- $option {
+            --start {
+                if {![string is double -strict $value] || $value <= 0 || $value > 200e-12} {
+                    fail "--start takes a phase error in seconds up to 200e-12, not '$value'"
+                }
+                set phase0 $value
+            }
+            --cycles {
+                if {![string is integer -strict $value] || $value < 30} {
+                    fail "--cycles takes 30 or more reference cycles, not '$value'"
+                }
+                set settle_cycles $value
+            }
+            default { fail "unknown option '$option' (--start S, --cycles N)" }
+        }
+    }
 }
 
 # ============================================================================
@@ -718,10 +846,10 @@ proc loop_bench {{parts all}} {
 # ============================================================================
 # Bring-up order of the loop: every block starts as its behavioural model
 # (models/bhv) and goes to transistors one at a time. Steps 0 to 5 are
-# settling runs with the phase-domain oscillator; step 6 is the loop bench's
-# own settling run and is not repeated. Steps 7 and 8 are whole loop benches
-# with the rf blocks behavioural, then only the oscillator behavioural; the
-# loop bench itself is the last step.
+# settling runs with the phase-domain oscillator, and step 6 is the loop
+# bench's own settling run alone. Steps 7 and 8 are whole loop benches with
+# the rf blocks behavioural, then only the oscillator behavioural; the loop
+# bench itself is the last step.
 set core_order {bias lpf cp pfd bbpd dtc}
 set rf_cells   {vco div23_cml cml2cmos div23_cmos outbuf}
 
@@ -748,13 +876,13 @@ proc swap_netlist {cells} {
 proc swap_step {step} {
     global core_order rf_cells behavioural
     switch -- $step {
-        0 - 1 - 2 - 3 - 4 - 5 {
+        0 - 1 - 2 - 3 - 4 - 5 - 6 {
             set behavioural [lrange $core_order $step end]
             set parts settle
         }
         7 { set behavioural $rf_cells; set parts all }
         8 { set behavioural {vco}; set parts all }
-        default { fail "swap step $step: steps are 0 to 5, 7 and 8" }
+        default { fail "swap step $step: steps are 0 to 8" }
     }
     note "swap step $step: behavioural [expr {[llength $behavioural] ? $behavioural : {none}}]"
     swap_netlist $behavioural
@@ -763,7 +891,8 @@ proc swap_step {step} {
 
 set behavioural {}
 switch -- [lindex $argv 0] {
-    loop { loop_bench }
-    swap { swap_step [lindex $argv 1] }
-    default { fail "usage: characterise.tcl loop | swap STEP" }
+    loop { loop_options [lrange $argv 1 end]; loop_bench }
+    swap { loop_options [lrange $argv 2 end]; swap_step [lindex $argv 1] }
+    blocks { source [file join $root scripts blocks.tcl]; blocks_bench }
+    default { fail "usage: characterise.tcl loop | swap STEP \[--start S\] \[--cycles N\]" }
 }

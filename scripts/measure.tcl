@@ -2,7 +2,12 @@
 # measure.tcl             edge times, phase error and loop checks
 # ============================================================================
 
-namespace eval measure {}
+package require json
+
+namespace eval measure {
+    # phase band of the lock checks
+    variable lock_band 10e-12
+}
 
 # ---- waveform tables -------------------------------------------------------------
 
@@ -89,6 +94,18 @@ proc measure::difference {p n} {
     return $out
 }
 
+# Frequency from the rising zero crossings of values inside (t0, t1).
+proc measure::frequency {times values t0 t1} {
+    set edges {}
+    foreach edge [crossings $times $values 0.0 rise] {
+        if {$edge > $t0 && $edge < $t1} { lappend edges $edge }
+    }
+    if {[llength $edges] < 10} {
+        error "measure: [llength $edges] rising crossings between $t0 and $t1 s, fewer than 10"
+    }
+    return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+}
+
 # ---- phase error -----------------------------------------------------------------
 
 # Pairs each reference edge with the one feedback edge that lies within half a
@@ -143,24 +160,128 @@ proc measure::count_errors {counts moduli} {
     return $errors
 }
 
+# Modulus that the p bits select (levels msb first, as volts).
+proc measure::modulus {levels vdd} {
+    if {[llength $levels] != 4} {
+        error "measure: [llength $levels] p bits, not 4"
+    }
+    set p 0
+    foreach level $levels {
+        if {![string is double -strict $level]} {
+            error "measure: p bit level '$level' is not a number"
+        }
+        if {$level > 0.7 * $vdd} {
+            set bit 1
+        } elseif {$level < 0.3 * $vdd} {
+            set bit 0
+        } else {
+            error "measure: p bit at $level V is neither high nor low"
+        }
+        set p [expr {2 * $p + $bit}]
+    }
+    return [expr {16 + $p}]
+}
+
+# Modulus of each count: the p bits (columns v(p3) to v(p0) of table) read
+# delay after each divided edge but the last.
+proc measure::moduli {table div_edges delay vdd} {
+    set times [column $table time]
+    set columns [lmap bit {3 2 1 0} {column $table v(p$bit)}]
+    set out {}
+    foreach edge [lrange $div_edges 0 end-1] {
+        set levels [lmap column $columns {value_at $times $column [expr {$edge + $delay}]}]
+        lappend out [modulus $levels $vdd]
+    }
+    return $out
+}
+
+# Power drawn from a supply source over [t0, t1], in W. ngspice gives the
+# current through a source from its + node, so a supply reads negative.
+proc measure::supply_power {times current vdd t0 t1} {
+    set power [expr {-[window_mean $times $current $t0 $t1] * $vdd}]
+    if {$power <= 0} {
+        error "measure: the supply takes $power W rather than delivering it"
+    }
+    return $power
+}
+
+# ---- filter charge ------------------------------------------------------------
+
+# Net charge into the filter around each edge: every node's capacitance times
+# the change of its voltage, each voltage averaged over span and read before
+# the edge and after it. nodes holds {values capacitance} pairs.
+proc measure::cycle_charges {times nodes edges before after span} {
+    if {[llength $nodes] == 0} { error "measure: no filter node" }
+    set charges {}
+    foreach edge $edges {
+        set q 0.0
+        foreach node $nodes {
+            lassign $node values capacitance
+            set early [expr {$edge - $before}]
+            set late [expr {$edge + $after}]
+            set v0 [window_mean $times $values [expr {$early - 0.5 * $span}] [expr {$early + 0.5 * $span}]]
+            set v1 [window_mean $times $values [expr {$late - 0.5 * $span}] [expr {$late + 0.5 * $span}]]
+            set q [expr {$q + $capacitance * ($v1 - $v0)}]
+        }
+        lappend charges $q
+    }
+    return $charges
+}
+
+# Resistance of a kit rppd resistor from its sheet resistance, without bends.
+proc measure::rppd_resistance {w l m b sheet} {
+    foreach {name value} [list w $w l $l m $m b $b] {
+        if {![string is double -strict $value]} {
+            error "measure: rppd $name '$value' is not a number"
+        }
+    }
+    if {$b != 0} { error "measure: rppd with $b bends is not handled" }
+    if {$w <= 0 || $l <= 0 || $m <= 0} { error "measure: rppd of w $w, l $l, m $m" }
+    return [expr {$sheet * $l / $w / $m}]
+}
+
 # ---- pump correction sign --------------------------------------------------------
 
 # A late feedback edge (error above the lock point) must add charge to the
 # filter, which raises the oscillator's frequency; an early one must remove it.
-# Cycles within the dead band of the lock point are not judged.
-proc measure::sign_errors {errors charges lock deadband} {
+# The expected charge is slope times the error from the lock point, and a
+# cycle is right only with that sign and at least half that size, so a dead
+# pump fails as a reversed one does. Cycles within the dead band are not
+# judged. Returns {wrong judged}.
+proc measure::sign_errors {errors charges lock slope deadband} {
     if {[llength $errors] != [llength $charges]} {
         error "measure: [llength $errors] errors against [llength $charges] charges"
     }
+    if {!($slope > 0)} { error "measure: charge slope $slope is not positive" }
     set wrong 0
     set judged 0
     foreach e $errors q $charges {
         set offset [expr {$e - $lock}]
         if {abs($offset) <= $deadband} continue
         incr judged
-        if {$offset * $q <= 0} { incr wrong }
+        set expected [expr {$slope * $offset}]
+        if {$q * $expected <= 0 || abs($q) < 0.5 * abs($expected)} { incr wrong }
     }
     return [list $wrong $judged]
+}
+
+# Least-squares line y = slope * x + intercept. Returns {slope intercept}.
+proc measure::least_squares {xs ys} {
+    if {[llength $xs] != [llength $ys]} {
+        error "measure: [llength $xs] values against [llength $ys]"
+    }
+    if {[llength $xs] < 3} { error "measure: a line needs three or more points" }
+    set x_mean [mean $xs]
+    set y_mean [mean $ys]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $x_mean) ** 2}]
+        set sxy [expr {$sxy + ($x - $x_mean) * ($y - $y_mean)}]
+    }
+    if {$sxx <= 0} { error "measure: the x values do not vary" }
+    set slope [expr {$sxy / $sxx}]
+    return [list $slope [expr {$y_mean - $slope * $x_mean}]]
 }
 
 # Phase error at which the pump's net charge a cycle is zero, from the
@@ -170,22 +291,18 @@ proc measure::balance_point {errors charges} {
     if {[llength $errors] != [llength $charges]} {
         error "measure: [llength $errors] errors against [llength $charges] charges"
     }
-    set n [llength $errors]
-    if {$n < 3} { error "measure: a balance point needs three or more cycles" }
-    set e_mean [mean $errors]
-    set q_mean [mean $charges]
-    set see 0.0
-    set seq 0.0
-    foreach e $errors q $charges {
-        set see [expr {$see + ($e - $e_mean) ** 2}]
-        set seq [expr {$seq + ($e - $e_mean) * ($q - $q_mean)}]
+    if {[llength $errors] < 3} { error "measure: a balance point needs three or more cycles" }
+    if {[catch {least_squares $errors $charges} line]} {
+        if {[string match "*do not vary*" $line]} {
+            error "measure: the errors do not vary, so no balance point"
+        }
+        error $line
     }
-    if {$see <= 0} { error "measure: the errors do not vary, so no balance point" }
-    set slope [expr {$seq / $see}]
+    lassign $line slope intercept
     if {$slope <= 0} {
         error "measure: charge falls as the error grows (slope $slope), so no balance point"
     }
-    return [list [expr {$e_mean - $q_mean / $slope}] $slope]
+    return [list [expr {-$intercept / $slope}] $slope]
 }
 
 # ---- statistics and held error ------------------------------------------------
@@ -195,6 +312,12 @@ proc measure::mean {values} {
     set sum 0.0
     foreach v $values { set sum [expr {$sum + $v}] }
     return [expr {$sum / [llength $values]}]
+}
+
+# 1 when the last count values all lie within the lock band of centre.
+proc measure::locked {values centre count} {
+    variable lock_band
+    return [expr {[held_error $values $centre $count] <= $lock_band}]
 }
 
 # Largest |value - centre| over the last count values.
@@ -207,6 +330,89 @@ proc measure::held_error {values centre count} {
         set worst [expr {max($worst, abs($v - $centre))}]
     }
     return $worst
+}
+
+# First index from which every value stays within band of centre; the
+# length of the list if the last value is outside.
+proc measure::settle_index {values centre band} {
+    if {[llength $values] == 0} { error "measure: no values to settle" }
+    set index [llength $values]
+    for {set k [expr {[llength $values] - 1}]} {$k >= 0} {incr k -1} {
+        if {abs([lindex $values $k] - $centre) > $band} break
+        set index $k
+    }
+    return $index
+}
+
+# Largest |a - b| over two sequences of the same length.
+proc measure::largest_gap {a b} {
+    if {[llength $a] != [llength $b]} {
+        error "measure: sequences of [llength $a] and [llength $b] values"
+    }
+    if {[llength $a] == 0} { error "measure: no values to compare" }
+    set worst 0.0
+    foreach x $a y $b {
+        set worst [expr {max($worst, abs($x - $y))}]
+    }
+    return $worst
+}
+
+# Largest gap between run and model as a percentage of the initial error.
+proc measure::model_error_pct {run model initial} {
+    if {!(abs($initial) > 0)} { error "measure: initial error $initial" }
+    return [expr {100.0 * [largest_gap $run $model] / abs($initial)}]
+}
+
+# ---- step-response model -------------------------------------------------------
+
+# Request for the step-response model as JSON text. Every key but ref_steps
+# must be given; ref_steps is a list of {cycle step_s} pairs.
+proc measure::step_request {params} {
+    set fields {}
+    foreach key {fref_hz ratio kvco_hz_per_v gain_a r_ohm c1_f c2_f phase0_s} {
+        if {![dict exists $params $key]} { error "measure: step request without $key" }
+        set value [dict get $params $key]
+        if {![string is double -strict $value]} {
+            error "measure: step request $key '$value' is not a number"
+        }
+        lappend fields [format {"%s": %.9e} $key $value]
+    }
+    if {![dict exists $params cycles] || ![string is integer -strict [dict get $params cycles]]} {
+        error "measure: step request without a whole number of cycles"
+    }
+    lappend fields [format {"cycles": %d} [dict get $params cycles]]
+    if {[dict exists $params ref_steps]} {
+        set steps {}
+        foreach pair [dict get $params ref_steps] {
+            lassign $pair cycle step
+            if {[llength $pair] != 2 || ![string is integer -strict $cycle] || ![string is double -strict $step]} {
+                error "measure: reference step '$pair' is not {cycle step_s}"
+            }
+            lappend steps [format {[%d, %.9e]} $cycle $step]
+        }
+        lappend fields "\"ref_steps\": \[[join $steps {, }]\]"
+    }
+    return "{\n    [join $fields ",\n    "]\n}"
+}
+
+# Phase errors from the model's JSON answer, which must hold cycles of them.
+proc measure::step_errors {text cycles} {
+    if {[catch {json::json2dict $text} answer]} {
+        error "measure: the model's answer is not JSON ($answer)"
+    }
+    if {[catch {dict exists $answer errors_s} found] || !$found} {
+        error "measure: the model's answer has no errors_s"
+    }
+    set errors [dict get $answer errors_s]
+    if {[llength $errors] != $cycles} {
+        error "measure: the model gave [llength $errors] errors for $cycles cycles"
+    }
+    foreach e $errors {
+        if {![string is double -strict $e] || $e != $e || abs($e) == Inf} {
+            error "measure: model error '$e' is not a number"
+        }
+    }
+    return $errors
 }
 
 # Mean of y over [t0, t1] by the trapezoid rule on the samples inside it.

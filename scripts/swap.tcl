@@ -3,21 +3,30 @@
 # swap.tcl                one step of the loop's bring-up swap sequence
 # ============================================================================
 #
-# Usage: tclsh scripts/swap.tcl STEP [CORNER]
+# Usage: tclsh scripts/swap.tcl STEP [CORNER [START_PS [CYCLES]]]
 # Sets up what signoff would give the loop bench (header, cell netlists, run
-# folder) and runs step STEP of its swap sequence in build/swap/CORNER/STEP.
+# folder) and runs step STEP of its swap sequence in build/swap/CORNER/stepSTEP,
+# or in stepSTEP_STARTps for a settling run from another start error.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts spice.tcl]
 
-lassign $argv step corner
-if {$step eq ""} {
-    puts stderr "usage: tclsh scripts/swap.tcl STEP \[CORNER\]"
+lassign $argv step corner start cycles
+if {$step eq "" || ($start ne "" && ![string is double -strict $start])} {
+    puts stderr "usage: tclsh scripts/swap.tcl STEP \[CORNER \[START_PS \[CYCLES\]\]\]"
     exit 2
 }
 if {$corner eq ""} { set corner typ_1p20V_27C }
 
-set rundir [file join $root build swap $corner step$step]
+set options {}
+set folder step$step
+if {$start ne ""} {
+    lappend options --start [expr {$start * 1e-12}]
+    append folder _${start}ps
+}
+if {$cycles ne ""} { lappend options --cycles $cycles }
+
+set rundir [file join $root build swap $corner $folder]
 file delete -force $rundir
 file mkdir $rundir
 set header [file join $rundir header.spice]
@@ -46,6 +55,6 @@ set ::env(SIGNOFF_CORNER)  $corner
 set ::env(SIGNOFF_VDD)     [dict get [spice::corner $corner] vdd]
 
 set log [file join $rundir command.log]
-set status [catch {exec tclsh [file join $root scripts characterise.tcl] swap $step >$log 2>@1}]
+set status [catch {exec tclsh [file join $root scripts characterise.tcl] swap $step {*}$options >$log 2>@1}]
 exec cat $log >@stdout
 exit $status

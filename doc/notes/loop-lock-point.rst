@@ -36,9 +36,9 @@ difference larger than the phase offset").
 
 The lock point is now that zero-charge error, fitted over the settling run,
 and the bench prints it as ``lock_offset_ps``. The settling run's hold and the
-all-transistor run's hold and sign are judged about it. The all-transistor
-run starts where the settling run ended (its last ten cycles' mean), so its
-cycles lie a few ps early of the lock point and each has a sign to judge.
+all-transistor run's hold and sign are judged about it. The errors that the
+all-transistor run is given about it are described in the note "Pump sign
+check of the all-transistor run".
 
 The first all-transistor run judged about the new lock point gave 4 sign
 errors in 10 cycles (``signoff sim``, typical). The charge had been read from

@@ -18,3 +18,52 @@ the band (about 7 ps past the lock point).
 
 The 13 % overshoot of a phase step belongs to the loop filter. The model's
 peaking and lock-time rows will judge it once the model exists.
+
+1. The 100 ps start outside CI
+------------------------------
+
+The plan's 100 ps start runs outside CI as a settling run alone, with every
+block but the oscillator and dividers on transistors (step 6 of the swap
+sequence):
+
+.. code-block:: sh
+
+   tclsh scripts/swap.tcl 6 typ_1p20V_27C 100 100
+
+The third argument is the start error in ps and the fourth the number of
+reference cycles. The log is written to
+``build/swap/CORNER/step6_100ps/command.log``. The table compares the run at
+typ_1p20V_27C with the loop bench's own settling run from 50 ps (schematic,
+reference grid from the DTC's third edge).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 100 ps, 100 cycles
+     - 50 ps, 50 cycles
+   * - Start from the lock point
+     - 92.55 ps
+     - 44.23 ps
+   * - Lock point
+     - 8.09 ps
+     - 7.07 ps
+   * - Largest overshoot past the lock point
+     - -12.79 ps (cycle 47)
+     - -6.52 ps (cycle 47)
+   * - Within 10 ps of the lock point from
+     - cycle 76
+     - cycle 21
+   * - Held over the last 20 cycles
+     - yes
+     - yes
+   * - Largest gap to the model (``model_error_pct``)
+     - 4.51 %
+     - 4.77 %
+   * - Settling run's time (``settle`` deck)
+     - 38 min
+     - 19 min
+
+From 100 ps the run leaves the band once more after it first enters it, and
+holds the band from cycle 76, as the model predicts within 4.5 % of the
+start. The 50 ps start therefore stays in CI.
