@@ -14,7 +14,7 @@ CELLS      := $(notdir $(patsubst %/,%,$(wildcard cells/*/)))
 NETLISTS   := $(CELLS:%=build/cells/%.spice)
 SYMBOLS    := $(foreach c,$(CELLS),cells/$(c)/$(c).sym)
 
-.PHONY: all netlists symbols test loop sim swap signoff clean python-deps dtc-full loop-100ps
+.PHONY: all netlists symbols test loop sim swap signoff clean python-deps dtc-full loop-100ps phase-noise
 .SECONDEXPANSION:
 
 all: netlists
@@ -88,6 +88,14 @@ signoff: netlists
 # ---- settling run from the plan's 100 ps start, outside CI ---------------------
 loop-100ps: netlists python-deps
 	tclsh scripts/swap.tcl 6 $(CORNER) 100 100
+
+# ---- phase noise by source from the blocks bench, outside CI ------------------
+BLOCKS_RUN := build/signoff/chargeramp.sim.blocks/spec/blocks/$(CORNER)
+
+phase-noise: netlists python-deps
+	signoff sim $(CONFIG) blocks --corner $(CORNER)
+	python3 -m model.blocks $(BLOCKS_RUN)/params.json --plot doc/phase_noise.png \
+	    --run "blocks bench (signoff sim)"
 
 # ---- full 512-code DTC table at one corner, outside CI ------------------------
 DTC_FULL_RUN := build/dtc_full/$(CORNER)

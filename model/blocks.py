@@ -171,6 +171,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.blocks")
     parser.add_argument("params", help="parameter file (JSON)")
     parser.add_argument("--plot", help="phase-noise plot of the worst channel (PNG)")
+    parser.add_argument("--run", default="", help="the run that measured the parameters, for the plot's title")
     args = parser.parse_args(argv)
     try:
         params = load(args.params)
@@ -210,7 +211,7 @@ def main(argv=None):
     if args.plot:
         worst = max(result["channels"], key=lambda c: noise.jitter_table(c.loop, params)["total"])
         noise.plot(worst.loop, params, args.plot,
-                   f"model, {corner}, N = {worst.ratio:.4f}")
+                   f"model, {corner}, N = {worst.ratio:.4f}" + (f", {args.run}" if args.run else ""))
     return 0
 
 
