@@ -73,20 +73,23 @@ at each end. It stays outside every cell.
 --------
 
 The loop bench (``scripts/characterise.tcl loop``) measures the oscillator and
-the DTC at the corner, runs the settling run, and then ten reference cycles
-with every block on transistors, started in lock from the settling run's end
-state. Its figures at typical are listed below, from the schematic, on channel
-N = 30.25 (4.5375 GHz), from ``signoff sim signoff/chargeramp.toml loop``. At the
-slow and fast corners the bench stops before the all-transistor run, whose
-operating point does not converge there.
+the DTC at the corner, runs the settling run, compares it with the model, and
+then runs ten reference cycles with every block on transistors. Its figures
+at typical are listed below, from the schematic, on channel N = 30.25
+(4.5375 GHz), from ``signoff sim signoff/chargeramp.toml loop``. At the slow
+and fast corners the bench stops at the all-transistor run, whose operating
+point does not converge there.
 
-The lock point is the static phase offset: the phase error at which the net
-charge into the filter over a reference cycle is zero, from a least-squares
-line of charge against error over the settling run. About 2 fC leaves the
-filter every cycle at zero error, so the loop rests 7.1 ps late. The
-settling run starts 50 ps late and overshoots the lock point by about 7 ps, and
-its return follows the filter zero (0.72 us), so the all-transistor run starts
-about 6.7 ps early of the lock point, inside the 10 ps band.
+The lock point is the static phase offset, the phase error at which the net
+charge into the filter over a reference cycle is zero. It is fitted over the
+settling run, and the loop rests 7.07 ps late of it because the pump leaves
+about 2.3 fC in the filter each cycle at zero error. The settling run's
+reference grid is taken from the DTC's third edge, the first one whose delay
+has settled. The all-transistor run starts 5 ps late of the lock point, and
+the reference steps by -10 ps at cycle 6, so that the pump must correct
+errors of both signs inside the 10 ps band. A cycle counts as a sign error
+unless its charge has the right sign and at least half the size that the
+settling run's charge gain predicts.
 
 .. list-table::
    :header-rows: 1
@@ -95,7 +98,7 @@ about 6.7 ps early of the lock point, inside the 10 ps band.
      - Value
      - Run
    * - Largest phase error from the lock point, cycles 1 to 10
-     - 6.75 ps
+     - 7.88 ps (errors -5.06 to +7.88 ps)
      - all-transistor run
    * - Divider count errors
      - 0 of 10 cycles
@@ -106,21 +109,36 @@ about 6.7 ps early of the lock point, inside the 10 ps band.
    * - Supply power, output buffer loaded
      - 24.0 mW
      - all-transistor run
+   * - Largest gap to the model from the same start
+     - 2.19 ps (project row at most 2 ps)
+     - all-transistor run against the model
+   * - Pump charge gain, run against model
+     - 229.5 uA against 308.1 uA (-25.5 %)
+     - all-transistor run against the settling run's fit
+   * - Kvco, run against model
+     - 158.7 against 165.1 MHz/V (-3.9 %)
+     - held runs of the whole loop against the rf part's fit
    * - Lock point (static phase offset)
-     - 7.11 ps
-     - settling run
-   * - Pump charge per ps of phase error
-     - 0.3 fC
+     - 7.07 ps
      - settling run
    * - Settled within 10 ps of the lock point
-     - from cycle 22 of 50, last 20 held
+     - from cycle 21 of 50, held to the end
      - settling run (behavioural oscillator and dividers)
-   * - Oscillator gain at the lock point
-     - 165.1 MHz/V
-     - oscillator fit on the rf part with its loads
+   * - Largest gap to the model's step response
+     - 4.77 % of the 44.2 ps start (limit 20 %)
+     - settling run against the model
 
-Phase errors of every cycle are printed in the bench's log and plotted in
-``doc/lock_transient.png``.
+From the plan's 100 ps start (``make loop-100ps``, outside CI) the settling
+run reaches and holds the band from cycle 76 with a 12.8 ps overshoot, and
+the model's response stays within 4.51 % of it. That run takes 38 minutes, so
+CI starts from 50 ps.
+
+The charge gain in the all-transistor run, where the errors stay within
++-8 ps, is a quarter below the 308 uA fitted over the settling run's 0 to
+50 ps, so the pump's gain falls near zero error. The cause is not traced
+yet, and the rows that hold the run against the model stand in the pending
+list. Phase errors of every cycle are printed in the bench's log and
+plotted with the model's response in ``doc/lock_transient.png``.
 
 3.2 Oscillator
 --------------
