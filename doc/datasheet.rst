@@ -250,17 +250,164 @@ schematic.
    * - vctrl under hold, 5 us after power-up (typ / slow / fast)
      - 0.055 / 0.223 / 0.009 mV from vmid
      - ``hold_start``
-   * - vctrl change in 50 ns after the reference stops (typ / slow / fast)
-     - -515 / -491 / -514 mV
-     - ``ref_loss``
+   * - Deepest vctrl droop in 50 ns after the reference stops (typ / slow / fast)
+     - -510 / -475 / -512 mV
+     - ``ref_loss`` (with the logic's ``hold``)
 
-With no reference edge the PFD holds DN and the pump is not stopped, so vctrl
-falls to between 0.04 and 0.07 V within 50 ns of a lost reference. That droop
-is stated here in place of a pump stop, and the sequencer must rerun band
-search after the reference returns. The project's stretch row
-``ref_loss_droop`` prints the droop at every corner in ``signoff run`` against
-the 10 mV that a pump stopping within 2 ns would allow. It gates nothing.
+With no reference edge the PFD holds DN until the logic's ``hold`` reaches
+the pump 40 ns later (section 3.6), so vctrl falls by about 0.5 V before it
+is pulled back to ``vmid``. That droop is stated here in place of a pump
+stop within 2 ns, and the sequencer reruns band search after the reference
+returns. The project's stretch row ``ref_loss_droop`` prints it at every
+corner against the 10 mV that a pump stopping within 2 ns would allow, and
+gates nothing.
 
+3.5 Loop dynamics (model)
+-------------------------
+
+The blocks bench (``scripts/characterise.tcl blocks``) measures every block
+at the corner, writes the figures to a parameter file and runs the
+phase-domain model (``python3 -m model.blocks``). The model searches the band
+and counts Kvco as the logic does, with the trim picked from the two counts
+alone, and gives the worst figure over 252 channels: a 1 MHz grid over 4.4
+to 4.6 GHz, channels within 2 MHz of an integer, N = 30.0037 and channels
+where g times the fraction is near an integer. Its figures from the
+schematic's block measurements, in the sign-off run of a clean clone, are
+listed below. Jitter is an estimate from ``.noise`` and the oscillator's
+impulse sensitivity, with the reference assumed at -150 dBc/Hz floor and
+-130 dBc/Hz at 1 kHz. At the slow corner the prescaler does not divide at
+4.51 GHz, so the bench stops after the oscillator's figures and no model row
+is measured there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model)
+     - typ_1p20V_27C
+     - fast_1p26V_m40C
+     - Limit
+   * - Lock time after band search (us)
+     - 5.46
+     - 9.17
+     - at most 5
+   * - Closed-loop bandwidth, worst channel (MHz)
+     - 3.25 (2.20 to 3.25)
+     - 3.36
+     - 1.0 to 2.2
+   * - Peaking (dB)
+     - 1.05
+     - 1.29
+     - at most 2.5
+   * - Integrated jitter, 10 kHz to 75 MHz (ps rms)
+     - 0.411
+     - 0.315
+     - at most 1.5 (stretch 1.2)
+   * - Worst fractional spur (dBc)
+     - -45.7
+     - -44.2
+     - at most -40 (stretch -45)
+
+The lock time is set by the channel N = 30.0037, whose residue ramps over
+270 reference cycles. Away from near-integer channels the model locks within
+3.19 us at typical. The bandwidth is over its limit because the oscillator's
+gain at the lock point is 225 to 275 MHz/V against the 150 MHz/V planned,
+while the Kvco count at 0.475 and 0.675 V spans the flat part of the curve
+below 0.44 V, and because the pump's charge gain is 1.2 to 1.3 times its DC
+current. Both are repairs of the blocks at every corner.
+
+The block figures that the model takes are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (blocks bench, schematic)
+     - typ_1p20V_27C
+     - slow_1p14V_125C
+     - fast_1p26V_m40C
+   * - Filter R, C1, C2
+     - 6005 Ohm, 120.6 pF, 6.06 pF
+     - 6734 Ohm, 132.7 pF, 6.66 pF
+     - 5359 Ohm, 108.5 pF, 5.46 pF
+   * - Pump DC current at trim 4, up and down match over the window
+     - 220.7 uA, 1.57 %
+     - 182.7 uA, 1.87 %
+     - 267.4 uA, 1.29 %
+   * - Pump charge gain, charge at zero width difference
+     - 286.4 uA, -2.48 fC
+     - 265.4 uA, -3.85 fC
+     - 320.5 uA, -4.07 fC
+   * - PFD reset delay
+     - 194.8 ps
+     - 229.9 ps
+     - 157.6 ps
+   * - Flop offset at trim 32, trim step, latency
+     - +3.57 ps, 0.420 ps, 476 ps
+     - +4.33 ps, 0.634 ps, 684 ps
+     - +3.70 ps, 0.229 ps, 344 ps
+   * - DTC LSB, INL of the rebuilt table
+     - 0.7177 ps, 1.10 ps
+     - 0.9649 ps, 1.75 ps
+     - 0.5515 ps, 0.83 ps
+   * - Oscillator ISF rms, q_max
+     - 0.729, 0.939 pC
+     - 0.731, 0.764 pC
+     - 0.727, 1.064 pC
+   * - Tank noise current, white
+     - 3.24e-22 A^2/Hz
+     - 3.25e-22 A^2/Hz
+     - 3.52e-22 A^2/Hz
+
+The slow corner's core figures come from a run of the core part alone, with
+the same decks, because the sign-off run stops before it. The DTC's jitter
+(0.8 ps rms) is the plan's estimate, not a simulation, and the dividers'
+jitter is a kT/C estimate over the converter's measured slew, because every
+stage of the divided path latches and ``.noise`` has no bias point in the
+middle of a transition. At typical the jitter is 0.337 ps from the pump,
+0.176 ps from the DTC and dividers, 0.097 ps from the reference, 0.084 ps
+from the oscillator and 0.077 ps from the filter resistor. The phase noise by
+source at typical is plotted in ``doc/phase_noise.png`` (model, from the
+parameters of the sign-off run, written by ``make phase-noise``).
+
+3.6 Control logic
+-----------------
+
+The control logic ``ctrl`` is synthesisable SystemVerilog in three clock
+domains: the sequencer, band search and the stopped-clock watch on the
+reference, the accumulator, offset loop, LMS and the lost-reference watch on
+the divided clock, and the registers on ``pclk``. Its ports, registers,
+states and timing exceptions are in ``doc/logic_ports.rst``. The register
+block is generated from ``rtl/chargeramp.rdl`` by PeakRDL regblock
+(``make -C rtl regs``).
+
+Band search counts divided edges over 1024 reference cycles with vctrl held
+at ``vmid`` + 0.1 V and keeps the nearer of the last two bands. Two counts of
+8192 cycles at ``vmid`` +- 0.1 V give Kvco, and the pump trim is the code
+whose (6 + trim) times the count difference is nearest 10 x 55. The PFD and
+the CMOS dividers are held in reset and released with ``hold`` on one
+reference edge. The offset loop and the LMS then start at once. The LMS
+pairs the decision for edge k with r_k, correlates it against r through a
+first-order high-pass near the loop bandwidth, holds after 16 equal
+decisions, and shrinks its step from 2 codes to 1/4 code. A lost reference
+is flagged in the divided domain and asserts ``hold`` at once.
+
+The logic bench (``make -C tb logic``, cocotb on Icarus) closes every loop
+of ``ctrl`` around the model's event-driven plant with the typical, slow and
+fast parameter files in ``tests/cases`` (typed in from the block figures of
+the first loop, not simulated). All 37 cases pass. The cold starts settle the
+phase 2.2 to 3.2 us after the loop closes and end with g within 0.41 %, and
+the lock flag follows 7.7 to 8.1 us after closing. The lost reference
+asserts ``hold`` 47 ns after the last edge and the loop relocks after the
+reference returns. The case whose DTC range is shorter than one oscillator
+period ends with ``fail`` set and no lock. The reset test finds every output
+known after reset with no divided clock. The planted fault
+``lms_extra_latency`` (one more cycle of BBPD latency in the LMS pairing)
+makes 17 cases fail.
+
+With the reference stopped in lock, the ``ref_loss`` bench (bias, PFD, pump
+and filter on transistors, ``ctrl`` in d_cosim) sees ``hold`` at the pump
+40.2 ns after the first missing edge at every corner. vctrl has fallen 475 to
+512 mV by then and returns to within 1.2 mV of ``vmid``. The plan's stop
+within 2 ns is not met, so the droop is stated here.
 
 4. Benches and run time
 =======================
