@@ -127,7 +127,11 @@ test or run that covers it. A finding whose test is not built yet says so.
      - C
      - The ``vco`` and loop benches print Kvco at the lock point, and the
        pump's own testbench (``tb_cp``) its up and down currents.
-     - Not covered yet: the comparison row and its planted fault need the model.
+     - ``loop`` bench at typical: Kvco of the whole loop's held runs against
+       the rf part's fit (-3.9 %, project row ``loop_kvco_model``) and the
+       pump's charge gain in the all-transistor run against the settling
+       run's fit (-25.5 %, row ``loop_icp_model``, listed as pending). The
+       planted varactor fault of the finding is not built.
    * - 12
      - A lost reference rails vctrl before the pump stops.
      - C
@@ -221,7 +225,7 @@ is not built yet, as a rule for that part and an entry of the pending list.
 
 The landed first loop was reviewed by reading its netlists, benches and
 scripts and by running them. The findings below belong to the logic, the
-model and the loop bench; L3 and L5 to L12 concern the blocks at every corner
+model and the loop bench. L3 and L5 to L12 concern the blocks at every corner
 and are listed in the pending list until they are mended.
 
 .. list-table::
@@ -233,6 +237,39 @@ and are listed in the pending list until they are mended.
      - Sev.
      - Fix
      - Test or run
+   * - L1
+     - The all-transistor run started and ended inside the band on the
+       pump's offset charge, so a dead or reversed pump passed the hold and
+       sign checks.
+     - A
+     - The run starts 5 ps late of the lock point and the reference steps by
+       -10 ps at cycle 6. A cycle is a sign error unless its charge has the
+       right sign and at least half the size that the settling run's charge
+       gain predicts. The run's largest gap to the model from the same start
+       is a project row.
+     - Known-answer tests of ``measure::sign_errors`` with a working, a dead
+       and a reversed pump (only the first passes); ``loop`` bench at typical
+       (errors -5.1 to +7.9 ps, 0 sign errors on 10 judged cycles, gap to the
+       model 2.19 ps against the row's 2 ps, listed as pending).
+   * - L2
+     - Six slips planted in the loop bench's script passed the unit tests.
+     - A
+     - Every measurement of the loop bench is a proc of ``scripts/measure.tcl``
+       with known-answer tests.
+     - ``tests/test_measure.tcl`` (101 tests): a 4.5 GHz sine sampled at 4 ps
+       gives its frequency within 0.01 %, 10 uV across 120 pF gives 1.2 fC,
+       p = 1101 gives modulus 29, a halved power and a swapped sign fail, and
+       garbled or missing input fails.
+   * - L4
+     - The settling run started at 56.6 ps on the DTC's second edge, and slow
+       and fast printed no loop figure.
+     - A
+     - The grid comes from the DTC's third edge, the settling figures and the
+       model comparison print before the all-transistor run, and the 100 ps
+       start runs outside CI (``make loop-100ps``).
+     - ``loop`` bench at typical (start 44.2 ps from the lock point, held from
+       cycle 21, 4.77 % from the model); the 100 ps run held from cycle 76.
+       Slow and fast still stop at the all-transistor run's operating point.
    * - L13
      - The lost-reference flag rises in the divided domain but reaches the
        sequencer only through a synchroniser clocked by the stopped reference,
