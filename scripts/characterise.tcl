@@ -53,27 +53,7 @@ foreach cell {bias pfd cp lpf vco div23_cml cml2cmos div23_cmos dtc bbpd outbuf}
 # The netlist carries the kit cells that the blocks use; the decks add the
 # ones that only the level above uses (tie cells, buffers), from a copy of
 # the kit's library less the cells already defined.
-proc kit_cells_missing {cell_text path} {
-    set fh [open [spice::stdcells]]
-    set library [read $fh]
-    close $fh
-    set defined [regexp -all -inline -nocase -line {^\s*\.subckt\s+(\S+)} $cell_text]
-    set have {}
-    foreach {all name} $defined { lappend have [string tolower $name] }
-    set out [open $path w]
-    puts $out "* kit standard cells not in the netlist"
-    set keep 0
-    foreach line [split $library \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
-            set keep [expr {[string tolower $name] ni $have}]
-        }
-        if {$keep} { puts $out $line }
-        if {[regexp -nocase {^\s*\.ends} $line]} { set keep 0 }
-    }
-    close $out
-    return $path
-}
-set stdcells [kit_cells_missing $cell_text [file join $work kit_cells.spice]]
+set stdcells [spice::kit_cells_missing $cell_text [file join $work kit_cells.spice]]
 
 # ---- channel and loop constants ------------------------------------------------------
 set fref     150e6

@@ -46,31 +46,6 @@ proc ref_loss::figures {text} {
 }
 
 # ---- run folder --------------------------------------------------------------
-proc ref_loss::kit_cells_missing {netlist path} {
-    set fh [open $netlist]
-    set cell_text [read $fh]
-    close $fh
-    set have {}
-    foreach {all name} [regexp -all -inline -nocase -line {^\s*\.subckt\s+(\S+)} $cell_text] {
-        lappend have [string tolower $name]
-    }
-
-    set fh [open [spice::stdcells]]
-    set library [read $fh]
-    close $fh
-    set out [open $path w]
-    puts $out "* kit standard cells not in the netlist"
-    set keep 0
-    foreach line [split $library \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
-            set keep [expr {[string tolower $name] ni $have}]
-        }
-        if {$keep} { puts $out $line }
-        if {[regexp -nocase {^\s*\.ends} $line]} { set keep 0 }
-    }
-    close $out
-}
-
 proc ref_loss::compile {root work} {
     variable sources
     set files [lmap name $sources {file join $root rtl $name}]
@@ -105,7 +80,10 @@ proc ref_loss::main {root} {
     }
 
     compile $root $work
-    kit_cells_missing $netlist [file join $work kit_cells.spice]
+    set fh [open $netlist]
+    set cell_text [read $fh]
+    close $fh
+    spice::kit_cells_missing $cell_text [file join $work kit_cells.spice]
     write_deck $root $work $header $netlist
     spice::write_spiceinit $work
 

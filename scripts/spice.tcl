@@ -45,6 +45,30 @@ proc spice::stdcells {} {
     return [file join $pdk libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 }
 
+# Kit cells that the level above uses (tie cells, buffers) and the netlist
+# lacks, copied from the kit's library into path.
+proc spice::kit_cells_missing {cell_text path} {
+    set have {}
+    foreach {all name} [regexp -all -inline -nocase -line {^\s*\.subckt\s+(\S+)} $cell_text] {
+        lappend have [string tolower $name]
+    }
+    set fh [open [stdcells]]
+    set library [read $fh]
+    close $fh
+    set out [open $path w]
+    puts $out "* kit standard cells not in the netlist"
+    set keep 0
+    foreach line [split $library \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+            set keep [expr {[string tolower $name] ni $have}]
+        }
+        if {$keep} { puts $out $line }
+        if {[regexp -nocase {^\s*\.ends} $line]} { set keep 0 }
+    }
+    close $out
+    return $path
+}
+
 proc spice::write_cells {path netlists} {
     set fh [open $path w]
     puts $fh "* project cells"
