@@ -128,6 +128,12 @@ settling run's charge gain predicts.
      - 4.77 % of the 44.2 ps start (limit 20 %)
      - settling run against the model
 
+At slow and fast the settling run printed its figures before the
+all-transistor run failed: it held the band from cycle 15 at slow (13.5 %
+from the model, lock point 9.98 ps) and entered it at cycle 34 at fast
+without holding it for the last 20 cycles (7.6 % from the model, lock point
+12.6 ps). Sign-off drops them, because the bench exits non-zero.
+
 From the plan's 100 ps start (``make loop-100ps``, outside CI) the settling
 run reaches and holds the band from cycle 76 with a 12.8 ps overshoot, and
 the model's response stays within 4.51 % of it. That run takes 38 minutes, so
@@ -189,10 +195,14 @@ the tank. The table gives its figures from the schematic.
 3.3 DTC
 -------
 
-The DTC bench steps through all 512 codes in one transient. Its figures from
-the schematic are listed below. In the sign-off run of CI, eight mismatch
-samples at each corner gave an INL of 0.87 to 2.08 ps (9 of 24 over 1.5 ps,
-worst at the slow corner) and a largest harmonic of 0.45 to 1.17 ps.
+The DTC bench measures codes 0 to 15, every 8th code and both sides of each
+major carry (31/32, 63/64, 127/128, 255/256) in one transient and rebuilds
+the 512-code table by superposition, delay(8a + b) = delay(8a) + delay(b) -
+delay(0). The carry codes that it measures but does not use check the rebuilt
+table. Its figures from the schematic, in the sign-off run of a clean clone,
+are listed below. Eight mismatch samples at each corner gave an INL of 0.48 to
+1.87 ps (8 of 24 over 1.5 ps, all at the slow corner) and a largest harmonic
+of 0.21 to 1.10 ps (21 of 24 over 0.45 ps).
 
 .. list-table::
    :header-rows: 1
@@ -203,25 +213,35 @@ worst at the slow corner) and a largest harmonic of 0.45 to 1.17 ps.
      - fast_1p26V_m40C
      - Limit
    * - Range (ps)
-     - 367.07
-     - 492.65
-     - 282.16
+     - 366.76
+     - 493.08
+     - 281.82
      - at least 240
    * - LSB (ps)
-     - 0.7183
-     - 0.9641
-     - 0.5522
+     - 0.7177
+     - 0.9649
+     - 0.5515
      - under 2
    * - INL after a least-squares line (ps)
-     - 1.127
-     - 2.048
-     - 0.877
+     - 1.103
+     - 1.750
+     - 0.828
      - at most 1.5
    * - Largest INL harmonic (ps)
-     - 0.581
-     - 1.086
-     - 0.495
+     - 0.599
+     - 1.045
+     - 0.486
      - at most 0.45 (project row)
+   * - Largest gap of a check code to the rebuilt table (ps)
+     - 0.07
+     - 0.10
+     - 0.09
+     - at most 0.2 (project row)
+
+The full 512-code table (``make dtc-full``, outside CI) gives 367.07, 492.65
+ps of range and 1.127, 2.048 ps of INL at typical and slow. At slow its INL
+is larger because code 12 reads 0.92 ps early in the full run only; the
+comparison is in ``doc/dtc_short_table.rst``.
 
 3.4 Detector, pump, filter and bias
 -----------------------------------
@@ -412,8 +432,12 @@ within 2 ns is not met, so the droop is stated here.
 4. Benches and run time
 =======================
 
-The table gives the CPU time of one run of each sign-off bench on one core,
-measured at typical on this machine while other runs shared it, against the
+One run of ``.ci/run`` on a clean clone, with an empty HOME and nothing beside
+it, took 70.7 minutes on 8 cores: 3 minutes of unit tests, the logic bench's
+units and the accumulator's bench, 60.1 minutes of ``signoff run`` benches and
+10.1 minutes of planted faults. It ended SIGNOFF OPEN. The table gives the
+wall time of each bench's runs in that run (from the first to the last file
+of each run folder), with the machine shared by up to eight runs, against the
 plan's budget.
 
 .. list-table::
@@ -421,61 +445,97 @@ plan's budget.
 
    * - Bench
      - Runs
-     - Budget
-     - Measured
-     - Time steps
+     - Budget a run
+     - Measured a run
+     - Run minutes in all
    * - ``vco``
      - 3
      - 3 min
-     - 4.7 min
-     - 4 ps fixed, about 55 a period
+     - 7.3 to 8.5 min
+     - 24
    * - ``dtc``
      - 3 + 24
-     - 1.5 min
-     - 12 to 13 min
-     - 25 ps with marks around each crossing, about 200 a code
+     - 2 min
+     - 3.6 to 5.3 min
+     - 113
+   * - ``blocks``
+     - 3
+     - 8 min
+     - 11.6 min (typical and fast), 4.7 min to the slow corner's stop
+     - 28
    * - ``loop``
      - 3
-     - 15 min
-     - 27 min
-     - 4 ps at most in the all-transistor run, 3.7 ps on average (59 an
-       oscillator period); 112 a reference cycle in the settling run
+     - 15 min (20 asked)
+     - 40.5 min at typical, 21 min to the slow and fast stop
+     - 85
+   * - ``logic``
+     - 1
+     - 1 min
+     - 0.8 min
+     - 1
+   * - ``ref_loss``
+     - 3
+     -
+     - 1.0 min
+     - 3
    * - ``hold_start``
      - 3
      -
      - 3 s
+     - 0.2
+   * - Faults (``lms_extra_latency``, ``halved_pump_bias``)
+     - 1 + 3
      -
-   * - ``ref_loss``
-     - 3
-     -
-     - 75 s
-     -
+     - 10.1 min for both
+     - 32
 
-The whole loop on transistors costs about 6.8 s of CPU per simulated ns
-(about 5 ms of device evaluation an iteration and three iterations a step),
-so the 60-cycle run of the plan would take about 45 minutes by itself and
-over an hour with the oscillator fit and the settling run. The loop bench
-uses the specification's two-run form in its place. Of the loop bench's
-27 minutes at typical (``signoff sim``, with seven other runs on the machine),
-the settling run takes 10, the two held runs 4, the ten all-transistor cycles
-9.5 and the oscillator and DTC measurements 3.5.
+In all the benches and faults took about 285 minutes of one-core runs, so a
+2-core machine would need about 2.4 hours, over CI's limit. The run is longer than
+the 60 minutes aimed at because the loop bench at typical starts only after
+the DTC's 27 runs have been dispatched (sign-off runs the benches in the
+order of the specification's rows) and then takes 40 minutes: the settling
+run 15, the all-transistor run 13, the two held runs of the whole loop 6 and
+the oscillator and DTC measurements 6. The DTC bench's 82 codes cost about
+3 s of CPU a 5 ns period at its 25 ps step, so it misses its 2 minutes. The
+blocks bench spends half its time on the same DTC deck.
 
+The whole loop on transistors costs about 6.8 s of CPU per simulated ns, so
+the plan's 60-cycle run would take about 45 minutes by itself. The loop
+bench uses the specification's two-run form in its place.
 
 5. Known limitations
 ====================
 
-The items below are open. Each stands in ``signoff/pending`` with its reason.
+The items below are open. Each stands in ``signoff/pending`` with its reason
+and figure.
 
-- The phase-domain model, the ``blocks`` and ``spur`` benches, the logic
-  beyond the accumulator, its flow, the register map and the bring-up code are
-  not built.
-- The DTC's INL misses at the slow corner (2.05 ps), and its largest INL
-  harmonic is over 0.45 ps at every corner. The INL is a smooth bow from the
-  ramps' closing slope, which changes by 1.3 % over the code range.
-- The output buffer does not toggle at the slow corner, the prescaler fails at
-  5.5 GHz at the slow corner, and the first CMOS divider cell divides by 2 at
-  3.3 GHz there.
+- The loop bench stops at the slow and fast corners, where the all-transistor
+  run's operating point does not converge, and sign-off then drops the
+  settling figures that the bench printed before it: the settling run held
+  the band from cycle 15 at slow (13.5 % from the model) and entered it at
+  cycle 34 at fast without holding it for the last 20 cycles (7.6 % from the
+  model).
+- The all-transistor run still takes the accumulator alone in d_cosim, not the
+  whole ``ctrl`` with its offset loop and LMS, and its pump charge gain is
+  25.5 % under the settling run's, so the rows that hold the run against the
+  model are not met.
+- The model's bandwidth is over 2.2 MHz at typical and fast, and its lock time
+  over 5 us on the channel N = 30.0037, because the oscillator's gain at the
+  lock point is about 1.7 times the plan's and the pump's charge gain 1.2 to
+  1.3 times its DC current. With the bandwidth already over its limit, the
+  planted halved pump bias cannot be caught by the bandwidth row.
+- At the slow corner the prescaler does not divide at 4.51 GHz, so the
+  blocks bench measures no model row there.
+- The DTC's INL misses at the slow corner (1.75 ps, 1.87 ps on the worst
+  mismatch sample), and its largest INL harmonic is over 0.45 ps at every
+  corner. The INL is a smooth bow from the ramps' closing slope.
+- The output buffer does not toggle at the slow corner, and the first CMOS
+  divider cell divides by 2 at 3.3 GHz there.
 - The bang-bang flop's trim covers 15.9 ps at the fast corner, short of
-  +-12 ps.
-- The loop rows at the slow and fast corners are not met yet.
-
+  +-12 ps, and at fast the pump's offset charge puts the lock point where the
+  offset loop would need trim code 71 of 63.
+- The logic's ``hold`` reaches the pump 40 ns after a lost reference, not
+  within 2 ns.
+- The reference-spur bench, the logic's flow, the C header and bring-up code,
+  the DTC's layout and the crossings run are not built.
+- CI takes 70.7 minutes on 8 cores, over the 60 aimed at.
