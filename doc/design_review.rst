@@ -149,10 +149,11 @@ test or run that covers it. A finding whose test is not built yet says so.
      - C
      - Phase-domain oscillator and dividers in the settling run; the loop bench
        measures only what the step response needs.
-     - Run times and time steps per oscillator period are recorded in the
-       datasheet's bench table. The ``dtc`` bench (12 to 13 min a run) and the
-       ``loop`` bench (about 30 min at typical) are over their budgets and
-       stand in the pending list.
+     - Run times of a clean clone's CI run are recorded in the datasheet's
+       bench table (70.7 min on 8 cores). The ``dtc`` bench (3.6 to 5.3 min a
+       run, 82 codes rebuilt by superposition), the ``loop`` bench (40.5 min
+       at typical) and the ``blocks`` bench (11.6 min a corner) are over their
+       budgets and stand in the pending list.
 
 2. Cases of the second review
 =============================
