@@ -40,8 +40,11 @@ module loop_cosim #(
     assign out = {all_outputs[25:17], all_outputs[5:2], all_outputs[16:11]};
 
     // ---- calibration trace -------------------------------------------------
+    // Only while out of reset: before the first reset edge every value is
+    // still unknown.
     always @(posedge in[1])
-        $display("lms_trace t_ps=%0t gain=%0d btrim=%0d", $time,
-                 logic_core.core.gain, all_outputs[16:11]);
+        if (in[2] === 1'b1)
+            $display("lms_trace t_ps=%0t gain=%0d btrim=%0d", $time,
+                     logic_core.core.gain, all_outputs[16:11]);
 
 endmodule
