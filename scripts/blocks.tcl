@@ -69,7 +69,7 @@ proc blocks::run_model {path} {
     foreach line [split $output \n] {
         if {[regexp {^#\s*model} $line]} { set header $line }
         if {[regexp {^\s*([a-z_]+)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            if {[catch {blocks::rf::number $value}]} { fail "model printed $name = $value" }
+            if {[catch {measure::json_number $value}]} { fail "model printed $name = $value" }
             dict set figures $name $value
         }
     }
@@ -96,7 +96,7 @@ proc blocks_bench {} {
     write_file $params [json::write object \
         corner  [json::write string $corner] \
         source  [json::write string schematic] \
-        fref_hz [blocks::rf::number $fref] \
+        fref_hz [measure::json_number $fref] \
         {*}$rf {*}$core]
     note "parameters written to $params"
 

@@ -262,19 +262,7 @@ proc blocks::core::pulse_cycles {table c1 c2 vdd} {
 # Least-squares line y = slope x + intercept; returns {slope intercept worst}
 # with the largest residual.
 proc blocks::core::fit_line {xs ys} {
-    set n [llength $xs]
-    if {$n < 3 || $n != [llength $ys]} { error "blocks::core: a line needs three or more points" }
-    set xm [measure::mean $xs]
-    set ym [measure::mean $ys]
-    set sxx 0.0
-    set sxy 0.0
-    foreach x $xs y $ys {
-        set sxx [expr {$sxx + ($x - $xm) ** 2}]
-        set sxy [expr {$sxy + ($x - $xm) * ($y - $ym)}]
-    }
-    if {$sxx <= 0} { error "blocks::core: the points do not spread along x" }
-    set slope [expr {$sxy / $sxx}]
-    set intercept [expr {$ym - $slope * $xm}]
+    lassign [measure::least_squares $xs $ys] slope intercept
     set worst 0.0
     foreach x $xs y $ys {
         set worst [expr {max($worst, abs($y - $slope * $x - $intercept))}]
@@ -475,15 +463,8 @@ proc blocks::core::dtc_table {post inl_path} {
 # reading the runs
 # ============================================================================
 
-proc blocks::core::number {value} {
-    if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
-        error "blocks::core: '$value' is not a finite number"
-    }
-    return [format %.9g $value]
-}
-
 proc blocks::core::numbers {values} {
-    return [json::write array {*}[lmap v $values {number $v}]]
+    return [json::write array {*}[lmap v $values {measure::json_number $v}]]
 }
 
 proc blocks::core::get {figures name} {
@@ -697,22 +678,22 @@ proc blocks::core::measure {} {
         [expr {[tcl::mathfunc::max {*}[lmap v $inl {expr {abs($v)}}]] * 1e12}]]
 
     return [list \
-        filter [json::write object r_ohm [number $r] c1_f [number $c1] c2_f [number $c2]] \
+        filter [json::write object r_ohm [measure::json_number $r] c1_f [measure::json_number $c1] c2_f [measure::json_number $c2]] \
         pump [json::write object \
             trim_current_a [numbers $trims] \
-            gain_a         [number [dict get $charge gain]] \
-            offset_c       [number [dict get $charge offset]] \
+            gain_a         [measure::json_number [dict get $charge gain]] \
+            offset_c       [measure::json_number [dict get $charge offset]] \
             vctrl_v        [numbers $volts] \
             up_a           [numbers $up] \
             dn_a           [numbers $dn] \
-            reset_delay_s  [number [dict get $charge reset]]] \
-        dtc [json::write object lsb_s [number $lsb] inl_s [numbers $inl] jitter_s [number $dtc_jitter]] \
-        bbpd [json::write object offset_s [number $offset] window_s [number $window] \
-            trim_step_s [number $step] latency_s [number $latency]] \
+            reset_delay_s  [measure::json_number [dict get $charge reset]]] \
+        dtc [json::write object lsb_s [measure::json_number $lsb] inl_s [numbers $inl] jitter_s [measure::json_number $dtc_jitter]] \
+        bbpd [json::write object offset_s [measure::json_number $offset] window_s [measure::json_number $window] \
+            trim_step_s [measure::json_number $step] latency_s [measure::json_number $latency]] \
         noise [json::write object \
-            temp_k               [number [expr {$::env(SIGNOFF_TEMP) + 273.15}]] \
-            cp_white_a2_hz       [number $white] \
-            cp_flicker_corner_hz [number $corner_hz] \
+            temp_k               [measure::json_number [expr {$::env(SIGNOFF_TEMP) + 273.15}]] \
+            cp_white_a2_hz       [measure::json_number $white] \
+            cp_flicker_corner_hz [measure::json_number $corner_hz] \
             ref_floor_dbc_hz     -150 \
             ref_1khz_dbc_hz      -130]]
 }

@@ -434,34 +434,27 @@ proc blocks::rf::divider_jitter {temp_c capacitance slew stages} {
 
 # ---- JSON -------------------------------------------------------------------
 
-proc blocks::rf::number {value} {
-    if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
-        error "blocks_rf: '$value' is not a finite number"
-    }
-    return [format %.9g $value]
-}
-
 proc blocks::rf::vco_json {table isf_rms isf_dc qmax white flicker} {
     variable window
     set bands {}
     foreach band [lsort -integer [dict keys $table]] {
         lassign [dict get $table $band] volts freqs
         lappend bands [json::write object band $band \
-            vctrl_v [json::write array {*}[lmap v $volts {number $v}]] \
-            freq_hz [json::write array {*}[lmap f $freqs {number $f}]]]
+            vctrl_v [json::write array {*}[lmap v $volts {measure::json_number $v}]] \
+            freq_hz [json::write array {*}[lmap f $freqs {measure::json_number $f}]]]
     }
     return [json::write object \
         bands             [json::write array {*}$bands] \
-        window_v          [json::write array {*}[lmap v $window {number $v}]] \
-        isf_rms           [number $isf_rms] \
-        isf_dc            [number $isf_dc] \
-        qmax_c            [number $qmax] \
-        noise_white_a2_hz [number $white] \
-        noise_flicker_a2  [number $flicker]]
+        window_v          [json::write array {*}[lmap v $window {measure::json_number $v}]] \
+        isf_rms           [measure::json_number $isf_rms] \
+        isf_dc            [measure::json_number $isf_dc] \
+        qmax_c            [measure::json_number $qmax] \
+        noise_white_a2_hz [measure::json_number $white] \
+        noise_flicker_a2  [measure::json_number $flicker]]
 }
 
 proc blocks::rf::divider_json {jitter note} {
-    return [json::write object jitter_s [number $jitter] note [json::write string $note]]
+    return [json::write object jitter_s [measure::json_number $jitter] note [json::write string $note]]
 }
 
 # ============================================================================

@@ -363,6 +363,16 @@ proc measure::model_error_pct {run model initial} {
     return [expr {100.0 * [largest_gap $run $model] / abs($initial)}]
 }
 
+# ---- JSON numbers ----------------------------------------------------------------
+
+# A finite number as JSON text, nine significant digits.
+proc measure::json_number {value} {
+    if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+        error "measure: '$value' is not a finite number"
+    }
+    return [format %.9g $value]
+}
+
 # ---- step-response model -------------------------------------------------------
 
 # Request for the step-response model as JSON text. Every key but ref_steps

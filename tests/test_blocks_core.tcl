@@ -267,7 +267,7 @@ test dtc-missing "a missing INL table fails" -body {
 
 # ---- JSON numbers ------------------------------------------------------------------
 test number-nan "a value that is not a finite number fails" -body {
-    blocks::core::number NaN
+    measure::json_number NaN
 } -returnCodes error -match glob -result "*not a finite number*"
 
 test numbers-list "a list becomes a JSON array" -body {

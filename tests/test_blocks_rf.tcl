@@ -305,11 +305,11 @@ test json-divider "the divider object carries its note" -body {
 } -result {1.5e-13 {an estimate}}
 
 test json-infinite "an infinite figure fails" -body {
-    blocks::rf::number Inf
+    measure::json_number Inf
 } -returnCodes error -match glob -result "*not a finite number*"
 
 test json-garbled "a figure that is not a number fails" -body {
-    blocks::rf::number 1.2.3
+    measure::json_number 1.2.3
 } -returnCodes error -match glob -result "*not a finite number*"
 
 # ---- framework ------------------------------------------------------------------
