@@ -14,7 +14,7 @@ CELLS      := $(notdir $(patsubst %/,%,$(wildcard cells/*/)))
 NETLISTS   := $(CELLS:%=build/cells/%.spice)
 SYMBOLS    := $(foreach c,$(CELLS),cells/$(c)/$(c).sym)
 
-.PHONY: all netlists symbols test loop sim swap signoff clean python-deps dtc-full loop-100ps phase-noise
+.PHONY: all netlists symbols test loop sim swap signoff clean python-deps dtc-full loop-100ps phase-noise crossings
 .SECONDEXPANSION:
 
 all: netlists
@@ -84,6 +84,10 @@ signoff: netlists
 	  case $$c in *.limits.toml) continue ;; esac ; \
 	  signoff run $$c || exit 1 ; \
 	done
+
+# ---- block benches at the corner crossings, outside CI -------------------------
+crossings: netlists
+	tclsh scripts/crossings.tcl --jobs 8
 
 # ---- settling run from the plan's 100 ps start, outside CI ---------------------
 loop-100ps: netlists python-deps
