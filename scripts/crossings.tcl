@@ -7,6 +7,7 @@
 # Writes doc/crossings.rst from the runs in build/crossings.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts rst.tcl]
 
 namespace eval crossings {}
 
@@ -74,28 +75,6 @@ proc crossings::read_output {text} {
     return [list $rows $broken]
 }
 
-# ---- table -------------------------------------------------------------------------------
-proc crossings::rst_table {header rows} {
-    set widths {}
-    foreach cell $header { lappend widths [string length $cell] }
-    foreach row $rows {
-        set k 0
-        foreach cell $row {
-            lset widths $k [expr {max([lindex $widths $k], [string length $cell])}]
-            incr k
-        }
-    }
-    set rule [join [lmap w $widths {string repeat = $w}] "  "]
-    set lines [list $rule]
-    lappend lines [string trimright [join [lmap cell $header w $widths {format %-*s $w $cell}] "  "]]
-    lappend lines $rule
-    foreach row $rows {
-        lappend lines [string trimright [join [lmap cell $row w $widths {format %-*s $w $cell}] "  "]]
-    }
-    lappend lines $rule
-    return [join $lines \n]
-}
-
 # ---- main ---------------------------------------------------------------------------------
 proc crossings::main {argv} {
     global root
@@ -157,11 +136,11 @@ proc crossings::main {argv} {
     foreach {name process vdd temp passives about} $crossings::points {
         lappend points [list $name $process $passives "$vdd V" "$temp C" $about]
     }
-    puts $fh [rst_table {Crossing Transistors Passives Supply Temperature Case} $points]
+    puts $fh [rst::table {Crossing Transistors Passives Supply Temperature Case} $points]
     puts $fh "\n2. Results\n----------\n"
     puts $fh "Every row of the benches [join $benches {, }] at each crossing, as"
     puts $fh "signoff sim judged it ($failures not met).\n"
-    puts $fh [rst_table {Crossing Row Status Figure} $table]
+    puts $fh [rst::table {Crossing Row Status Figure} $table]
     close $fh
     puts "wrote $doc: $failures rows or runs not met"
 }

@@ -84,7 +84,7 @@ deck = "benches/vco.sp"
 
 # ---- table ---------------------------------------------------------------------------
 test table-columns "columns as wide as their widest cell" -body {
-    crossings::rst_table {A Bee} {{x yy} {long z}}
+    rst::table {A Bee} {{x yy} {long z}}
 } -result "====  ===\nA     Bee\n====  ===\nx     yy\nlong  z\n====  ==="
 
 cleanupTests
