@@ -89,6 +89,7 @@ proc blocks_bench {} {
     global work corner fref
     blocks::check_environment
 
+    blocks::core::start_dtc
     set rf [blocks::timed rf]
     set core [blocks::timed core]
 

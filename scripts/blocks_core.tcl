@@ -409,8 +409,11 @@ proc blocks::core::resolve_deck {flip} {
 # ============================================================================
 # DTC: the dtc bench's own deck and post script, in a folder of their own
 # ============================================================================
-proc blocks::core::run_dtc {} {
+# The DTC deck is the longest of the core part and needs nothing from the
+# others, so it starts first and runs beside them.
+proc blocks::core::start_dtc {} {
     global root work header netlist stdcells
+    variable dtc_run
     set folder [file join $work dtc]
     file mkdir $folder
     set fh [open [file join $root benches dtc.sp]]
@@ -420,11 +423,20 @@ proc blocks::core::run_dtc {} {
     if {$stdcells ne ""} { lappend wrapped ".include $stdcells" }
     write_file [file join $folder dtc.sp] [join [concat $wrapped [lrange $lines 1 end]] \n]
     spice::write_spiceinit $folder
-    set started [clock milliseconds]
-    if {[spice::run $folder dtc.sp dtc.log]} {
+    set dtc_run [spice::start $folder dtc.sp dtc.log]
+}
+
+proc blocks::core::finish_dtc {} {
+    global root
+    variable dtc_run
+    if {![info exists dtc_run]} { error "the dtc deck was never started" }
+    set run $dtc_run
+    unset dtc_run
+    set folder [dict get $run dir]
+    if {[spice::finish $run]} {
         error "the dtc deck failed; see [file join $folder dtc.log]"
     }
-    note [format "dtc took %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
+    note [format "dtc done %.1f s after its start" [expr {([clock milliseconds] - [dict get $run started]) / 1000.0}]]
     set here [pwd]
     cd $root
     set status [catch {exec tclsh [file join $root scripts dtc_post.tcl] [file join $folder dtc_delays.txt] 2>@1} output]
@@ -672,7 +684,7 @@ proc blocks::core::measure {} {
         [expr {$offset * 1e12}] [expr {$step * 1e12}] [expr {$latency * 1e12}] [expr {$tau * 1e12}] $window]
 
     # DTC
-    lassign [run_dtc] post inl_path
+    lassign [finish_dtc] post inl_path
     lassign [dtc_table $post $inl_path] lsb inl
     note [format "dtc: LSB %.4f ps, INL within %.3f ps" [expr {$lsb * 1e12}] \
         [expr {[tcl::mathfunc::max {*}[lmap v $inl {expr {abs($v)}}]] * 1e12}]]

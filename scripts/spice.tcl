@@ -93,11 +93,30 @@ proc spice::write_spiceinit {dir} {
 
 # runs ngspice in batch; returns 0 on success, 1 on any error
 proc spice::run {dir deck log} {
+    return [finish [start $dir $deck $log]]
+}
+
+# starts ngspice in batch in the background; finish waits for it
+proc spice::start {dir deck log} {
     set here [pwd]
     cd $dir
-    set status [catch {exec ngspice -b $deck > $log 2>@1} msg]
+    set status [catch {open |[list ngspice -b $deck > $log 2>@1] w} channel]
     cd $here
-    set fh [open [file join $dir $log]]
+    if {$status} { set channel "" }
+    return [dict create dir $dir log $log channel $channel started [clock milliseconds]]
+}
+
+# waits for a run of spice::start; returns 0 on success, 1 on any error
+proc spice::finish {run} {
+    set channel [dict get $run channel]
+    set status [expr {$channel eq ""}]
+    if {!$status} {
+        fconfigure $channel -blocking 1
+        set status [catch {close $channel}]
+    }
+    set path [file join [dict get $run dir] [dict get $run log]]
+    if {![file readable $path]} { return 1 }
+    set fh [open $path]
     set text [read $fh]
     close $fh
     if {$status} { return 1 }

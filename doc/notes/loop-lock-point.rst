@@ -30,9 +30,11 @@ schematic). The table gives the fits.
      - 6.9 ps
 
 About 2 fC leaves the filter every cycle at zero phase error, so the loop
-rests about 7 ps late. The charge per ps is above the pump's 220 uA, because
-the detector widens the pulse difference by about 1.2 (see the note "PFD pulse
-difference larger than the phase offset").
+rests about 7 ps late. The charge per ps is above the pump's 220 uA of DC
+current. The detector's own bench gives a pulse-width difference equal to the
+phase offset (gain 1.0), so the extra charge comes from the pump's switching
+transients, which lift its charge per ps of width difference about 35 % over
+the DC current (first loop's review, L3).
 
 The lock point is now that zero-charge error, fitted over the settling run,
 and the bench prints it as ``lock_offset_ps``. The settling run's hold and the
