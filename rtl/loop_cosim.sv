@@ -40,8 +40,9 @@ module loop_cosim #(
     assign out = {all_outputs[25:17], all_outputs[5:2], all_outputs[16:11]};
 
     // ---- calibration trace -------------------------------------------------
-    // Only while out of reset: before the first reset edge every value is
-    // still unknown.
+    // Printed only while rst_n is high. The bench's reset source starts high,
+    // so the records before its first fall still read x and are dropped by
+    // the reader.
     always @(posedge in[1])
         if (in[2] === 1'b1)
             $display("lms_trace t_ps=%0t gain=%0d btrim=%0d", $time,

@@ -339,6 +339,70 @@ proc reset_lines {} {
     return "vrst rst_n 0 pwl(0 0 2n 0 2.05n {vdd})"
 }
 
+# ---- ctrl in d_cosim ----------------------------------------------------------------------
+# The all-transistor runs take the whole ctrl block through loop_cosim, in
+# its locked gear, so the offset loop and the LMS act on the core's own bbq.
+set ctrl_sources {sync2.sv reset_sync.sv sequencer.sv band_search.sv lms.sv
+                  lock_detect.sv accumulator.sv generated/regs_netlist.v
+                  ctrl.sv ctrl_cosim.sv loop_cosim.sv}
+set ctrl_release 2.05e-9
+
+proc compile_ctrl {preset gain} {
+    global root work nratio code_of_trim ctrl_sources
+    set ratio [expr {round($nratio * 65536)}]
+    set vvp [file join $work loop_cosim.vvp]
+    set files [lmap name $ctrl_sources {file join $root rtl $name}]
+    if {[catch {exec iverilog -g2012 -s loop_cosim -o $vvp \
+            -P loop_cosim.LOCKED=1 -P loop_cosim.RATIO=$ratio -P loop_cosim.GAIN=$gain \
+            -P loop_cosim.PRESET=$preset -P loop_cosim.TRIM=$code_of_trim(cp) \
+            -P loop_cosim.BTRIM=$code_of_trim(bbpd) {*}$files} message]} {
+        fail "iverilog: $message"
+    }
+    return $vvp
+}
+
+# in = {bbq, rst_n, div, ref}, out = {code[8:0], p[3:0], btrim[5:0]}
+proc ctrl_lines {vvp} {
+    global vdd
+    set pins {code8 code7 code6 code5 code4 code3 code2 code1 code0 p3 p2 p1 p0
+              btrim5 btrim4 btrim3 btrim2 btrim1 btrim0}
+    set digital [lmap pin $pins {string cat d_$pin}]
+    set raw [lmap pin $pins {string cat raw_$pin}]
+    set lines [list \
+        ".model ctrl_in adc_bridge in_low=[expr {0.5 * $vdd}] in_high=[expr {0.5 * $vdd}] rise_delay=1e-12 fall_delay=1e-12" \
+        ".model ctrl_out dac_bridge out_low=0 out_high=$vdd t_rise=30p t_fall=30p" \
+        ".model ctrl_logic d_cosim simulation=\"ivlng\" sim_args=\[\"[file tail $vvp]\"\] delay=1e-12" \
+        "actrl_in \[bbq rst_n div ref_in\] \[d_bbq d_reset d_div d_ref\] ctrl_in" \
+        "actrl \[d_bbq d_reset d_div d_ref\] \[$digital\] ctrl_logic" \
+        "actrl_out \[$digital\] \[$raw\] ctrl_out"]
+    foreach pin $pins {
+        lappend lines "xdrv_$pin $pin raw_$pin vdd 0 sg13g2_buf_1"
+    }
+    return [join $lines \n]
+}
+
+# g and btrim at every divided edge after the reset, from loop_cosim's
+# records in the simulator's log
+proc ctrl_trace {name} {
+    global work ctrl_release
+    set fh [open [file join $work $name.log]]
+    set text [read $fh]
+    close $fh
+    if {[catch {measure::lms_trace $text [expr {round($ctrl_release * 1e12)}]} trace]} {
+        fail "calibration trace of $name: $trace"
+    }
+    return $trace
+}
+
+# The source starts high and falls at 0.1 ns, so that Icarus sees an edge
+# and ctrl's asynchronous resets fire. A run with the reset low from time 0
+# left code and btrim unknown.
+proc ctrl_reset_lines {} {
+    global ctrl_release
+    set low_end [format %.4e [expr {$ctrl_release - 0.05e-9}]]
+    return "vrst rst_n 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0 $low_end 0 $ctrl_release {vdd})"
+}
+
 # ---- reference -------------------------------------------------------------------------------
 # PWL edges with 50 ps transitions through 50 ohm into the core's input buffer,
 # at the given rising-edge times.
@@ -381,16 +445,18 @@ proc idle_reference_lines {} {
     return [join [list "vref ref_src 0 dc 0" "rref ref_src ref_in 50"] \n]
 }
 
-proc core_line {{hold tie0} {vstep {tie0 tie0}}} {
+proc core_line {{hold tie0} {vstep {tie0 tie0}} {btrim {}}} {
     global code_of_trim
-    return "xcore vdd 0 ref_in div vctrl ibias_vco ibias_cml ibias_buf tie1 $vstep $hold [bits $code_of_trim(cp) 3] code8 code7 code6 code5 code4 code3 code2 code1 code0 [bits $code_of_trim(bbpd) 6] bbq dtcout chargeramp_core"
+    if {$btrim eq ""} { set btrim [bits $code_of_trim(bbpd) 6] }
+    return "xcore vdd 0 ref_in div vctrl ibias_vco ibias_cml ibias_buf tie1 $vstep $hold [bits $code_of_trim(cp) 3] code8 code7 code6 code5 code4 code3 code2 code1 code0 $btrim bbq dtcout chargeramp_core"
 }
 
-# The whole loop on transistors, with the logic in d_cosim.
+# The whole loop on transistors, with ctrl in d_cosim.
 proc full_lines {band vvp {hold tie0} {vstep {tie0 tie0}}} {
-    return [join [list "vsupply vdd 0 {vdd}" [tie_lines] [core_line $hold $vstep] \
+    return [join [list "vsupply vdd 0 {vdd}" [tie_lines] \
+        [core_line $hold $vstep {btrim5 btrim4 btrim3 btrim2 btrim1 btrim0}] \
         "xrf vdd 0 tankp tankn ct vctrl ibias_vco ibias_cml ibias_buf [bits $band 5] p3 p2 p1 p0 div outp outn chargeramp_rf" \
-        [load_lines] [kick_lines] [accumulator_lines $vvp div rst_n] [reset_lines]] \n]
+        [load_lines] [kick_lines] [ctrl_lines $vvp] [ctrl_reset_lines]] \n]
 }
 
 # ---- oscillator gain ------------------------------------------------------------------------
@@ -733,7 +799,7 @@ proc loop_bench {{parts all}} {
     # A short held run 20 mV below the settling run's end gives the
     # frequency error, and a second one trimmed by it gives Kvco in the whole
     # loop, the start (vctrl and C1 equal, as in lock) and the first edges.
-    set vvp [compile_accumulator $preset $gain]
+    set vvp [compile_ctrl $preset $gain]
     set v_a [expr {$vc1_end - 0.02}]
     lassign [held_run xtor_held_a $band $v_a $vvp $c1node 12e-9 0] f_a
     set v_start [expr {$v_a - ($f_a - $fch) / $kvco}]
@@ -747,6 +813,7 @@ proc loop_bench {{parts all}} {
         [list $xtor_step] $second]
     set stop [expr {[lindex $edges end] + $buffer + 0.9 * $tref}]
     simulate xtor [xtor_deck xtor $band $v_start $v_start $edges $stop $vvp $c1node]
+    set trace [ctrl_trace xtor]
 
     set table [measure::read_table [file join $work xtor.txt]]
     set t [measure::column $table time]
@@ -795,6 +862,13 @@ proc loop_bench {{parts all}} {
         lappend pairs xtor_model_gap_ps %.3f [expr {[measure::largest_gap $relative $model] * 1e12}]
     }
     log_cycles xtor $errors $lock $model
+    set k 0
+    foreach record $trace {
+        lassign $record t_ps g b
+        puts [format "xtor divided edge %2d  %8.3f ns  g %5d  btrim %2d" [incr k] [expr {$t_ps / 1e3}] $g $b]
+    }
+    lappend pairs xtor_g_first %d [lindex $trace 0 1] xtor_g_last %d [lindex $trace end 1] \
+        xtor_btrim_first %d [lindex $trace 0 2] xtor_btrim_last %d [lindex $trace end 2]
     figures "all-transistor run" $pairs
     finish
 }

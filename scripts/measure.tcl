@@ -425,6 +425,47 @@ proc measure::step_errors {text cycles} {
     return $errors
 }
 
+# ---- calibration trace -----------------------------------------------------------
+
+# Records "lms_trace t_ps=T gain=G btrim=B" of loop_cosim in a simulator log,
+# as a list of {t_ps gain btrim}. A record can follow ngspice's progress text
+# on the same line, so it is read from wherever it starts to the end of that
+# line. Records before release_ps are dropped, because ctrl has not been reset
+# and prints x there.
+proc measure::lms_trace {text release_ps} {
+    set records {}
+    set last -1
+    set row 0
+    foreach line [split $text \n] {
+        incr row
+        set starts [lmap pair [regexp -all -inline -indices {lms_trace} $line] {lindex $pair 0}]
+        if {![llength $starts]} continue
+        foreach start $starts end [concat [lrange $starts 1 end] [string length $line]] {
+            set record [string trim [string range $line $start [expr {$end - 1}]]]
+            if {![regexp {^lms_trace t_ps=(\d+) gain=(\d+|[0-9xXzZ]+) btrim=(\d+|[0-9xXzZ]+)$} $record \
+                    -> t gain btrim]} {
+                error "measure: log line $row holds a broken record '$record'"
+            }
+            if {$t < $release_ps} continue
+            if {![string is digit $gain] || ![string is digit $btrim]} {
+                error "measure: unknown value at $t ps, after the reset ('$record')"
+            }
+            if {$gain > 65535 || $btrim > 63} {
+                error "measure: value out of range at $t ps ('$record')"
+            }
+            if {$t <= $last} {
+                error "measure: trace time $t ps does not follow $last ps"
+            }
+            set last $t
+            lappend records [list $t [scan $gain %d] [scan $btrim %d]]
+        }
+    }
+    if {![llength $records]} {
+        error "measure: no lms_trace record after $release_ps ps"
+    }
+    return $records
+}
+
 # Mean of y over [t0, t1] by the trapezoid rule on the samples inside it.
 proc measure::window_mean {times values t0 t1} {
     if {$t1 <= $t0} { error "measure: empty window $t0 to $t1" }

@@ -548,4 +548,57 @@ test table-missing "a missing table fails" -body {
     measure::read_table /nonexistent/table.txt
 } -returnCodes error -match glob -result "*no table*"
 
+# ---- calibration trace --------------------------------------------------------------------
+# Read without end-of-line translation, so that each record stays on the
+# line of ngspice's progress text, as in the log.
+proc trace_case {} {
+    set fh [open [file join [file dirname [info script]] cases lms_trace_good.log]]
+    fconfigure $fh -translation lf
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
+test lms-trace-good "every record after the reset, in order, with its own g and btrim" -body {
+    measure::lms_trace [trace_case] 2050
+} -result {{9504 19098 32} {16170 19098 32} {22837 19082 32} {29504 19082 31} {36171 19066 31}}
+
+test lms-trace-same-line "a record is read after progress text on its line" -body {
+    set text " Reference value :  1.0e-08\r Reference value :  1.2e-08\rlms_trace t_ps=12000 gain=301 btrim=7\n"
+    measure::lms_trace $text 2050
+} -result {{12000 301 7}}
+
+test lms-trace-before-release "unknown values before the reset is released are skipped" -body {
+    set text "lms_trace t_ps=0 gain=x btrim=x\nlms_trace t_ps=2049 gain=X btrim=z\nlms_trace t_ps=2050 gain=5 btrim=40\n"
+    measure::lms_trace $text 2050
+} -result {{2050 5 40}}
+
+test lms-trace-unknown "an unknown value after the release fails" -body {
+    measure::lms_trace "[trace_case]lms_trace t_ps=42838 gain=190x1 btrim=31\n" 2050
+} -returnCodes error -match glob -result "*unknown value at 42838 ps*"
+
+test lms-trace-unknown-btrim "an unknown btrim after the release fails" -body {
+    measure::lms_trace "[trace_case]lms_trace t_ps=42838 gain=19066 btrim=x\n" 2050
+} -returnCodes error -match glob -result "*unknown value at 42838 ps*"
+
+test lms-trace-cut "a record cut short fails" -body {
+    measure::lms_trace [string map {"gain=19082 btrim=31" "gain=190"} [trace_case]] 2050
+} -returnCodes error -match glob -result "*broken record 'lms_trace t_ps=29504 gain=190'*"
+
+test lms-trace-trailing "text after a record on its line fails" -body {
+    measure::lms_trace [string map {"btrim=31\n" "btrim=31 Reference value :  3.0e-08\n"} [trace_case]] 2050
+} -returnCodes error -match glob -result "*broken record*"
+
+test lms-trace-order "a record out of time order fails" -body {
+    measure::lms_trace [string map {t_ps=22837 t_ps=12837} [trace_case]] 2050
+} -returnCodes error -match glob -result "*12837 ps does not follow 16170 ps*"
+
+test lms-trace-empty "a log without a record after the release fails" -body {
+    measure::lms_trace "Circuit: * all-transistor loop xtor\nlms_trace t_ps=0 gain=x btrim=x\n" 2050
+} -returnCodes error -match glob -result "*no lms_trace record after 2050 ps*"
+
+test lms-trace-empty-log "an empty log fails" -body {
+    measure::lms_trace "" 2050
+} -returnCodes error -match glob -result "*no lms_trace record*"
+
 cleanupTests
