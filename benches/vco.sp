@@ -1,6 +1,6 @@
-vco sign-off bench: every band at both ends of the control window
+vco sign-off bench: tuning curve of every band across the control window
 * ============================================================================
-* vco.sp                  oscillator bands, Kvco and device stress
+* vco.sp                  oscillator tuning curves, pushing and stress
 * ============================================================================
 
 .include $ROOT/models/coil_pi.spice
@@ -17,9 +17,13 @@ Xvstep0    vstep0 vdd vss sg13g2_tielo
 XMcp       ibias_cp  ibias_cp  vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 XMdtc      ibias_dtc ibias_dtc vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 
-* ---- control voltage and band bits ------------------------------------------
-Vtune      vtune_src   0           0.575
-Rtune      vtune_src   vctrl       1k
+* ---- control ramp and band bits ---------------------------------------------
+* The ramp crosses the window in 2.25 ns, about 55 mV a period, and runs on
+* to 0.99 V, because the post takes the gate lift off every reading. 100 Ohm
+* keeps the port within 40 mV of the source, and the post reads vctrl at the
+* port.
+Vtune      vtune_src   0           pwl(0 0.24 0.85n 0.24 3.9n 0.99)
+Rtune      vtune_src   vctrl       100
 Vband4     band_src4   0           0
 Vband3     band_src3   0           0
 Vband2     band_src2   0           0
@@ -49,61 +53,83 @@ XCadcn     clk_outn    vss         cap_cmim w=11.55e-6 l=11.55e-6 m=1
 
 * 60 mV across the coil in the operating point stores about 20 mA, which
 * starts the tank near its final amplitude once the transient releases it.
-.ic v(tankp)=0.63 v(tankn)=0.57
+* The kick is centred on the running level of ct (0.46 V), because a common
+* mode step couples through CC1 and CC2 into vgate and takes nanoseconds to
+* recover.
+.ic v(tankp)=0.49 v(tankn)=0.43
 
 .control
 set num_threads=1
 define hi2(a, b) ((a + b + abs(a - b)) / 2)
 define lo2(a, b) ((a + b - abs(a - b)) / 2)
-echo "# kind band vctrl_v frequency_hz stress_v amplitude_v" > vco_bands.txt
-set stress_max = 0
-set f_lock_low = 0
 set step = 5e-12
+echo "step $step" > vco_bands.txt
+set stress_max = 0
 op
-let logic_high = v(vdd)
-set logic_high = "$&logic_high"
+let vdd_nominal = v(vdd)
+set vdd_nominal = "$&vdd_nominal"
 
-* runs 0 to 63 take every band at 0.30 and 0.85 V, runs 64 and 65 the lock point
-foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 64 65
-  if $run < 64
-    let band_now = floor($run/2)
-    let tune_now = 0.30 + 0.55*($run - 2*floor($run/2))
+* runs 0 to 31 ramp every band, runs 32 and 33 repeat band 16 at vdd -+ 30 mV
+* over 0.45 to 0.70 V only
+foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33
+  if $run < 32
+    let band_now = $run
+    let supply = $vdd_nominal
     set kind = band
   else
     let band_now = 16
-    let tune_now = 0.525 + 0.1*($run - 64)
-    set kind = kvco
+    let supply = $vdd_nominal + 0.06*($run - 32) - 0.03
+    set kind = push
   end
+  alter vdd dc = $&supply
 
   * band bits pass kit inverters, so each source carries the inverse
-  let logic_high = $logic_high
-  let level = logic_high*(1 - floor(band_now/1) + 2*floor(band_now/2))
+  let level = supply*(1 - floor(band_now/1) + 2*floor(band_now/2))
   alter vband0 dc = $&level
-  let level = logic_high*(1 - floor(band_now/2) + 2*floor(band_now/4))
+  let level = supply*(1 - floor(band_now/2) + 2*floor(band_now/4))
   alter vband1 dc = $&level
-  let level = logic_high*(1 - floor(band_now/4) + 2*floor(band_now/8))
+  let level = supply*(1 - floor(band_now/4) + 2*floor(band_now/8))
   alter vband2 dc = $&level
-  let level = logic_high*(1 - floor(band_now/8) + 2*floor(band_now/16))
+  let level = supply*(1 - floor(band_now/8) + 2*floor(band_now/16))
   alter vband3 dc = $&level
-  let level = logic_high*(1 - floor(band_now/16) + 2*floor(band_now/32))
+  let level = supply*(1 - floor(band_now/16) + 2*floor(band_now/32))
   alter vband4 dc = $&level
-  alter vtune dc = $&tune_now
   set band_now = "$&band_now"
-  set tune_now = "$&tune_now"
-  tran $step 2.7n 0 $step
+  set supply = "$&supply"
+  if $run < 32
+    alter @vtune[pwl] = [ 0 0.24 0.85n 0.24 3.9n 0.99 ]
+    set t_stop = 4.4n
+    set last = 3.83n
+  else
+    alter @vtune[pwl] = [ 0 0.45 0.85n 0.45 2.0n 0.70 ]
+    set t_stop = 2.5n
+    set last = 1.96n
+  end
+  tran $step $t_stop 0 $step
 
-  * ---- frequency over 6 periods after start-up -----------------------------
-  * The trapezoidal rule runs an LC tank slow by (2 pi f h)^2/12 at a fixed
-  * step h (7 MHz here), so the measured frequency is mapped back through
-  * f = tan(pi f_num h)/(pi h). Mapped this way, a 4.4 ps run agreed with a
-  * 2.2 ps run within 0.1 MHz.
+  * ---- periods along the ramp, with vctrl and the varactor gate ---------------
+  * Each period starts at the first rising crossing after td. The 170 ps
+  * spacing is below every period, so none is missed, and the post drops the
+  * repeats. The first period ends before the ramp starts. The ramp current
+  * through the varactors lifts their gate by tens of millivolts, so the mean
+  * of varp over each period is kept and the post refers vctrl back to the
+  * gate bias of that first period.
   let vdiff = v(tankp) - v(tankn)
-  let t_start = 0
-  let t_stop = 0
-  meas tran t_start when vdiff=0 rise=4
-  meas tran t_stop when vdiff=0 rise=10
-  let f_num = 6/(t_stop - t_start)
-  let freq = tan(pi*f_num*$step)/(pi*$step)
+  let t_first = 0
+  let t_second = 0
+  let v_middle = 0
+  let gate_mean = 0
+  foreach td 0.60n 0.77n 0.94n 1.11n 1.28n 1.45n 1.62n 1.79n 1.96n 2.13n 2.30n 2.47n 2.64n 2.81n 2.98n 3.15n 3.32n 3.49n 3.66n 3.83n
+    if $td > $last
+      break
+    end
+    meas tran t_first when vdiff=0 rise=1 td=$td
+    meas tran t_second when vdiff=0 rise=2 td=$td
+    let t_middle = (t_first + t_second)/2
+    meas tran v_middle find v(vctrl) at=$&t_middle
+    meas tran gate_mean avg v(xvco.varp) from=$&t_first to=$&t_second
+    echo "period $run $&t_first $&t_second $&v_middle $&gate_mean" >> vco_bands.txt
+  end
   let amplitude = vecmax(abs(vdiff))
 
   * ---- stress: widest spread of terminal voltages in each device group -----
@@ -114,8 +140,8 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 
   let top = hi2(hi2(v(xvco.varp), v(xvco.varn)), hi2(v(vctrl), zero))
   let bottom = lo2(lo2(v(xvco.varp), v(xvco.varn)), lo2(v(vctrl), zero))
   let stress = hi2(stress, vecmax(top - bottom))
-  let top = hi2(hi2(v(ct), v(xvco.pgate)), v(vdd))
-  let bottom = lo2(lo2(v(ct), v(xvco.pgate)), v(vdd))
+  let top = hi2(hi2(v(ct), v(xvco.pgate)), hi2(v(xvco.vgate), v(vdd)))
+  let bottom = lo2(lo2(v(ct), v(xvco.pgate)), lo2(v(xvco.vgate), v(vdd)))
   let stress = hi2(stress, vecmax(top - bottom))
   foreach bit 0 1 2 3 4
     let top = hi2(hi2(v(xvco.bankp$bit), v(xvco.bankn$bit)), hi2(hi2(v(xvco.sw$bit), v(ct)), v(vdd)))
@@ -123,17 +149,10 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 
     let stress = hi2(stress, vecmax(top - bottom))
   end
 
-  echo "$kind $band_now $tune_now $&freq $&stress $&amplitude" >> vco_bands.txt
-  echo "run $run: $kind $band_now at $tune_now V, $&freq Hz, stress $&stress V, amplitude $&amplitude V"
+  echo "run $run $kind $band_now $supply $&stress $&amplitude" >> vco_bands.txt
+  echo "run $run: $kind $band_now at $supply V, stress $&stress V, amplitude $&amplitude V"
   if stress > $stress_max
     set stress_max = "$&stress"
-  end
-  if $run = 64
-    set f_lock_low = "$&freq"
-  end
-  if $run = 65
-    let kvco = (freq - $f_lock_low)/0.1/1e6
-    echo "kvco_mhz_per_v = $&kvco"
   end
   destroy all
 end

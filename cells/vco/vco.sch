@@ -10,10 +10,23 @@ T {W 184u L 0.2u: sets the band span behind the 0.86 pF coupling cap} 40 290 0 0
 T {W 184u L 0.2u: matches MV1} 440 290 0 0 0.2 0.2 {}
 T {0.86 pF: 1.5x the varactor, small node C for fast gate bias} 820 290 0 0 0.2 0.2 {}
 T {0.86 pF: matches CC1} 1120 290 0 0 0.2 0.2 {}
-T {0.4 kOhm from vdd: gate bias settles in 0.5 ns, 10 % of the tank loss} 820 540 0 0 0.2 0.2 {}
+T {0.4 kOhm from vgate: gate bias settles in 0.5 ns, 10 % of the tank loss} 820 540 0 0 0.2 0.2 {}
 T {0.4 kOhm: matches RB1} 1120 540 0 0 0.2 0.2 {}
 T {0.94 pF: the NQS varactor needs a capacitive node, and it filters 2f} 1720 290 0 0 0.2 0.2 {}
-T {0.58 pF: centres the bands on 4.5 GHz with the vdd gate bias} 820 -10 0 0 0.2 0.2 {}
+T {0.58 pF: centres the bands on 4.5 GHz} 820 -10 0 0 0.2 0.2 {}
+T {W 4u L 2u: reference diode, 25 uA in moderate inversion} 40 -1010 0 0 0.2 0.2 {}
+T {m 4 of MBN1: the 4:1 density sets the current with RBS} 440 -1010 0 0 0.2 0.2 {}
+T {5.2 kOhm: 25 uA at typical, rising with temperature} 840 -1010 0 0 0.2 0.2 {}
+T {W 40u L 2u: low Vov, leaves MPR in saturation at 1.14 V} 1240 -1010 0 0 0.2 0.2 {}
+T {matches MBP1} 1640 -1010 0 0 0.2 0.2 {}
+T {W 0.5u L 10u: weak pull-up, about 1 uA} 40 -1310 0 0 0.2 0.2 {}
+T {turns the start-up off once nref rises} 440 -1310 0 0 0.2 0.2 {}
+T {pulls pref down while the reference is off} 840 -1310 0 0 0.2 0.2 {}
+T {m 20 of MBP1: 500 uA, low stack impedance for the gate charge} 40 -710 0 0 0.2 0.2 {}
+T {W 56u L 0.5u: two in series set vgate near 0.9 V} 440 -710 0 0 0.2 0.2 {}
+T {matches MR1} 840 -710 0 0 0.2 0.2 {}
+T {0.5 pF: filters 2f, small to keep vgate fast} 1240 -710 0 0 0.2 0.2 {}
+T {wire load estimate, 100 um} 1640 -710 0 0 0.2 0.2 {}
 T {W 2u L 0.5u: ibias near 0.56 V at 50 uA} 40 -410 0 0 0.2 0.2 {}
 T {m 8: 400 uA, so pgate settles within 1 ns} 440 -410 0 0 0.2 0.2 {}
 T {W 20u L 0.3u: low Vdsat, so MPO stays saturated} 840 -410 0 0 0.2 0.2 {}
@@ -99,10 +112,10 @@ C {lab_pin.sym} 1100 270 0 0 {name=l19 lab=tankn}
 C {lab_pin.sym} 1100 330 0 0 {name=l20 lab=varn}
 C {sg13g2_pr/rppd.sym} 800 550 0 0 {name=RB1 w=1e-6 l=1.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 520 0 0 {name=l21 lab=varp}
-C {lab_pin.sym} 800 580 0 0 {name=l22 lab=vdd}
+C {lab_pin.sym} 800 580 0 0 {name=l22 lab=vgate}
 C {sg13g2_pr/rppd.sym} 1100 550 0 0 {name=RB2 w=1e-6 l=1.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 520 0 0 {name=l23 lab=varn}
-C {lab_pin.sym} 1100 580 0 0 {name=l24 lab=vdd}
+C {lab_pin.sym} 1100 580 0 0 {name=l24 lab=vgate}
 C {sg13g2_pr/cap_cmim.sym} 1700 300 0 0 {name=CV model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 270 0 0 {name=l31 lab=vctrl}
 C {lab_pin.sym} 1700 330 0 0 {name=l32 lab=vss}
@@ -314,3 +327,62 @@ C {lab_pin.sym} -600 330 0 0 {name=l188 lab=vss}
 C {capa.sym} -600 0 0 0 {name=CW4 m=1 value=5f footprint=1206 device="wire load"}
 C {lab_pin.sym} -600 -30 0 0 {name=l189 lab=varn}
 C {lab_pin.sym} -600 30 0 0 {name=l190 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -1000 0 0 {name=MBN1 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -1030 0 0 {name=l191 lab=nref}
+C {lab_pin.sym} -20 -1000 0 0 {name=l192 lab=nref}
+C {lab_pin.sym} 20 -970 0 0 {name=l193 lab=vss}
+C {lab_pin.sym} 20 -1000 0 0 {name=l194 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -1000 0 0 {name=MBN2 l=2u w=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -1030 0 0 {name=l195 lab=pref}
+C {lab_pin.sym} 380 -1000 0 0 {name=l196 lab=nref}
+C {lab_pin.sym} 420 -970 0 0 {name=l197 lab=rsrc}
+C {lab_pin.sym} 420 -1000 0 0 {name=l198 lab=vss}
+C {sg13g2_pr/rppd.sym} 800 -1000 0 0 {name=RBS w=1e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 -1030 0 0 {name=l199 lab=rsrc}
+C {lab_pin.sym} 800 -970 0 0 {name=l200 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -1000 0 0 {name=MBP1 l=2u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -1030 0 0 {name=l201 lab=vdd}
+C {lab_pin.sym} 1180 -1000 0 0 {name=l202 lab=pref}
+C {lab_pin.sym} 1220 -970 0 0 {name=l203 lab=pref}
+C {lab_pin.sym} 1220 -1000 0 0 {name=l204 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -1000 0 0 {name=MBP2 l=2u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -1030 0 0 {name=l205 lab=vdd}
+C {lab_pin.sym} 1580 -1000 0 0 {name=l206 lab=pref}
+C {lab_pin.sym} 1620 -970 0 0 {name=l207 lab=nref}
+C {lab_pin.sym} 1620 -1000 0 0 {name=l208 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1300 0 0 {name=MST1 l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -1330 0 0 {name=l209 lab=vdd}
+C {lab_pin.sym} -20 -1300 0 0 {name=l210 lab=start}
+C {lab_pin.sym} 20 -1270 0 0 {name=l211 lab=start}
+C {lab_pin.sym} 20 -1300 0 0 {name=l212 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -1300 0 0 {name=MST2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -1330 0 0 {name=l213 lab=start}
+C {lab_pin.sym} 380 -1300 0 0 {name=l214 lab=nref}
+C {lab_pin.sym} 420 -1270 0 0 {name=l215 lab=vss}
+C {lab_pin.sym} 420 -1300 0 0 {name=l216 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -1300 0 0 {name=MST3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -1330 0 0 {name=l217 lab=pref}
+C {lab_pin.sym} 780 -1300 0 0 {name=l218 lab=start}
+C {lab_pin.sym} 820 -1270 0 0 {name=l219 lab=vss}
+C {lab_pin.sym} 820 -1300 0 0 {name=l220 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -700 0 0 {name=MPR l=2u w=40u ng=4 m=20 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -730 0 0 {name=l221 lab=vdd}
+C {lab_pin.sym} -20 -700 0 0 {name=l222 lab=pref}
+C {lab_pin.sym} 20 -670 0 0 {name=l223 lab=vgate}
+C {lab_pin.sym} 20 -700 0 0 {name=l224 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -700 0 0 {name=MR1 l=0.5u w=56u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -730 0 0 {name=l225 lab=vgate}
+C {lab_pin.sym} 380 -700 0 0 {name=l226 lab=vgate}
+C {lab_pin.sym} 420 -670 0 0 {name=l227 lab=vstack}
+C {lab_pin.sym} 420 -700 0 0 {name=l228 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -700 0 0 {name=MR2 l=0.5u w=56u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -730 0 0 {name=l229 lab=vstack}
+C {lab_pin.sym} 780 -700 0 0 {name=l230 lab=vstack}
+C {lab_pin.sym} 820 -670 0 0 {name=l231 lab=vss}
+C {lab_pin.sym} 820 -700 0 0 {name=l232 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1200 -700 0 0 {name=CR model=cap_cmim w=18.25e-6 l=18.25e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -730 0 0 {name=l233 lab=vgate}
+C {lab_pin.sym} 1200 -670 0 0 {name=l234 lab=vss}
+C {capa.sym} 1600 -700 0 0 {name=CW5 m=1 value=10f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1600 -730 0 0 {name=l235 lab=vgate}
+C {lab_pin.sym} 1600 -670 0 0 {name=l236 lab=vss}

@@ -37,3 +37,5 @@ absolute band edges by that amount.
 
 The gate bias was later moved to ``vdd`` through 0.4 kOhm, which removes
 this drift (``vco-bias-settling.rst``).
+The gates now return to ``vgate``, a supply-independent reference inside the
+cell (``vco-temperature-window.rst``).
