@@ -18,7 +18,7 @@ XMcp       ibias_cp  ibias_cp  vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 XMdtc      ibias_dtc ibias_dtc vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 
 * ---- control voltage and band bits ------------------------------------------
-Vtune      vtune_src   0           pwl(0 0.575 5n 0.575)
+Vtune      vtune_src   0           pwl(0 0.675 5n 0.675)
 Rtune      vtune_src   vctrl       100
 Vband4     band_src4   0           0
 Vband3     band_src3   0           0
@@ -53,7 +53,8 @@ XCadcn     clk_outn    vss         cap_cmim w=11.55e-6 l=11.55e-6 m=1
 .control
 set num_threads=1
 set step = 5e-12
-set target = 0.575
+* band search runs at vmid + 0.1 V, the logic's SEARCH_VSTEP
+set target = 0.675
 set channel = 4.5e9
 echo "step $step" > vco_temperature.txt
 echo "target $target $channel" >> vco_temperature.txt
