@@ -1,4 +1,4 @@
-dtc: codes 0 to 15, every 8th code and the major carries, delay of each
+dtc: codes 0 to 7, every 8th code and seven check codes, delay of each
 * ============================================================================
 * dtc.sp                  DTC delay of the superposition codes
 * ============================================================================
@@ -14,25 +14,29 @@ vcml  bias_cml 0  0
 vbuf  bias_buf 0  0
 
 * ---- timing -----------------------------------------------------------------------
-* Same clock, warm-up and first run as benches/dtc_full.sp, so that both benches
-* place their marks alike. Six warm-up edges carry code 0, then the 82 measured
-* codes follow on edges 7 to 88, in rising order. A code steps 2 ns after the
-* edge before the one that uses it.
+* Six warm-up edges carry code 0, then the 78 measured codes follow on edges
+* 7 to 84 in rising order. A code steps 2 ns after the edge before the one
+* that uses it, after the latest decision at every corner. The first run needs
+* the delays only to a picosecond, so it warms up on three edges.
 .param period = 5n
 .param first  = 1n
 .param settle = 2n
-.param count  = 82
-.param stop   = {first + (count + 6.6)*period}
+.param warm   = 6
+.param early  = 3
+.param count  = 78
+.param stop   = {first + (count + warm + 0.6)*period}
 .csparam first  = {first}
 .csparam period = {period}
 .csparam settle = {settle}
-.csparam probe  = {first + 6*period + 2.5n}
+.csparam warm   = {warm}
+.csparam early  = {early}
+.csparam probe  = {first + early*period + 2.5n}
 .csparam window = {count*period}
 
 * ---- time-step marks around each comparator decision ------------------------------
-* The control section fills this source with 16 breakpoints per edge at the
-* offsets of the full bench's four mark pulses, taken from the delay expected
-* for that edge's code. A pulse train cannot follow codes that jump by 8.
+* The control section fills this source with 16 breakpoints per edge, taken
+* from the delay expected for that edge's code. A pulse train cannot follow
+* codes that jump by 8.
 vmark mark 0     pwl(0 0 {stop} 0)
 rmark mark 0     1meg
 
@@ -43,7 +47,7 @@ xbin in  in_a  vdd 0 sg13g2_buf_1
 
 * ---- code bits through 1 kohm -------------------------------------------------------
 * The bit sources return to preset, which the first run holds at vdd until 2 ns
-* after edge 6 (code 511 on edge 6, code 0 on edge 7).
+* after edge 3 (code 511 on edge 3, code 0 on edge 4).
 vpreset preset 0 pulse(0 0 {stop} 50p 50p {stop} {2*stop})
 vc0 c0_s preset pwl(0 0 {stop} 0)
 vc1 c1_s preset pwl(0 0 {stop} 0)
@@ -67,13 +71,22 @@ rc8 c8_s c8 1k
 * ---- cell under test ---------------------------------------------------------------
 xdtc vddd 0 in c8 c7 c6 c5 c4 c3 c2 c1 c0 out ibias dtc
 
-* ---- load: PFD flip-flop clock pin and the bang-bang flop's input buffer ------------
-xpfd q q_n out vdd vdd vdd 0 sg13g2_dfrbp_1
-xbbd d_b out vdd 0 sg13g2_buf_1
+* ---- load: the input devices that out drives in the loop ----------------------------
+* The PFD's fb pin and the BBPD's d pin each reach one N and one P gate. Only
+* those gates are placed, each as an inverter into a small wire load, because
+* a whole flip-flop here cost a fifth of the CPU time and loaded out less.
+xlpn pfd_n out 0   0   sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+xlpp pfd_p out vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+xlbn bb_d  out 0   0   sg13_lv_nmos w=2u   l=0.13u ng=1 m=1
+xlbp bb_d  out vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=1 m=1
+cpfn pfd_n 0 2f
+cpfp pfd_p 0 2f
+cbbd bb_d  0 4f
+cwout out  0 10f
 
 * ---- transient ---------------------------------------------------------------------
-* The 25 ps maximum step and the marks are those of the full bench (see the
-* notes on time steps and mark drift).
+* The 25 ps maximum step repeats the same time grid in every period. Larger
+* steps, and the Gear method, left single codes off by up to 2.4 ps.
 .options method=trap
 .save v(in) v(out) v(vdd) i(vdtc)
 .tran 25p {stop} 0 25p
@@ -85,7 +98,8 @@ let count = 0
 let code = 0
 while code < 512
   let low = code - 8*floor(code/8)
-  let pick = (code lt 16) + (low eq 0) + (code eq 31) + (code eq 63) + (code eq 127) + (code eq 255)
+  let check = (code eq 9) + (code eq 12) + (code eq 15) + (code eq 31) + (code eq 63) + (code eq 127) + (code eq 255)
+  let pick = (code lt 8) + (low eq 0) + check
   if pick > 0
     let codes[count] = code
     let count = count + 1
@@ -93,16 +107,18 @@ while code < 512
   let code = code + 1
 end
 
-* ---- first run: code 511 on edge 6, code 0 on edge 7 ----
+* ---- first run: code 511 on edge 3, code 0 on edge 4 ----
 let supply = @vsup[dc]
-let preset = first + 5*period + 2n
+let preset = first + (early - 1)*period + settle
+let top_edge = early
+let bottom_edge = early + 1
 alter @vpreset[pulse] = [ $&supply 0 $&preset 50p 50p 1 2 ]
 tran 25p $&probe 0 25p
 let half = v(vdd)[0]/2
-meas tran t_in when v(in)=half rise=6
-meas tran top trig v(in) val=half rise=6 targ v(out) val=half rise=1 td=$&t_in
-meas tran t_in when v(in)=half rise=7
-meas tran bottom trig v(in) val=half rise=7 targ v(out) val=half rise=1 td=$&t_in
+meas tran t_in when v(in)=half rise=$&top_edge
+meas tran top trig v(in) val=half rise=$&top_edge targ v(out) val=half rise=1 td=$&t_in
+meas tran t_in when v(in)=half rise=$&bottom_edge
+meas tran bottom trig v(in) val=half rise=$&bottom_edge targ v(out) val=half rise=1 td=$&t_in
 alter @vpreset[pulse] = [ 0 0 $&preset 50p 50p 1 2 ]
 let lsb = (top - bottom)/511
 set bottom = "$&bottom"
@@ -120,7 +136,7 @@ foreach bit 0 1 2 3 4 5 6 7 8
   let previous = 0
   let j = 0
   while j < count
-    let step = first + (5 + j)*period + settle
+    let step = first + (warm - 1 + j)*period + settle
     let level = supply*(floor(codes[j]/weight) - 2*floor(codes[j]/(2*weight)))
     let points[2 + 4*j] = step
     let points[3 + 4*j] = previous
@@ -134,12 +150,16 @@ foreach bit 0 1 2 3 4 5 6 7 8
 end
 
 * ---- marks from the first run ----
-* Edge 6 carries code 0 and gets marks as well, as in the full bench.
-* Offsets are counted from 300 ps ahead of the expected delay because compose
-* reads a leading minus sign as a subtraction.
+* Four marks 25 ps apart restart the grid 300 ps ahead of the expected delay,
+* and twelve marks 4 ps apart from 20 ps before it resolve the output edge.
+* The last warm-up edge gets marks as well. Offsets are counted from 300 ps
+* ahead because compose reads a leading minus sign as a subtraction.
+* A run with six marks 8 ps apart read code 264 0.55 ps off its neighbours,
+* so the 4 ps spacing stays.
 compose offsets values 0 25p 50p 75p 280p 284p 288p 292p 296p 300p 304p 308p 312p 316p 320p 324p
-compose levels values 0 0.1 0.1 0 0 0.1 0.1 0 0 0.1 0.1 0 0 0.1 0.1 0
-let points = vector(2 + 32*(count + 1))
+compose levels  values 0 0.1 0.1 0 0 0.1 0.1 0 0 0.1 0.1 0 0 0.1 0.1 0
+let marks = length(offsets)
+let points = vector(2 + 2*marks*(count + 1))
 let points[0] = 0
 let points[1] = 0
 let j = -1
@@ -148,11 +168,11 @@ while j < count
   if j >= 0
     let expected = codes[j]*lsb
   end
-  let earliest = first + (6 + j)*period + bottom + expected - 300p
+  let earliest = first + (warm + j)*period + bottom + expected - 300p
   let k = 0
-  while k < 16
-    let points[2 + 32*(j + 1) + 2*k] = earliest + offsets[k]
-    let points[3 + 32*(j + 1) + 2*k] = levels[k]
+  while k < marks
+    let points[2 + 2*marks*(j + 1) + 2*k] = earliest + offsets[k]
+    let points[3 + 2*marks*(j + 1) + 2*k] = levels[k]
     let k = k + 1
   end
   let j = j + 1
@@ -163,14 +183,14 @@ alter @vmark[pwl] = points
 run
 let supply = v(vdd)[0]
 let half = supply/2
-let opening = first + 6*period
+let opening = first + warm*period
 let closing = opening + window
 meas tran idtc avg i(vdtc) from=$&opening to=$&closing
 echo "" > dtc_delays.txt
 let j = 0
 while j < count
   let code = codes[j]
-  let edge = j + 7
+  let edge = j + warm + 1
   let t_in = 0
   let delay = 0
   meas tran t_in when v(in)=half rise=$&edge

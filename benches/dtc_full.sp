@@ -75,9 +75,16 @@ rc8 c8_s c8 1k
 * ---- cell under test ---------------------------------------------------------------
 xdtc vddd 0 in c8 c7 c6 c5 c4 c3 c2 c1 c0 out ibias dtc
 
-* ---- load: PFD flip-flop clock pin and the bang-bang flop's input buffer ------------
-xpfd q q_n out vdd vdd vdd 0 sg13g2_dfrbp_1
-xbbd d_b out vdd 0 sg13g2_buf_1
+* ---- load: the input devices that out drives in the loop ----------------------------
+* The same four gates as in the short bench, so that both benches see one load.
+xlpn pfd_n out 0   0   sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+xlpp pfd_p out vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+xlbn bb_d  out 0   0   sg13_lv_nmos w=2u   l=0.13u ng=1 m=1
+xlbp bb_d  out vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=1 m=1
+cpfn pfd_n 0 2f
+cpfp pfd_p 0 2f
+cbbd bb_d  0 4f
+cwout out  0 10f
 
 * ---- transient ---------------------------------------------------------------------
 * The 25 ps maximum step repeats the same time grid in every period, so its

@@ -11,18 +11,20 @@ codes 0 to 7 and every 8th code as
 
     delay(8a + b) = delay(8a) + delay(b) − delay(0),   a = 0 … 63, b = 0 … 7
 
-The short bench (``benches/dtc.sp``) measures 82 codes in rising order: 0 to
-15, every 8th code from 16 to 504, and 31, 63, 127 and 255. Codes 9 to 15 and
-the four codes below a major carry are not needed for the rebuild and serve as
-its check. ``scripts/dtc_post.tcl`` prints the largest difference between a
+The short bench (``benches/dtc.sp``) measures 78 codes in rising order: 0 to
+7, every 8th code from 8 to 504, and the check codes 9, 12, 15, 31, 63, 127
+and 255. The check codes are not needed for the rebuild and serve as its
+check. ``scripts/dtc_post.tcl`` prints the largest difference between a
 measured check code and its rebuilt delay as ``superposition_error_ps``, lists
 each check code that differs by more than 0.10 ps, and takes ``range_ps``,
 ``lsb_ps``, ``inl_ps``, ``inl_harmonic_ps`` and ``dnl_max_ps`` from the rebuilt
 table. The rebuilt table is written beside the delays as ``dtc_inl.txt``, one
 line a code (code, delay in ps, INL in ps), for the blocks bench and the model.
 
-The short bench keeps the clock period (5 ns), the six warm-up edges, the first
-run, the 25 ps maximum step and the mark offsets of the full bench. Because
+The short bench keeps the clock period (5 ns), the six warm-up edges, the 25 ps
+maximum step, the mark offsets and the load of the full bench. Its first run
+warms up on three edges. In both benches ``out`` drives the four gates that it
+drives in the loop. Because
 its codes jump by 8, the marks and the code bits are piecewise-linear sources
 that the control section fills from the first run's code 0 delay and LSB.
 
@@ -38,7 +40,10 @@ step apart from their neighbours.
 
 Every run below used the schematic netlist ``build/cells/dtc.spice``, written
 by ``make netlists`` from ``cells/dtc/dtc.sch`` at commit 086896c, with the
-bias cell feeding ``ibias``.
+bias cell feeding ``ibias``. The runs in this section and the next used the
+earlier benches, which loaded ``out`` with a kit flip-flop and a kit buffer,
+and the earlier short bench measured 82 codes (all of 9 to 15). Runs of the
+present short bench are listed in section 5.
 
 ======  =====================  ===============  ==================================================
 Run     Deck                   Corner           Command
@@ -124,3 +129,38 @@ The short bench simulates 95 clock periods (first run and measured run)
 against 525 for the full bench, and its CPU time falls in about that ratio. It
 does not meet the 2 minute target at any corner on this machine. The CPU time
 of a run is set by the 25 ps maximum step, at about 2.5 s a period.
+
+5. Present bench
+================
+
+The runs below used the present short bench with today's schematic
+(``cells/dtc/dtc.sch`` unchanged since commit 086896c) and ``signoff sim
+signoff/chargeramp.toml dtc --samples 0``, with the run folder given in the
+table. Typical and fast ran side by side with ``-j 2``.
+
+=======================  =============  ===============  ===============
+Figure                   typ_1p20V_27C  slow_1p14V_125C  fast_1p26V_m40C
+=======================  =============  ===============  ===============
+run folder               final_typfast  new2_slow        final_typfast
+range_ps                 366.94         492.89           281.90
+lsb_ps                   0.7181         0.9646           0.5517
+inl_ps                   1.204          1.862            0.900
+inl_harmonic_ps          0.659          1.289            0.480
+dnl_max_ps               0.308          0.495            0.262
+superposition_error_ps   0.08           0.16             0.04
+dtc_power_mw             1.308          1.039            1.619
+wall clock               3 min 33 s     3 min 28 s       3 min 33 s
+=======================  =============  ===============  ===============
+
+Against the earlier short runs the INL is 0.10 ps higher at typical and fast
+and 0.11 ps higher at slow, and the largest harmonic at slow rose from 1.05 to
+1.29 ps. Two things changed that the rebuilt table can see: ``out`` now drives
+about 8 um of gate instead of about 3 um, and the first run, which places the
+marks, warms up on three edges instead of six. Every base code follows the
+same code as before. Which of the two changes moved the figures has not been
+separated.
+
+Both decks were also run side by side at typical from copies of their
+sign-off folders, with ``rusage`` added. The earlier deck took 26270 time
+points and 282 s of CPU, the present one 24552 time points and 206 s. Most of
+the saving is the flip-flop that no longer loads ``out``.

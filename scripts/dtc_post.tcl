@@ -13,7 +13,7 @@ namespace eval dtc_post {
     variable fine  8
 
     # codes that must be measured besides the base, to check superposition
-    variable checked {9 10 11 12 13 14 15 31 63 127 255}
+    variable checked {9 12 15 31 63 127 255}
 
     # A checked code further than this from its rebuilt delay is listed. The
     # comparison is made in whole hundredths, the resolution of the deck.

@@ -69,7 +69,7 @@ proc bit_delay {code} {
 proc short_codes {} {
     set codes {}
     for {set code 0} {$code < 512} {incr code} {
-        if {$code < 16 || $code % 8 == 0 || $code in {31 63 127 255}} { lappend codes $code }
+        if {$code < 8 || $code % 8 == 0 || $code in {9 12 15 31 63 127 255}} { lappend codes $code }
     }
     return $codes
 }
@@ -106,7 +106,7 @@ test bits-checked "every checked code of a bit table agrees with the rebuilt one
         if {abs([lindex $row 3]) > $worst} { set worst [expr {abs([lindex $row 3])}] }
     }
     list $codes [expr {$worst < 1e-9}]
-} -result {{9 10 11 12 13 14 15 31 63 127 255} 1}
+} -result {{9 12 15 31 63 127 255} 1}
 
 test bits-range "range and LSB of a bit table are the sum of its weights" -body {
     set f [dtc_post::figures [dtc_post::rebuild [dtc_post::read_table [bit_file dtc_bits_case.txt [short_codes]]]]]
@@ -250,7 +250,7 @@ test full-single-code "one code off in a full table is printed and sets the DNL"
 
 test full-measured-short "--measured on a short table fails" -body {
     lassign [run_script --measured [scratch_copy dtc_bow.txt]] status output
-    list $status [string match "*lacks codes of the full table: 17 18 19 20 21 22 23 25 ... (430 missing)*" $output]
+    list $status [string match "*lacks codes of the full table: 10 11 13 14 17 18 19 20 ... (434 missing)*" $output]
 } -result {1 1}
 
 # ---- INL table -------------------------------------------------------------------------
@@ -294,7 +294,7 @@ test missing-check "a table of the base codes alone fails" -body {
     }
     set path [bit_file dtc_base_case.txt $base]
     dtc_post::check_required [dtc_post::read_table $path] $path
-} -returnCodes error -match glob -result "*lacks codes needed for superposition: 9 10 11 12 13 14 15 31 ... (11 missing)*"
+} -returnCodes error -match glob -result "*lacks codes needed for superposition: 9 12 15 31 63 127 255 (7 missing)*"
 
 test short-file "a table cut after code 200 fails" -body {
     set path [file join $cases dtc_short.txt]
@@ -303,7 +303,7 @@ test short-file "a table cut after code 200 fails" -body {
 
 test garbled-line "a garbled number fails" -body {
     dtc_post::read_table [file join $cases dtc_garbled.txt]
-} -returnCodes error -match glob -result "*line 44 is garbled: '200 74O.00'*"
+} -returnCodes error -match glob -result "*line 40 is garbled: '200 74O.00'*"
 
 test duplicate-code "a code given twice fails" -body {
     dtc_post::read_table [file join $cases dtc_duplicate.txt]
@@ -316,10 +316,10 @@ test extra-field "a line with a third field fails" -body {
 test unrefined-delay "a delay the deck flagged outside its marks fails" -body {
     set lines {}
     foreach code [short_codes] {
-        lappend lines [expr {$code == 37 || $code == 40 ? "$code outside_marks" : "$code [bit_delay $code]"}]
+        lappend lines [expr {$code == 40 || $code == 48 ? "$code outside_marks" : "$code [bit_delay $code]"}]
     }
     dtc_post::read_table [makeFile [join $lines \n] dtc_unrefined_case.txt]
-} -returnCodes error -match glob -result "*line 21 is garbled: '40 outside_marks'*"
+} -returnCodes error -match glob -result "*line 17 is garbled: '40 outside_marks'*"
 
 test out-of-range "a code past 511 fails" -body {
     dtc_post::read_table [makeFile "0 600\n512 900\n" dtc_range_case.txt]

@@ -58,15 +58,16 @@ ibias          input      50 uA into a diode NMOS, 0.52 V at typical
 =============  =========  ============================================================
 
 The code used at an edge of ``in`` is the one present 2 ns before it. The next
-rising edge of ``in`` must come at least 4 ns after the previous one, so that
-the reset and the precharge complete. ``out`` is sized for a kit flip-flop clock
-pin and a kit buffer.
+rising edge of ``in`` must come at least 5 ns after the previous one, so that
+the reset and the precharge complete. At slow_1p14V_125C a 4.5 ns period
+already moves single codes by up to 3 ps (see the note on bench time).
+``out`` is sized for a kit flip-flop clock pin and a kit buffer.
 
 3. Results
 ==========
 
 The figures below come from the schematic, with the full 512-code deck (now
-``benches/dtc_full.sp``; the sign-off bench ``benches/dtc.sp`` measures 82
+``benches/dtc_full.sp``; the sign-off bench ``benches/dtc.sp`` measures 78
 codes and rebuilds the rest) run through ``signoff sim`` at each corner, the
 bias cell feeding ``ibias``, and ``scripts/dtc_post.tcl``.
 
@@ -94,3 +95,30 @@ about 0.95 ps early, and at fast codes 118, 134 and 168 read about 0.55 ps
 early, while the other steps scatter by a few hundredths of a picosecond. These
 single codes have not been checked against a finer time step, so the DNL at
 slow and fast is an upper bound. The mismatch samples have not been run.
+
+4. Comparator crossing order
+============================
+
+The output stage must never conduct from ``vdd`` to ``vss``. When the DTC
+fires, the output NMOS gate (``gn``) must cross vdd/2 before the output PMOS
+gate (``gp``), and at reset ``gp`` must cross before ``gn``. The bench
+``benches/dtc_comparator.sp`` runs four warm-up edges, then code 0 and code
+511, with a 5 ps step, and writes both leads for each code.
+``scripts/dtc_comparator_post.tcl`` prints the smaller of each, which the rows
+``dtc_comparator_set_order`` and ``dtc_comparator_reset_order`` hold above
+zero. The results below are from the schematic
+(``signoff sim signoff/chargeramp.toml dtc_comparator --samples 0``, run
+folders ``build/signoff/cmp_typ`` and ``build/signoff/cmp_slowfast``).
+
+=============  =============  ===============  ===============
+Lead           typ_1p20V_27C  slow_1p14V_125C  fast_1p26V_m40C
+=============  =============  ===============  ===============
+set_lead_ps    40.78          58.87            29.85
+reset_lead_ps  7.83           12.75            4.13
+=============  =============  ===============  ===============
+
+With the input skew of the two pairs swapped
+(``tests/faults/dtc_comparator_order.patch``, applied to a copy of the
+worktree) the typical run gives −41.58 ps and −28.53 ps and both rows fail.
+The hysteresis is not measured, because the comparator cannot be driven apart
+from the ramps in this schematic.

@@ -20,9 +20,5 @@ at 0 V. The shell reads ``$bit[pwl]`` as an element of the variable ``bit``,
 so the device name never formed. The form ``alter vc$bit pwl = points`` gives
 the expected levels.
 
-The short bench still misses its run-time target of 2 minutes. It took 341 s,
-281 s and 226 s of CPU at typical, slow and fast on the shared machine, where
-the full bench took about 1500 s. The cost is set by the 25 ps maximum step,
-at about 2.5 to 3.5 s of CPU per 5 ns clock period, and the bench simulates 95
-periods (6.7 in the first run, 88.6 in the measured run). Dropping the
-separate first run would save about 7 % and has not been tried.
+The run time of the short bench is covered in the note on bench time
+(``dtc-bench-time.rst``).

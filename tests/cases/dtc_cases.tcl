@@ -9,7 +9,7 @@ set pi [expr {acos(-1.0)}]
 # ---- codes of the short bench ----------------------------------------------------
 set short_codes {}
 for {set code 0} {$code < 512} {incr code} {
-    if {$code < 16 || $code % 8 == 0 || $code in {31 63 127 255}} {
+    if {$code < 8 || $code % 8 == 0 || $code in {9 12 15 31 63 127 255}} {
         lappend short_codes $code
     }
 }
