@@ -47,9 +47,8 @@ tank through its amplitude.
 
 The window held by band search is measured by ``benches/vco_temperature.sp``
 (post ``scripts/vco_temperature_post.tcl``). At each process corner it
-searches the band for 4.5 GHz at vctrl = 0.575 V at one extreme of
-temperature and supply, as the logic does, and then ramps that band at the
-other extreme. The channels that band search would still assign to that
+searches the band for 4.5 GHz at the vctrl of band search at one extreme
+of temperature and supply, and then ramps that band at the other extreme. The channels that band search would still assign to that
 band reach halfway to the neighbouring bands, so both halfway frequencies
 are carried over. The figure ``window_margin_mv`` is the smallest distance
 of the two vctrl values to the window in either direction. The project row
@@ -58,7 +57,8 @@ of the two vctrl values to the window in either direction. The project row
 4. Results
 ----------
 
-The results below come from the schematic, run with
+The results below were taken with band search at 0.575 V (``vmid``), the
+point that this bench proposes. They come from the schematic, run with
 ``signoff sim signoff/chargeramp.toml vco_temperature --corner CORNER``
 (run folders ``build/signoff/vco_temperature_typ5``,
 ``vco_temperature_slow5`` and ``vco_temperature_fast5``).
@@ -86,5 +86,28 @@ A copy of the deck with band search at 0.675 V, the logic's present
 ``vmid`` + 0.1 V, gives -243 mV at slow (run folder ``build/diag/t675_slow``,
 run with ``tclsh scripts/rundeck.tcl``). The band kept when hot would need
 up to 1.09 V when cold, because the gain above 0.75 V is low. Band search
-must therefore run at ``vmid`` (0.575 V), where every corner keeps more than
-160 mV.
+should therefore run at ``vmid`` (0.575 V), where every corner keeps more
+than 160 mV.
+
+5. Band search left at vmid + 0.1 V
+-----------------------------------
+
+Moving the logic's search point to ``vmid`` (``SEARCH_VSTEP`` 00 in
+``ctrl`` and ``band_search``, the model's ``SEARCH_OFFSET_V`` 0) made two
+cases of the logic bench fail (``make -C tb logic``): ``fraction_1_150_gain_low``
+flagged lock with g 5.34 % from the fitted gain, and
+``offset_off_1_150_minus_2ps`` let g run away to +3.99 % with the offset loop
+off. The logic bench's plant still takes the first oscillator's band shapes,
+so the change was withdrawn until the plant carries the present oscillator
+and both cases are understood. The bench therefore searches at 0.675 V, as
+the logic does, and the row fails at every corner on the schematic (signoff
+sim, run folders ``build/signoff/vt675-CORNER``).
+
+==================  ==============  ==============  ==============
+Figure              typ_1p20V_27C   slow_1p14V      fast_1p26V
+                                    _125C           _m40C
+==================  ==============  ==============  ==============
+cold_to_hot (mV)    -92.8           143.9           -244.3
+hot_to_cold (mV)    -14.1           -22.0           -10.3
+window_margin_mv    -92.8           -22.0           -244.3
+==================  ==============  ==============  ==============
