@@ -59,6 +59,10 @@ xb1 p1 w1 vddl vss sg13g2_buf_1
 xb2 p2 vddl vddl vss sg13g2_buf_1
 xb3 p3 vddl vddl vss sg13g2_buf_1
 
+* With the 1.5/3 um a_n inverters the operating point of the three CMOS cells
+* fails from a balanced start, so each cell's a node starts low.
+.ic v(xdiv1.a)=0 v(xdiv2.a)=0 v(xdiv3.a)=0
+
 .options method=trap
 .tran 2p 78n
 

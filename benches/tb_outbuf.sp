@@ -1,4 +1,4 @@
-* tb_outbuf.sp - CML-to-CMOS output buffer on the tank swing
+* tb_outbuf: CML-to-CMOS output buffer on the tank swing
 * ============================================================================
 * tb_outbuf.sp            outbuf duty, skew, edges, power
 * ============================================================================
@@ -23,6 +23,8 @@ xlp outp 0 cap_cmim w=11.5e-6 l=11.5e-6
 xln outn 0 cap_cmim w=11.5e-6 l=11.5e-6
 
 .control
+set wr_singlescale
+set wr_vecnames
 set bad = 0
 let vh = vddc / 2
 let vlo = 0.2 * vddc
@@ -53,6 +55,13 @@ foreach tag 45 44 46
   alter @vtn[sin] = [ 0.8 -0.6 $&fr ]
   tran $&tstep 7.2n 0
   let t0 = 4e-9
+  if $tag = 46
+    let outp_mid = v(outp) - vh
+    let outn_mid = v(outn) - vh
+    let vin = v(tankp) - v(tankn)
+    let power = -i(vdd) * vddc
+    wrdata outbuf_46.txt outp_mid outn_mid vin power
+  end
 
   let hsum = 0
   let psum = 0

@@ -7,23 +7,23 @@ E {}
 T {W 2u: drives the 18 um trim driver} 260 50 0 0 0.2 0.2 {}
 T {W 4u: PMOS twice the NMOS} 680 50 0 0 0.2 0.2 {}
 T {W 4u: falling edge unused} 1100 50 0 0 0.2 0.2 {}
-T {W 14u: 0.4 ps per switched unit} 1520 50 0 0 0.2 0.2 {}
-T {1 units of 2.3 fF, bit 0} 1940 50 0 0 0.2 0.2 {}
+T {W 14u: 0.67 ps per code at typical} 1520 50 0 0 0.2 0.2 {}
+T {1 units of 4 fF, bit 0} 1940 50 0 0 0.2 0.2 {}
 T {1 units: halves the switched step} 2360 50 0 0 0.2 0.2 {}
 T {1 x 0.5u: on resistance well below the driver} 260 230 0 0 0.2 0.2 {}
-T {2 units of 2.3 fF, bit 1} 680 230 0 0 0.2 0.2 {}
+T {2 units of 4 fF, bit 1} 680 230 0 0 0.2 0.2 {}
 T {2 units: halves the switched step} 1100 230 0 0 0.2 0.2 {}
 T {2 x 0.5u: on resistance well below the driver} 1520 230 0 0 0.2 0.2 {}
-T {4 units of 2.3 fF, bit 2} 1940 230 0 0 0.2 0.2 {}
+T {4 units of 4 fF, bit 2} 1940 230 0 0 0.2 0.2 {}
 T {4 units: halves the switched step} 2360 230 0 0 0.2 0.2 {}
 T {4 x 0.5u: on resistance well below the driver} 260 410 0 0 0.2 0.2 {}
-T {8 units of 2.3 fF, bit 3} 680 410 0 0 0.2 0.2 {}
+T {8 units of 4 fF, bit 3} 680 410 0 0 0.2 0.2 {}
 T {8 units: halves the switched step} 1100 410 0 0 0.2 0.2 {}
 T {8 x 0.5u: on resistance well below the driver} 1520 410 0 0 0.2 0.2 {}
-T {16 units of 2.3 fF, bit 4} 1940 410 0 0 0.2 0.2 {}
+T {16 units of 4 fF, bit 4} 1940 410 0 0 0.2 0.2 {}
 T {16 units: halves the switched step} 2360 410 0 0 0.2 0.2 {}
 T {16 x 0.5u: on resistance well below the driver} 260 590 0 0 0.2 0.2 {}
-T {32 units of 2.3 fF, bit 5} 680 590 0 0 0.2 0.2 {}
+T {32 units of 4 fF, bit 5} 680 590 0 0 0.2 0.2 {}
 T {32 units: halves the switched step} 1100 590 0 0 0.2 0.2 {}
 T {32 x 0.5u: on resistance well below the driver} 1520 590 0 0 0.2 0.2 {}
 T {W 2u: sharpens the slow trim-node edge} 1940 590 0 0 0.2 0.2 {}
@@ -123,10 +123,10 @@ C {lab_pin.sym} 1480 130 0 0 {name=l13 lab=ckt}
 C {lab_pin.sym} 1440 100 0 0 {name=l14 lab=cka}
 C {lab_pin.sym} 1480 70 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 1480 100 0 0 {name=l16 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1880 100 0 0 {name=CT0 model=cap_cmim w=1.2e-6 l=1.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1880 100 0 0 {name=CT0 model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1880 70 0 0 {name=l17 lab=ckt}
 C {lab_pin.sym} 1880 130 0 0 {name=l18 lab=cks0}
-C {sg13g2_pr/cap_cmim.sym} 2300 100 0 0 {name=CU0 model=cap_cmim w=1.2e-6 l=1.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2300 100 0 0 {name=CU0 model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2300 70 0 0 {name=l19 lab=cks0}
 C {lab_pin.sym} 2300 130 0 0 {name=l20 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 280 0 0 {name=MT0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -134,10 +134,10 @@ C {lab_pin.sym} 220 250 0 0 {name=l21 lab=cks0}
 C {lab_pin.sym} 180 280 0 0 {name=l22 lab=trim[0]}
 C {lab_pin.sym} 220 310 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 220 280 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 620 280 0 0 {name=CT1 model=cap_cmim w=1.2e-6 l=1.2e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 620 280 0 0 {name=CT1 model=cap_cmim w=1.6e-6 l=1.6e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 620 250 0 0 {name=l25 lab=ckt}
 C {lab_pin.sym} 620 310 0 0 {name=l26 lab=cks1}
-C {sg13g2_pr/cap_cmim.sym} 1040 280 0 0 {name=CU1 model=cap_cmim w=1.2e-6 l=1.2e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 280 0 0 {name=CU1 model=cap_cmim w=1.6e-6 l=1.6e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 1040 250 0 0 {name=l27 lab=cks1}
 C {lab_pin.sym} 1040 310 0 0 {name=l28 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 280 0 0 {name=MT1 l=0.13u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
@@ -145,10 +145,10 @@ C {lab_pin.sym} 1480 250 0 0 {name=l29 lab=cks1}
 C {lab_pin.sym} 1440 280 0 0 {name=l30 lab=trim[1]}
 C {lab_pin.sym} 1480 310 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 1480 280 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1880 280 0 0 {name=CT2 model=cap_cmim w=1.2e-6 l=1.2e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1880 280 0 0 {name=CT2 model=cap_cmim w=1.6e-6 l=1.6e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 1880 250 0 0 {name=l33 lab=ckt}
 C {lab_pin.sym} 1880 310 0 0 {name=l34 lab=cks2}
-C {sg13g2_pr/cap_cmim.sym} 2300 280 0 0 {name=CU2 model=cap_cmim w=1.2e-6 l=1.2e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2300 280 0 0 {name=CU2 model=cap_cmim w=1.6e-6 l=1.6e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 2300 250 0 0 {name=l35 lab=cks2}
 C {lab_pin.sym} 2300 310 0 0 {name=l36 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 460 0 0 {name=MT2 l=0.13u w=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
@@ -156,10 +156,10 @@ C {lab_pin.sym} 220 430 0 0 {name=l37 lab=cks2}
 C {lab_pin.sym} 180 460 0 0 {name=l38 lab=trim[2]}
 C {lab_pin.sym} 220 490 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 220 460 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 620 460 0 0 {name=CT3 model=cap_cmim w=1.2e-6 l=1.2e-6 m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 620 460 0 0 {name=CT3 model=cap_cmim w=1.6e-6 l=1.6e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 620 430 0 0 {name=l41 lab=ckt}
 C {lab_pin.sym} 620 490 0 0 {name=l42 lab=cks3}
-C {sg13g2_pr/cap_cmim.sym} 1040 460 0 0 {name=CU3 model=cap_cmim w=1.2e-6 l=1.2e-6 m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 460 0 0 {name=CU3 model=cap_cmim w=1.6e-6 l=1.6e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 1040 430 0 0 {name=l43 lab=cks3}
 C {lab_pin.sym} 1040 490 0 0 {name=l44 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 460 0 0 {name=MT3 l=0.13u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
@@ -167,10 +167,10 @@ C {lab_pin.sym} 1480 430 0 0 {name=l45 lab=cks3}
 C {lab_pin.sym} 1440 460 0 0 {name=l46 lab=trim[3]}
 C {lab_pin.sym} 1480 490 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 1480 460 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1880 460 0 0 {name=CT4 model=cap_cmim w=1.2e-6 l=1.2e-6 m=16 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1880 460 0 0 {name=CT4 model=cap_cmim w=1.6e-6 l=1.6e-6 m=16 spiceprefix=X}
 C {lab_pin.sym} 1880 430 0 0 {name=l49 lab=ckt}
 C {lab_pin.sym} 1880 490 0 0 {name=l50 lab=cks4}
-C {sg13g2_pr/cap_cmim.sym} 2300 460 0 0 {name=CU4 model=cap_cmim w=1.2e-6 l=1.2e-6 m=16 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2300 460 0 0 {name=CU4 model=cap_cmim w=1.6e-6 l=1.6e-6 m=16 spiceprefix=X}
 C {lab_pin.sym} 2300 430 0 0 {name=l51 lab=cks4}
 C {lab_pin.sym} 2300 490 0 0 {name=l52 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 640 0 0 {name=MT4 l=0.13u w=0.5u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
@@ -178,10 +178,10 @@ C {lab_pin.sym} 220 610 0 0 {name=l53 lab=cks4}
 C {lab_pin.sym} 180 640 0 0 {name=l54 lab=trim[4]}
 C {lab_pin.sym} 220 670 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 220 640 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 620 640 0 0 {name=CT5 model=cap_cmim w=1.2e-6 l=1.2e-6 m=32 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 620 640 0 0 {name=CT5 model=cap_cmim w=1.6e-6 l=1.6e-6 m=32 spiceprefix=X}
 C {lab_pin.sym} 620 610 0 0 {name=l57 lab=ckt}
 C {lab_pin.sym} 620 670 0 0 {name=l58 lab=cks5}
-C {sg13g2_pr/cap_cmim.sym} 1040 640 0 0 {name=CU5 model=cap_cmim w=1.2e-6 l=1.2e-6 m=32 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 640 0 0 {name=CU5 model=cap_cmim w=1.6e-6 l=1.6e-6 m=32 spiceprefix=X}
 C {lab_pin.sym} 1040 610 0 0 {name=l59 lab=cks5}
 C {lab_pin.sym} 1040 670 0 0 {name=l60 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 640 0 0 {name=MT5 l=0.13u w=0.5u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
@@ -235,10 +235,10 @@ C {lab_pin.sym} 640 1030 0 0 {name=l97 lab=ddt}
 C {lab_pin.sym} 600 1000 0 0 {name=l98 lab=dda}
 C {lab_pin.sym} 640 970 0 0 {name=l99 lab=vdd}
 C {lab_pin.sym} 640 1000 0 0 {name=l100 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1040 1000 0 0 {name=CR0 model=cap_cmim w=1.2e-6 l=1.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 1000 0 0 {name=CR0 model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 970 0 0 {name=l101 lab=ddt}
 C {lab_pin.sym} 1040 1030 0 0 {name=l102 lab=dds0}
-C {sg13g2_pr/cap_cmim.sym} 1460 1000 0 0 {name=CQ0 model=cap_cmim w=1.2e-6 l=1.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1460 1000 0 0 {name=CQ0 model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1460 970 0 0 {name=l103 lab=dds0}
 C {lab_pin.sym} 1460 1030 0 0 {name=l104 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1880 1000 0 0 {name=MR0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -246,10 +246,10 @@ C {lab_pin.sym} 1900 970 0 0 {name=l105 lab=dds0}
 C {lab_pin.sym} 1860 1000 0 0 {name=l106 lab=vss}
 C {lab_pin.sym} 1900 1030 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 1900 1000 0 0 {name=l108 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2300 1000 0 0 {name=CR1 model=cap_cmim w=1.2e-6 l=1.2e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2300 1000 0 0 {name=CR1 model=cap_cmim w=1.6e-6 l=1.6e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 2300 970 0 0 {name=l109 lab=ddt}
 C {lab_pin.sym} 2300 1030 0 0 {name=l110 lab=dds1}
-C {sg13g2_pr/cap_cmim.sym} 200 1180 0 0 {name=CQ1 model=cap_cmim w=1.2e-6 l=1.2e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 1180 0 0 {name=CQ1 model=cap_cmim w=1.6e-6 l=1.6e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 200 1150 0 0 {name=l111 lab=dds1}
 C {lab_pin.sym} 200 1210 0 0 {name=l112 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 1180 0 0 {name=MR1 l=0.13u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
@@ -257,10 +257,10 @@ C {lab_pin.sym} 640 1150 0 0 {name=l113 lab=dds1}
 C {lab_pin.sym} 600 1180 0 0 {name=l114 lab=vss}
 C {lab_pin.sym} 640 1210 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 640 1180 0 0 {name=l116 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1040 1180 0 0 {name=CR2 model=cap_cmim w=1.2e-6 l=1.2e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 1180 0 0 {name=CR2 model=cap_cmim w=1.6e-6 l=1.6e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 1040 1150 0 0 {name=l117 lab=ddt}
 C {lab_pin.sym} 1040 1210 0 0 {name=l118 lab=dds2}
-C {sg13g2_pr/cap_cmim.sym} 1460 1180 0 0 {name=CQ2 model=cap_cmim w=1.2e-6 l=1.2e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1460 1180 0 0 {name=CQ2 model=cap_cmim w=1.6e-6 l=1.6e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 1460 1150 0 0 {name=l119 lab=dds2}
 C {lab_pin.sym} 1460 1210 0 0 {name=l120 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1880 1180 0 0 {name=MR2 l=0.13u w=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
@@ -268,10 +268,10 @@ C {lab_pin.sym} 1900 1150 0 0 {name=l121 lab=dds2}
 C {lab_pin.sym} 1860 1180 0 0 {name=l122 lab=vss}
 C {lab_pin.sym} 1900 1210 0 0 {name=l123 lab=vss}
 C {lab_pin.sym} 1900 1180 0 0 {name=l124 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2300 1180 0 0 {name=CR3 model=cap_cmim w=1.2e-6 l=1.2e-6 m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2300 1180 0 0 {name=CR3 model=cap_cmim w=1.6e-6 l=1.6e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 2300 1150 0 0 {name=l125 lab=ddt}
 C {lab_pin.sym} 2300 1210 0 0 {name=l126 lab=dds3}
-C {sg13g2_pr/cap_cmim.sym} 200 1360 0 0 {name=CQ3 model=cap_cmim w=1.2e-6 l=1.2e-6 m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 1360 0 0 {name=CQ3 model=cap_cmim w=1.6e-6 l=1.6e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 200 1330 0 0 {name=l127 lab=dds3}
 C {lab_pin.sym} 200 1390 0 0 {name=l128 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 1360 0 0 {name=MR3 l=0.13u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
@@ -279,10 +279,10 @@ C {lab_pin.sym} 640 1330 0 0 {name=l129 lab=dds3}
 C {lab_pin.sym} 600 1360 0 0 {name=l130 lab=vss}
 C {lab_pin.sym} 640 1390 0 0 {name=l131 lab=vss}
 C {lab_pin.sym} 640 1360 0 0 {name=l132 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1040 1360 0 0 {name=CR4 model=cap_cmim w=1.2e-6 l=1.2e-6 m=16 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 1360 0 0 {name=CR4 model=cap_cmim w=1.6e-6 l=1.6e-6 m=16 spiceprefix=X}
 C {lab_pin.sym} 1040 1330 0 0 {name=l133 lab=ddt}
 C {lab_pin.sym} 1040 1390 0 0 {name=l134 lab=dds4}
-C {sg13g2_pr/cap_cmim.sym} 1460 1360 0 0 {name=CQ4 model=cap_cmim w=1.2e-6 l=1.2e-6 m=16 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1460 1360 0 0 {name=CQ4 model=cap_cmim w=1.6e-6 l=1.6e-6 m=16 spiceprefix=X}
 C {lab_pin.sym} 1460 1330 0 0 {name=l135 lab=dds4}
 C {lab_pin.sym} 1460 1390 0 0 {name=l136 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1880 1360 0 0 {name=MR4 l=0.13u w=0.5u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
@@ -290,10 +290,10 @@ C {lab_pin.sym} 1900 1330 0 0 {name=l137 lab=dds4}
 C {lab_pin.sym} 1860 1360 0 0 {name=l138 lab=vss}
 C {lab_pin.sym} 1900 1390 0 0 {name=l139 lab=vss}
 C {lab_pin.sym} 1900 1360 0 0 {name=l140 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2300 1360 0 0 {name=CR5 model=cap_cmim w=1.2e-6 l=1.2e-6 m=32 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2300 1360 0 0 {name=CR5 model=cap_cmim w=1.6e-6 l=1.6e-6 m=32 spiceprefix=X}
 C {lab_pin.sym} 2300 1330 0 0 {name=l141 lab=ddt}
 C {lab_pin.sym} 2300 1390 0 0 {name=l142 lab=dds5}
-C {sg13g2_pr/cap_cmim.sym} 200 1540 0 0 {name=CQ5 model=cap_cmim w=1.2e-6 l=1.2e-6 m=32 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 1540 0 0 {name=CQ5 model=cap_cmim w=1.6e-6 l=1.6e-6 m=32 spiceprefix=X}
 C {lab_pin.sym} 200 1510 0 0 {name=l143 lab=dds5}
 C {lab_pin.sym} 200 1570 0 0 {name=l144 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 1540 0 0 {name=MR5 l=0.13u w=0.5u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}

@@ -17,8 +17,8 @@ T {W 1u: evaluate} 600 290 0 0 0.2 0.2 {}
 T {W 1.5u: output stage pull-up} 960 290 0 0 0.2 0.2 {}
 T {W 1u: output stage pull-down} 1320 290 0 0 0.2 0.2 {}
 T {W 1u: output stage pull-down} 1680 290 0 0 0.2 0.2 {}
-T {W 0.5u: feeds B, M and the output stage} 2040 290 0 0 0.2 0.2 {}
-T {W 1u: twice the NMOS for equal edges} 2400 290 0 0 0.2 0.2 {}
+T {W 1.5u: drives 9.5 um of gate in B, M and the output} 2040 290 0 0 0.2 0.2 {}
+T {W 3u: twice the NMOS for equal edges} 2400 290 0 0 0.2 0.2 {}
 T {W 1.5u: drives the next cell clock} 2760 290 0 0 0.2 0.2 {}
 T {W 3u: twice the NMOS for equal edges} 240 490 0 0 0.2 0.2 {}
 T {W 1u: NAND pull-up} 600 490 0 0 0.2 0.2 {}
@@ -68,8 +68,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 560 300 0 0 {name=MNA4 l=0.13u w=1u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_pmos.sym} 920 300 0 0 {name=MPA5 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 300 0 0 {name=MNA5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1640 300 0 0 {name=MNA6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=MNAB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2360 300 0 0 {name=MPAB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=MNAB l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2360 300 0 0 {name=MPAB l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2720 300 0 0 {name=MNOUT l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 500 0 0 {name=MPOUT l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 500 0 0 {name=MPE1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

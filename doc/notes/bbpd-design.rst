@@ -45,15 +45,20 @@ point on the side that makes ``q`` change.
 ==================  ========  ========  ========
 Figure              typical   slow      fast
 ==================  ========  ========  ========
-Offset, code 0      -11.9 ps  -17.9 ps  -7.3 ps
-Offset, code 32     1.2 ps    2.4 ps    1.1 ps
-Offset, code 63     13.6 ps   21.6 ps   8.6 ps
-Trim range          25.4 ps   39.5 ps   15.9 ps
-Resolution, 0.1 ps  0.63 ns   0.93 ns   0.43 ns
+Offset, code 0      -20.5 ps  -31.3 ps  -12.3 ps
+Offset, code 32     1.0 ps    2.0 ps    0.7 ps
+Offset, code 63     21.5 ps   34.0 ps   13.6 ps
+Trim range          42.0 ps   65.3 ps   26.0 ps
+Step per code       0.67 ps   1.04 ps   0.41 ps
+Resolution, 0.1 ps  0.66 ns   0.97 ns   0.45 ns
 ==================  ========  ========  ========
 
 The flip point is found by bisection to 0.02 ps. The trim range follows the
-strength of the trim-node driver, from 15.9 ps at the fast corner to 39.5 ps
-at the slow corner, so the step per code spans 0.25 to 0.63 ps. At the fast
-corner the range covers only -7.3 to +8.6 ps. Mismatch has not been
-simulated.
+strength of the trim-node driver, so the step per code spans 0.41 to 1.04 ps
+over the corners. The trim and matching banks use 1.6 um cap_cmim units,
+which keep at least 12 ps of reach on each side of zero at the fast corner.
+With the first 1.2 um units the fast corner reached only -7.3 to +8.6 ps.
+``scripts/bbpd_post.tcl`` turns the offsets at codes 0 and 63 into the reach
+on each side (rows ``bbpd_trim_early`` and ``bbpd_trim_late``). The runs are
+``signoff sim signoff/chargeramp.toml bbpd --corner CORNER --samples 0``
+into ``build/signoff/final_bbpd_CORNER``. Mismatch has not been simulated.
