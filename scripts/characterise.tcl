@@ -536,6 +536,120 @@ proc xtor_deck {name band vctrl vc1 edges stop vvp c1node} {
     return [join $body \n]
 }
 
+# ---- operating point of the whole loop --------------------------------------------------
+# Solved whole, the loop's operating point fails under gmin and source
+# stepping at slow (high bands) and fast (low bands). Where it fails, the
+# oscillator-and-divider half and the detector-and-pump half are solved
+# apart, under the same .ic lines, and every node they give is passed to
+# the loop's decks as a .nodeset. Where it holds, the decks are left alone,
+# because a full .nodeset there led source stepping to another state of the
+# DTC latch.
+proc op_nodesets {name band v vvp c1node} {
+    global work
+    set ic ".ic v(vctrl)=$v v(xcore.xlpf.$c1node)=$v [start_state_ic 1]"
+    set parts [split [full_lines $band $vvp] \n]
+
+    set body [list [deck_head "operating point $name"] {*}$parts [idle_reference_lines] $ic \
+        {*}[op_control $name]]
+    write_file [file join $work $name.sp] [join $body \n]
+    set started [clock milliseconds]
+    set failed [spice::run $work $name.sp $name.log]
+    set seconds [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]
+    if {!$failed} {
+        note "$name: solved whole in $seconds s"
+        return ""
+    }
+    note "$name: no operating point solved whole in $seconds s, solving the two halves"
+    set nodes [op_halves $name $parts $v $c1node]
+
+    # nodes under .ic keep only their .ic
+    set fixed {}
+    foreach {all node} [regexp -all -inline {v\(([^)]+)\)=} $ic] {
+        lappend fixed $node
+    }
+    set lines {}
+    dict for {node value} $nodes {
+        if {$node in $fixed} continue
+        lappend lines [format ".nodeset v(%s)=%.9g" $node $value]
+    }
+    note "$name: [llength $lines] nodes set"
+    return [join $lines \n]
+}
+
+proc op_halves {name parts v c1node} {
+    global work
+    set rf [lsearch -all -inline -not -glob $parts "xcore *"]
+    set core [lsearch -all -inline -not -regexp $parts {^(xrf|xcoil|xloadp|xloadn|ikick) }]
+
+    # oscillator half, with its own bias cell and vctrl through 1 kohm
+    set body [list [deck_head "operating point $name, oscillator half"] {*}$rf \
+        "xbias vdd 0 tie1 tie0 tie0 ibias_cp ibias_vco ibias_cml ibias_dtc ibias_buf vmid bias" \
+        [bias_sinks {ibias_cp ibias_dtc}] "vctl vctl_src 0 $v" "rctl vctl_src vctrl 1k" \
+        {*}[op_control ${name}_rf]]
+    simulate ${name}_rf [join $body \n]
+    set rf_nodes [read_op [file join $work ${name}_rf.raw]]
+    if {![dict exists $rf_nodes div]} { fail "$name: the oscillator half has no node div" }
+
+    # detector half, with the divided clock held where the oscillator half left it
+    set body [list [deck_head "operating point $name, detector half"] {*}$core \
+        [bias_sinks {ibias_vco ibias_cml ibias_buf}] [idle_reference_lines] \
+        "vdivop div_src 0 [dict get $rf_nodes div]" "rdivop div_src div 1k" \
+        ".ic v(vctrl)=$v v(xcore.xlpf.$c1node)=$v [start_state_ic]" {*}[op_control ${name}_core]]
+    simulate ${name}_core [join $body \n]
+    set core_nodes [read_op [file join $work ${name}_core.raw]]
+
+    # core nodes from the detector half, rf nodes from the oscillator half
+    set nodes [dict remove $core_nodes div div_src]
+    dict for {node value} $rf_nodes {
+        if {[dict exists $nodes $node] || [string match xbias.* $node] || $node eq "vctl_src"} continue
+        dict set nodes $node $value
+    }
+    return $nodes
+}
+
+# The .ic lines hold only in a transient's operating point, so each solve is
+# the first point of a one-step transient.
+proc op_control {name} {
+    return [list ".tran 1p 1p" ".control" "run" "set filetype=ascii" "write $name.raw" ".endc" ".end"]
+}
+
+# Node voltages at the first point of an ASCII raw file.
+proc read_op {path} {
+    if {![file readable $path]} { fail "missing operating point $path" }
+    set fh [open $path]
+    set lines [split [read $fh] \n]
+    close $fh
+    set count [lsearch -inline -regexp $lines {^No\. Variables:}]
+    set start [lsearch -regexp $lines {^Variables:}]
+    set values [lsearch -regexp $lines {^Values:}]
+    if {$count eq "" || $start < 0 || $values < 0 || ![regexp {(\d+)} $count -> count]} {
+        fail "cannot read the operating point in $path"
+    }
+    set names [lrange $lines [expr {$start + 1}] [expr {$start + $count}]]
+    set numbers [string map {\t " "} [join [lrange $lines [expr {$values + 1}] end] " "]]
+    set numbers [lrange $numbers 1 $count]
+    if {[llength $names] != $count || [llength $numbers] != $count} {
+        fail "$path holds [llength $numbers] values for $count variables"
+    }
+    set nodes [dict create]
+    foreach entry $names number $numbers {
+        lassign $entry index name type
+        if {$type ne "voltage" || ![string is double -strict $number]} continue
+        regexp {^v\((.*)\)$} $name -> name
+        if {[string first # $name] >= 0} continue
+        dict set nodes $name $number
+    }
+    if {[dict size $nodes] == 0} { fail "$path holds no node voltage" }
+    return $nodes
+}
+
+# A deck with lines placed ahead of its .control block.
+proc with_lines {deck lines} {
+    set at [string first "\n.control\n" $deck]
+    if {$at < 0} { fail "deck without a .control block" }
+    return "[string range $deck 0 $at]$lines[string range $deck $at end]"
+}
+
 # First divided edges and DTC edges of a run with the reference held:
 # {div fb}, count of each.
 proc first_edges {table {count 2}} {
@@ -634,19 +748,40 @@ proc figures {title pairs} {
 
 # Oscillator frequency in the whole loop with the reference held, from vctrl
 # and C1 both at v, up to the first DTC edge (after which the PFD holds DN
-# and vctrl falls). Returns {frequency first_edges}, with count edges.
-proc held_run {name band v vvp c1node stop count} {
+# and vctrl falls). Returns {frequency first_edges}, with three edges.
+proc held_run {name band v vvp c1node stop nodesets} {
     global work fch
-    simulate $name [xtor_deck $name $band $v $v {} $stop $vvp $c1node]
+    simulate $name [with_lines [xtor_deck $name $band $v $v {} $stop $vvp $c1node] $nodesets]
     set table [measure::read_table [file join $work $name.txt]]
-    set t [measure::column $table time]
-    set fb [measure::crossings $t [measure::column $table v(dtcout)] [expr {0.5 * $::vdd}] rise]
-    set first {}
-    if {$count > 0} { set first [first_edges $table $count] }
-    set f [tank_frequency_window $table 2e-9 [expr {[llength $fb] ? [lindex $fb 0] : $stop}]]
+    set f [held_frequency $table $stop]
     note [format "held run at %.5f V: oscillator %.6f GHz, %.1f ppm from the channel" \
         $v [expr {$f / 1e9}] [expr {($f - $fch) / $fch * 1e6}]]
-    return [list $f $first]
+    return [list $f [first_edges $table 3]]
+}
+
+# Tank frequency from 2 ns to the first DTC edge, while the loop is still held.
+proc held_frequency {table stop} {
+    set t [measure::column $table time]
+    set fb [measure::crossings $t [measure::column $table v(dtcout)] [expr {0.5 * $::vdd}] rise]
+    return [tank_frequency_window $table 2e-9 [expr {[llength $fb] ? [lindex $fb 0] : $stop}]]
+}
+
+# First edges of a held run moved to another oscillator frequency. Each edge
+# moves by its time since the divider started counting times the relative
+# change of the period, and the DTC delays are kept. The count starts about
+# 1 ns after the kick, once the tank has grown; with that start the two held
+# runs at typical agreed within 0.05 ps, and with the kick's own 100 ps
+# within 0.4 ps.
+proc edges_at_frequency {first f_held f_new} {
+    lassign $first div fb
+    set moved_div {}
+    set moved_fb {}
+    foreach d $div b $fb {
+        set shift [expr {($d - 1e-9) * ($f_held / $f_new - 1)}]
+        lappend moved_div [expr {$d + $shift}]
+        lappend moved_fb [expr {$b + $shift}]
+    }
+    return [list $moved_div $moved_fb]
 }
 
 proc loop_bench {{parts all}} {
@@ -730,26 +865,31 @@ proc loop_bench {{parts all}} {
     }
 
     # ---- all-transistor run
-    # A short held run 20 mV below the settling run's end gives the
-    # frequency error, and a second one trimmed by it gives Kvco in the whole
-    # loop, the start (vctrl and C1 equal, as in lock) and the first edges.
+    # A held run 20 mV below the settling run's end gives the whole loop's
+    # frequency error and its first three edges, and the start (vctrl and C1
+    # equal, as in lock) is trimmed by that error. The all-transistor run is
+    # itself held up to its first DTC edge, and its frequency there gives
+    # Kvco in the whole loop.
     set vvp [compile_accumulator $preset $gain]
     set v_a [expr {$vc1_end - 0.02}]
-    lassign [held_run xtor_held_a $band $v_a $vvp $c1node 12e-9 0] f_a
+    set nodesets [op_nodesets xtor_op $band $v_a $vvp $c1node]
+    lassign [held_run xtor_held $band $v_a $vvp $c1node [expr {4.1 * $tref}] $nodesets] f_a first
     set v_start [expr {$v_a - ($f_a - $fch) / $kvco}]
-    lassign [held_run xtor_held_b $band $v_start $vvp $c1node [expr {4.1 * $tref}] 3] f_b first
-    set kvco_loop [expr {($f_b - $f_a) / ($v_start - $v_a)}]
-    note [format "whole loop: Kvco %.1f MHz/V, start at %.5f V" [expr {$kvco_loop / 1e6}] $v_start]
+    set first [edges_at_frequency $first $f_a $fch]
 
     set codes [lmap k {0 1 2} {expr {min(511, round($g * fmod($preset / 65536.0 + $k * $frac, 1.0)))}}]
     lassign [nominal_first $first $codes $lsb] nominal second
     set edges [reference_edges [lindex $first 1 0] $nominal [expr {$lock + $xtor_start}] $xtor_cycles $buffer \
         [list $xtor_step] $second]
     set stop [expr {[lindex $edges end] + $buffer + 0.9 * $tref}]
-    simulate xtor [xtor_deck xtor $band $v_start $v_start $edges $stop $vvp $c1node]
+    simulate xtor [with_lines [xtor_deck xtor $band $v_start $v_start $edges $stop $vvp $c1node] $nodesets]
 
     set table [measure::read_table [file join $work xtor.txt]]
     set t [measure::column $table time]
+    set f_start [held_frequency $table $stop]
+    set kvco_loop [expr {($f_start - $f_a) / ($v_start - $v_a)}]
+    note [format "whole loop: %.6f GHz at the start (%.1f ppm), Kvco %.1f MHz/V, start at %.5f V" \
+        [expr {$f_start / 1e9}] [expr {($f_start - $fch) / $fch * 1e6}] [expr {$kvco_loop / 1e6}] $v_start]
     lassign [loop_edges $table] ref fb
     set ref [lrange $ref 1 $xtor_cycles]
     set errors [lmap pair [measure::phase_errors $ref $fb $tref] {lindex $pair 1}]
