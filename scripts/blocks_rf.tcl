@@ -640,6 +640,9 @@ proc blocks::rf::noise_run {band points frequency} {
     variable flicker_low
     variable flicker_high
     global work vdd
+    # echo prints six digits, so the read-back check needs a frequency that
+    # six digits give exactly
+    set frequency [format %.6g $frequency]
     set bits [dict create]
     for {set i 0} {$i < 5} {incr i} { dict set bits $i [list 0 [expr {($band >> $i) & 1 ? $vdd : 0}]] }
     lassign [lindex $points 0] vp vn
