@@ -563,8 +563,8 @@ proc start_state_ic {{rf 0}} {
                 foreach state {am as bm bs mm ms} { lappend ic "v(xrf.$instance.$state)=0" }
             }
         }
-        # The CMOS cells' latch pairs have no unique DC state since a_n was
-        # widened, and the whole-chain solve fails without a start.
+        # The divider chain's own bench lost its operating point at typical
+        # once a_n was widened; a low on each cell's a node brought it back.
         if {"div23_cmos" ni $behavioural} {
             foreach instance {xdiv1 xdiv2 xdiv3} { lappend ic "v(xrf.$instance.a)=0" }
         }
