@@ -225,9 +225,12 @@ is not built yet, as a rule for that part and an entry of the pending list.
 ===========================
 
 The landed first loop was reviewed by reading its netlists, benches and
-scripts and by running them. The findings below belong to the logic, the
-model and the loop bench. L3 and L5 to L12 concern the blocks at every corner
-and are listed in the pending list until they are mended.
+scripts and by running them. L1, L2, L4, L13 and L14 belong to the logic, the
+model and the loop bench. L3 and L5 to L12 concern the blocks at every corner.
+What is still open stands in the pending list with its figure. Figures named
+"quick run" come from ``signoff sim signoff/chargeramp.toml hold_start
+ref_loss pump spur dtc dtc_comparator --samples 0`` on the merged blocks at
+the three corners (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -261,6 +264,18 @@ and are listed in the pending list until they are mended.
        gives its frequency within 0.01 %, 10 uV across 120 pF gives 1.2 fC,
        p = 1101 gives modulus 29, a halved power and a swapped sign fail, and
        garbled or missing input fails.
+   * - L3
+     - The pump's switching lifted its charge gain to 1.35 times its DC
+       current and left 2.72 fC at zero width difference.
+     - B
+     - Each switch gate has its own inverter with a fast turn-on and a slow
+       turn-off edge, so each pair makes before it breaks. ``hold`` switches
+       off two new cascodes instead of the switches, and the cascodes pin
+       ``up_x`` and ``dn_x``.
+     - ``pump`` bench, rows ``pump_charge_gain`` and ``pump_offset``, quick
+       run: 0.966 to 0.990 of the DC current and -0.07 to +0.17 fC at the
+       three corners (1.28 times and -2.59 fC before, typical). ``spur``
+       bench: -118.6 to -105.5 dBc.
    * - L4
      - The settling run started at 56.6 ps on the DTC's second edge, and slow
        and fast printed no loop figure.
@@ -271,6 +286,83 @@ and are listed in the pending list until they are mended.
      - ``loop`` bench at typical (start 44.2 ps from the lock point, held from
        cycle 21, 4.77 % from the model); the 100 ps run held from cycle 76.
        Slow and fast still stop at the all-transistor run's operating point.
+   * - L5
+     - The DTC comparator is neither level-shifted nor a Schmitt trigger.
+     - A
+     - Open. A comparator bench now prints the order of the output stage's
+       crossings, with a planted fault that reverses it. The followers,
+       cascoded tails and positive feedback are not designed yet.
+     - ``dtc_comparator`` bench, quick run: the switch-off crossing leads by
+       29.9 to 58.9 ps and the reset by 4.1 to 12.8 ps. Fault
+       ``dtc_comparator_order`` in ``signoff run``.
+   * - L6
+     - The DTC's ramp current falls towards the crossing, which bows the
+       INL (2.05 ps at slow).
+     - B
+     - Open. A ramp with saturated sources, 16 and 8 um switches, a
+       make-before-break N pair, its own comparator bias and decoupled
+       biases (``cells/dtc/dtc_next.sch``) gave 1.33 ps at slow but 1.06 ps
+       at fast and failed 3 of 8 fast mismatch samples, so it is not
+       adopted. The remaining bow follows capacitance on the ramp node
+       that grows towards the crossing.
+     - ``dtc`` bench, quick run: INL 1.20, 1.86 and 0.90 ps at typical,
+       slow and fast with the loop's own gates on ``out``.
+   * - L7
+     - The DTC's DAC cannot be drawn as it stands.
+     - B
+     - Open. Note that the kit draws a ``cap_cmim``'s mismatch once per
+       instance, so the unit arrays must be vector instances to carry their
+       real mismatch.
+     - None yet.
+   * - L8
+     - The oscillator lost its window over temperature and supply.
+     - A
+     - The varactor gates return to a supply-independent reference inside
+       the cell. A bench fixes the band at one extreme and tunes at the
+       other. Band search stays at ``vmid`` + 0.1 V, where the window is
+       not held, because moving it to ``vmid`` failed two logic-bench cases.
+       The gain still varies 6 to 11 times over the window.
+     - ``vco_temperature`` bench, row ``vco_temperature_window``: +166 to
+       +228 mV with band search at ``vmid``, -244 to -22 mV at ``vmid`` +
+       0.1 V (``doc/notes/vco-temperature-window.rst``); row
+       ``vco_gain_ratio``; supply pushing -56 to -170 MHz/V in the ``vco``
+       bench.
+   * - L9
+     - The prescaler and the first CMOS cell failed at slow, the output
+       buffer did not toggle at slow, and the flop's trim was short at
+       fast.
+     - B
+     - Prescaler tails m 12 and 6 with the swallow device at 16 um, the CMOS
+       cell's ``a_n`` at 1.5/3 um, benches fed from the bias cell, and the
+       flop's banks of 1.6 um MIM units. The output buffer is open: five
+       variants failed at slow.
+     - Rows ``prescaler_divides``, ``cmos_cell_divides``,
+       ``bbpd_trim_early`` and ``bbpd_trim_late`` met at every corner, each
+       with a planted fault; ``outbuf_duty``, ``outbuf_toggles`` and
+       ``outbuf_power`` pending.
+   * - L10
+     - Bench time put CI at 67 minutes.
+     - B
+     - The dtc bench measures 78 codes and rebuilds the rest; the blocks
+       bench runs the DTC deck beside its other parts; the loop bench runs
+       one held run and takes the whole loop's Kvco from the
+       all-transistor run. The loop bench still takes about 44 minutes a
+       corner.
+     - ``doc/bench_times.rst``, from the clean clone's CI run.
+   * - L11
+     - The band step over a band's span had no row, and figures were
+       quoted without their runs.
+     - C
+     - Row ``vco_band_step`` with a test case whose frequency falls with the
+       band; the note on the lock point now names the pump's switching, not
+       a detector gain, as the source of the extra charge.
+     - ``vco`` bench at every corner (0.195 to 0.202), fault
+       ``vco_band_bits_swapped``.
+   * - L12
+     - The cells contain no wires.
+     - C
+     - Open for every cell.
+     - None.
    * - L13
      - The lost-reference flag rises in the divided domain but reaches the
        sequencer only through a synchroniser clocked by the stopped reference,
@@ -292,9 +384,10 @@ and are listed in the pending list until they are mended.
      - A halved mirror ratio in the pump's bias, aimed at ``bandwidth``; the
        up-and-down swap belongs with the signed charge-gain row of the
        detector-and-pump bench.
-     - Fault ``halved_pump_bias`` in ``signoff run`` (the pump's current and
-       charge gain fall to 0.55 and 0.57 of their values at typical). It is
-       not caught yet, because the clean bandwidth is already over 2.2 MHz,
-       and stands in the pending list. The logic fault
-       ``lms_extra_latency`` is caught by ``logic_bench``.
+     - Fault ``swapped_pump`` in ``signoff run``: ``pump_charge_gain``
+       reads -0.975 with the fault at typical (0.980 clean). Fault
+       ``halved_pump_bias``: not caught yet, because the clean bandwidth
+       misses its row (0.79 MHz at typical after this work's pump and
+       oscillator changes), and it stands in the pending list. The logic
+       fault ``lms_extra_latency`` is caught by ``logic_bench``.
 

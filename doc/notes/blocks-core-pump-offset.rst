@@ -30,5 +30,10 @@ fast     267.4     320.5   -4.07    12.7      3.70        0.229      +39
 At the fast corner the flop would need code 71, beyond its 6-bit trim, so the
 offset loop cannot centre it there. Either a pump offset near the review's
 aim or a longer trim at fast (already listed for the flop) will close it. The
-pump is unchanged, and the figures go to the model as ``offset_c`` and
-``gain_a``.
+figures go to the model as ``offset_c`` and ``gain_a``.
+
+The table is the pump before its make-before-break drive. The detector-and-pump
+bench of the present pump gives 0.966 to 0.990 of the DC current as charge
+gain and -0.07 to +0.17 fC at zero width difference at the three corners
+(note "Pump gain and offset set by the switching"), and the flop's trim now reaches at least 12.3 ps
+on each side at fast. The table above has not been measured again.

@@ -24,6 +24,7 @@ synchroniser takes two divided periods by itself.
 
 ``pfd_rst`` cannot reach the detector, because the ``pfd`` cell has no reset
 port, so the deck leaves it on a digital node. It is not needed to stop the
-pump, because ``hold`` gates both pump switches off in the ``cp`` cell. The
+pump, because ``hold`` switches off the pump's two cascodes in the ``cp``
+cell (its switches before the make-before-break drive). The
 PFD then keeps DN asserted until the next reference edge. The deck does not
 run the reference's return.
