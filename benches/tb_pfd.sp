@@ -14,11 +14,15 @@ rfb  fbs  fbr  50
 xbref ref refr vdd vss sg13g2_buf_4
 xbfb  fb  fbr  vdd vss sg13g2_buf_4
 xpfd vdd vss ref fb up upb dn dnb pfd
-xtie hold_n vdd vss sg13g2_tiehi
-xlu  lu  up  hold_n vdd vss sg13g2_nand2_1
-xlub lub upb vss    vdd vss sg13g2_nor2_1
-xldb ldb dnb vss    vdd vss sg13g2_nor2_1
-xld  ld  dn  hold_n vdd vss sg13g2_nand2_1
+* the pump's switch drivers, as drawn in the cp cell
+xnuv g_pv up  vss vss sg13_lv_nmos w=2u   l=0.13u ng=1 m=1
+xpuv g_pv up  vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
+xnud g_pd upb vss vss sg13_lv_nmos w=2u   l=0.13u ng=1 m=1
+xpud g_pd upb vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 m=1
+xpdv g_nv dnb vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=1 m=1
+xndv g_nv dnb vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 m=1
+xpdd g_nd dn  vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=1 m=1
+xndd g_nd dn  vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 m=1
 .ends
 
 * ---- 150 MHz edges, fb offset per case ---------------------------------------

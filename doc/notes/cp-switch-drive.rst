@@ -90,3 +90,12 @@ figure misses the 3 % target, and the fast corner was not run.
 ``hold`` still brings vctrl to vmid. ``hold_start`` gives 0.055 mV and
 ``ref_loss`` gives -0.96 mV at typical (schematic), both within 5 mV. The
 other corners were not run.
+
+The new drivers load the detector unequally: ``up`` and ``upb`` see 2.8 and
+3 um of gate, ``dn`` and ``dnb`` 4.7 um each. ``tb_pfd`` now carries these
+drivers as its load (``tclsh scripts/rundeck.tcl benches/tb_pfd.sp
+typ_1p20V_27C``, schematic). A 100 ps lead then gives 98.2 ps of width
+difference and a 100 ps lag 103.4 ps, against 100.8 and 100.5 ps with the
+gates that the previous pump presented, and the skew between ``dn`` and
+``dnb`` rose from 4.3 to 5.6 ps. The reset pulse stays at 202 ps. Matching
+the two drivers' input capacitance is left open.

@@ -7,8 +7,9 @@ moduli 29, 30 or 31 (N = 29.33 to 30.67), and a constant-slope DTC delays each
 divided edge by the accumulator's residue so that the phase detector sees no
 quantisation error. The DTC ramps a MIM capacitor with matched PMOS and NMOS
 current sources from a start voltage set by a 9-bit capacitor DAC, and a
-level-shifted differential Schmitt comparator fires at the crossing. The loop
-bandwidth is 1.5 MHz.
+differential comparator with hysteresis fires at the crossing (its
+level-shifted Schmitt form is still open). The loop bandwidth is aimed at
+1.5 MHz.
 
 ## Block diagram
 
@@ -21,7 +22,7 @@ ref_in ──► buffer ─────────────────► P
                      │            DTC ◄── CMOS 2/3 ×3 ◄── CML-to-CMOS ◄── CML 2/3
                      ▼             ▲ code[8:0]                 ▲ p[3:0]
                   ctrl: sequencer, band search, accumulator, offset loop and LMS,
-                        lock detection, registers (accumulator in d_cosim in the loop runs)
+                        lock detection, registers (in d_cosim in the all-transistor runs)
 bias ──► CP, VCO, CML 2/3, DTC, outbuf, vmid
 ```
 
