@@ -149,9 +149,17 @@ plotted with the model's response in ``doc/lock_transient.png``.
 3.2 Oscillator
 --------------
 
-The oscillator bench sweeps every band at both ends of the control window
-(0.30 and 0.85 V) with the prescaler, the output buffer and the bias cell on
-the tank. The table gives its figures from the schematic.
+The varactor gates are biased from ``vgate``, a supply-independent
+reference inside the oscillator near 0.90 V that rises when hot to offset
+the tank's drift. The oscillator bench loads the tank with the prescaler,
+the output buffer (200 fF on each output) and the bias cell, and runs each
+band once while vctrl ramps over the window. Every period gives one reading,
+and a local fit gives each band's frequency and gain at six control
+voltages from 0.30 to 0.85 V. Band 16 runs twice more at 30 mV below and
+above the corner's supply for the pushing. The temperature bench searches
+the band for 4.5 GHz at one extreme of temperature and supply, as band
+search does at ``vmid`` + 0.1 V, and tunes it at the other. The figures
+come from the schematic, in the sign-off run of a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -162,47 +170,44 @@ the tank. The table gives its figures from the schematic.
      - fast_1p26V_m40C
      - Limit
    * - Lowest frequency (GHz)
-     - 4.182
-     - 4.064
-     - 4.312
-     - at most 4.4
+     - VCO_F_LOW
    * - Highest frequency (GHz)
-     - 4.859
-     - 4.772
-     - 4.950
-     - at least 4.6
+     - VCO_F_HIGH
    * - Smallest band overlap (MHz)
-     - 61.6
-     - 66.4
-     - 49.0
-     - at least 10
+     - VCO_OVERLAP
    * - Largest band step over band span
-     - 0.232
-     - 0.222
-     - 0.265
-     - at most 1/3
-   * - Kvco at the lock point (MHz/V)
-     - 204
-     - 240
-     - 116
-     -
+     - VCO_STEP
+   * - Largest over smallest gain of a band over the window
+     - VCO_RATIO
+   * - Gain at the 4.5 GHz lock point (MHz/V)
+     - VCO_KVCO
+   * - Supply pushing, band 16 (MHz/V)
+     - VCO_PUSH
+   * - Margin to the window after the other temperature and supply extreme (mV)
+     - VCO_WINDOW
    * - Largest terminal voltage of a tank device (V)
-     - 1.513
-     - 1.415
-     - 1.601
-     - at most 1.65
+     - VCO_STRESS
+
+The gain falls from about 230 MHz/V below 0.71 V to about 60 MHz/V at the
+top of the window, because one MOS varactor's C-V step is narrower than the
+0.55 V window. With band search at ``vmid`` the window margin is +211, +166
+and +228 mV at typical, slow and fast (``doc/notes/vco-temperature-window.rst``),
+but the logic still searches at ``vmid`` + 0.1 V. The tuning curves are
+plotted in ``doc/tuning_curves.png``. The in-cell reference recovers more
+slowly after start-up than gates on ``vdd``: the frequency is 1.29 MHz off
+after 5 ns at typical (``tb_vco_settle``).
 
 3.3 DTC
 -------
 
-The DTC bench measures codes 0 to 15, every 8th code and both sides of each
-major carry (31/32, 63/64, 127/128, 255/256) in one transient and rebuilds
-the 512-code table by superposition, delay(8a + b) = delay(8a) + delay(b) -
-delay(0). The carry codes that it measures but does not use check the rebuilt
-table. Its figures from the schematic, in the sign-off run of a clean clone,
-are listed below. Eight mismatch samples at each corner gave an INL of 0.48 to
-1.87 ps (8 of 24 over 1.5 ps, all at the slow corner) and a largest harmonic
-of 0.21 to 1.10 ps (21 of 24 over 0.45 ps).
+The DTC bench measures codes 0 to 15, every 8th code and the check codes 9,
+12, 15, 31, 63, 127 and 255 in one transient, with the loop's own gates (the
+PFD's ``fb`` input and the flop's ``d``) on ``out``, and rebuilds the 512-code
+table by superposition, delay(8a + b) = delay(8a) + delay(b) - delay(0). The
+check codes that it measures but does not use test the rebuilt table. Its
+figures from the schematic, in the sign-off run of a clean clone, are listed
+below. The cell needs at least 5 ns between rising edges of ``in``, because
+at 4.5 ns single codes move by up to 3 ps at slow.
 
 .. list-table::
    :header-rows: 1
@@ -213,76 +218,170 @@ of 0.21 to 1.10 ps (21 of 24 over 0.45 ps).
      - fast_1p26V_m40C
      - Limit
    * - Range (ps)
-     - 366.76
-     - 493.08
-     - 281.82
+     - 366.94
+     - 492.89
+     - 281.90
      - at least 240
    * - LSB (ps)
-     - 0.7177
-     - 0.9649
-     - 0.5515
+     - 0.7181
+     - 0.9646
+     - 0.5517
      - under 2
    * - INL after a least-squares line (ps)
-     - 1.103
-     - 1.750
-     - 0.828
+     - 1.204
+     - 1.862
+     - 0.900
      - at most 1.5
-   * - Largest INL harmonic (ps)
-     - 0.599
-     - 1.045
-     - 0.486
-     - at most 0.45 (project row)
    * - Largest gap of a check code to the rebuilt table (ps)
-     - 0.07
-     - 0.10
-     - 0.09
+     - 0.08
+     - 0.16
+     - 0.04
      - at most 0.2 (project row)
+   * - Lead of the output NMOS over the PMOS when firing (ps)
+     - 40.78
+     - 58.87
+     - 29.85
+     - at least 0 (project row)
+   * - Lead of the output PMOS over the NMOS at reset (ps)
+     - 7.83
+     - 12.75
+     - 4.13
+     - at least 0 (project row)
 
-The full 512-code table (``make dtc-full``, outside CI) gives 367.07, 492.65
-ps of range and 1.127, 2.048 ps of INL at typical and slow. At slow its INL
-is larger because code 12 reads 0.92 ps early in the full run only; the
-comparison is in ``doc/dtc_short_table.rst``.
+The INL is a smooth bow from the ramps' closing slope. A ramp with
+saturated sources, wider switches and its own comparator bias
+(``cells/dtc/dtc_next.sch``, not netlisted) gave 1.08, 1.33 and 1.06 ps at
+typical, slow and fast and is not adopted, because it fails 3 of 8 fast
+mismatch samples (``doc/notes/dtc-ramp-current.rst``). The comparison of the
+short table with the full 512-code table (``make dtc-full``, outside CI) is
+in ``doc/dtc_short_table.rst``.
 
 3.4 Detector, pump, filter and bias
 -----------------------------------
 
-The blocks' own testbenches give the figures below at typical, from the
-schematic.
+The pump's switches are driven make-before-break, each gate from its own
+inverter with a fast turn-on and a slow turn-off edge, and ``hold`` switches
+off two cascodes between the current sources and the switches. The
+detector-and-pump bench drives the PFD through 50 Ohm and kit buffers with
+50 ps edges at 150 MHz, into the filter near the lock point, and fits the
+charge of five cycles at 0, +-20 and +-40 ps against the width difference.
+The spur bench holds detector, pump and filter in lock and reads the ripple
+of vctrl at 150 MHz, which it turns into a spur with the oscillator's gain
+measured in the same run. The figures below come from the schematic, in the
+sign-off run of a clean clone.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
-     - Testbench
-   * - PFD reset pulse (typ / slow / fast)
-     - 202 / 239 / 164 ps
-     - ``tb_pfd``
-   * - Pump up and down current, trim 4
-     - 223.4 and 222.8 uA
-     - ``tb_cp``
-   * - Pump mismatch over 0.30 to 0.85 V
-     - 1.89 %
-     - ``tb_cp``
-   * - Bias output current (typ / slow / fast)
-     - 50.5 / 42.5 / 59.6 uA
-     - ``tb_bias``
-   * - vctrl under hold, 5 us after power-up (typ / slow / fast)
-     - 0.055 / 0.223 / 0.009 mV from vmid
-     - ``hold_start``
-   * - Deepest vctrl droop in 50 ns after the reference stops (typ / slow / fast)
-     - -510 / -475 / -512 mV
-     - ``ref_loss`` (with the logic's ``hold``)
+     - typ_1p20V_27C
+     - slow_1p14V_125C
+     - fast_1p26V_m40C
+     - Limit
+   * - Pump charge gain (fC/ps)
+     - 0.2022
+     - 0.1774
+     - 0.2321
+     -
+   * - Pump DC current, trim 4 (uA)
+     - 206.4
+     - 179.1
+     - 240.3
+     -
+   * - Charge gain over DC current
+     - 0.980
+     - 0.990
+     - 0.966
+     - 0.9 to 1.1 (project row)
+   * - Charge at zero width difference (fC)
+     - +0.168
+     - -0.070
+     - +0.036
+     - within +-0.5 (project row)
+   * - Reference spur (dBc)
+     - -118.6
+     - -105.5
+     - -109.2
+     - at most -40
+   * - vctrl under hold, 5 us after power-up (mV from vmid)
+     - 0.055
+     - 0.223
+     - 0.009
+     - at most 5 (project row)
+   * - vctrl 50 ns after ``hold`` with the reference stopped (mV from vmid)
+     - -0.96
+     - -0.94
+     - -1.12
+     - within +-5 (project row)
+   * - Deepest vctrl droop in 50 ns after the reference stops (mV)
+     - -511
+     - -479
+     - -513
+     - stretch, -10
+
+The reference spur with eight mismatch samples at typical is in the table of
+section 3.8. The PFD's reset pulse is 202 ps at typical (``tb_pfd``, loaded
+by the pump's switch drivers). These drivers load ``up`` and ``dn``
+unequally, so a 100 ps lead gives 98.2 ps of width difference and a 100 ps
+lag 103.4 ps; matching them is open.
 
 With no reference edge the PFD holds DN until the logic's ``hold`` reaches
-the pump 40 ns later (section 3.6), so vctrl falls by about 0.5 V before it
+the pump 40 ns later (section 3.7), so vctrl falls by about 0.5 V before it
 is pulled back to ``vmid``. That droop is stated here in place of a pump
 stop within 2 ns, and the sequencer reruns band search after the reference
-returns. The project's stretch row ``ref_loss_droop`` prints it at every
-corner against the 10 mV that a pump stopping within 2 ns would allow, and
-gates nothing.
+returns.
 
-3.5 Loop dynamics (model)
+3.5 Dividers, output buffer and flop
+------------------------------------
+
+The divider benches are fed from the bias cell. The prescaler divides by 2
+and by 3 at 3.5, 4.5 and 5.5 GHz and the first CMOS cell at 1.1 and 3.3 GHz,
+and every output period is checked against the modulus. The buffer is
+loaded with 200 fF on each output and the flop's trim is swept over its 64
+codes. The figures come from the schematic, in the sign-off run of a clean
+clone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_27C
+     - slow_1p14V_125C
+     - fast_1p26V_m40C
+     - Limit
+   * - Prescaler periods divided wrongly
+     - 0 of 62
+     - 0 of 62
+     - 0 of 62
+     - 0 (project row)
+   * - First CMOS cell periods divided wrongly
+     - 0 of 32
+     - 0 of 32
+     - 0 of 32
+     - 0 (project row)
+   * - Output buffer duty cycle at 4.6 GHz (%)
+     - 48.16
+     - no output edge
+     - 51.20
+     - 48 to 52 (project row)
+   * - Output buffer power (mW)
+     - 11.64
+     - not measured
+     - 14.54
+     - at most 12 (project row)
+   * - Flop trim reach, early and late (ps)
+     - -20.5, +21.5
+     - -31.3, +34.0
+     - -12.3, +13.6
+     - at least 12 each side (project row)
+
+The prescaler's tails are m 12 and 6 and its swallow device is 16 um: 12 um
+loses the swallowed cycle at fast and 20 um at slow. The CMOS cell's ``a_n``
+inverter is 1.5/3 um. The output buffer's kit inverters are too slow at the
+slow corner for 4.6 GHz at their present fanout, and five variants with a
+CML stage ahead of them failed there (``doc/notes/outbuf-slow-corner.rst``).
+
+3.6 Loop dynamics (model)
 -------------------------
 
 The blocks bench (``scripts/characterise.tcl blocks``) measures every block
@@ -295,9 +394,9 @@ where g times the fraction is near an integer. Its figures from the
 schematic's block measurements, in the sign-off run of a clean clone, are
 listed below. Jitter is an estimate from ``.noise`` and the oscillator's
 impulse sensitivity, with the reference assumed at -150 dBc/Hz floor and
--130 dBc/Hz at 1 kHz. At the slow corner the prescaler does not divide at
-4.51 GHz, so the bench stops after the oscillator's figures and no model row
-is measured there.
+-130 dBc/Hz at 1 kHz. At the slow corner the bench stops in its kick run,
+where the CML-to-CMOS converter never switches, so no model row is measured
+there.
 
 .. list-table::
    :header-rows: 1
@@ -307,88 +406,82 @@ is measured there.
      - fast_1p26V_m40C
      - Limit
    * - Lock time after band search (us)
-     - 5.46
-     - 9.17
+     - 9.11
+     - 9.21
      - at most 5
    * - Closed-loop bandwidth, worst channel (MHz)
-     - 3.25 (2.20 to 3.25)
-     - 3.36
+     - 0.79
+     - 0.64
      - 1.0 to 2.2
    * - Peaking (dB)
-     - 1.05
-     - 1.29
+     - 2.13
+     - 3.05
      - at most 2.5
    * - Integrated jitter, 10 kHz to 75 MHz (ps rms)
-     - 0.411
-     - 0.315
+     - 0.493
+     - 0.381
      - at most 1.5 (stretch 1.2)
    * - Worst fractional spur (dBc)
-     - -45.7
-     - -44.2
+     - -44.1
+     - -42.0
      - at most -40 (stretch -45)
 
-The lock time is set by the channel N = 30.0037, whose residue ramps over
-270 reference cycles. Away from near-integer channels the model locks within
-3.19 us at typical. The bandwidth is over its limit because the oscillator's
-gain at the lock point is 225 to 275 MHz/V against the 150 MHz/V planned,
-while the Kvco count at 0.475 and 0.675 V spans the flat part of the curve
-below 0.44 V, and because the pump's charge gain is 1.2 to 1.3 times its DC
-current. Both are repairs of the blocks at every corner.
+The oscillator's gain falls from about 230 MHz/V below 0.71 V to about
+60 MHz/V between 0.71 and 0.85 V in every band (blocks bench, typical). Band
+search and the Kvco count work at ``vmid`` and ``vmid`` +- 0.1 V, on the steep
+part, so the trim is set for the high gain, and channels that lock in the top
+of the window see a quarter of it. Their bandwidth is 0.79 MHz at typical and
+their lock is slow. Before this work's pump and oscillator changes the same
+bench gave 3.25 MHz and 5.46 us at typical. A gain within a factor of 2 over
+the window (row ``vco_gain_ratio``) is the repair.
 
-The block figures that the model takes are listed below.
+The block figures that the model takes are listed below. At slow the bench
+stops after the oscillator's figures.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure (blocks bench, schematic)
      - typ_1p20V_27C
-     - slow_1p14V_125C
      - fast_1p26V_m40C
    * - Filter R, C1, C2
      - 6005 Ohm, 120.6 pF, 6.06 pF
-     - 6734 Ohm, 132.7 pF, 6.66 pF
      - 5359 Ohm, 108.5 pF, 5.46 pF
    * - Pump DC current at trim 4, up and down match over the window
-     - 220.7 uA, 1.57 %
-     - 182.7 uA, 1.87 %
-     - 267.4 uA, 1.29 %
+     - 206.3 uA, 0.15 %
+     - 240.0 uA, 0.32 %
    * - Pump charge gain, charge at zero width difference
-     - 286.4 uA, -2.48 fC
-     - 265.4 uA, -3.85 fC
-     - 320.5 uA, -4.07 fC
+     - 202.4 uA, +0.24 fC
+     - 232.3 uA, +0.06 fC
    * - PFD reset delay
-     - 194.8 ps
-     - 229.9 ps
-     - 157.6 ps
+     - 193.6 ps
+     - 156.7 ps
    * - Flop offset at trim 32, trim step, latency
-     - +3.57 ps, 0.420 ps, 476 ps
-     - +4.33 ps, 0.634 ps, 684 ps
-     - +3.70 ps, 0.229 ps, 344 ps
+     - +3.14 ps, 0.681 ps, 506 ps
+     - +2.77 ps, 0.401 ps, 363 ps
    * - DTC LSB, INL of the rebuilt table
-     - 0.7177 ps, 1.10 ps
-     - 0.9649 ps, 1.75 ps
-     - 0.5515 ps, 0.83 ps
+     - 0.7181 ps, 1.20 ps
+     - 0.5517 ps, 0.90 ps
    * - Oscillator ISF rms, q_max
-     - 0.729, 0.939 pC
-     - 0.731, 0.764 pC
-     - 0.727, 1.064 pC
+     - 0.779, 0.984 pC
+     - 0.773, 1.118 pC
    * - Tank noise current, white
-     - 3.24e-22 A^2/Hz
-     - 3.25e-22 A^2/Hz
-     - 3.52e-22 A^2/Hz
+     - 3.41e-22 A^2/Hz
+     - 3.76e-22 A^2/Hz
 
-The slow corner's core figures come from a run of the core part alone, with
-the same decks, because the sign-off run stops before it. The DTC's jitter
+The DTC's jitter
 (0.8 ps rms) is the plan's estimate, not a simulation, and the dividers'
 jitter is a kT/C estimate over the converter's measured slew, because every
 stage of the divided path latches and ``.noise`` has no bias point in the
-middle of a transition. At typical the jitter is 0.337 ps from the pump,
-0.176 ps from the DTC and dividers, 0.097 ps from the reference, 0.084 ps
-from the oscillator and 0.077 ps from the filter resistor. The phase noise by
-source at typical is plotted in ``doc/phase_noise.png`` (model, from the
-parameters of the sign-off run, written by ``make phase-noise``).
+middle of a transition. At typical the jitter is 0.445 ps from the pump,
+0.124 ps from the oscillator, 0.121 ps from the DTC and dividers, 0.090 ps
+from the filter resistor, 0.071 ps from the reference, 0.031 ps from
+quantisation and 0.008 ps from the LMS residue. Typical is the worst corner
+measured. The phase noise by source there is plotted in
+``doc/phase_noise.png`` (model, from the parameters of the sign-off run of a
+clean clone, drawn by ``python3 -m model.blocks PARAMS --plot``).
 
-3.6 Control logic
+3.7 Control logic
 -----------------
 
 The control logic ``ctrl`` is synthesisable SystemVerilog in three clock

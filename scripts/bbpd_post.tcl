@@ -6,6 +6,8 @@
 # Usage: tclsh scripts/bbpd_post.tcl [FILE]
 # FILE defaults to run.log in $SIGNOFF_DIR, else in the current folder.
 
+source [file join [file dirname [file normalize [info script]]] textfile.tcl]
+
 namespace eval bbpd_post {
     variable names {bbpd_offset0_ps bbpd_offset_ps bbpd_offset63_ps resolve_ns}
 }
@@ -17,12 +19,7 @@ namespace eval bbpd_post {
 # number.
 proc bbpd_post::read_log {path} {
     variable names
-    if {![file readable $path]} {
-        error "bbpd_post: no bench log at $path"
-    }
-    set fh [open $path]
-    set text [read $fh]
-    close $fh
+    set text [textfile::contents $path bbpd_post "bench log"]
 
     set figures [dict create]
     foreach line [split $text \n] {

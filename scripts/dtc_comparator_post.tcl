@@ -3,6 +3,8 @@
 # dtc_comparator_post.tcl DTC comparator crossing leads
 # ============================================================================
 
+source [file join [file dirname [file normalize [info script]]] textfile.tcl]
+
 namespace eval dtc_comparator {
     # edge and code of every decision the deck must report
     variable expected {5 0 6 511}
@@ -14,20 +16,11 @@ namespace eval dtc_comparator {
 # file, a garbled line, a crossing the deck did not find, or a missing edge.
 proc dtc_comparator::read_leads {path} {
     variable expected
-    if {![file readable $path]} {
-        error "dtc_comparator: no crossing file at $path"
-    }
-    set fh [open $path]
-    set text [read $fh]
-    close $fh
+    set text [textfile::contents $path dtc_comparator "crossing file"]
 
     set leads [dict create]
-    set row 0
-    foreach line [split $text \n] {
-        incr row
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} { continue }
-        set fields [regexp -all -inline {\S+} $line]
+    foreach record [textfile::records $text] {
+        lassign $record row line fields
         lassign $fields edge code set_lead reset_lead
         if {[llength $fields] != 4
                 || ![string is integer -strict $edge]

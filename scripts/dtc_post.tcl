@@ -8,6 +8,8 @@
 # --measured takes the figures from a full 512-code table instead of the
 # rebuilt one.
 
+source [file join [file dirname [file normalize [info script]]] textfile.tcl]
+
 namespace eval dtc_post {
     variable codes 512
     variable fine  8
@@ -26,20 +28,11 @@ namespace eval dtc_post {
 # a code out of range or given twice.
 proc dtc_post::read_table {path} {
     variable codes
-    if {![file readable $path]} {
-        error "dtc_post: no delay file at $path"
-    }
-    set fh [open $path]
-    set text [read $fh]
-    close $fh
+    set text [textfile::contents $path dtc_post "delay file"]
 
     set table [dict create]
-    set row 0
-    foreach line [split $text \n] {
-        incr row
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} { continue }
-        set fields [regexp -all -inline {\S+} $line]
+    foreach record [textfile::records $text] {
+        lassign $record row line fields
         lassign $fields code delay
         if {[llength $fields] != 2
                 || ![string is integer -strict $code]

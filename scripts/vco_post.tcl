@@ -7,6 +7,8 @@
 # FILE defaults to vco_bands.txt in $SIGNOFF_DIR, and the curve points then go
 # to vco_curves.txt beside it. Given CURVES, they go there.
 
+source [file join [file dirname [file normalize [info script]]] textfile.tcl]
+
 namespace eval vco_post {
     variable bands       32
     variable window      {0.30 0.85}
@@ -148,21 +150,12 @@ proc vco_post::pairs_of {periods step} {
 # missing band.
 proc vco_post::read_table {path} {
     variable bands
-    if {![file readable $path]} {
-        error "vco_post: no band file at $path"
-    }
-    set fh [open $path]
-    set text [read $fh]
-    close $fh
+    set text [textfile::contents $path vco_post "band file"]
 
     set table [dict create step "" runs {} pairs {}]
     set periods {}
-    set row 0
-    foreach line [split $text \n] {
-        incr row
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} { continue }
-        set fields [regexp -all -inline {\S+} $line]
+    foreach record [textfile::records $text] {
+        lassign $record row line fields
         set garbled "vco_post: $path line $row is garbled: '$line'"
         switch -- [lindex $fields 0] {
             step {

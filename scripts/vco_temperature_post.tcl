@@ -21,21 +21,12 @@ namespace eval vco_temperature {
 # ({vctrl frequency} of the chosen band at the second extreme).
 proc vco_temperature::read_table {path} {
     variable directions
-    if {![file readable $path]} {
-        error "vco_temperature: no result file at $path"
-    }
-    set fh [open $path]
-    set text [read $fh]
-    close $fh
+    set text [textfile::contents $path vco_temperature "result file"]
 
     set table [dict create step "" target "" channel ""]
     set periods {}
-    set row 0
-    foreach line [split $text \n] {
-        incr row
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} { continue }
-        set fields [regexp -all -inline {\S+} $line]
+    foreach record [textfile::records $text] {
+        lassign $record row line fields
         set garbled "vco_temperature: $path line $row is garbled: '$line'"
         set numbers [lrange $fields 1 end]
         foreach number $numbers {
