@@ -319,8 +319,8 @@ sign-off run of a clean clone.
      - -513
      - stretch, -10
 
-The reference spur with eight mismatch samples at typical is in the table of
-section 3.8. The PFD's reset pulse is 202 ps at typical (``tb_pfd``, loaded
+With eight mismatch samples at typical the reference spur is -118.3 to
+-101.4 dBc. The PFD's reset pulse is 202 ps at typical (``tb_pfd``, loaded
 by the pump's switch drivers). These drivers load ``up`` and ``dn``
 unequally, so a 100 ps lead gives 98.2 ps of width difference and a 100 ps
 lag 103.4 ps; matching them is open.
@@ -602,33 +602,32 @@ bench uses the specification's two-run form in its place.
 The items below are open. Each stands in ``signoff/pending`` with its reason
 and figure.
 
-- The loop bench stops at the slow and fast corners, where the all-transistor
-  run's operating point does not converge, and sign-off then drops the
-  settling figures that the bench printed before it: the settling run held
-  the band from cycle 15 at slow (13.5 % from the model) and entered it at
-  cycle 34 at fast without holding it for the last 20 cycles (7.6 % from the
-  model).
-- The all-transistor run still takes the accumulator alone in d_cosim, not the
-  whole ``ctrl`` with its offset loop and LMS, and its pump charge gain is
-  25.5 % under the settling run's, so the rows that hold the run against the
-  model are not met.
-- The model's bandwidth is over 2.2 MHz at typical and fast, and its lock time
-  over 5 us on the channel N = 30.0037, because the oscillator's gain at the
-  lock point is about 1.7 times the plan's and the pump's charge gain 1.2 to
-  1.3 times its DC current. With the bandwidth already over its limit, the
-  planted halved pump bias cannot be caught by the bandwidth row.
-- At the slow corner the prescaler does not divide at 4.51 GHz, so the
-  blocks bench measures no model row there.
-- The DTC's INL misses at the slow corner (1.75 ps, 1.87 ps on the worst
-  mismatch sample), and its largest INL harmonic is over 0.45 ps at every
-  corner. The INL is a smooth bow from the ramps' closing slope.
-- The output buffer does not toggle at the slow corner, and the first CMOS
-  divider cell divides by 2 at 3.3 GHz there.
-- The bang-bang flop's trim covers 15.9 ps at the fast corner, short of
-  +-12 ps, and at fast the pump's offset charge puts the lock point where the
-  offset loop would need trim code 71 of 63.
+- At slow the loop bench's settling run finds no operating point with the
+  make-before-break pump, so no loop row is measured there
+  (``doc/notes/loop-settle-op-slow.rst``).
+- The oscillator's gain falls from about 230 to about 60 MHz/V over the top
+  of the control window in every band. The model's bandwidth is therefore
+  under 1.0 MHz on the channels that lock there, its lock time over 5 us and
+  its peaking over 2.5 dB at fast. With the bandwidth already outside its
+  row, the planted halved pump bias cannot be caught by it.
+- With band search at ``vmid`` + 0.1 V, a band found at one temperature and
+  supply extreme does not tune within the window at the other. At ``vmid``
+  it does, but moving the logic's search point failed two logic-bench cases
+  whose plant still carries the first oscillator's bands.
+- At slow the blocks bench stops in its kick run, where the CML-to-CMOS
+  converter never switches, so no model row is measured there.
+- The DTC's INL misses at slow (1.86 ps), and its largest INL harmonic is
+  over 0.45 ps at every corner. The comparator is not yet level-shifted with
+  Schmitt feedback, and the DAC is not yet built of unit capacitors.
+- The output buffer does not toggle at slow and draws 14.5 mW at fast.
+- The all-transistor run's charge gain and its gap to the model differ from
+  the settling run's, and the run's start moves when the logic drives the
+  flop's trim, which is not traced.
 - The logic's ``hold`` reaches the pump 40 ns after a lost reference, not
   within 2 ns.
-- The reference-spur bench, the logic's flow, the C header and bring-up code,
-  the DTC's layout and the crossings run are not built.
-- CI takes 70.7 minutes on 8 cores, over the 60 aimed at.
+- The cells are not yet drawn with wires in signal-flow order.
+- The logic's flow, the C header and bring-up code, the DTC's layout and the
+  crossings run are not built.
+- CI takes over 35 minutes on 8 cores and over 180 CPU minutes
+  (``doc/bench_times.rst``), mostly because the loop bench takes about 45
+  minutes a corner.
