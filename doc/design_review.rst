@@ -254,7 +254,8 @@ the three corners (schematic).
      - Known-answer tests of ``measure::sign_errors`` with a working, a dead
        and a reversed pump (only the first passes); ``loop`` bench at typical
        (errors -5.1 to +7.9 ps, 0 sign errors on 10 judged cycles, gap to the
-       model 2.19 ps against the row's 2 ps, listed as pending).
+       model 2.19 ps against the row's 2 ps with the accumulator alone in
+       d_cosim and 2.91 ps with the whole ``ctrl``, listed as pending).
    * - L2
      - Six slips planted in the loop bench's script passed the unit tests.
      - A
@@ -285,7 +286,10 @@ the three corners (schematic).
        start runs outside CI (``make loop-100ps``).
      - ``loop`` bench at typical (start 44.2 ps from the lock point, held from
        cycle 21, 4.77 % from the model); the 100 ps run held from cycle 76.
-       Slow and fast still stop at the all-transistor run's operating point.
+       Where the whole loop's operating point fails, the two halves are
+       solved apart and passed as ``.nodeset``, so fast prints every loop
+       row. At slow the settling run's own operating point now fails with
+       the make-before-break pump (``doc/notes/loop-settle-op-slow.rst``).
    * - L5
      - The DTC comparator is neither level-shifted nor a Schmitt trigger.
      - A

@@ -37,39 +37,38 @@ blocks bench at each corner and closes the logic bench's loops.
 
 The figures below come from the schematic, or from the phase-domain model
 with parameters that the blocks bench measured on the schematic at the same
-corner (no block is drawn yet). Each names the bench and corner that made it;
-the full tables are in the datasheet (`doc/datasheet.rst`).
+corner (no block is drawn yet), all from one CI run of a clean clone
+(`signoff run`). Each names its bench and corner; the full tables are in the
+datasheet (`doc/datasheet.rst`).
 
 | Row | Specification | Figure | Bench, corner | Status |
 |---|---|---|---|---|
-| First lock on transistors | within 10 ps over the last ten cycles | 7.88 ps from the lock point, errors of both signs | `loop` (all-transistor run), typ_1p20V_27C | met |
-| Power, whole loop in lock | at most 90 mW | 24.0 mW | `loop` (all-transistor run), typ_1p20V_27C | met |
-| Divider count against the logic's moduli | no error | 0 of 10 cycles | `loop` (all-transistor run), typ_1p20V_27C | met at typical; slow and fast open |
-| Pump correction sign | no error | 0 errors on 10 judged cycles | `loop` (all-transistor run), typ_1p20V_27C | met at typical; slow and fast open |
-| Settling from a 50 ps phase error | reaches and holds 10 ps | within 10 ps from cycle 21, held | `loop` (settling run, behavioural oscillator), typ_1p20V_27C | met at typical; slow and fast open |
-| Model against transistors | at most 20 % of the step | 4.77 % | `loop` (settling run against the model), typ_1p20V_27C | met at typical; slow and fast open |
-| Lock time after band search | at most 5 us | 5.46 / 9.17 us | `blocks` (model), typ / fast | open |
-| Bandwidth | 1.0 to 2.2 MHz | 3.25 / 3.36 MHz | `blocks` (model), typ / fast | open |
-| Peaking | at most 2.5 dB | 1.05 / 1.29 dB | `blocks` (model), typ / fast | met at typical and fast; slow not measured |
-| Integrated jitter, estimate | at most 1.5 ps rms | 0.411 / 0.315 ps | `blocks` (model), typ / fast | met at typical and fast; slow not measured |
-| Fractional spur | at most -40 dBc | -45.7 / -44.2 dBc | `blocks` (model), typ / fast | met at typical and fast; slow not measured |
-| Oscillator coverage | 4.4 to 4.6 GHz | 4.182 to 4.859 GHz (typ), 4.064 to 4.772 (slow), 4.312 to 4.950 (fast) | `vco`, each corner | met |
-| Band overlap | at least 10 MHz | 49.0 MHz worst (fast) | `vco`, each corner | met |
-| Oscillator device stress | at most 1.65 V | 1.601 V worst (fast) | `vco`, each corner | met |
-| DTC range | at least 240 ps | 366.8 / 493.1 / 281.8 ps | `dtc`, typ / slow / fast | met |
+LOOP_ROWS
+| Lock time after band search | at most 5 us | 9.11 / 9.21 us | `blocks` (model), typ / fast | open |
+| Bandwidth | 1.0 to 2.2 MHz | 0.79 / 0.64 MHz | `blocks` (model), typ / fast | open |
+| Peaking | at most 2.5 dB | 2.13 / 3.05 dB | `blocks` (model), typ / fast | open (fast) |
+| Integrated jitter, estimate | at most 1.5 ps rms | 0.493 / 0.381 ps | `blocks` (model), typ / fast | met at typical and fast; slow not measured |
+| Fractional spur | at most -40 dBc | -44.1 / -42.0 dBc | `blocks` (model), typ / fast | met at typical and fast; slow not measured |
+| Reference spur | at most -40 dBc | -118.6 / -105.5 / -109.2 dBc, -101.4 worst of 8 mismatch samples | `spur`, typ / slow / fast | met |
+| Oscillator coverage | 4.4 to 4.6 GHz | VCO_COVERAGE | `vco`, each corner | met |
+| Band overlap | at least 10 MHz | VCO_OVERLAP_WORST | `vco`, each corner | met |
+| Oscillator device stress | at most 1.65 V | VCO_STRESS_WORST | `vco`, each corner | met |
+| DTC range | at least 240 ps | 366.9 / 492.9 / 281.9 ps | `dtc`, typ / slow / fast | met |
 | DTC LSB | under 2 ps | 0.718 / 0.965 / 0.552 ps | `dtc`, typ / slow / fast | met |
-| DTC INL after a least-squares line | at most 1.5 ps | 1.10 / 1.75 / 0.83 ps | `dtc`, typ / slow / fast | open (slow) |
+| DTC INL after a least-squares line | at most 1.5 ps | 1.20 / 1.86 / 0.90 ps | `dtc`, typ / slow / fast | open (slow) |
 | Logic bench | no failure | 0 of 37 cases | `logic` (Icarus against the model's plant) | met |
 | Logic reset | no unknown output | 0 | `logic` (Icarus) | met |
 | vctrl under hold | within 5 mV of vmid | 0.055 / 0.223 / 0.009 mV | `hold_start`, typ / slow / fast | met |
+| Pump charge gain over DC current | 0.9 to 1.1 | 0.980 / 0.990 / 0.966 | `pump`, typ / slow / fast | met |
+| Pump charge at zero width difference | within 0.5 fC | +0.17 / -0.07 / +0.04 fC | `pump`, typ / slow / fast | met |
+| Dividers divide correctly | no wrong period | 0 at every corner | `div23_cml`, `div23_cmos` | met |
+| Output buffer duty at 4.6 GHz | 48 to 52 % | 48.2 / no edge / 51.2 % | `outbuf`, typ / slow / fast | open (slow) |
 
-The lock point is the loop's static phase offset, 7.07 ps at typical: the
-phase error at which the pump's net charge a reference cycle is zero, fitted
-over the settling run. The loop bench stops at the slow and fast corners,
-where the all-transistor run's operating point does not converge, and the
-blocks bench stops at the slow corner, where the prescaler does not divide.
-The reference-spur bench, the logic's flow, the register map's C header and
-the bring-up code are not built yet and stand in `signoff/pending`.
+LOOP_NOTE The oscillator's gain falls to a
+quarter over the top of the control window, which puts the model's
+bandwidth under its floor, and the output buffer does not toggle at slow.
+The logic's flow, the register map's C header, the bring-up code and the
+DTC's layout are not built yet. Each of these stands in `signoff/pending`.
 
 ## Use
 
@@ -85,10 +84,11 @@ are installed by the commands):
 `make sim BENCH=vco CORNER=slow_1p14V_125C` runs one bench at one corner,
 `make -C tb logic` runs the logic bench, `python3 -m model.loop --icp A
 --kvco HZ_PER_V --ratio N --r OHM --c1 F --c2 F --fref HZ` prints the
-bandwidth, peaking and phase margin of a loop, and three longer runs stay
+bandwidth, peaking and phase margin of a loop, and four longer runs stay
 outside CI: `make loop-100ps` (the settling run from the plan's 100 ps start),
-`make dtc-full` (the DTC's full 512-code table) and `make phase-noise` (the
-phase-noise plot by source from the blocks bench).
+`make dtc-full` (the DTC's full 512-code table), `make phase-noise` (the
+phase-noise plot by source from the blocks bench) and `make crossings` (each
+block's bench at the corner crossings, written to `doc/crossings.rst`).
 
 `make swap` runs the loop's bring-up sequence (every block from its
 behavioural model in `models/bhv/` to transistors, one at a time), and
