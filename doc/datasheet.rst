@@ -170,23 +170,50 @@ come from the schematic, in the sign-off run of a clean clone.
      - fast_1p26V_m40C
      - Limit
    * - Lowest frequency (GHz)
-     - VCO_F_LOW
+     - 4.195
+     - 4.068
+     - 4.337
+     - at most 4.4
    * - Highest frequency (GHz)
-     - VCO_F_HIGH
+     - 4.906
+     - 4.793
+     - 5.034
+     - at least 4.6
    * - Smallest band overlap (MHz)
-     - VCO_OVERLAP
+     - 74.0
+     - 71.9
+     - 72.1
+     - at least 10
    * - Largest band step over band span
-     - VCO_STEP
+     - 0.194
+     - 0.202
+     - 0.187
+     - at most 1/3 (project row)
    * - Largest over smallest gain of a band over the window
-     - VCO_RATIO
+     - 10.3
+     - 5.9
+     - 9.5
+     - at most 2 (project row)
    * - Gain at the 4.5 GHz lock point (MHz/V)
-     - VCO_KVCO
+     - 225
+     - 286
+     - 190
+     - -
    * - Supply pushing, band 16 (MHz/V)
-     - VCO_PUSH
+     - -91.6
+     - -171.2
+     - -56.3
+     - -
    * - Margin to the window after the other temperature and supply extreme (mV)
-     - VCO_WINDOW
+     - -92.8
+     - -22.0
+     - -244.3
+     - at least 0 (project row)
    * - Largest terminal voltage of a tank device (V)
-     - VCO_STRESS
+     - 1.292
+     - 1.301
+     - 1.392
+     - at most 1.65
 
 The gain falls from about 230 MHz/V below 0.71 V to about 60 MHz/V at the
 top of the window, because one MOS varactor's C-V step is narrower than the

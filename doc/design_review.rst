@@ -325,11 +325,11 @@ the three corners (schematic).
        the cell. A bench fixes the band at one extreme and tunes at the
        other. Band search stays at ``vmid`` + 0.1 V, where the window is
        not held, because moving it to ``vmid`` failed two logic-bench cases.
-       The gain still varies 6 to 11 times over the window.
+       The gain still varies 5.9 to 10.3 times over the window.
      - ``vco_temperature`` bench, row ``vco_temperature_window``: +166 to
        +228 mV with band search at ``vmid``, -244 to -22 mV at ``vmid`` +
        0.1 V (``doc/notes/vco-temperature-window.rst``); row
-       ``vco_gain_ratio``; supply pushing -56 to -170 MHz/V in the ``vco``
+       ``vco_gain_ratio``; supply pushing -56 to -171 MHz/V in the ``vco``
        bench.
    * - L9
      - The prescaler and the first CMOS cell failed at slow, the output

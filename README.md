@@ -50,9 +50,9 @@ LOOP_ROWS
 | Integrated jitter, estimate | at most 1.5 ps rms | 0.493 / 0.381 ps | `blocks` (model), typ / fast | met at typical and fast; slow not measured |
 | Fractional spur | at most -40 dBc | -44.1 / -42.0 dBc | `blocks` (model), typ / fast | met at typical and fast; slow not measured |
 | Reference spur | at most -40 dBc | -118.6 / -105.5 / -109.2 dBc, -101.4 worst of 8 mismatch samples | `spur`, typ / slow / fast | met |
-| Oscillator coverage | 4.4 to 4.6 GHz | VCO_COVERAGE | `vco`, each corner | met |
-| Band overlap | at least 10 MHz | VCO_OVERLAP_WORST | `vco`, each corner | met |
-| Oscillator device stress | at most 1.65 V | VCO_STRESS_WORST | `vco`, each corner | met |
+| Oscillator coverage | 4.4 to 4.6 GHz | 4.195 to 4.906 GHz (typ), 4.068 to 4.793 (slow), 4.337 to 5.034 (fast) | `vco`, each corner | met |
+| Band overlap | at least 10 MHz | 71.9 MHz worst (slow) | `vco`, each corner | met |
+| Oscillator device stress | at most 1.65 V | 1.392 V worst (fast) | `vco`, each corner | met |
 | DTC range | at least 240 ps | 366.9 / 492.9 / 281.9 ps | `dtc`, typ / slow / fast | met |
 | DTC LSB | under 2 ps | 0.718 / 0.965 / 0.552 ps | `dtc`, typ / slow / fast | met |
 | DTC INL after a least-squares line | at most 1.5 ps | 1.20 / 1.86 / 0.90 ps | `dtc`, typ / slow / fast | open (slow) |
