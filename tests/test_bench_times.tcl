@@ -59,6 +59,16 @@ test no-runs "a spec folder with no run fails" -setup {
     file delete -force $spec
 } -returnCodes error -match glob -result {no run folder under *}
 
+test faults-rows "each fault's runs make one row after the benches" -setup {
+    make_run [file join $spec spec dtc a] {0 60}
+    make_run [file join $spec faults swapped/run/spec pump a] {0 120}
+    make_run [file join $spec faults swapped/run/spec pump b] {0 240}
+} -body {
+    lindex [times::summary [times::collect_run $spec]] 0
+} -cleanup {
+    file delete -force $spec
+} -result {{dtc 1 1.0 2 1.0} {{fault swapped} 2 4.0 {} 6.0}}
+
 test usage "a missing CI time fails" -body {
     times::main [list $spec run]
 } -returnCodes error -match glob -result {usage: *}
