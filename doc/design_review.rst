@@ -352,7 +352,10 @@ the three corners (schematic).
        one held run and takes the whole loop's Kvco from the
        all-transistor run. The loop bench still takes about 44 minutes a
        corner.
-     - ``doc/bench_times.rst``, from the clean clone's CI run.
+     - Bench times of the clean clone's CI run in the datasheet, section 4
+       (blocks 13.0 minutes, dtc 5.3, loop's settling run alone 24.3 at
+       typical); ``scripts/bench_times.tcl`` writes the full table from a
+       finished run.
    * - L11
      - The band step over a band's span had no row, and figures were
        quoted without their runs.

@@ -28,4 +28,4 @@ its 20). The early end of the four dtc runs was not traced.
 Each bench's time-out now leaves about twice its loaded time: loop 120,
 blocks 40, vco 30, vco_temperature 20, dtc 15, pump and spur 15, bbpd 20,
 dtc_comparator, ref_loss and logic 10 minutes. These are time-outs only; the
-run-time aims are given in ``doc/bench_times.rst``.
+run-time aims are given in the datasheet, section 4.
