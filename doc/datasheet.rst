@@ -73,78 +73,87 @@ at each end. It stays outside every cell.
 --------
 
 The loop bench (``scripts/characterise.tcl loop``) measures the oscillator and
-the DTC at the corner, runs the settling run, compares it with the model, and
-then runs ten reference cycles with every block on transistors. Its figures
-at typical are listed below, from the schematic, on channel N = 30.25
-(4.5375 GHz), from ``signoff sim signoff/chargeramp.toml loop``. At the slow
-and fast corners the bench stops at the all-transistor run, whose operating
-point does not converge there.
+the DTC at the corner, runs the settling run with the behavioural oscillator
+and dividers, compares it with the model, and then runs ten reference cycles
+with every block on transistors and the whole ``ctrl`` logic in d_cosim in
+its locked gear, so that the offset loop and the LMS act on the transistor
+flop's decisions. One held run of the whole loop gives the frequency error
+and the first edges, and the all-transistor run's own start, held up to its
+first DTC edge, gives the whole loop's Kvco. Where the whole loop's operating
+point does not solve, the oscillator-and-divider half and the
+detector-and-pump half are solved apart and passed as ``.nodeset``. The
+figures below come from the schematic on channel N = 30.25 (4.5375 GHz), in
+the second CI run of a clean clone, whose all-transistor runs were still
+going when this was written (entries "unfinished when written"). At slow the settling run finds no
+operating point with the present pump, so nothing is measured there
+(``doc/notes/loop-settle-op-slow.rst``).
 
 The lock point is the static phase offset, the phase error at which the net
-charge into the filter over a reference cycle is zero. It is fitted over the
-settling run, and the loop rests 7.07 ps late of it because the pump leaves
-about 2.3 fC in the filter each cycle at zero error. The settling run's
-reference grid is taken from the DTC's third edge, the first one whose delay
-has settled. The all-transistor run starts 5 ps late of the lock point, and
-the reference steps by -10 ps at cycle 6, so that the pump must correct
-errors of both signs inside the 10 ps band. A cycle counts as a sign error
-unless its charge has the right sign and at least half the size that the
-settling run's charge gain predicts.
+charge into the filter over a reference cycle is zero, fitted over the
+settling run. The settling run's reference grid is taken from the DTC's third
+edge, the first one whose delay has settled. The all-transistor run starts
+5 ps late of the lock point, and the reference steps by -10 ps at cycle 6, so
+that the pump must correct errors of both signs inside the 10 ps band. A
+cycle counts as a sign error unless its charge has the right sign and at
+least half the size that the settling run's charge gain predicts.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
-     - Run
-   * - Largest phase error from the lock point, cycles 1 to 10
-     - 7.88 ps (errors -5.06 to +7.88 ps)
-     - all-transistor run
+     - typ_1p20V_27C
+     - fast_1p26V_m40C
+     - Limit
+   * - Largest phase error from the lock point, cycles 1 to 10 (ps)
+     - unfinished when written
+     - unfinished when written
+     - at most 10
    * - Divider count errors
-     - 0 of 10 cycles
-     - all-transistor run
-   * - Pump sign errors
-     - 0 of 10 judged cycles
-     - all-transistor run
-   * - Supply power, output buffer loaded
-     - 24.0 mW
-     - all-transistor run
-   * - Largest gap to the model from the same start
-     - 2.19 ps (project row at most 2 ps)
-     - all-transistor run against the model
-   * - Pump charge gain, run against model
-     - 229.5 uA against 308.1 uA (-25.5 %)
-     - all-transistor run against the settling run's fit
-   * - Kvco, run against model
-     - 158.7 against 165.1 MHz/V (-3.9 %)
-     - held runs of the whole loop against the rf part's fit
-   * - Lock point (static phase offset)
-     - 7.07 ps
-     - settling run
-   * - Settled within 10 ps of the lock point
-     - from cycle 21 of 50, held to the end
-     - settling run (behavioural oscillator and dividers)
-   * - Largest gap to the model's step response
-     - 4.77 % of the 44.2 ps start (limit 20 %)
-     - settling run against the model
+     - unfinished when written
+     - unfinished when written
+     - 0
+   * - Pump sign errors (judged cycles)
+     - unfinished when written (unfinished when written)
+     - unfinished when written (unfinished when written)
+     - 0
+   * - Supply power, output buffer loaded (mW)
+     - unfinished when written
+     - unfinished when written
+     - at most 90 (typical)
+   * - g and btrim, first and last divided edge
+     - unfinished when written to unfinished when written, unfinished when written to unfinished when written
+     - unfinished when written to unfinished when written, unfinished when written to unfinished when written
+     -
+   * - Largest gap to the model from the same start (ps)
+     - unfinished when written
+     - unfinished when written
+     - at most 2 (project row)
+   * - Pump charge gain, run against the settling fit (%)
+     - unfinished when written
+     - unfinished when written
+     - within 5 (project row)
+   * - Kvco, whole loop against the rf part's fit (%)
+     - unfinished when written
+     - unfinished when written
+     - within 5 (project row)
+   * - Lock point (static phase offset, ps)
+     - -3.90
+     - -1.92
+     -
+   * - Settled within 10 ps of the lock point, and held
+     - 1 (from cycle 24 of 50)
+     - 1 (from cycle 23 of 50)
+     - 1
+   * - Largest gap to the model's step response (% of the start)
+     - 2.42
+     - 9.30
+     - at most 20
 
-At slow and fast the settling run printed its figures before the
-all-transistor run failed: it held the band from cycle 15 at slow (13.5 %
-from the model, lock point 9.98 ps) and entered it at cycle 34 at fast
-without holding it for the last 20 cycles (7.6 % from the model, lock point
-12.6 ps). Sign-off drops them, because the bench exits non-zero.
-
-From the plan's 100 ps start (``make loop-100ps``, outside CI) the settling
-run reaches and holds the band from cycle 76 with a 12.8 ps overshoot, and
-the model's response stays within 4.51 % of it. That run takes 38 minutes, so
-CI starts from 50 ps.
-
-The charge gain in the all-transistor run, where the errors stay within
-+-8 ps, is a quarter below the 308 uA fitted over the settling run's 0 to
-50 ps, so the pump's gain falls near zero error. The cause is not traced
-yet, and the rows that hold the run against the model stand in the pending
-list. Phase errors of every cycle are printed in the bench's log and
-plotted with the model's response in ``doc/lock_transient.png``.
+From the plan's 100 ps start (``make loop-100ps``, outside CI, with the
+previous pump) the settling run reached and held the band from cycle 76 with
+a 12.8 ps overshoot, and the model's response stayed within 4.51 % of it.
+Phase errors of every cycle are printed in the bench's log and plotted with
+the model's response in ``doc/lock_transient.png``.
 
 3.2 Oscillator
 --------------
@@ -552,76 +561,61 @@ within 2 ns is not met, so the droop is stated here.
 4. Benches and run time
 =======================
 
-One run of ``.ci/run`` on a clean clone, with an empty HOME and nothing beside
-it, took 70.7 minutes on 8 cores: 3 minutes of unit tests, the logic bench's
-units and the accumulator's bench, 60.1 minutes of ``signoff run`` benches and
-10.1 minutes of planted faults. It ended SIGNOFF OPEN. The table gives the
-wall time of each bench's runs in that run (from the first to the last file
-of each run folder), with the machine shared by up to eight runs, against the
-plan's budget.
+The second ``.ci/run`` of this work on a clean clone, with an empty HOME and
+nothing beside it, started at 04:23. The table gives each bench's longest
+run in it (first to last file of the run folder, machine shared by up to
+eight runs), beside the aim. The loop bench's typical and fast runs and the
+planted faults were still running when this was written, so the CI's total
+time is not given here. ``scripts/bench_times.tcl`` writes the full table,
+with the total and the CPU minutes, from a finished run's folders
+(``doc/bench_times.rst``).
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - Budget a run
-     - Measured a run
-     - Run minutes in all
+     - Longest run (min)
+     - Aim a run (min)
    * - ``vco``
      - 3
-     - 3 min
-     - 7.3 to 8.5 min
-     - 24
+     - 11.2
+     - 3
    * - ``dtc``
-     - 3 + 24
-     - 2 min
-     - 3.6 to 5.3 min
-     - 113
+     - 27
+     - 5.3
+     - 2
    * - ``blocks``
      - 3
-     - 8 min
-     - 11.6 min (typical and fast), 4.7 min to the slow corner's stop
-     - 28
-   * - ``loop``
-     - 3
-     - 15 min (20 asked)
-     - 40.5 min at typical, 21 min to the slow and fast stop
-     - 85
-   * - ``logic``
+     - 13.0
+     - 8
+   * - ``spur``
+     - 11
+     - 2.2
      - 1
-     - 1 min
-     - 0.8 min
+   * - ``bbpd``
+     - 3
+     - 4.8
+     -
+   * - ``pump``
+     - 3
+     - 3.9
+     -
+   * - ``vco_temperature``
+     - 3
+     - 4.2
+     -
+   * - ``loop``, settling run alone at typical
      - 1
-   * - ``ref_loss``
-     - 3
-     -
-     - 1.0 min
-     - 3
-   * - ``hold_start``
-     - 3
-     -
-     - 3 s
-     - 0.2
-   * - Faults (``lms_extra_latency``, ``halved_pump_bias``)
-     - 1 + 3
-     -
-     - 10.1 min for both
-     - 32
+     - 24.3
+     - 20 for the whole bench
 
-In all the benches and faults took about 285 minutes of one-core runs, so a
-2-core machine would need about 2.4 hours, over CI's limit. The run is longer than
-the 60 minutes aimed at because the loop bench at typical starts only after
-the DTC's 27 runs have been dispatched (sign-off runs the benches in the
-order of the specification's rows) and then takes 40 minutes: the settling
-run 15, the all-transistor run 13, the two held runs of the whole loop 6 and
-the oscillator and DTC measurements 6. The DTC bench's 82 codes cost about
-3 s of CPU a 5 ns period at its 25 ps step, so it misses its 2 minutes. The
-blocks bench spends half its time on the same DTC deck.
-
-The whole loop on transistors costs about 6.8 s of CPU per simulated ns, so
-the plan's 60-cycle run would take about 45 minutes by itself. The loop
-bench uses the specification's two-run form in its place.
+Without the loop and the faults these runs took about 265 one-core minutes,
+already over the 180 aimed at. The loop bench dominates: its settling run
+alone took 24 minutes at typical, and it starts only after the DTC's 27 runs
+have been dispatched, with the planted faults after it. The DTC bench takes
+about 3.5 to 5 minutes a run against 2, because its 78 codes cost about 3 s
+of CPU each at its 25 ps step.
 
 5. Known limitations
 ====================
@@ -655,6 +649,5 @@ and figure.
 - The cells are not yet drawn with wires in signal-flow order.
 - The logic's flow, the C header and bring-up code, the DTC's layout and the
   crossings run are not built.
-- CI takes over 35 minutes on 8 cores and over 180 CPU minutes
-  (``doc/bench_times.rst``), mostly because the loop bench takes about 45
-  minutes a corner.
+- CI takes over 35 minutes on 8 cores and over 180 CPU minutes (section
+  4), mostly because the loop bench takes about 45 minutes a corner.

@@ -43,7 +43,12 @@ datasheet (`doc/datasheet.rst`).
 
 | Row | Specification | Figure | Bench, corner | Status |
 |---|---|---|---|---|
-LOOP_ROWS
+| First lock on transistors | within 10 ps over the last ten cycles | run unfinished when written (CI of this work) | `loop` (all-transistor run, ctrl in d_cosim), typ_1p20V_27C | open until the run ends |
+| Power, whole loop in lock | at most 90 mW | run unfinished when written | `loop` (all-transistor run), typ_1p20V_27C | open until the run ends |
+| Divider count against the logic's moduli | no error | unfinished when written | `loop` (all-transistor run), typ / fast | open: slow not measured |
+| Pump correction sign | no error | unfinished when written | `loop` (all-transistor run), typ / fast | open: slow not measured |
+| Settling from a 50 ps phase error | reaches and holds 10 ps | 1 / 1 (1 = held) | `loop` (settling run, behavioural oscillator), typ / fast | open: slow not measured |
+| Model against transistors | at most 20 % of the step | 2.42 / 9.30 % | `loop` (settling run against the model), typ / fast | open: slow not measured |
 | Lock time after band search | at most 5 us | 9.11 / 9.21 us | `blocks` (model), typ / fast | open |
 | Bandwidth | 1.0 to 2.2 MHz | 0.79 / 0.64 MHz | `blocks` (model), typ / fast | open |
 | Peaking | at most 2.5 dB | 2.13 / 3.05 dB | `blocks` (model), typ / fast | open (fast) |
@@ -64,7 +69,8 @@ LOOP_ROWS
 | Dividers divide correctly | no wrong period | 0 at every corner | `div23_cml`, `div23_cmos` | met |
 | Output buffer duty at 4.6 GHz | 48 to 52 % | 48.2 / no edge / 51.2 % | `outbuf`, typ / slow / fast | open (slow) |
 
-LOOP_NOTE The oscillator's gain falls to a
+At slow the loop bench finds no operating point for its settling run with
+the make-before-break pump, so no loop row is measured there.The oscillator's gain falls to a
 quarter over the top of the control window, which puts the model's
 bandwidth under its floor, and the output buffer does not toggle at slow.
 The logic's flow, the register map's C header, the bring-up code and the
