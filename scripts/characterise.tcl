@@ -563,10 +563,15 @@ proc start_state_ic {{rf 0}} {
                 foreach state {am as bm bs mm ms} { lappend ic "v(xrf.$instance.$state)=0" }
             }
         }
-        # The divider chain's own bench lost its operating point at typical
-        # once a_n was widened; a low on each cell's a node brought it back.
+        # The CMOS cells' dynamic nodes have no unique DC state, and the
+        # whole loop's solve needs a start. Each cell starts in the state just
+        # after its output rose (a high, b low), so that the first divided
+        # edge comes after a full count of the tank. With a and b both low,
+        # every cell toggled on its first input edge and the divided clock
+        # rose 0.46 ns after the kick, which set the PFD's DN before the held
+        # run's window opened (typical and fast, CI of the clean clone).
         if {"div23_cmos" ni $behavioural} {
-            foreach instance {xdiv1 xdiv2 xdiv3} { lappend ic "v(xrf.$instance.a)=0" }
+            foreach instance {xdiv1 xdiv2 xdiv3} { lappend ic "v(xrf.$instance.a)=$vdd" "v(xrf.$instance.b)=0" }
         }
     }
     return [join $ic]
@@ -834,6 +839,9 @@ proc held_run {name band v vvp c1node stop nodesets} {
 proc held_frequency {table stop} {
     set t [measure::column $table time]
     set fb [measure::crossings $t [measure::column $table v(dtcout)] [expr {0.5 * $::vdd}] rise]
+    if {[llength $fb] && [lindex $fb 0] < 2e-9} {
+        fail [format "held run: the first DTC edge comes at %.3f ns, before the window opens at 2 ns (a divided edge before a full count)" [expr {[lindex $fb 0] * 1e9}]]
+    }
     return [tank_frequency_window $table 2e-9 [expr {[llength $fb] ? [lindex $fb 0] : $stop}]]
 }
 
