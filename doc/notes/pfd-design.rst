@@ -23,7 +23,9 @@ with the flop. This takes a gate-delay term off every pulse, which cancels
 most of the gate delay in the reset loop and keeps the reset pulse within its
 window at every corner. A pass gate matches the two complementary paths, and a
 weak inverter pair between ``up`` and ``upb`` (and ``dn`` and ``dnb``)
-aligns the edges. The cell is built by ``cells/pfd/pfd_sch.py``.
+aligns the edges. The schematic is drawn in rows: each flop with its pass
+gate, the two delay chains with their output gates, and the reset gate with
+its RC delay.
 
 2. Ports
 --------
