@@ -368,8 +368,13 @@ the three corners (schematic).
    * - L12
      - The cells contain no wires.
      - C
-     - Open for every cell.
-     - None.
+     - ``lpf``, ``bias``, ``div23_cmos``, ``cp``, ``pfd`` and ``bbpd`` are
+       drawn with wires in signal-flow order, with labels for supplies and
+       far nets. The script that wrote the PFD grid is removed. ``cml2cmos``,
+       ``div23_cml``, ``dtc``, ``vco`` and ``outbuf`` are still grids.
+     - Each redrawn cell netlists to the same devices and nets as before
+       (sorted netlist lines compared); the faults that patch these cells were
+       remade against the new drawings.
    * - L13
      - The lost-reference flag rises in the divided domain but reaches the
        sequencer only through a synchroniser clocked by the stopped reference,
