@@ -1,0 +1,33 @@
+Divided clock before a full count in the held run
+=================================================
+
+1. Failure
+----------
+
+In the CI run of a clean clone at commit b7fbbd8 the loop bench stopped at
+typical and fast in its held run (``xtor_held``), after the settling run had
+printed its rows: "oscillator: 0 rising crossings between 2e-9 and
+1.83e-9 s". The held run reads the tank's frequency from 2 ns up to the first
+DTC edge, and that edge came at 1.83 ns (typical) and 1.37 ns (fast). The
+rows ``first_lock``, ``power``, ``loop_holds``, ``loop_count`` and
+``loop_sign`` had no value at either corner.
+
+2. Cause
+--------
+
+The CMOS 2/3 cells are dynamic flops whose nodes have no unique DC state, so
+the whole loop's operating point is solved with their ``a`` nodes held low
+by ``.ic``. With ``a`` and ``b`` both low, each cell's next state is
+``a = 1``, so every cell toggled on its first input edge. The divided clock
+rose 0.46 ns after the tank's kick, the DTC fired at 1.83 ns, and the PFD
+held DN from there, so vctrl fell through the window in which the held run
+reads the frequency.
+
+3. Fix
+------
+
+Each CMOS cell now starts with ``a`` high and ``b`` low, the state just
+after its output rose, so the first divided edge comes after a full count of
+the tank (the first DTC edge moved past 2.5 ns in a 2.5 ns check of the same
+deck at typical). The held run now fails by name if a DTC edge comes before
+its window opens.
