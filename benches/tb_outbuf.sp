@@ -140,6 +140,11 @@ foreach tag 45 44 46
   let rise = (t80 - t20) * 1e12
   let fall = (t20f - t80f) * 1e12
 
+  * outp levels over the ten cycles
+  meas tran vout_hi max v(outp) from=$&tp1 to=$&tpe
+  meas tran vout_lo min v(outp) from=$&tp1 to=$&tpe
+  let swing = vout_hi - vout_lo
+
   * supply power over the same ten cycles
   meas tran ivdd avg i(vdd) from=$&tp1 to=$&tpe
   let power = -ivdd * vddc * 1e3
@@ -155,10 +160,12 @@ foreach tag 45 44 46
     echo "skew_ps = $&skew"
     echo "rise_ps = $&rise"
     echo "fall_ps = $&fall"
+    echo "swing_v = $&swing"
     echo "outbuf_power_mw = $&power"
   else
     echo "duty_pct_$tag = $&duty"
     echo "skew_ps_$tag = $&skew"
+    echo "swing_v_$tag = $&swing"
   end
   end
   destroy all

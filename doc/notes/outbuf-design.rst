@@ -7,11 +7,14 @@ outbuf: CML-to-CMOS output buffer
 Each tank input is AC-coupled through 54 fF of cap_cmim to the gate of an
 NMOS differential pair, biased through 21 kOhm rppd resistors from a divider
 near 0.9 V. The pair carries 1.6 mA, mirrored 32 to 1 from the diode that
-terminates ``ibias``, into 820 Ohm rppd loads. Each pair output is AC-coupled
-again into an inverter held at its own trip point by a 21 kOhm feedback
-resistor, followed by three inverters tapering to 44/88 um. Cross-coupled
-inverters on the stage-2 and stage-3 outputs hold the two chains
-complementary. ``outp`` is in phase with ``inp``.
+terminates ``ibias``, into 820 Ohm rppd loads. Each pair output drives its
+own inverter chain of four stages (NMOS 4, 8, 16 and 30 um). Stage 1 is
+AC-coupled through 121 fF and held at its trip point by a 21 kOhm feedback
+resistor. Stage 2 is DC-coupled. Stages 3 and 4 are AC-coupled again through
+150 and 294 fF and held at their trip points by 4.2 and 2.1 kOhm feedback
+resistors, so the output mean sits at the trip point of the last stage at
+every corner. The two chains are not cross-coupled. ``outp`` is in phase
+with ``inp``.
 
 2. Ports
 --------
@@ -35,23 +38,28 @@ ibias   input      50 uA from the bias cell into a diode NMOS (0.48 V typical)
 
 The figures below come from the schematic with ``benches/tb_outbuf.sp``, a
 1.2 V peak differential sine at a common mode of 0.8 V through 100 Ohm per
-side, and 200 fF of cap_cmim on each output. The duty cycle is that of the
+side, and 200 fF of cap_cmim on each output. They were taken with
+``signoff sim signoff/chargeramp.toml outbuf --corner CORNER --samples 0
+--out build/signoff/final_outbuf_CORNER``. The duty cycle is that of the
 output farther from 50 %, over ten cycles after 4 ns. The skew is the larger
-of the two crossings of opposite edges. Edges are 20 to 80 % on ``outp``. The
-input capacitance is the small-signal value at 4.5 GHz with the pair balanced.
+of the two crossings of opposite edges. Edges are 20 to 80 % of the supply on
+``outp``, and the swing is that of ``outp`` over the same cycles. The input
+capacitance is the small-signal value at 4.5 GHz with the pair balanced.
+Power includes the bias cell.
 
-=====================  ==========  ========  ==========
-Figure                 typical     slow      fast
-=====================  ==========  ========  ==========
-Duty cycle, 4.5 GHz    50.8 %      fails     51.2 %
-Duty cycle, 4.4 GHz    50.9 %      fails     51.2 %
-Duty cycle, 4.6 GHz    48.2 %      fails     51.2 %
-Skew, 4.5 GHz          0.0 ps      fails     -2.5 ps
-Rise and fall          25, 23 ps   fails     16, 15 ps
-Power                  11.6 mW     fails     14.5 mW
-Input capacitance      19.9 fF     19.6 fF   19.6 fF
-=====================  ==========  ========  ==========
+=====================  ==========  ==========  ==========
+Figure                 typical     slow        fast
+=====================  ==========  ==========  ==========
+Duty cycle, 4.5 GHz    50.5 %      50.4 %      50.5 %
+Duty cycle, 4.4 GHz    50.5 %      50.4 %      50.5 %
+Duty cycle, 4.6 GHz    50.6 %      50.4 %      50.5 %
+Skew, 4.5 GHz          1.1 ps      0.5 ps      -1.2 ps
+Rise and fall          34, 34 ps   61, 63 ps   22, 23 ps
+Swing, 4.6 GHz         1.20 V      0.85 V      1.27 V
+Power, 4.6 GHz         9.1 mW      6.4 mW      10.9 mW
+Input capacitance      19.4 fF     19.2 fF     19.2 fF
+=====================  ==========  ==========  ==========
 
-At the slow corner (ss, 1.14 V, 125 C) the inverter chain does not toggle at
-4.5 GHz and the testbench reports an error instead of figures. The buffer
-therefore does not yet meet its duty-cycle limits at that corner.
+At the slow corner (ss, 1.14 V, 125 C) the output swings 0.13 to 0.98 V at
+4.6 GHz and does not reach the rails. The attempts that led to this design
+are in ``outbuf-every-corner.rst``.

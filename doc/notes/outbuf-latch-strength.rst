@@ -11,3 +11,6 @@ At the slow corner (ss, 1.14 V, 125 C) the chain still does not toggle at
 4.5 GHz: the first two stages swing only 0.6 V and the stage-2 pair latches.
 A wider front end (6 and 12 um NMOS) did not fix it and moved the duty cycle
 at typical to 33 %, so it was not kept. This case is open.
+
+The redesign in ``outbuf-every-corner.rst`` removes the cross-coupled
+inverters and toggles at every corner.

@@ -49,3 +49,5 @@ The buffer needs stages whose own transition at the slow corner stays well
 under 109 ps, that is a fanout near 1.5 or a CML pair with near full swing
 ahead of the last two inverters, and its power then has to be brought back
 under 12 mW at the fast corner. This case stays open.
+
+The redesign in ``outbuf-every-corner.rst`` toggles at every corner.
