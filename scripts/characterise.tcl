@@ -617,9 +617,10 @@ proc xtor_deck {name band vctrl vc1 edges stop vvp c1node} {
 # stepping at slow (high bands) and fast (low bands). Where it fails, the
 # oscillator-and-divider half and the detector-and-pump half are solved
 # apart, under the same .ic lines, and every node they give is passed to
-# the loop's decks as a .nodeset. Where it holds, the decks are left alone,
-# because a full .nodeset there led source stepping to another state of the
-# DTC latch.
+# the loop's decks as a .nodeset. Where it holds, its own nodes are passed
+# instead. Left to solve alone, the all-transistor run 11 mV away at
+# typical ran gmin and source stepping for 100 s and then failed its first
+# time point.
 proc op_nodesets {name band v vvp c1node} {
     global work
     set ic ".ic v(vctrl)=$v v(xcore.xlpf.$c1node)=$v [start_state_ic 1]"
@@ -633,10 +634,11 @@ proc op_nodesets {name band v vvp c1node} {
     set seconds [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]
     if {!$failed} {
         note "$name: solved whole in $seconds s"
-        return ""
+        set nodes [read_op [file join $work $name.raw]]
+    } else {
+        note "$name: no operating point solved whole in $seconds s, solving the two halves"
+        set nodes [op_halves $name $parts $v $c1node]
     }
-    note "$name: no operating point solved whole in $seconds s, solving the two halves"
-    set nodes [op_halves $name $parts $v $c1node]
 
     # nodes under .ic keep only their .ic
     set fixed {}
