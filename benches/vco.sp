@@ -140,6 +140,9 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 
   let top = hi2(hi2(v(xvco.varp), v(xvco.varn)), hi2(v(vctrl), zero))
   let bottom = lo2(lo2(v(xvco.varp), v(xvco.varn)), lo2(v(vctrl), zero))
   let stress = hi2(stress, vecmax(top - bottom))
+  let top = hi2(hi2(v(xvco.varlowp), v(xvco.varlown)), hi2(v(vctrl), zero))
+  let bottom = lo2(lo2(v(xvco.varlowp), v(xvco.varlown)), lo2(v(vctrl), zero))
+  let stress = hi2(stress, vecmax(top - bottom))
   let top = hi2(hi2(v(ct), v(xvco.pgate)), hi2(v(xvco.vgate), v(vdd)))
   let bottom = lo2(lo2(v(ct), v(xvco.pgate)), lo2(v(xvco.vgate), v(vdd)))
   let stress = hi2(stress, vecmax(top - bottom))

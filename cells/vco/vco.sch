@@ -6,12 +6,21 @@ S {}
 E {}
 T {W 160u: gm 19 mS at 1.7 mA, loop gain 1.5 on band 0 at slow} 40 -10 0 0 0.2 0.2 {}
 T {W 160u: matches M1} 440 -10 0 0 0.2 0.2 {}
-T {W 184u L 0.2u: sets the band span behind the 0.86 pF coupling cap} 40 290 0 0 0.2 0.2 {}
-T {W 184u L 0.2u: matches MV1} 440 290 0 0 0.2 0.2 {}
-T {0.86 pF: 1.5x the varactor, small node C for fast gate bias} 820 290 0 0 0.2 0.2 {}
-T {0.86 pF: matches CC1} 1120 290 0 0 0.2 0.2 {}
-T {0.4 kOhm from vgate: gate bias settles in 0.5 ns, 10 % of the tank loss} 820 540 0 0 0.2 0.2 {}
+T {W 30u L 0.5u: upper slice on vgate, long L widens the C-V step} 40 290 0 0 0.2 0.2 {}
+T {W 30u L 0.5u: matches MV1} 440 290 0 0 0.2 0.2 {}
+T {0.35 pF: 1.7x the slice at its largest, small node C for fast gate bias} 820 290 0 0 0.2 0.2 {}
+T {0.35 pF: matches CC1} 1120 290 0 0 0.2 0.2 {}
+T {0.4 kOhm from vgate: gate bias settles in 0.3 ns, small against the tank loss} 820 540 0 0 0.2 0.2 {}
 T {0.4 kOhm: matches RB1} 1120 540 0 0 0.2 0.2 {}
+T {0.4 kOhm from vgatelow: matches RB1} 1420 540 0 0 0.2 0.2 {}
+T {0.4 kOhm: matches RB3} 1720 540 0 0 0.2 0.2 {}
+T {W 30u L 0.5u: lower slice on vgatelow, one stack diode below MV1} 40 740 0 0 0.2 0.2 {}
+T {W 30u L 0.5u: matches MV3} 440 740 0 0 0.2 0.2 {}
+T {0.35 pF: matches CC1} 820 740 0 0 0.2 0.2 {}
+T {0.35 pF: matches CC1} 1120 740 0 0 0.2 0.2 {}
+T {isolbox: varactor bodies on vctrl, so no body effect squeezes the steps} 2140 290 0 0 0.2 0.2 {}
+T {wire load estimate, 40 um} -580 740 0 0 0.2 0.2 {}
+T {wire load estimate, 40 um} -280 740 0 0 0.2 0.2 {}
 T {0.94 pF: the NQS varactor needs a capacitive node, and it filters 2f} 1720 290 0 0 0.2 0.2 {}
 T {0.58 pF: centres the bands on 4.5 GHz} 820 -10 0 0 0.2 0.2 {}
 T {W 4u L 2u: reference diode, 25 uA in moderate inversion} 40 -1010 0 0 0.2 0.2 {}
@@ -22,10 +31,13 @@ T {matches MBP1} 1640 -1010 0 0 0.2 0.2 {}
 T {W 0.5u L 10u: weak pull-up, about 1 uA} 40 -1310 0 0 0.2 0.2 {}
 T {turns the start-up off once nref rises} 440 -1310 0 0 0.2 0.2 {}
 T {pulls pref down while the reference is off} 840 -1310 0 0 0.2 0.2 {}
-T {m 20 of MBP1: 500 uA, low stack impedance for the gate charge} 40 -710 0 0 0.2 0.2 {}
-T {W 56u L 0.5u: two in series set vgate near 0.9 V} 440 -710 0 0 0.2 0.2 {}
-T {matches MR1} 840 -710 0 0 0.2 0.2 {}
+T {m 10 of MBP1: 250 uA, low stack impedance for the gate charge} 40 -710 0 0 0.2 0.2 {}
+T {W 100u L 0.5u: moderate inversion, three in series set vgate near 1.06 V} 440 -710 0 0 0.2 0.2 {}
+T {matches MR1, vgatelow one diode below vgate} 840 -710 0 0 0.2 0.2 {}
 T {0.5 pF: filters 2f, small to keep vgate fast} 1240 -710 0 0 0.2 0.2 {}
+T {matches MR1} 2040 -710 0 0 0.2 0.2 {}
+T {0.5 pF: matches CR} 2440 -710 0 0 0.2 0.2 {}
+T {wire load estimate, 100 um} 2840 -710 0 0 0.2 0.2 {}
 T {wire load estimate, 100 um} 1640 -710 0 0 0.2 0.2 {}
 T {W 2u L 0.5u: ibias near 0.56 V at 50 uA} 40 -410 0 0 0.2 0.2 {}
 T {m 8: 400 uA, so pgate settles within 1 ns} 440 -410 0 0 0.2 0.2 {}
@@ -94,20 +106,20 @@ C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=tankn}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=tankp}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 300 0 0 {name=MV1 l=0.2u w=184u ng=92 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 300 0 0 {name=MV1 l=0.5u w=30u ng=15 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l9 lab=vctrl}
 C {lab_pin.sym} -20 300 0 0 {name=l10 lab=varp}
 C {lab_pin.sym} 20 330 0 0 {name=l11 lab=vctrl}
-C {lab_pin.sym} 20 300 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 300 0 0 {name=MV2 l=0.2u w=184u ng=92 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {lab_pin.sym} 20 300 0 0 {name=l12 lab=vctrl}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 300 0 0 {name=MV2 l=0.5u w=30u ng=15 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l13 lab=vctrl}
 C {lab_pin.sym} 380 300 0 0 {name=l14 lab=varn}
 C {lab_pin.sym} 420 330 0 0 {name=l15 lab=vctrl}
-C {lab_pin.sym} 420 300 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 800 300 0 0 {name=CC1 model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 420 300 0 0 {name=l16 lab=vctrl}
+C {sg13g2_pr/cap_cmim.sym} 800 300 0 0 {name=CC1 model=cap_cmim w=15.2e-6 l=15.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 270 0 0 {name=l17 lab=tankp}
 C {lab_pin.sym} 800 330 0 0 {name=l18 lab=varp}
-C {sg13g2_pr/cap_cmim.sym} 1100 300 0 0 {name=CC2 model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 300 0 0 {name=CC2 model=cap_cmim w=15.2e-6 l=15.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 270 0 0 {name=l19 lab=tankn}
 C {lab_pin.sym} 1100 330 0 0 {name=l20 lab=varn}
 C {sg13g2_pr/rppd.sym} 800 550 0 0 {name=RB1 w=1e-6 l=1.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -116,6 +128,38 @@ C {lab_pin.sym} 800 580 0 0 {name=l22 lab=vgate}
 C {sg13g2_pr/rppd.sym} 1100 550 0 0 {name=RB2 w=1e-6 l=1.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 520 0 0 {name=l23 lab=varn}
 C {lab_pin.sym} 1100 580 0 0 {name=l24 lab=vgate}
+C {sg13g2_pr/rppd.sym} 1400 550 0 0 {name=RB3 w=1e-6 l=1.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 520 0 0 {name=l237 lab=varlowp}
+C {lab_pin.sym} 1400 580 0 0 {name=l238 lab=vgatelow}
+C {sg13g2_pr/rppd.sym} 1700 550 0 0 {name=RB4 w=1e-6 l=1.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 520 0 0 {name=l239 lab=varlown}
+C {lab_pin.sym} 1700 580 0 0 {name=l240 lab=vgatelow}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 750 0 0 {name=MV3 l=0.5u w=30u ng=15 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {lab_pin.sym} 20 720 0 0 {name=l241 lab=vctrl}
+C {lab_pin.sym} -20 750 0 0 {name=l242 lab=varlowp}
+C {lab_pin.sym} 20 780 0 0 {name=l243 lab=vctrl}
+C {lab_pin.sym} 20 750 0 0 {name=l244 lab=vctrl}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 750 0 0 {name=MV4 l=0.5u w=30u ng=15 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {lab_pin.sym} 420 720 0 0 {name=l245 lab=vctrl}
+C {lab_pin.sym} 380 750 0 0 {name=l246 lab=varlown}
+C {lab_pin.sym} 420 780 0 0 {name=l247 lab=vctrl}
+C {lab_pin.sym} 420 750 0 0 {name=l248 lab=vctrl}
+C {sg13g2_pr/cap_cmim.sym} 800 750 0 0 {name=CC3 model=cap_cmim w=15.2e-6 l=15.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 720 0 0 {name=l249 lab=tankp}
+C {lab_pin.sym} 800 780 0 0 {name=l250 lab=varlowp}
+C {sg13g2_pr/cap_cmim.sym} 1100 750 0 0 {name=CC4 model=cap_cmim w=15.2e-6 l=15.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 720 0 0 {name=l251 lab=tankn}
+C {lab_pin.sym} 1100 780 0 0 {name=l252 lab=varlown}
+C {sg13g2_pr/isolbox.sym} 2100 300 0 0 {name=DISO model=isolbox l=30u w=20u spiceprefix=X}
+C {lab_pin.sym} 2100 240 0 0 {name=l253 lab=vctrl}
+C {lab_pin.sym} 2100 300 0 0 {name=l254 lab=vdd}
+C {lab_pin.sym} 2100 360 0 0 {name=l255 lab=vss}
+C {capa.sym} -600 750 0 0 {name=CW6 m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} -600 720 0 0 {name=l256 lab=varlowp}
+C {lab_pin.sym} -600 780 0 0 {name=l257 lab=vss}
+C {capa.sym} -300 750 0 0 {name=CW7 m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} -300 720 0 0 {name=l258 lab=varlown}
+C {lab_pin.sym} -300 780 0 0 {name=l259 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1700 300 0 0 {name=CV model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 270 0 0 {name=l31 lab=vctrl}
 C {lab_pin.sym} 1700 330 0 0 {name=l32 lab=vss}
@@ -365,21 +409,32 @@ C {lab_pin.sym} 820 -1330 0 0 {name=l217 lab=pref}
 C {lab_pin.sym} 780 -1300 0 0 {name=l218 lab=start}
 C {lab_pin.sym} 820 -1270 0 0 {name=l219 lab=vss}
 C {lab_pin.sym} 820 -1300 0 0 {name=l220 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -700 0 0 {name=MPR l=2u w=40u ng=4 m=20 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -700 0 0 {name=MPR l=2u w=40u ng=4 m=10 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -730 0 0 {name=l221 lab=vdd}
 C {lab_pin.sym} -20 -700 0 0 {name=l222 lab=pref}
 C {lab_pin.sym} 20 -670 0 0 {name=l223 lab=vgate}
 C {lab_pin.sym} 20 -700 0 0 {name=l224 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -700 0 0 {name=MR1 l=0.5u w=56u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -700 0 0 {name=MR1 l=0.5u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -730 0 0 {name=l225 lab=vgate}
 C {lab_pin.sym} 380 -700 0 0 {name=l226 lab=vgate}
-C {lab_pin.sym} 420 -670 0 0 {name=l227 lab=vstack}
+C {lab_pin.sym} 420 -670 0 0 {name=l227 lab=vgatelow}
 C {lab_pin.sym} 420 -700 0 0 {name=l228 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -700 0 0 {name=MR2 l=0.5u w=56u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -730 0 0 {name=l229 lab=vstack}
-C {lab_pin.sym} 780 -700 0 0 {name=l230 lab=vstack}
-C {lab_pin.sym} 820 -670 0 0 {name=l231 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -700 0 0 {name=MR2 l=0.5u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -730 0 0 {name=l229 lab=vgatelow}
+C {lab_pin.sym} 780 -700 0 0 {name=l230 lab=vgatelow}
+C {lab_pin.sym} 820 -670 0 0 {name=l231 lab=vstack}
 C {lab_pin.sym} 820 -700 0 0 {name=l232 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -700 0 0 {name=MR3 l=0.5u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -730 0 0 {name=l260 lab=vstack}
+C {lab_pin.sym} 1980 -700 0 0 {name=l261 lab=vstack}
+C {lab_pin.sym} 2020 -670 0 0 {name=l262 lab=vss}
+C {lab_pin.sym} 2020 -700 0 0 {name=l263 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2400 -700 0 0 {name=CRL model=cap_cmim w=18.25e-6 l=18.25e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 -730 0 0 {name=l268 lab=vgatelow}
+C {lab_pin.sym} 2400 -670 0 0 {name=l269 lab=vss}
+C {capa.sym} 2800 -700 0 0 {name=CW8 m=1 value=10f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2800 -730 0 0 {name=l270 lab=vgatelow}
+C {lab_pin.sym} 2800 -670 0 0 {name=l271 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1200 -700 0 0 {name=CR model=cap_cmim w=18.25e-6 l=18.25e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -730 0 0 {name=l233 lab=vgate}
 C {lab_pin.sym} 1200 -670 0 0 {name=l234 lab=vss}

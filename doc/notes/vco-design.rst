@@ -15,13 +15,16 @@ binary bank and two MOS varactors. Each bank bit is a cap_cmim on each side
 with one differential NMOS switch between them. When the switch is off, small
 PMOS devices hold both bank nodes at ``ct``, and when it is on, small NMOS
 devices hold them at 0 V. A band bit high switches its capacitors out, so the
-frequency rises with the band code. The varactors (sg13_lv_nmos, rfmode=1)
-have source and drain at ``vctrl``. Their gates are coupled to the tank
-through 0.86 pF and biased through 0.4 kOhm from ``vgate``, so the frequency
-rises with ``vctrl``. ``vgate`` comes from a supply-independent reference
-inside the cell, a beta multiplier copied into two stacked NMOS diodes,
-which runs near 0.90 V at typical and rises when hot to offset the tank's
-drift (``vco-temperature-window.rst``).
+frequency rises with the band code. The varactor is split into two slices,
+each a pair of sg13_lv_nmos devices (rfmode=1, W 30 um, L 0.5 um) with
+source, drain and body at ``vctrl``, placed in one ``isolbox``. Each gate is
+coupled to the tank through 0.35 pF and biased through 0.4 kOhm, the upper
+slice from ``vgate`` and the lower slice from ``vgatelow``, so the frequency
+rises with ``vctrl`` and the two C-V steps tile the window
+(``vco-gain-flatness.rst``). Both biases come from a supply-independent
+reference inside the cell, a beta multiplier copied into three stacked NMOS
+diodes, with ``vgate`` near 1.06 V and ``vgatelow`` near 0.67 V at
+typical.
 
 The coil is ``models/coil_pi.spice`` (``coil_pi p n ct vss``): 0.5 nH and
 1.41 ohm from each end to the centre tap (Q of 10 at 4.5 GHz) and 50 fF from
@@ -35,13 +38,13 @@ The ports, in subcircuit order, are listed below.
 =============  =========  ====================================================
 Port           Direction  Use
 =============  =========  ====================================================
-``vdd``        supply     1.2 V +-5 %, 4.8 mA at slow (tb_vco) before the reference, which adds 0.7 mA at typical
+``vdd``        supply     1.2 V +-5 %, 5.0 mA at slow with the reference (tb_vco)
 ``vss``        supply     ground
 ``tankp``      inout      coil end, prescaler and output buffer inputs
 ``tankn``      inout      coil end, prescaler and output buffer inputs
 ``ct``         output     coil centre tap, about 4.4 mA DC at slow
 ``ibias``      input      50 uA from ``bias``, diode to ``vss`` (0.54 to 0.59 V)
-``vctrl``      input      0.30 to 0.85 V, 0.94 pF inside, no DC current
+``vctrl``      input      0.30 to 0.85 V, 0.94 pF and the isolbox junction inside, no DC current
 ``band[4:0]``  input      CMOS levels, static, high raises the frequency
 =============  =========  ====================================================
 
@@ -64,61 +67,51 @@ the largest differential peak over a run, so it includes the start-up
 overshoot.
 
 The results from the schematic are listed below (run folders
-``build/signoff/vco_typ5``, ``vco_slow5`` and ``vco_fast5``).
+``build/signoff/vco_split_typ``, ``vco_split_slow`` and
+``vco_split_fast``).
 
 =====================  ===========  ===========  ===========
 Figure                 typ_1p20V    slow_1p14V   fast_1p26V
                        _27C         _125C        _m40C
 =====================  ===========  ===========  ===========
-f_low_ghz              4.195        4.069        4.337
-f_high_ghz             4.907        4.794        5.034
-overlap_min_mhz        74.1         72.0         71.5
-step_to_span_max       0.199        0.202        0.195
-kvco_mhz_per_v         226          287          186
-lock_band              14           21           6
-lock_vctrl_v           0.591        0.566        0.609
-kvco_ratio_max         11.4         5.9          10.6
-pushing_mhz_per_v      -85          -170         -56
-stress_max_v           1.29         1.30         1.39
-amplitude_max_v        0.83         0.70         0.95
-wall time (s)          444          317          520
+f_low_ghz              4.216        4.095        4.351
+f_high_ghz             4.930        4.830        5.056
+overlap_min_mhz        70.6         67.9         75.6
+step_to_span_max       0.201        0.213        0.190
+kvco_mhz_per_v         200          200          195
+lock_band              14           19           6
+lock_vctrl_v           0.563        0.617        0.605
+kvco_ratio_max         1.36         1.29         1.51
+pushing_mhz_per_v      -108         -148         -40
+stress_max_v           1.39         1.31         1.41
+amplitude_max_v        0.79         0.63         0.92
+wall time (s)          510          511          555
 =====================  ===========  ===========  ===========
 
-The typical and slow figures were taken from each run's table again with the
-final post, which fits over 150 mV. The slow run's own post, which fitted
-over 120 mV, found too few periods near 0.74 V on one band and printed no
-figure. The pushing at slow comes from 1.11 and 1.17 V, and the lower point
-lies below the supply range.
-
-Static runs of band 16 at typical (one operating point per vctrl, read
-after 2.5 ns) lay 4.3, 3.9, 3.6, 1.3 and 0.7 MHz above the bench's curve at
-0.30 to 0.74 V and 0.4 MHz below it at 0.85 V, so the lowest frequencies
-read slightly low. The wall times were taken on the shared machine and are
-over the 5 minutes aimed at.
-
-The gain is not held within a factor of 2 over the window. A single MOS
-varactor's C-V step is narrower than the 0.55 V window, and the gate bias
-that would centre a wider, split varactor lies above 1.0 V, which a
-reference under a 1.14 V supply cannot reach. The curves are plotted in
-``doc/tuning_curves.png``.
+The pushing at slow comes from 1.11 and 1.17 V, and the lower point lies
+below the supply range. The wall times were taken on the shared machine
+and are over the 5 minutes aimed at. The curves in
+``doc/tuning_curves.png`` were plotted from the single varactor and have not
+been drawn again.
 
 4. Start-up
 -----------
 
 The testbench ``benches/tb_vco.sp`` starts band 0 at vctrl = 0.30 V, the
-case with the lowest tank resistance, from a 4 mV kick. Its results are
-listed below. They predate the gate reference and have not been run again.
+case with the lowest tank resistance, from a 4 mV kick. Its results with the
+split varactor are listed below (run with ``tclsh scripts/rundeck.tcl
+benches/tb_vco.sp CORNER build/diag/tbvco_split_CORNER``).
 
 =====================  ===========  ===========  ===========
 Figure                 typ_1p20V    slow_1p14V   fast_1p26V
                        _27C         _125C        _m40C
 =====================  ===========  ===========  ===========
-startup_growth_per_ns  (not run)    0.98         (not run)
-startup_time_ns        (not run)    2.4          (not run)
-amplitude_v (8-10 ns)  (not run)    0.50         (not run)
+startup_growth_per_ns  0.62         1.01         0.19
+startup_time_ns        1.38         2.40         1.10
+amplitude_v (8-10 ns)  0.71         0.52         0.86
 =====================  ===========  ===========  ===========
 
-Before the bias change the slow corner gave a growth of 0.93 per ns, a
-start-up time of 2.7 ns and 0.47 V, and an AC run of the biased tank gave a
-loop gain of about 1.5 (gm/2 of 9.5 mS against 6.3 mS). The faster growth
-now shows a margin at least as large.
+At typical and fast the tank is already at full swing in the second window
+of the growth figure (1.5 to 2.0 ns), so there the start-up time is the
+measure of margin. An AC run of the biased tank before the gate reference
+gave a loop gain of about 1.5 at slow (gm/2 of 9.5 mS against 6.3 mS).
