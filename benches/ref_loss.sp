@@ -50,7 +50,9 @@ xbhold hold hold_raw vdd vss sg13g2_buf_1
 
 .options method=trap
 .control
-  tran 20p 155n
+  * The 35 ps maximum step moved vctrl by less than 0.2 mV and hold by less
+  * than 7 ps against a 20 ps step, at slow and at fast.
+  tran 20p 155n 0 35p
 
   * largest droop in the 50 ns after the first missing edge
   meas tran v0   find v(vctrl) at=61n

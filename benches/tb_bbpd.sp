@@ -8,16 +8,21 @@
 
 vdd vdd 0 {vdd}
 
-* ---- reference clock, 150 MHz ----------------------------------------------
-* The first rising edge clears every flop, the second one (6.867 ns) samples.
-vclk clksrc 0 pulse(0 {vdd} 0.2n 40p 40p 3.2933n 6.6667n)
+* ---- reference clock --------------------------------------------------------
+* The first rising edge clears every flop, the second one (4.5333 ns) samples.
+* The clock stays high for 1 ns after the clearing edge instead of half a
+* 150 MHz period, which every search run would pay for at the 5 ps step. The
+* low phase keeps its 3.2933 ns, because cutting it to 1.13 ns moved the flip
+* point by 1.4 ps.
+vclk clksrc 0 pwl(0 0  0.2n 0  0.24n {vdd}  1.2n {vdd}  1.24n 0  4.5333n 0
++ 4.5733n {vdd})
 rclk clksrc clkr 50
 xrefn refn clkr vdd 0 sg13g2_inv_1
 
 * ---- one flop at each trim code, each with its own data edge ----------------
-vd0  dsrc0  0 pulse(0 {vdd} 6.8667n 40p 40p 3n 20n)
-vd32 dsrc32 0 pulse(0 {vdd} 6.8667n 40p 40p 3n 20n)
-vd63 dsrc63 0 pulse(0 {vdd} 6.8667n 40p 40p 3n 20n)
+vd0  dsrc0  0 pulse(0 {vdd} 4.5333n 40p 40p 3n 20n)
+vd32 dsrc32 0 pulse(0 {vdd} 4.5333n 40p 40p 3n 20n)
+vd63 dsrc63 0 pulse(0 {vdd} 4.5333n 40p 40p 3n 20n)
 
 .subckt bench_flop dsrc clkr refn t5 t4 t3 t2 t1 t0 vdd
 rd dsrc dr 50
@@ -35,7 +40,7 @@ x63 dsrc63 clkr refn vdd vdd vdd vdd vdd vdd vdd bench_flop
 set bad = 0
 let vh = vddc / 2
 set vv = "$&vddc"
-set tstop = 8.6n
+set tstop = 6.2667n
 set tstep = 5p
 set span = 40
 
@@ -48,12 +53,13 @@ set hi32 = $span
 set lo63 = -$span
 set hi63 = $span
 repeat 12
+  destroy all
   let m0 = ($lo0 + $hi0) / 2
   let m32 = ($lo32 + $hi32) / 2
   let m63 = ($lo63 + $hi63) / 2
-  let td0 = 6.8667e-9 + m0 * 1e-12
-  let td32 = 6.8667e-9 + m32 * 1e-12
-  let td63 = 6.8667e-9 + m63 * 1e-12
+  let td0 = 4.5333e-9 + m0 * 1e-12
+  let td32 = 4.5333e-9 + m32 * 1e-12
+  let td63 = 4.5333e-9 + m63 * 1e-12
   set m0 = "$&m0"
   set m32 = "$&m32"
   set m63 = "$&m63"
@@ -79,25 +85,21 @@ repeat 12
   else
     set hi63 = $m63
   end
-  destroy all
 end
 
 * ---- pin timing at the flip point -------------------------------------------
 * A flip point at the end of the search range means that no flip was found.
-let m0 = ($lo0 + $hi0) / 2
-let m32 = ($lo32 + $hi32) / 2
-let m63 = ($lo63 + $hi63) / 2
-if abs(m0) > $span - 0.1 or abs(m32) > $span - 0.1 or abs(m63) > $span - 0.1
+let flip0 = ($lo0 + $hi0) / 2
+let flip32 = ($lo32 + $hi32) / 2
+let flip63 = ($lo63 + $hi63) / 2
+if abs(flip0) > $span - 0.1 or abs(flip32) > $span - 0.1 or abs(flip63) > $span - 0.1
   echo "Error: q does not flip within the search span"
   set bad = 1
 end
-let td0 = 6.8667e-9 + m0 * 1e-12
-let td32 = 6.8667e-9 + m32 * 1e-12
-let td63 = 6.8667e-9 + m63 * 1e-12
-alter @vd0[pulse] = [ 0 $vv $&td0 40p 40p 3n 20n ]
-alter @vd32[pulse] = [ 0 $vv $&td32 40p 40p 3n 20n ]
-alter @vd63[pulse] = [ 0 $vv $&td63 40p 40p 3n 20n ]
-tran $tstep $tstop
+
+* The edges come from the last search run, whose d edges sit half the final
+* bracket (0.01 ps) from the flip points. A d pin edge moves with its source,
+* so the offsets are shifted by that known amount instead of running again.
 let tc0 = 0
 let td0 = 0
 let tc32 = 0
@@ -114,9 +116,9 @@ if tc0 = 0 or td0 = 0 or tc32 = 0 or td32 = 0 or tc63 = 0 or td63 = 0
   echo "Error: missing clk or d edge at the flop pins"
   set bad = 1
 end
-let off0 = (td0 - tc0) * 1e12
-let off32 = (td32 - tc32) * 1e12
-let off63 = (td63 - tc63) * 1e12
+let off0 = (td0 - tc0) * 1e12 + flip0 - $m0
+let off32 = (td32 - tc32) * 1e12 + flip32 - $m32
+let off63 = (td63 - tc63) * 1e12 + flip63 - $m63
 set off0 = "$&off0"
 set off32 = "$&off32"
 set off63 = "$&off63"
@@ -125,13 +127,13 @@ destroy all
 
 * ---- resolution at trim 32, d 0.1 ps early -----------------------------------
 let m32 = ($lo32 + $hi32) / 2
-let td32 = 6.8667e-9 + (m32 - 0.1) * 1e-12
+let td32 = 4.5333e-9 + (m32 - 0.1) * 1e-12
 alter @vd32[pulse] = [ 0 $vv $&td32 40p 40p 3n 20n ]
-tran $tstep 10n
+tran $tstep 7.6667n
 let tc = 0
 let tq = 0
 meas tran tc when v(x32.clk)=vh rise=2
-meas tran tq when v(x32.q)=vh rise=1 td=6n
+meas tran tq when v(x32.q)=vh rise=1 td=3.6667n
 if tc = 0 or tq = 0
   echo "Error: q did not rise with d 0.1 ps early"
   set bad = 1
@@ -143,13 +145,13 @@ destroy all
 * ---- resolution at trim 32, d 0.1 ps late ------------------------------------
 * d is high at the first edge so that q starts at 1 and must fall.
 let m32 = ($lo32 + $hi32) / 2
-let pw = 6.8667e-9 + (m32 + 0.1) * 1e-12 - 1e-9 - 40e-12
+let pw = 4.5333e-9 + (m32 + 0.1) * 1e-12 - 1e-9 - 40e-12
 alter @vd32[pulse] = [ $vv 0 1n 40p 40p $&pw 20n ]
-tran $tstep 10n
+tran $tstep 7.6667n
 let tc = 0
 let tq = 0
 meas tran tc when v(x32.clk)=vh rise=2
-meas tran tq when v(x32.q)=vh fall=1 td=6n
+meas tran tq when v(x32.q)=vh fall=1 td=3.6667n
 if tc = 0 or tq = 0
   echo "Error: q did not fall with d 0.1 ps late"
   set bad = 1

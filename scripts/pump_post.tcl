@@ -5,7 +5,8 @@
 #
 # Usage: tclsh scripts/pump_post.tcl [FOLDER]
 # FOLDER holds pump_cycles.txt and pump_dc.txt; it defaults to $SIGNOFF_DIR.
-# Run by signoff as the pump bench's command, it first runs benches/pump.sp.
+# Run by signoff as the pump bench's command, it first runs benches/pump_dc.sp
+# and benches/pump.sp.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts measure.tcl]
@@ -108,7 +109,9 @@ proc pump_post::simulate {root deck} {
     set work $::env(SIGNOFF_DIR)
     prepare $root $work $deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)
     set log [file rootname $deck].log
+    set started [clock milliseconds]
     if {[spice::run $work $deck $log]} { error "ngspice failed; see [file join $work $log]" }
+    puts [format "# %s took %.1f s" $deck [expr {([clock milliseconds] - $started) / 1000.0}]]
     return $work
 }
 
@@ -260,7 +263,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         if {[llength $argv] > 0} {
             set folder [lindex $argv 0]
         } else {
-            set folder [pump_post::simulate $root pump.sp]
+            set folder [pump_post::simulate $root pump_dc.sp]
+            pump_post::simulate $root pump.sp
         }
         pump_post::main $folder
     } message]} {
