@@ -134,6 +134,6 @@ Fault                 Row                 Result
 ====================  ==================  ==========================================
 
 The typical corner, the faults at fast and typical, and the mismatch samples
-of spur were not run. The ``minutes`` of the four benches are now 12 (bbpd),
-8 (pump), 6 (spur) and 6 (ref_loss), each at least twice the longest wall time
-measured here.
+of spur were not run. The ``minutes`` of the four benches stay at 20 (bbpd),
+15 (pump), 15 (spur) and 10 (ref_loss), because a planted fault's bbpd run
+took 9.6 minutes in a loaded CI run before this change.
