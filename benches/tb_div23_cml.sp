@@ -20,10 +20,11 @@ xdvco pin_vco pin_vco vss vss sg13_lv_nmos w=10u l=1u ng=2 m=1
 xddtc pin_dtc pin_dtc vss vss sg13_lv_nmos w=10u l=1u ng=2 m=1
 xdbuf pin_buf pin_buf vss vss sg13_lv_nmos w=10u l=1u ng=2 m=1
 
-* ---- tank: 1.0 V peak differential at 0.8 V through 100 ohm -----------------
-* 1.0 V is the low end of the 1.0 to 1.4 V that the tank gives.
-vtp src_p 0 dc 0.8 ac 1 sin(0.8  0.5 3.5g)
-vtn src_n 0 dc 0.8 sin(0.8 -0.5 3.5g)
+* ---- tank: 0.5 V peak differential at 0.45 V through 100 ohm ----------------
+* The tank's lowest swing is 0.57 V peak differential (band 0 at the slow
+* corner) around a common mode near 0.45 V. The drive sits 12 % below it.
+vtp src_p 0 dc 0.45 ac 1 sin(0.45  0.25 3.5g)
+vtn src_n 0 dc 0.45 sin(0.45 -0.25 3.5g)
 rtp src_p tank_s 100
 vprobe tank_s tankp 0
 rtn src_n tankn 100
@@ -40,9 +41,8 @@ xconv vdd vss prep pren clk1 cml2cmos
 xdiv1 vdd vss clk1 vss vdd mod1 out1 div23_cmos
 xlm1  mod1_load mod1 vddl vss sg13g2_inv_1
 
-* The operating point leaves every latch balanced, and the divider then takes
-* about 4 ns to leave it. One latch starts tipped to save that time.
-.ic v(xpre.am_p)=1.0 v(xpre.am_n)=0.8
+* Every latch starts balanced from the operating point, as in the loop, so
+* the divider must leave that state on the tank's swing alone.
 
 .control
 set wr_singlescale
@@ -61,8 +61,8 @@ destroy all
 foreach tag 35 45 55
   let fin = $tag * 1e8
   let tstep = 0.02 / fin
-  alter @vtp[sin] = [ 0.8  0.5 $&fin ]
-  alter @vtn[sin] = [ 0.8 -0.5 $&fin ]
+  alter @vtp[sin] = [ 0.45  0.25 $&fin ]
+  alter @vtn[sin] = [ 0.45 -0.25 $&fin ]
   foreach modulus 2 3
     if $modulus = 2
       alter vmod dc = 0

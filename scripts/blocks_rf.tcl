@@ -29,8 +29,12 @@ namespace eval blocks::rf {
     variable kick_settle      2
     variable kick_charge      18e-15
     variable kick_ramp        2
-    variable kick_start       3.5e-9
+    # The tank period still lengthens by about 0.16 ps until 10 ns after the
+    # start, which the fit's quadratic drift cannot follow.
+    variable kick_start       10e-9
     variable kick_limit       0.05
+    variable drift_periods    6
+    variable drift_limit      1e-4
 
     # time steps a period
     variable steps_frequency  50
@@ -282,6 +286,39 @@ proc blocks::rf::solve {matrix vector} {
     set out {}
     for {set i 0} {$i < $n} {incr i} { lappend out [expr {[lindex $matrix $i end] / [lindex $matrix $i $i]}] }
     return $out
+}
+
+# Mean periods of the two stretches of count periods that end at the last
+# edge before t. Returns {earlier later}.
+proc blocks::rf::settled_periods {edges t count} {
+    set before [lmap e $edges {expr {$e < $t ? $e : [continue]}}]
+    if {$count < 1 || [llength $before] < 2 * $count + 1} {
+        error "blocks_rf: [llength $before] tank edges before [format %.3f [expr {$t * 1e9}]] ns, need [expr {2 * $count + 1}]"
+    }
+    set last [lindex $before end]
+    set middle [lindex $before end-$count]
+    set first [lindex $before end-[expr {2 * $count}]]
+    return [list [expr {($middle - $first) / $count}] [expr {($last - $middle) / $count}]]
+}
+
+# Part of the phase steps that does not follow the kick's sign. Neighbouring
+# kicks sit 1/count of a period apart with opposite signs, so the mean of each
+# neighbour pair holds that part. A linear response gives none, so a value
+# well above zero marks a misfit such as a drift that the fit cannot follow.
+# Returns {common rms}, the rms taken over every step.
+proc blocks::rf::common_step {steps} {
+    set count [llength $steps]
+    if {$count < 2} { error "blocks_rf: $count phase steps, need two or more" }
+    foreach step $steps {
+        if {![string is double -strict $step]} { error "blocks_rf: phase step '$step' is not a number" }
+    }
+    set sum 0.0
+    set square 0.0
+    foreach a [lrange $steps 0 end-1] b [lrange $steps 1 end] {
+        set sum [expr {$sum + 0.5 * ($a + $b)}]
+    }
+    foreach step $steps { set square [expr {$square + $step * $step}] }
+    return [list [expr {$sum / ($count - 1)}] [expr {sqrt($square / $count)}]]
 }
 
 # Phase of each kick in the cycle (0 to 1, from the last rising edge before it).
@@ -575,6 +612,8 @@ proc blocks::rf::kick_run {band frequency} {
     variable kick_ramp
     variable kick_start
     variable kick_limit
+    variable drift_periods
+    variable drift_limit
     variable steps_kick
     variable noise_points
     global work vdd root
@@ -610,13 +649,23 @@ proc blocks::rf::kick_run {band frequency} {
         fail [format "kick of %.1f fC is over %.0f %% of qmax (%.1f fC)" [expr {$kick_charge * 1e15}] [expr {$kick_limit * 100}] [expr {$q * 1e15}]]
     }
 
+    # The fit models the drift as a quadratic, so the start-up must be over.
+    lassign [settled_periods $edges $first $drift_periods] earlier later
+    note [format "periods ahead of the kicks: %.4f ps, then %.4f ps" [expr {$earlier * 1e12}] [expr {$later * 1e12}]]
+    if {abs($later - $earlier) > $drift_limit * $later} {
+        fail [format "the tank period still moved by %.4f ps over %d periods before the first kick" \
+            [expr {($later - $earlier) * 1e12}] $drift_periods]
+    }
+
     set steps [kick_steps $edges $times $kick_settle]
+    lassign [common_step $steps] common spread
     set phases [kick_phases $edges $times]
     set samples [isf_samples $steps $signs $t_period $kick_charge $q]
     lassign [isf_moments $phases $samples] isf_rms isf_dc
     note [format "kick run: band %d at %.3f V, %.4f GHz, amplitude %.3f V, qmax %.1f fC, kick %.1f fC, %d kicks" \
         $band $vmid [expr {$f_osc / 1e9}] $swing [expr {$q * 1e15}] [expr {$kick_charge * 1e15}] [llength $times]]
     note "ISF (phase, value): [lmap p $phases g $samples {format {%.3f %.3f} $p $g}]"
+    note [format "phase steps: %.4f ps common to both signs, rms %.3f ps" [expr {$common * 1e12}] [expr {$spread * 1e12}]]
 
     # Converter slew, after the prescaler has started (about 2 ns); the
     # kicks barely touch it. A prescaler that does not divide leaves no edge,

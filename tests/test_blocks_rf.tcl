@@ -197,6 +197,92 @@ test kick-steps-few "too few edges ahead of the first kick fail" -body {
     blocks::rf::kick_steps [edges_of {3e-9 220e-12}] {0.5e-9 1.5e-9} 2
 } -returnCodes error -match glob -result "*before the first kick*"
 
+# Edges whose period grows by step after every period from base.
+proc ramped_edges {base step count} {
+    set edges {}
+    set t 0.0
+    for {set n 0} {$n < $count} {incr n} {
+        lappend edges $t
+        set t [expr {$t + $base + $step * $n}]
+    }
+    return $edges
+}
+
+test settled-known "two stretches of six periods on a growing period" -body {
+    set edges [ramped_edges 220e-12 0.01e-12 30]
+    lassign [blocks::rf::settled_periods $edges [expr {[lindex $edges 20] + 1e-12}] 6] earlier later
+    # periods 8 to 13, then 14 to 19
+    list [near $earlier 220.105e-12 1e-16] [near $later 220.165e-12 1e-16]
+} -result {1 1}
+
+test settled-falling "a shrinking period gives the later stretch shorter" -body {
+    set edges [ramped_edges 220e-12 -0.01e-12 30]
+    lassign [blocks::rf::settled_periods $edges [expr {[lindex $edges 20] + 1e-12}] 6] earlier later
+    expr {$later < $earlier}
+} -result 1
+
+test settled-short "too few edges ahead of the kicks fail" -body {
+    blocks::rf::settled_periods [ramped_edges 220e-12 0 10] 3e-9 6
+} -returnCodes error -match glob -result "*need 13*"
+
+# Steps of alternating sign on a smooth ISF, plus a part common to both signs.
+proc alternating_steps {common} {
+    set steps {}
+    for {set k 0} {$k < 20} {incr k} {
+        set sign [expr {$k % 2 ? -1 : 1}]
+        lappend steps [expr {$sign * 0.6e-12 * cos(2 * $::pi * $k / 20.0) + $common}]
+    }
+    return $steps
+}
+
+test common-known "a common part of 0.1 ps is found under 0.6 ps steps" -body {
+    lassign [blocks::rf::common_step [alternating_steps 0.1e-12]] common spread
+    list [near $common 0.1e-12 0.01e-12] [relative $spread [expr {sqrt(0.18e-24 + 0.01e-24)}] 0.02]
+} -result {1 1}
+
+test common-sign "a negative common part keeps its sign" -body {
+    lassign [blocks::rf::common_step [alternating_steps -0.1e-12]] common
+    near $common -0.1e-12 0.01e-12
+} -result 1
+
+test common-none "steps that follow their sign alone share nothing" -body {
+    lassign [blocks::rf::common_step [alternating_steps 0.0]] common
+    expr {abs($common) < 0.01e-12}
+} -result 1
+
+test common-garbled "a step that is not a number fails" -body {
+    blocks::rf::common_step {0.1e-12 abc 0.2e-12}
+} -returnCodes error -match glob -result "*not a number*"
+
+test common-short "a single step fails" -body {
+    blocks::rf::common_step {0.1e-12}
+} -returnCodes error -match glob -result "*need two or more*"
+
+# Period of a tank that settles as 1 - 0.0007 exp(-t / 2 ns), as the
+# oscillator did after start-up, with no charge in the kicks.
+proc settling_edges {period stop_ns} {
+    set edges {}
+    set t 0.0
+    while {$t < $stop_ns * 1e-9} {
+        lappend edges $t
+        set t [expr {$t + $period * (1.0 - 7e-4 * exp(-$t / 2e-9))}]
+    }
+    return $edges
+}
+
+test common-drift "kicks during the settling show a common step, later ones none" -body {
+    set period 221.6e-12
+    set out {}
+    foreach start {3.5e-9 10e-9} {
+        set kicks {}
+        for {set k 0} {$k < 20} {incr k} { lappend kicks [expr {$start + ($k * 4 + $k / 20.0) * $period}] }
+        set steps [blocks::rf::kick_steps [settling_edges $period [expr {$start * 1e9 + 20}]] $kicks 2]
+        lassign [blocks::rf::common_step $steps] common
+        lappend out [expr {abs($common) > 0.02e-12}]
+    }
+    set out
+} -result {1 0}
+
 test kick-phases "a kick's phase is read from the last rising edge" -body {
     set edges [edges_of {5e-9 200e-12}]
     lmap p [blocks::rf::kick_phases $edges {1.05e-9 2.15e-9}] {format %.3f $p}

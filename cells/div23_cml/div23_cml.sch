@@ -18,8 +18,8 @@ T {wire load estimate, 50 um} 960 290 0 0 0.2 0.2 {}
 T {m 12: 0.5 mA per latch, full swing at 5.5 GHz slow} 1320 290 0 0 0.2 0.2 {}
 T {W 5u: keeps the tail node above 0.25 V} 1680 290 0 0 0.2 0.2 {}
 T {W 5u: as the track device} 2040 290 0 0 0.2 0.2 {}
-T {W 4u: loop gain near 3 in hold} 2400 290 0 0 0.2 0.2 {}
-T {W 4u: as MXam1} 2760 290 0 0 0.2 0.2 {}
+T {W 8u: regenerates at slow from a 0.5 V tank} 2400 290 0 0 0.2 0.2 {}
+T {W 8u: as MXam1} 2760 290 0 0 0.2 0.2 {}
 T {L 4u: about 1 kOhm, 0.4 V swing at 0.4 mA} 240 490 0 0 0.2 0.2 {}
 T {L 4u: about 1 kOhm, 0.4 V swing at 0.4 mA} 600 490 0 0 0.2 0.2 {}
 T {W 4u: data pair} 960 490 0 0 0.2 0.2 {}
@@ -28,8 +28,8 @@ T {W 16u: B wins against outn at fast, 20u slows B at slow} 1680 490 0 0 0.2 0.2
 T {m 12: 0.5 mA per latch, full swing at 5.5 GHz slow} 2040 490 0 0 0.2 0.2 {}
 T {W 5u: keeps the tail node above 0.25 V} 2400 490 0 0 0.2 0.2 {}
 T {W 5u: as the track device} 2760 490 0 0 0.2 0.2 {}
-T {W 4u: loop gain near 3 in hold} 240 690 0 0 0.2 0.2 {}
-T {W 4u: as MXas1} 600 690 0 0 0.2 0.2 {}
+T {W 8u: regenerates at slow from a 0.5 V tank} 240 690 0 0 0.2 0.2 {}
+T {W 8u: as MXas1} 600 690 0 0 0.2 0.2 {}
 T {L 4u: about 1 kOhm, 0.4 V swing at 0.4 mA} 960 690 0 0 0.2 0.2 {}
 T {L 4u: about 1 kOhm, 0.4 V swing at 0.4 mA} 1320 690 0 0 0.2 0.2 {}
 T {W 4u: data pair} 1680 690 0 0 0.2 0.2 {}
@@ -37,8 +37,8 @@ T {W 4u: data pair} 2040 690 0 0 0.2 0.2 {}
 T {m 12: 0.5 mA per latch, full swing at 5.5 GHz slow} 2400 690 0 0 0.2 0.2 {}
 T {W 5u: keeps the tail node above 0.25 V} 2760 690 0 0 0.2 0.2 {}
 T {W 5u: as the track device} 240 890 0 0 0.2 0.2 {}
-T {W 4u: loop gain near 3 in hold} 600 890 0 0 0.2 0.2 {}
-T {W 4u: as MXbm1} 960 890 0 0 0.2 0.2 {}
+T {W 8u: regenerates at slow from a 0.5 V tank} 600 890 0 0 0.2 0.2 {}
+T {W 8u: as MXbm1} 960 890 0 0 0.2 0.2 {}
 T {L 4u: about 1 kOhm, 0.4 V swing at 0.4 mA} 1320 890 0 0 0.2 0.2 {}
 T {L 4u: about 1 kOhm, 0.4 V swing at 0.4 mA} 1680 890 0 0 0.2 0.2 {}
 T {W 4u: CMOS-driven switch, 20 mV drop} 2040 890 0 0 0.2 0.2 {}
@@ -48,8 +48,8 @@ T {W 4u: forces B low when disabled} 240 1090 0 0 0.2 0.2 {}
 T {m 12: 0.5 mA per latch, full swing at 5.5 GHz slow} 600 1090 0 0 0.2 0.2 {}
 T {W 5u: keeps the tail node above 0.25 V} 960 1090 0 0 0.2 0.2 {}
 T {W 5u: as the track device} 1320 1090 0 0 0.2 0.2 {}
-T {W 4u: loop gain near 3 in hold} 1680 1090 0 0 0.2 0.2 {}
-T {W 4u: as MXbs1} 2040 1090 0 0 0.2 0.2 {}
+T {W 8u: regenerates at slow from a 0.5 V tank} 1680 1090 0 0 0.2 0.2 {}
+T {W 8u: as MXbs1} 2040 1090 0 0 0.2 0.2 {}
 T {L 4u: about 1 kOhm, 0.4 V swing at 0.4 mA} 2400 1090 0 0 0.2 0.2 {}
 T {L 4u: about 1 kOhm, 0.4 V swing at 0.4 mA} 2760 1090 0 0 0.2 0.2 {}
 T {W 4u: data pair} 240 1290 0 0 0.2 0.2 {}
@@ -57,8 +57,8 @@ T {W 4u: data pair} 600 1290 0 0 0.2 0.2 {}
 T {m 6: 0.25 mA per mod latch} 960 1290 0 0 0.2 0.2 {}
 T {W 3u: keeps the tail node above 0.25 V} 1320 1290 0 0 0.2 0.2 {}
 T {W 3u: as the track device} 1680 1290 0 0 0.2 0.2 {}
-T {W 4u: loop gain near 3 in hold} 2040 1290 0 0 0.2 0.2 {}
-T {W 4u: as MXmm1} 2400 1290 0 0 0.2 0.2 {}
+T {W 8u: regenerates at slow from a 0.5 V tank} 2040 1290 0 0 0.2 0.2 {}
+T {W 8u: as MXmm1} 2400 1290 0 0 0.2 0.2 {}
 T {L 4u: about 1 kOhm, 0.2 V swing at 0.2 mA} 2760 1290 0 0 0.2 0.2 {}
 T {L 4u: about 1 kOhm, 0.2 V swing at 0.2 mA} 240 1490 0 0 0.2 0.2 {}
 T {W 4u: CMOS-driven switch} 600 1490 0 0 0.2 0.2 {}
@@ -68,8 +68,8 @@ T {W 4u: forces M low without modin} 1680 1490 0 0 0.2 0.2 {}
 T {m 6: 0.25 mA per mod latch} 2040 1490 0 0 0.2 0.2 {}
 T {W 3u: keeps the tail node above 0.25 V} 2400 1490 0 0 0.2 0.2 {}
 T {W 3u: as the track device} 2760 1490 0 0 0.2 0.2 {}
-T {W 4u: loop gain near 3 in hold} 240 1690 0 0 0.2 0.2 {}
-T {W 4u: as MXms1} 600 1690 0 0 0.2 0.2 {}
+T {W 8u: regenerates at slow from a 0.5 V tank} 240 1690 0 0 0.2 0.2 {}
+T {W 8u: as MXms1} 600 1690 0 0 0.2 0.2 {}
 T {L 4u: about 1 kOhm, 0.2 V swing at 0.2 mA} 960 1690 0 0 0.2 0.2 {}
 T {L 4u: about 1 kOhm, 0.2 V swing at 0.2 mA} 1320 1690 0 0 0.2 0.2 {}
 T {W 4u: data pair} 1680 1690 0 0 0.2 0.2 {}
@@ -109,8 +109,8 @@ C {capa.sym} 920 300 0 0 {name=CW3 m=1 value=4f footprint=1206 device="ceramic c
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 300 0 0 {name=MTam l=0.5u w=4u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1640 300 0 0 {name=MCam1 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=MCam2 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2360 300 0 0 {name=MXam1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2720 300 0 0 {name=MXam2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2360 300 0 0 {name=MXam1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2720 300 0 0 {name=MXam2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 200 500 0 0 {name=RLamp w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 560 500 0 0 {name=RLamn w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 500 0 0 {name=MDam1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -119,8 +119,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1640 500 0 0 {name=MDam3 l=0.13u w=16u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 500 0 0 {name=MTas l=0.5u w=4u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2360 500 0 0 {name=MCas1 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2720 500 0 0 {name=MCas2 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 700 0 0 {name=MXas1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 700 0 0 {name=MXas2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 700 0 0 {name=MXas1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 700 0 0 {name=MXas2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 920 700 0 0 {name=RLasp w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1280 700 0 0 {name=RLasn w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1640 700 0 0 {name=MDas1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -128,8 +128,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2000 700 0 0 {name=MDas2 l=0.13u w=4u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_nmos.sym} 2360 700 0 0 {name=MTbm l=0.5u w=4u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2720 700 0 0 {name=MCbm1 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 900 0 0 {name=MCbm2 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 900 0 0 {name=MXbm1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 900 0 0 {name=MXbm2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 900 0 0 {name=MXbm1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 900 0 0 {name=MXbm2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1280 900 0 0 {name=RLbmp w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1640 900 0 0 {name=RLbmn w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 900 0 0 {name=MDbm1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -139,8 +139,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 200 1100 0 0 {name=MDbm4 l=0.13u w=4u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 1100 0 0 {name=MTbs l=0.5u w=4u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 1100 0 0 {name=MCbs1 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1100 0 0 {name=MCbs2 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1640 1100 0 0 {name=MXbs1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1100 0 0 {name=MXbs2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 1100 0 0 {name=MXbs1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1100 0 0 {name=MXbs2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2360 1100 0 0 {name=RLbsp w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 2720 1100 0 0 {name=RLbsn w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1300 0 0 {name=MDbs1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -148,8 +148,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 560 1300 0 0 {name=MDbs2 l=0.13u w=4u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 1300 0 0 {name=MTmm l=0.5u w=4u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1300 0 0 {name=MCmm1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1640 1300 0 0 {name=MCmm2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1300 0 0 {name=MXmm1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2360 1300 0 0 {name=MXmm2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1300 0 0 {name=MXmm1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2360 1300 0 0 {name=MXmm2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2720 1300 0 0 {name=RLmmp w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 200 1500 0 0 {name=RLmmn w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 1500 0 0 {name=MDmm1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -159,8 +159,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1640 1500 0 0 {name=MDmm4 l=0.13u w=4u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1500 0 0 {name=MTms l=0.5u w=4u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2360 1500 0 0 {name=MCms1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2720 1500 0 0 {name=MCms2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1700 0 0 {name=MXms1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 1700 0 0 {name=MXms2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1700 0 0 {name=MXms1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 1700 0 0 {name=MXms2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 920 1700 0 0 {name=RLmsp w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1280 1700 0 0 {name=RLmsn w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1640 1700 0 0 {name=MDms1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

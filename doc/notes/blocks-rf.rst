@@ -21,7 +21,7 @@ Run      Content                                     Step             Length
 =======  ==========================================  ===============  ===========
 probe    bands 0, 16 and 31 at vmid (0.575 V)        T/50 at 4.5 GHz  11.3 ns
 table    4 bands, 5 control voltages each            T/50 at 4.5 GHz  about 40 ns
-kick     20 charge kicks at vmid, on the band        T/100            about 23 ns
+kick     20 charge kicks at vmid, on the band        T/100            about 28 ns
          nearest the middle channel
 noise    ``.noise`` at 8 bias points of one cycle    (AC)             8 points
 =======  ==========================================  ===============  ===========
@@ -53,10 +53,13 @@ against the band step of about 20 MHz.
 
 A current source across the tank (into ``tankp``, out of ``tankn``) puts a
 triangle of 18 fC, two time steps each side of its peak, into the tank
-every 4.05 periods from 3.5 ns on. Each kick falls 1/20 of a period later
+every 4.05 periods from 10 ns on. Each kick falls 1/20 of a period later
 in the cycle than the last, so the 20 kicks cover one period, and their
 signs alternate so that a drift of the frequency does not enter the ISF's
-mean. The kick is about 2 % of qmax, and the bench fails above 5 %.
+mean. The kick is about 2 % of qmax, and the bench fails above 5 %. The
+bench also fails when the mean tank period of the six periods before the
+first kick differs from that of the six before them by more than 1e-4 of
+the period (see ``blocks-slow-converter.rst``).
 
 The rising edges of the tank are fitted by one least-squares model: a
 quadratic in the cycle count plus a step after each kick, with the two edges
