@@ -7,23 +7,23 @@ E {}
 T {W 4u L 1u: 50 uA diode near 0.5 V} 30 40 0 0 0.15 0.15 {}
 T {0.5 pF: holds ibias against switching kicks} 350 40 0 0 0.15 0.15 {}
 T {1:1 copy feeds the PMOS diode} 670 40 0 0 0.15 0.15 {}
-T {W 8u L 1u: PMOS diode for the source} 990 40 0 0 0.15 0.15 {}
+T {W 24u L 1u: diode at the density of MPS} 990 40 0 0 0.15 0.15 {}
 T {1:1 copy for the PMOS cascode bias} 1310 40 0 0 0.15 0.15 {}
-T {W/L a fifth of MPD: cascode gate 2 Vov down} 1630 40 0 0 0.15 0.15 {}
+T {W 3.2u: MPK gate low enough for MPK to saturate} 1630 40 0 0 0.15 0.15 {}
 T {50 uA into the NMOS cascode diode} 1950 40 0 0 0.15 0.15 {}
-T {W/L a fifth of MB0: cascode gate 2 Vov up} 2270 40 0 0 0.15 0.15 {}
-T {m 4: 200 uA, 1 V/ns into 0.2 pF} 30 260 0 0 0.15 0.15 {}
-T {cascode: current flat within 0.2 % over the DAC span} 350 260 0 0 0.15 0.15 {}
-T {W 4u: small drain on the ramp node} 670 260 0 0 0.15 0.15 {}
+T {W 1.2u: leaves MNS 0.3 V of drain at slow} 2270 40 0 0 0.15 0.15 {}
+T {W 24u m 4: 200 uA, 1 V/ns into 0.2 pF, low Vov} 30 260 0 0 0.15 0.15 {}
+T {W 16u m 4, well on xp: saturated up to the crossing} 350 260 0 0 0.15 0.15 {}
+T {W 16u, 2 fingers: under 0.1 V drop, shared drain on rp} 670 260 0 0 0.15 0.15 {}
 T {dump path while idle, matches MPON} 990 260 0 0 0.15 0.15 {}
 T {m 4: 200 uA, matched to MPS} 1310 260 0 0 0.15 0.15 {}
 T {cascode: current flat over the DAC span} 1630 260 0 0 0.15 0.15 {}
-T {W 2u: small drain on the ramp node} 1950 260 0 0 0.15 0.15 {}
-T {dump path while idle, matches MNON} 2270 260 0 0 0.15 0.15 {}
+T {W 8u, 2 fingers: sn stays above the knee of MNK} 1950 260 0 0 0.15 0.15 {}
+T {dump path, gate gox: off only after MNON is on} 2270 260 0 0 0.15 0.15 {}
 T {170 fF: ramp capacitor, 1 V/ns} 30 480 0 0 0.15 0.15 {}
 T {170 fF: ramp capacitor, 1 V/ns} 350 480 0 0 0.15 0.15 {}
-T {W 4u: ramp follows the DAC within 0.1 ns} 670 480 0 0 0.15 0.15 {}
-T {W 8u: PMOS twice MSP for the same settling} 990 480 0 0 0.15 0.15 {}
+T {W 4u, 2 fingers, gate go_n: opens ahead of MPON} 670 480 0 0 0.15 0.15 {}
+T {W 8u, 2 fingers, gate goe: opens ahead of MNON} 990 480 0 0 0.15 0.15 {}
 T {W 32u: 3.6 pF to 50 uV within the reset} 1310 480 0 0 0.15 0.15 {}
 T {W 64u: PMOS twice MRP} 1630 480 0 0 0.15 0.15 {}
 T {2.3 pF: sets the DAC span to 0.3 vdd} 1950 480 0 0 0.15 0.15 {}
@@ -73,12 +73,12 @@ T {settles 128 units within 1 ns} 350 1800 0 0 0.15 0.15 {}
 T {bottom plates low during reset} 670 1800 0 0 0.15 0.15 {}
 T {settles 256 units within 1 ns} 990 1800 0 0 0.15 0.15 {}
 T {settles 256 units within 1 ns} 1310 1800 0 0 0.15 0.15 {}
-T {m 2: 100 uA tail} 1630 1800 0 0 0.15 0.15 {}
+T {m 2: 100 uA tail on vbt, off the ramp bias} 1630 1800 0 0 0.15 0.15 {}
 T {W 2u: on during the ramp, bootstrapped} 1950 1800 0 0 0.15 0.15 {}
 T {balanced: fires at the crossing} 2270 1800 0 0 0.15 0.15 {}
 T {W 1u: light load for speed} 30 2020 0 0 0.15 0.15 {}
 T {mirror of M3A} 350 2020 0 0 0.15 0.15 {}
-T {m 2: 100 uA tail} 670 2020 0 0 0.15 0.15 {}
+T {m 2: 100 uA tail on vbt, off the ramp bias} 670 2020 0 0 0.15 0.15 {}
 T {W 2u: on during the ramp, bootstrapped} 990 2020 0 0 0.15 0.15 {}
 T {W 4u: 2:1 skew, fires about 20 ps early} 1310 2020 0 0 0.15 0.15 {}
 T {W 1u: light load for speed} 1630 2020 0 0 0.15 0.15 {}
@@ -110,6 +110,14 @@ T {wire load estimate, 200 um} 1950 2680 0 0 0.15 0.15 {}
 T {wire load estimate, 50 um} 2270 2680 0 0 0.15 0.15 {}
 T {wire load estimate, 50 um} 30 2900 0 0 0.15 0.15 {}
 T {wire load estimate, 30 um} 350 2900 0 0 0.15 0.15 {}
+T {drives MNOFF after MNON: make-before-break} 670 2900 0 0 0.15 0.15 {}
+T {W 24u L 1u: 50 uA copy for the comparator tails} 990 2900 0 0 0.15 0.15 {}
+T {W 4u L 1u: tail diode, same as MB0} 1310 2900 0 0 0.15 0.15 {}
+T {1.9 pF: slows the drift of vbt in the ramp} 1630 2900 0 0 0.15 0.15 {}
+T {0.3 pF: holds vbp against switching} 1950 2900 0 0 0.15 0.15 {}
+T {0.3 pF: holds vbpc against switching} 2270 2900 0 0 0.15 0.15 {}
+T {0.3 pF: holds vbnc against switching} 30 3120 0 0 0.15 0.15 {}
+T {one stage after go: MSN off before MNON on} 350 3120 0 0 0.15 0.15 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -360 0 0 {name=p3 lab=in}
@@ -129,7 +137,7 @@ C {lab_pin.sym} 620 0 0 0 {name=l7 lab=ibias}
 C {lab_pin.sym} 660 0 0 0 {name=l8 lab=vss}
 C {lab_pin.sym} 660 -30 0 0 {name=l9 lab=vbp}
 C {lab_pin.sym} 660 30 0 0 {name=l10 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=MPD l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=MPD l=1u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 0 0 0 {name=l11 lab=vbp}
 C {lab_pin.sym} 980 0 0 0 {name=l12 lab=vdd}
 C {lab_pin.sym} 980 -30 0 0 {name=l13 lab=vdd}
@@ -139,37 +147,37 @@ C {lab_pin.sym} 1260 0 0 0 {name=l15 lab=ibias}
 C {lab_pin.sym} 1300 0 0 0 {name=l16 lab=vss}
 C {lab_pin.sym} 1300 -30 0 0 {name=l17 lab=vbpc}
 C {lab_pin.sym} 1300 30 0 0 {name=l18 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MPC l=1u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MPC l=1u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 0 0 0 {name=l19 lab=vbpc}
 C {lab_pin.sym} 1620 0 0 0 {name=l20 lab=vdd}
 C {lab_pin.sym} 1620 -30 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 1620 30 0 0 {name=l22 lab=vbpc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 0 0 0 {name=MP3 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 0 0 0 {name=MP3 l=1u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1900 0 0 0 {name=l23 lab=vbp}
 C {lab_pin.sym} 1940 0 0 0 {name=l24 lab=vdd}
 C {lab_pin.sym} 1940 -30 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 1940 30 0 0 {name=l26 lab=vbnc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 0 0 0 {name=MNC l=1u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 0 0 0 {name=MNC l=1u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 0 0 0 {name=l27 lab=vbnc}
 C {lab_pin.sym} 2260 0 0 0 {name=l28 lab=vss}
 C {lab_pin.sym} 2260 -30 0 0 {name=l29 lab=vbnc}
 C {lab_pin.sym} 2260 30 0 0 {name=l30 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MPS l=1u w=8u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MPS l=1u w=24u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 220 0 0 {name=l31 lab=vbp}
 C {lab_pin.sym} 20 220 0 0 {name=l32 lab=vdd}
 C {lab_pin.sym} 20 190 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 20 250 0 0 {name=l34 lab=xp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 220 0 0 {name=MPK l=0.5u w=8u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 220 0 0 {name=MPK l=0.5u w=16u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 300 220 0 0 {name=l35 lab=vbpc}
-C {lab_pin.sym} 340 220 0 0 {name=l36 lab=vdd}
+C {lab_pin.sym} 340 220 0 0 {name=l36 lab=xp}
 C {lab_pin.sym} 340 190 0 0 {name=l37 lab=xp}
 C {lab_pin.sym} 340 250 0 0 {name=l38 lab=sp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 220 0 0 {name=MPON l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 220 0 0 {name=MPON l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 220 0 0 {name=l39 lab=gob}
 C {lab_pin.sym} 660 220 0 0 {name=l40 lab=vdd}
 C {lab_pin.sym} 660 190 0 0 {name=l41 lab=sp}
 C {lab_pin.sym} 660 250 0 0 {name=l42 lab=rp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 220 0 0 {name=MPOFF l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 220 0 0 {name=MPOFF l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 220 0 0 {name=l43 lab=god}
 C {lab_pin.sym} 980 220 0 0 {name=l44 lab=vdd}
 C {lab_pin.sym} 980 190 0 0 {name=l45 lab=sp}
@@ -184,13 +192,13 @@ C {lab_pin.sym} 1580 220 0 0 {name=l51 lab=vbnc}
 C {lab_pin.sym} 1620 220 0 0 {name=l52 lab=vss}
 C {lab_pin.sym} 1620 190 0 0 {name=l53 lab=sn}
 C {lab_pin.sym} 1620 250 0 0 {name=l54 lab=xn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 220 0 0 {name=MNON l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 220 0 0 {name=MNON l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 220 0 0 {name=l55 lab=god}
 C {lab_pin.sym} 1940 220 0 0 {name=l56 lab=vss}
 C {lab_pin.sym} 1940 190 0 0 {name=l57 lab=rn}
 C {lab_pin.sym} 1940 250 0 0 {name=l58 lab=sn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 220 0 0 {name=MNOFF l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 220 0 0 {name=l59 lab=gob}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 220 0 0 {name=MNOFF l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 220 0 0 {name=l59 lab=gox}
 C {lab_pin.sym} 2260 220 0 0 {name=l60 lab=vss}
 C {lab_pin.sym} 2260 190 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 2260 250 0 0 {name=l62 lab=sn}
@@ -200,13 +208,13 @@ C {lab_pin.sym} 0 470 0 0 {name=l64 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 320 440 0 0 {name=CRN model=cap_cmim w=10.6e-6 l=10.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 410 0 0 {name=l65 lab=rn}
 C {lab_pin.sym} 320 470 0 0 {name=l66 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 440 0 0 {name=MSP l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 440 0 0 {name=l67 lab=gob}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 440 0 0 {name=MSP l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 440 0 0 {name=l67 lab=go_n}
 C {lab_pin.sym} 660 440 0 0 {name=l68 lab=vss}
 C {lab_pin.sym} 660 410 0 0 {name=l69 lab=rp}
 C {lab_pin.sym} 660 470 0 0 {name=l70 lab=dp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 440 0 0 {name=MSN l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 940 440 0 0 {name=l71 lab=god}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 440 0 0 {name=MSN l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 940 440 0 0 {name=l71 lab=goe}
 C {lab_pin.sym} 980 440 0 0 {name=l72 lab=vdd}
 C {lab_pin.sym} 980 410 0 0 {name=l73 lab=dn}
 C {lab_pin.sym} 980 470 0 0 {name=l74 lab=rn}
@@ -371,7 +379,7 @@ C {sg13g2_stdcells/sg13g2_inv_16.sym} 1280 1760 0 0 {name=XBP8 VDD=vdd VSS=vss p
 C {lab_pin.sym} 1240 1760 0 0 {name=l184 lab=bn8}
 C {lab_pin.sym} 1320 1760 0 0 {name=l185 lab=bp8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1760 0 0 {name=MTA l=1u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1760 0 0 {name=l186 lab=ibias}
+C {lab_pin.sym} 1580 1760 0 0 {name=l186 lab=vbt}
 C {lab_pin.sym} 1620 1760 0 0 {name=l187 lab=vss}
 C {lab_pin.sym} 1620 1730 0 0 {name=l188 lab=ta}
 C {lab_pin.sym} 1620 1790 0 0 {name=l189 lab=vss}
@@ -396,7 +404,7 @@ C {lab_pin.sym} 340 1980 0 0 {name=l203 lab=vdd}
 C {lab_pin.sym} 340 1950 0 0 {name=l204 lab=vdd}
 C {lab_pin.sym} 340 2010 0 0 {name=l205 lab=oa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 1980 0 0 {name=MTB l=1u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1980 0 0 {name=l206 lab=ibias}
+C {lab_pin.sym} 620 1980 0 0 {name=l206 lab=vbt}
 C {lab_pin.sym} 660 1980 0 0 {name=l207 lab=vss}
 C {lab_pin.sym} 660 1950 0 0 {name=l208 lab=tb}
 C {lab_pin.sym} 660 2010 0 0 {name=l209 lab=vss}
@@ -514,3 +522,31 @@ C {lab_pin.sym} 0 2890 0 0 {name=l290 lab=vss}
 C {capa.sym} 320 2860 0 0 {name=CWO m=1 value=3f}
 C {lab_pin.sym} 320 2830 0 0 {name=l291 lab=out}
 C {lab_pin.sym} 320 2890 0 0 {name=l292 lab=vss}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 640 2860 0 0 {name=XIG3 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 600 2860 0 0 {name=l293 lab=god}
+C {lab_pin.sym} 680 2860 0 0 {name=l294 lab=gox}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 2860 0 0 {name=MP4 l=1u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 940 2860 0 0 {name=l295 lab=vbp}
+C {lab_pin.sym} 980 2860 0 0 {name=l296 lab=vdd}
+C {lab_pin.sym} 980 2830 0 0 {name=l297 lab=vdd}
+C {lab_pin.sym} 980 2890 0 0 {name=l298 lab=vbt}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2860 0 0 {name=MB3 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 2860 0 0 {name=l299 lab=vbt}
+C {lab_pin.sym} 1300 2860 0 0 {name=l300 lab=vss}
+C {lab_pin.sym} 1300 2830 0 0 {name=l301 lab=vbt}
+C {lab_pin.sym} 1300 2890 0 0 {name=l302 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1600 2860 0 0 {name=CBT model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 2830 0 0 {name=l303 lab=vbt}
+C {lab_pin.sym} 1600 2890 0 0 {name=l304 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1920 2860 0 0 {name=CBP model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1920 2830 0 0 {name=l305 lab=vbp}
+C {lab_pin.sym} 1920 2890 0 0 {name=l306 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 2240 2860 0 0 {name=CBPC model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2240 2830 0 0 {name=l307 lab=vbpc}
+C {lab_pin.sym} 2240 2890 0 0 {name=l308 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 0 3080 0 0 {name=CBNC model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 3050 0 0 {name=l309 lab=vbnc}
+C {lab_pin.sym} 0 3110 0 0 {name=l310 lab=vss}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 320 3080 0 0 {name=XIG4 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 280 3080 0 0 {name=l311 lab=go_n}
+C {lab_pin.sym} 360 3080 0 0 {name=l312 lab=goe}
