@@ -303,14 +303,17 @@ the three corners (schematic).
      - The DTC's ramp current falls towards the crossing, which bows the
        INL (2.05 ps at slow).
      - B
-     - Open. A ramp with saturated sources, 16 and 8 um switches, a
-       make-before-break N pair, its own comparator bias and decoupled
-       biases (``cells/dtc/dtc_next.sch``) gave 1.33 ps at slow but 1.06 ps
-       at fast and failed 3 of 8 fast mismatch samples, so it is not
-       adopted. The remaining bow follows capacitance on the ramp node
-       that grows towards the crossing.
-     - ``dtc`` bench, quick run: INL 1.20, 1.86 and 0.90 ps at typical,
-       slow and fast with the loop's own gates on ``out``.
+     - The ramp's sources and switches are sized to stay saturated over the
+       start range, the share switches open one stage before the ramp
+       switches, and the comparator's tail bias carries 1.9 pF. The bow came
+       from the sources' headroom at slow, bias lines that moved during the
+       ramp and the switch order at the ramp's start
+       (``doc/notes/dtc-inl-slow.rst``).
+     - ``dtc`` bench (schematic, helper runs before the CI run): INL 0.57,
+       0.83 and 0.63 ps at typical, slow and fast (1.20, 1.86 and 0.90
+       before), 8 of 8 slow mismatch samples met. Superposition misses at
+       fast (0.22 ps against 0.2, a time-step artefact of code 15), and one
+       slow sample misses the harmonic row; both pending.
    * - L7
      - The DTC's DAC cannot be drawn as it stands.
      - B
@@ -325,25 +328,34 @@ the three corners (schematic).
        the cell. A bench fixes the band at one extreme and tunes at the
        other. Band search stays at ``vmid`` + 0.1 V, where the window is
        not held, because moving it to ``vmid`` failed two logic-bench cases.
-       The gain still varies 5.9 to 10.3 times over the window.
-     - ``vco_temperature`` bench, row ``vco_temperature_window``: +166 to
-       +228 mV with band search at ``vmid``, -244 to -22 mV at ``vmid`` +
-       0.1 V (``doc/notes/vco-temperature-window.rst``); row
-       ``vco_gain_ratio``; supply pushing -56 to -171 MHz/V in the ``vco``
-       bench.
+       The varactor is split into two body-tied slices in an isolated
+       p-well on vctrl, biased one stack diode apart, so their C-V steps
+       tile the window.
+     - Row ``vco_gain_ratio``: 1.36, 1.29 and 1.51 at typical, slow and
+       fast (5.9 to 10.3 before; ``vco`` bench, schematic,
+       ``doc/notes/vco-gain-flatness.rst``). Row ``vco_temperature_window``
+       still fails at ``vmid`` + 0.1 V (-104 to -57 mV), and at ``vmid``
+       its margin fell to +21 to +71 mV because the new gate stack falls
+       when hot (pending).
    * - L9
      - The prescaler and the first CMOS cell failed at slow, the output
        buffer did not toggle at slow, and the flop's trim was short at
        fast.
      - B
-     - Prescaler tails m 12 and 6 with the swallow device at 16 um, the CMOS
-       cell's ``a_n`` at 1.5/3 um, benches fed from the bias cell, and the
-       flop's banks of 1.6 um MIM units. The output buffer is open: five
-       variants failed at slow.
-     - Rows ``prescaler_divides``, ``cmos_cell_divides``,
-       ``bbpd_trim_early`` and ``bbpd_trim_late`` met at every corner, each
-       with a planted fault; ``outbuf_duty``, ``outbuf_toggles`` and
-       ``outbuf_power`` pending.
+     - Prescaler tails m 12 and 6 with the swallow device at 16 um and its
+       cross-coupled pairs at 8 um, so it leaves its balanced start on the
+       tank's own swing at slow; the CMOS cell's ``a_n`` at 1.5/3 um;
+       benches fed from the bias cell; the flop's banks of 1.6 um MIM
+       units. The output buffer's third and fourth inverters are AC-coupled
+       and held at their trip points by feedback resistors, and its
+       cross-coupled pairs are gone.
+     - Rows ``prescaler_divides`` (now from a 0.5 V tank with every latch
+       balanced), ``cmos_cell_divides``, ``bbpd_trim_early`` and
+       ``bbpd_trim_late`` met at every corner, each with a planted fault.
+       ``outbuf_duty``, ``outbuf_toggles`` and ``outbuf_power`` met at every
+       corner (50.4 to 50.6 %, 6.4 to 10.9 mW; ``outbuf`` bench, schematic,
+       ``doc/notes/outbuf-every-corner.rst``). The blocks bench now runs
+       through at slow (``doc/notes/blocks-slow-converter.rst``).
    * - L10
      - Bench time put CI at 67 minutes.
      - B
@@ -368,10 +380,11 @@ the three corners (schematic).
    * - L12
      - The cells contain no wires.
      - C
-     - ``lpf``, ``bias``, ``div23_cmos``, ``cp``, ``pfd`` and ``bbpd`` are
-       drawn with wires in signal-flow order, with labels for supplies and
-       far nets. The script that wrote the PFD grid is removed. ``cml2cmos``,
-       ``div23_cml``, ``dtc``, ``vco`` and ``outbuf`` are still grids.
+     - ``lpf``, ``bias``, ``cml2cmos``, ``div23_cmos``, ``cp``, ``pfd``,
+       ``bbpd`` and ``outbuf`` are drawn with wires in signal-flow order,
+       with labels for supplies and far nets. The script that wrote the PFD
+       grid is removed. ``div23_cml``, ``dtc`` and ``vco`` are still
+       grids.
      - Each redrawn cell netlists to the same devices and nets as before
        (sorted netlist lines compared); the faults that patch these cells were
        remade against the new drawings.
