@@ -158,9 +158,10 @@ the model's response in ``doc/lock_transient.png``.
 3.2 Oscillator
 --------------
 
-The varactor gates are biased from ``vgate``, a supply-independent
-reference inside the oscillator near 0.90 V that rises when hot to offset
-the tank's drift. The oscillator bench loads the tank with the prescaler,
+The varactor is split into two slices of body-tied NMOS varactors in an
+isolated p-well on vctrl. Their gates sit one stack diode apart (about 1.06
+and 0.67 V at typical) on a supply-independent reference inside the
+oscillator, so the two C-V steps tile the control window. The oscillator bench loads the tank with the prescaler,
 the output buffer (200 fF on each output) and the bias cell, and runs each
 band once while vctrl ramps over the window. Every period gives one reading,
 and a local fit gives each band's frequency and gain at six control
@@ -179,59 +180,60 @@ come from the schematic, in the sign-off run of a clean clone.
      - fast_1p26V_m40C
      - Limit
    * - Lowest frequency (GHz)
-     - 4.195
-     - 4.068
-     - 4.337
+     - 4.216
+     - 4.095
+     - 4.351
      - at most 4.4
    * - Highest frequency (GHz)
-     - 4.906
-     - 4.793
-     - 5.034
+     - 4.930
+     - 4.830
+     - 5.056
      - at least 4.6
    * - Smallest band overlap (MHz)
-     - 74.0
-     - 71.9
-     - 72.1
+     - 70.6
+     - 67.9
+     - 75.6
      - at least 10
    * - Largest band step over band span
-     - 0.194
-     - 0.202
-     - 0.187
+     - 0.201
+     - 0.213
+     - 0.190
      - at most 1/3 (project row)
    * - Largest over smallest gain of a band over the window
-     - 10.3
-     - 5.9
-     - 9.5
+     - 1.36
+     - 1.29
+     - 1.51
      - at most 2 (project row)
    * - Gain at the 4.5 GHz lock point (MHz/V)
-     - 225
-     - 286
-     - 190
+     - 200
+     - 200
+     - 195
      - -
    * - Supply pushing, band 16 (MHz/V)
-     - -91.6
-     - -171.2
-     - -56.3
+     - -108
+     - -148
+     - -40
      - -
    * - Margin to the window after the other temperature and supply extreme (mV)
-     - -92.8
-     - -22.0
-     - -244.3
+     - -90.9
+     - -104.2
+     - -57.0
      - at least 0 (project row)
    * - Largest terminal voltage of a tank device (V)
-     - 1.292
-     - 1.301
-     - 1.392
+     - 1.39
+     - 1.31
+     - 1.41
      - at most 1.65
 
-The gain falls from about 230 MHz/V below 0.71 V to about 60 MHz/V at the
-top of the window, because one MOS varactor's C-V step is narrower than the
-0.55 V window. With band search at ``vmid`` the window margin is +211, +166
-and +228 mV at typical, slow and fast (``doc/notes/vco-temperature-window.rst``),
-but the logic still searches at ``vmid`` + 0.1 V. The tuning curves are
-plotted in ``doc/tuning_curves.png``. The in-cell reference recovers more
-slowly after start-up than gates on ``vdd``: the frequency is 1.29 MHz off
-after 5 ns at typical (``tb_vco_settle``).
+Over every band and point the gain runs from 133 to 281 MHz/V at typical
+(104 to 276 at slow), against 60 to 230 MHz/V with one varactor
+(``doc/notes/vco-gain-flatness.rst``). The reference stack falls by 0.16 V
+from -40 to 125 C, so with band search at ``vmid`` the window margin is +29,
++21 and +71 mV at typical, slow and fast, and at ``vmid`` + 0.1 V, where the
+logic still searches, it is negative. The tuning curves are plotted in
+``doc/tuning_curves.png``. The in-cell reference recovers more slowly after
+start-up than gates on ``vdd``: the frequency is 945 kHz off after 5 ns at
+typical (``tb_vco_settle``).
 
 3.3 DTC
 -------
@@ -254,41 +256,43 @@ at 4.5 ns single codes move by up to 3 ps at slow.
      - fast_1p26V_m40C
      - Limit
    * - Range (ps)
-     - 366.94
-     - 492.89
-     - 281.90
+     - 352.5
+     - 431.3
+     - 282.7
      - at least 240
    * - LSB (ps)
-     - 0.7181
-     - 0.9646
-     - 0.5517
+     - 0.690
+     - 0.844
+     - 0.553
      - under 2
    * - INL after a least-squares line (ps)
-     - 1.204
-     - 1.862
-     - 0.900
+     - 0.566
+     - 0.834
+     - 0.628
      - at most 1.5
    * - Largest gap of a check code to the rebuilt table (ps)
      - 0.08
-     - 0.16
-     - 0.04
+     - 0.20
+     - 0.22
      - at most 0.2 (project row)
    * - Lead of the output NMOS over the PMOS when firing (ps)
-     - 40.78
-     - 58.87
-     - 29.85
+     - 43.52
+     - 56.61
+     - 33.95
      - at least 0 (project row)
    * - Lead of the output PMOS over the NMOS at reset (ps)
-     - 7.83
-     - 12.75
-     - 4.13
+     - 8.52
+     - 13.12
+     - 4.80
      - at least 0 (project row)
 
-The INL is a smooth bow from the ramps' closing slope. A ramp with
-saturated sources, wider switches and its own comparator bias
-(``cells/dtc/dtc_next.sch``, not netlisted) gave 1.08, 1.33 and 1.06 ps at
-typical, slow and fast and is not adopted, because it fails 3 of 8 fast
-mismatch samples (``doc/notes/dtc-ramp-current.rst``). The comparison of the
+The ramp's sources and switches are sized to stay saturated over the start
+range, the comparator tails have their own decoupled bias (1.9 pF), and the
+share switches open one stage before the ramp switches
+(``doc/notes/dtc-inl-slow.rst``). Eight mismatch samples at slow give an INL
+of 0.576 to 0.989 ps. The check-code gap at fast misses its 0.2 ps row on
+code 15 alone, an artefact of the bench's 25 ps time step (a 5 ps copy
+rebuilds it within 0.02 ps). The comparison of the
 short table with the full 512-code table (``make dtc-full``, outside CI) is
 in ``doc/dtc_short_table.rst``.
 
