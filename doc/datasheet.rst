@@ -375,7 +375,8 @@ returns.
 ------------------------------------
 
 The divider benches are fed from the bias cell. The prescaler divides by 2
-and by 3 at 3.5, 4.5 and 5.5 GHz and the first CMOS cell at 1.1 and 3.3 GHz,
+and by 3 at 3.5, 4.5 and 5.5 GHz from a 0.5 V peak differential tank with
+every latch starting balanced, and the first CMOS cell at 1.1 and 3.3 GHz,
 and every output period is checked against the modulus. The buffer is
 loaded with 200 fF on each output and the flop's trim is swept over its 64
 codes. The figures come from the schematic, in the sign-off run of a clean
@@ -390,9 +391,9 @@ clone.
      - fast_1p26V_m40C
      - Limit
    * - Prescaler periods divided wrongly
-     - 0 of 62
-     - 0 of 62
-     - 0 of 62
+     - 0 of 64
+     - 0 of 63
+     - 0 of 63
      - 0 (project row)
    * - First CMOS cell periods divided wrongly
      - 0 of 32
@@ -400,14 +401,14 @@ clone.
      - 0 of 32
      - 0 (project row)
    * - Output buffer duty cycle at 4.6 GHz (%)
-     - 48.16
-     - no output edge
-     - 51.20
+     - 50.56
+     - 50.37
+     - 50.55
      - 48 to 52 (project row)
    * - Output buffer power (mW)
-     - 11.64
-     - not measured
-     - 14.54
+     - 9.11
+     - 6.41
+     - 10.93
      - at most 12 (project row)
    * - Flop trim reach, early and late (ps)
      - -20.5, +21.5
@@ -415,11 +416,15 @@ clone.
      - -12.3, +13.6
      - at least 12 each side (project row)
 
-The prescaler's tails are m 12 and 6 and its swallow device is 16 um: 12 um
-loses the swallowed cycle at fast and 20 um at slow. The CMOS cell's ``a_n``
-inverter is 1.5/3 um. The output buffer's kit inverters are too slow at the
-slow corner for 4.6 GHz at their present fanout, and five variants with a
-CML stage ahead of them failed there (``doc/notes/outbuf-slow-corner.rst``).
+The prescaler's tails are m 12 and 6, its swallow device is 16 um (12 um
+loses the swallowed cycle at fast and 20 um at slow), and its latches'
+cross-coupled pairs are 8 um, because at 4 um the latches stayed in their
+balanced start on the tank's own swing at slow
+(``doc/notes/blocks-slow-converter.rst``). The CMOS cell's ``a_n`` inverter
+is 1.5/3 um. The output buffer's third and fourth inverters are AC-coupled
+and held at their trip points by feedback resistors, so its duty cycle
+follows the tank's crossing at every corner. At slow its output swings 0.13
+to 0.98 V at 4.6 GHz (``doc/notes/outbuf-every-corner.rst``).
 
 3.6 Loop dynamics (model)
 -------------------------
@@ -434,90 +439,100 @@ where g times the fraction is near an integer. Its figures from the
 schematic's block measurements, in the sign-off run of a clean clone, are
 listed below. Jitter is an estimate from ``.noise`` and the oscillator's
 impulse sensitivity, with the reference assumed at -150 dBc/Hz floor and
--130 dBc/Hz at 1 kHz. At the slow corner the bench stops in its kick run,
-where the CML-to-CMOS converter never switches, so no model row is measured
-there.
+-130 dBc/Hz at 1 kHz. The ISF kicks start at 10 ns, after the oscillator's
+start-up drift, and the bench fails if the tank's period still moves by more
+than 1e-4 before them.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure (model)
      - typ_1p20V_27C
+     - slow_1p14V_125C
      - fast_1p26V_m40C
      - Limit
    * - Lock time after band search (us)
-     - 9.11
+     - 5.48
      - 9.21
+     - 9.19
      - at most 5
    * - Closed-loop bandwidth, worst channel (MHz)
-     - 0.79
-     - 0.64
+     - 1.27
+     - 1.25
+     - 1.28
      - 1.0 to 2.2
    * - Peaking (dB)
-     - 2.13
-     - 3.05
+     - 1.50
+     - 1.32
+     - 1.75
      - at most 2.5
    * - Integrated jitter, 10 kHz to 75 MHz (ps rms)
-     - 0.493
-     - 0.381
+     - 0.460
+     - 0.572
+     - 0.390
      - at most 1.5 (stretch 1.2)
    * - Worst fractional spur (dBc)
-     - -44.1
-     - -42.0
+     - -48.8
+     - -43.0
+     - -44.6
      - at most -40 (stretch -45)
 
-The oscillator's gain falls from about 230 MHz/V below 0.71 V to about
-60 MHz/V between 0.71 and 0.85 V in every band (blocks bench, typical). Band
-search and the Kvco count work at ``vmid`` and ``vmid`` +- 0.1 V, on the steep
-part, so the trim is set for the high gain, and channels that lock in the top
-of the window see a quarter of it. Their bandwidth is 0.79 MHz at typical and
-their lock is slow. Before this work's pump and oscillator changes the same
-bench gave 3.25 MHz and 5.46 us at typical. A gain within a factor of 2 over
-the window (row ``vco_gain_ratio``) is the repair.
+With the split varactor the gain stays within a factor of 1.5 over the
+window, and the bandwidth, peaking, jitter and spur rows are met at every
+corner. The lock time misses its row at every corner on the near-integer
+channel N = 30.0037. Away from near-integer channels the worst lock takes
+3.37, 4.83 and 3.55 us at typical, slow and fast.
 
-The block figures that the model takes are listed below. At slow the bench
-stops after the oscillator's figures.
+The block figures that the model takes are listed below.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure (blocks bench, schematic)
      - typ_1p20V_27C
+     - slow_1p14V_125C
      - fast_1p26V_m40C
    * - Filter R, C1, C2
      - 6005 Ohm, 120.6 pF, 6.06 pF
+     - 6734 Ohm, 132.7 pF, 6.66 pF
      - 5359 Ohm, 108.5 pF, 5.46 pF
    * - Pump DC current at trim 4, up and down match over the window
      - 206.3 uA, 0.15 %
+     - 178.9 uA, 0.53 %
      - 240.0 uA, 0.32 %
    * - Pump charge gain, charge at zero width difference
      - 202.4 uA, +0.24 fC
+     - 177.6 uA, +0.06 fC
      - 232.3 uA, +0.06 fC
    * - PFD reset delay
      - 193.6 ps
+     - 228.5 ps
      - 156.7 ps
    * - Flop offset at trim 32, trim step, latency
      - +3.14 ps, 0.681 ps, 506 ps
+     - +4.94 ps, 1.046 ps, 733 ps
      - +2.77 ps, 0.401 ps, 363 ps
    * - DTC LSB, INL of the rebuilt table
-     - 0.7181 ps, 1.20 ps
-     - 0.5517 ps, 0.90 ps
+     - 0.690 ps, 0.57 ps
+     - 0.844 ps, 0.83 ps
+     - 0.553 ps, 0.63 ps
    * - Oscillator ISF rms, q_max
-     - 0.779, 0.984 pC
-     - 0.773, 1.118 pC
+     - 0.694, 0.909 pC
+     - 0.706, 0.715 pC
+     - 0.706, 1.059 pC
    * - Tank noise current, white
-     - 3.41e-22 A^2/Hz
-     - 3.76e-22 A^2/Hz
+     - 3.15e-22 A^2/Hz
+     - 3.17e-22 A^2/Hz
+     - 3.52e-22 A^2/Hz
 
 The DTC's jitter
 (0.8 ps rms) is the plan's estimate, not a simulation, and the dividers'
 jitter is a kT/C estimate over the converter's measured slew, because every
 stage of the divided path latches and ``.noise`` has no bias point in the
-middle of a transition. At typical the jitter is 0.445 ps from the pump,
-0.124 ps from the oscillator, 0.121 ps from the DTC and dividers, 0.090 ps
-from the filter resistor, 0.071 ps from the reference, 0.031 ps from
-quantisation and 0.008 ps from the LMS residue. Typical is the worst corner
-measured. The phase noise by source there is plotted in
+middle of a transition. At slow, the worst corner, the jitter is 0.520 ps
+from the pump, 0.150 ps from the oscillator, 0.121 ps from the DTC and
+dividers, 0.113 ps from the filter resistor, 0.071 ps from the reference,
+0.037 ps from quantisation and 0.009 ps from the LMS residue. The phase noise by source there is plotted in
 ``doc/phase_noise.png`` (model, from the parameters of the sign-off run of a
 clean clone, drawn by ``python3 -m model.blocks PARAMS --plot``).
 
