@@ -49,32 +49,33 @@ datasheet (`doc/datasheet.rst`).
 | Pump correction sign | no error | unfinished when written | `loop` (all-transistor run), typ / fast | open: slow not measured |
 | Settling from a 50 ps phase error | reaches and holds 10 ps | 1 / 1 (1 = held) | `loop` (settling run, behavioural oscillator), typ / fast | open: slow not measured |
 | Model against transistors | at most 20 % of the step | 2.42 / 9.30 % | `loop` (settling run against the model), typ / fast | open: slow not measured |
-| Lock time after band search | at most 5 us | 9.11 / 9.21 us | `blocks` (model), typ / fast | open |
-| Bandwidth | 1.0 to 2.2 MHz | 0.79 / 0.64 MHz | `blocks` (model), typ / fast | open |
-| Peaking | at most 2.5 dB | 2.13 / 3.05 dB | `blocks` (model), typ / fast | open (fast) |
-| Integrated jitter, estimate | at most 1.5 ps rms | 0.493 / 0.381 ps | `blocks` (model), typ / fast | met at typical and fast; slow not measured |
-| Fractional spur | at most -40 dBc | -44.1 / -42.0 dBc | `blocks` (model), typ / fast | met at typical and fast; slow not measured |
+| Lock time after band search | at most 5 us | 5.48 / 9.21 / 9.19 us, at the near-integer channel N = 30.0037 | `blocks` (model), typ / slow / fast | open |
+| Bandwidth | 1.0 to 2.2 MHz | 1.27 / 1.25 / 1.28 MHz | `blocks` (model), typ / slow / fast | met |
+| Peaking | at most 2.5 dB | 1.50 / 1.32 / 1.75 dB | `blocks` (model), typ / slow / fast | met |
+| Integrated jitter, estimate | at most 1.5 ps rms | 0.460 / 0.572 / 0.390 ps | `blocks` (model), typ / slow / fast | met |
+| Fractional spur | at most -40 dBc | -48.8 / -43.0 / -44.6 dBc | `blocks` (model), typ / slow / fast | met |
 | Reference spur | at most -40 dBc | -118.6 / -105.5 / -109.2 dBc, -101.4 worst of 8 mismatch samples | `spur`, typ / slow / fast | met |
-| Oscillator coverage | 4.4 to 4.6 GHz | 4.195 to 4.906 GHz (typ), 4.068 to 4.793 (slow), 4.337 to 5.034 (fast) | `vco`, each corner | met |
-| Band overlap | at least 10 MHz | 71.9 MHz worst (slow) | `vco`, each corner | met |
-| Oscillator device stress | at most 1.65 V | 1.392 V worst (fast) | `vco`, each corner | met |
-| DTC range | at least 240 ps | 366.9 / 492.9 / 281.9 ps | `dtc`, typ / slow / fast | met |
-| DTC LSB | under 2 ps | 0.718 / 0.965 / 0.552 ps | `dtc`, typ / slow / fast | met |
-| DTC INL after a least-squares line | at most 1.5 ps | 1.20 / 1.86 / 0.90 ps | `dtc`, typ / slow / fast | open (slow) |
+| Oscillator coverage | 4.4 to 4.6 GHz | 4.216 to 4.930 GHz (typ), 4.095 to 4.830 (slow), 4.351 to 5.056 (fast) | `vco`, each corner | met |
+| Oscillator gain over the window | within a factor of 2 | 1.36 / 1.29 / 1.51 | `vco`, typ / slow / fast | met |
+| Band overlap | at least 10 MHz | 67.9 MHz worst (slow) | `vco`, each corner | met |
+| Oscillator device stress | at most 1.65 V | 1.41 V worst (fast) | `vco`, each corner | met |
+| DTC range | at least 240 ps | 352.5 / 431.3 / 282.7 ps | `dtc`, typ / slow / fast | met |
+| DTC LSB | under 2 ps | 0.690 / 0.844 / 0.553 ps | `dtc`, typ / slow / fast | met |
+| DTC INL after a least-squares line | at most 1.5 ps | 0.57 / 0.83 / 0.63 ps | `dtc`, typ / slow / fast | met |
 | Logic bench | no failure | 0 of 37 cases | `logic` (Icarus against the model's plant) | met |
 | Logic reset | no unknown output | 0 | `logic` (Icarus) | met |
 | vctrl under hold | within 5 mV of vmid | 0.055 / 0.223 / 0.009 mV | `hold_start`, typ / slow / fast | met |
 | Pump charge gain over DC current | 0.9 to 1.1 | 0.980 / 0.990 / 0.966 | `pump`, typ / slow / fast | met |
 | Pump charge at zero width difference | within 0.5 fC | +0.17 / -0.07 / +0.04 fC | `pump`, typ / slow / fast | met |
 | Dividers divide correctly | no wrong period | 0 at every corner | `div23_cml`, `div23_cmos` | met |
-| Output buffer duty at 4.6 GHz | 48 to 52 % | 48.2 / no edge / 51.2 % | `outbuf`, typ / slow / fast | open (slow) |
+| Output buffer duty at 4.6 GHz | 48 to 52 % | 50.6 / 50.4 / 50.6 % | `outbuf`, typ / slow / fast | met |
 
 At slow the loop bench finds no operating point for its settling run with
-the make-before-break pump, so no loop row is measured there.The oscillator's gain falls to a
-quarter over the top of the control window, which puts the model's
-bandwidth under its floor, and the output buffer does not toggle at slow.
-The logic's flow, the register map's C header, the bring-up code and the
-DTC's layout are not built yet. Each of these stands in `signoff/pending`.
+the make-before-break pump, so no loop row is measured there. The lock time
+misses its row on a near-integer channel, and the oscillator loses its
+control window between temperature extremes with band search at `vmid` +
+0.1 V. The logic's flow, the register map's C header, the bring-up code and
+the DTC's layout are not built yet. Each of these stands in `signoff/pending`.
 
 ## Use
 
