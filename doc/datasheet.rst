@@ -644,29 +644,31 @@ and figure.
 
 - At slow the loop bench's settling run finds no operating point with the
   make-before-break pump, so no loop row is measured there
-  (``doc/notes/loop-settle-op-slow.rst``).
-- The oscillator's gain falls from about 230 to about 60 MHz/V over the top
-  of the control window in every band. The model's bandwidth is therefore
-  under 1.0 MHz on the channels that lock there, its lock time over 5 us and
-  its peaking over 2.5 dB at fast. With the bandwidth already outside its
-  row, the planted halved pump bias cannot be caught by it.
+  (``doc/notes/loop-settle-op-slow.rst``). A fallback that solves the
+  detector half alone is written but not yet merged, because it has not run
+  end to end.
+- The model's lock time misses 5 us on the near-integer channel
+  N = 30.0037 at every corner (5.48 us at typical, about 9.2 us at slow and
+  fast).
 - With band search at ``vmid`` + 0.1 V, a band found at one temperature and
   supply extreme does not tune within the window at the other. At ``vmid``
-  it does, but moving the logic's search point failed two logic-bench cases
-  whose plant still carries the first oscillator's bands.
-- At slow the blocks bench stops in its kick run, where the CML-to-CMOS
-  converter never switches, so no model row is measured there.
-- The DTC's INL misses at slow (1.86 ps), and its largest INL harmonic is
-  over 0.45 ps at every corner. The comparator is not yet level-shifted with
-  Schmitt feedback, and the DAC is not yet built of unit capacitors.
-- The output buffer does not toggle at slow and draws 14.5 mW at fast.
+  it does, with +21 to +71 mV of margin, but moving the logic's search point
+  failed two logic-bench cases whose plant still carries the first
+  oscillator's bands.
+- One slow mismatch sample of the DTC misses the INL harmonic row, and the
+  check-code gap misses at fast on a time-step artefact. The comparator is
+  not yet level-shifted with Schmitt feedback, and the DAC is not yet built
+  of unit capacitors.
+- At slow the output buffer swings 0.13 to 0.98 V at 4.6 GHz, not rail to
+  rail.
 - The all-transistor run's charge gain and its gap to the model differ from
   the settling run's, and the run's start moves when the logic drives the
   flop's trim, which is not traced.
 - The logic's ``hold`` reaches the pump 40 ns after a lost reference, not
   within 2 ns.
-- The cells are not yet drawn with wires in signal-flow order.
+- ``div23_cml``, ``dtc`` and ``vco`` are not yet drawn with wires in
+  signal-flow order.
 - The logic's flow, the C header and bring-up code, the DTC's layout and the
   crossings run are not built.
 - CI takes over 35 minutes on 8 cores and over 180 CPU minutes (section
-  4), mostly because the loop bench takes about 45 minutes a corner.
+  4), mostly because the loop bench takes about 45 to 60 minutes a corner.
