@@ -31,3 +31,21 @@ after its output rose, so the first divided edge comes after a full count of
 the tank (the first DTC edge moved past 2.5 ns in a 2.5 ns check of the same
 deck at typical). The held run now fails by name if a DTC edge comes before
 its window opens.
+
+4. Failure after the fix
+------------------------
+
+With the cells starting high, the whole loop's operating point at the held
+run's voltage took 92 s of gmin stepping at typical (16 s before), and the
+all-transistor run, whose start is 11 mV higher, ran gmin and source stepping
+for about 100 s and then failed its first time point ("Timestep too small;
+initial timepoint"). At fast the whole solve failed and the two halves were
+used, as before.
+
+5. Fix
+------
+
+Where the whole solve holds, its own node voltages are now passed to the
+held and all-transistor runs as ``.nodeset``, as the halves' nodes are where
+it fails. A 3 ns copy of the failing all-transistor deck with them solved its
+operating point without stepping, kept the dividers' start and ran through.
