@@ -280,7 +280,7 @@ proc coarse_band {} {
     global work fch
     set bands {0 16 31}
     set body [list [deck_head "coarse band scan"] "vsupply vdd 0 {vdd}" [tie_lines] [rf_lines] \
-        ".save v(tankp) v(tankn)" ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=12"]
+        [rf_start_line] ".save v(tankp) v(tankn)" ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=12"]
     foreach band $bands {
         lappend body [band_alters $band] "tran 4p 10n" "wrdata coarse_$band.txt v(tankp) v(tankn)" "destroy all"
     }
@@ -468,7 +468,7 @@ proc oscillator_fit {band} {
     global work
     set voltages {0.475 0.575 0.675}
     set body [list [deck_head "oscillator gain"] "vsupply vdd 0 {vdd}" [tie_lines] [rf_lines] \
-        ".save v(tankp) v(tankn) v(vctrl)" ".control" [band_alters $band] \
+        [rf_start_line] ".save v(tankp) v(tankn) v(vctrl)" ".control" [band_alters $band] \
         "set wr_singlescale" "set wr_vecnames" "set numdgt=12"]
     set index 0
     foreach v $voltages {
@@ -563,18 +563,33 @@ proc start_state_ic {{rf 0}} {
                 foreach state {am as bm bs mm ms} { lappend ic "v(xrf.$instance.$state)=0" }
             }
         }
-        # The CMOS cells' dynamic nodes have no unique DC state, and the
-        # whole loop's solve needs a start. Each cell starts in the state just
-        # after its output rose (a high, b low), so that the first divided
-        # edge comes after a full count of the tank. With a and b both low,
-        # every cell toggled on its first input edge and the divided clock
-        # rose 0.46 ns after the kick, which set the PFD's DN before the held
-        # run's window opened (typical and fast, CI of the clean clone).
-        if {"div23_cmos" ni $behavioural} {
-            foreach instance {xdiv1 xdiv2 xdiv3} { lappend ic "v(xrf.$instance.a)=$vdd" "v(xrf.$instance.b)=0" }
-        }
+        lappend ic {*}[divider_start_ic]
     }
     return [join $ic]
+}
+
+# The CMOS cells' dynamic nodes have no unique DC state, and the whole
+# loop's solve needs a start. Each cell starts in the state just after its
+# output rose (a high, b low), so that the first divided edge comes after a
+# full count of the tank. With a and b both low, every cell toggled on its
+# first input edge and the divided clock rose 0.46 ns after the kick, which
+# set the PFD's DN before the held run's window opened (typical and fast, CI
+# of the clean clone). Without any start, the rf part's operating point at
+# slow on band 31 failed every stepping and its transient solve had not
+# ended after 25 minutes.
+proc divider_start_ic {} {
+    global vdd behavioural
+    set ic {}
+    if {"div23_cmos" ni $behavioural} {
+        foreach instance {xdiv1 xdiv2 xdiv3} { lappend ic "v(xrf.$instance.a)=$vdd" "v(xrf.$instance.b)=0" }
+    }
+    return $ic
+}
+
+# A .ic line of the rf part alone, or nothing where every divider is a model.
+proc rf_start_line {} {
+    set ic [divider_start_ic]
+    return [expr {[llength $ic] ? ".ic [join $ic]" : ""}]
 }
 
 # ---- settling run ------------------------------------------------------------------------------
