@@ -574,9 +574,7 @@ proc start_state_ic {{rf 0}} {
 # full count of the tank. With a and b both low, every cell toggled on its
 # first input edge and the divided clock rose 0.46 ns after the kick, which
 # set the PFD's DN before the held run's window opened (typical and fast, CI
-# of the clean clone). Without any start, the rf part's operating point at
-# slow on band 31 failed every stepping and its transient solve had not
-# ended after 25 minutes.
+# of the clean clone).
 proc divider_start_ic {} {
     global vdd behavioural
     set ic {}
@@ -586,10 +584,12 @@ proc divider_start_ic {} {
     return $ic
 }
 
-# A .ic line of the rf part alone, or nothing where every divider is a model.
+# The same start as a .nodeset for the rf part alone. At slow its operating
+# point on band 31 failed every stepping without a start, and its transient
+# solve had not ended after 25 minutes; under .ic band 0 failed instead.
 proc rf_start_line {} {
-    set ic [divider_start_ic]
-    return [expr {[llength $ic] ? ".ic [join $ic]" : ""}]
+    set start [divider_start_ic]
+    return [expr {[llength $start] ? ".nodeset [join $start]" : ""}]
 }
 
 # ---- settling run ------------------------------------------------------------------------------
