@@ -29,3 +29,17 @@ settling run has no such fallback.
 Open. The next step is the same fallback for the settling deck, with the
 detector-and-pump half solved alone at the deck's ``.ic`` and its nodes
 passed as ``.nodeset``.
+
+4. Coarse scan at slow with the split varactor
+----------------------------------------------
+
+With the split varactor the bench now stops before the settling run. The
+coarse band scan runs the rf part alone at three bands, and at slow one
+band's operating point fails under gmin, source and transient stepping:
+without a start for the CMOS dividers band 31's transient solve had not ended
+after 25 minutes; with the dividers' start as ``.ic`` band 0 failed its first
+time point; with it as ``.nodeset`` band 16 failed, with ngspice naming the
+varactor's isolation diode (``xrf.xvco.xdiso``). The same decks solve at
+typical and fast, and the blocks and oscillator benches solve at slow. Open:
+the loop's rf decks need the operating point that the oscillator bench
+finds, passed as ``.nodeset``, or a start for the isolated p-well.
