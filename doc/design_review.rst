@@ -287,9 +287,14 @@ the three corners (schematic).
      - ``loop`` bench at typical (start 44.2 ps from the lock point, held from
        cycle 21, 4.77 % from the model); the 100 ps run held from cycle 76.
        Where the whole loop's operating point fails, the two halves are
-       solved apart and passed as ``.nodeset``, so fast prints every loop
-       row. At slow the settling run's own operating point now fails with
-       the make-before-break pump (``doc/notes/loop-settle-op-slow.rst``).
+       solved apart and passed as ``.nodeset``, and where it solves, its own
+       nodes are passed. The CMOS dividers start just after their output
+       rose, so no divided edge comes before a full count
+       (``doc/notes/loop-divider-start.rst``). At slow the bench now stops
+       in its coarse scan at the split varactor's isolation diode, and at
+       typical the all-transistor run misses ``first_lock`` on the
+       oscillator's drift after start-up
+       (``doc/notes/loop-first-lock-drift.rst``); both pending.
    * - L5
      - The DTC comparator is neither level-shifted nor a Schmitt trigger.
      - A
@@ -362,8 +367,12 @@ the three corners (schematic).
      - The dtc bench measures 78 codes and rebuilds the rest; the blocks
        bench runs the DTC deck beside its other parts; the loop bench runs
        one held run and takes the whole loop's Kvco from the
-       all-transistor run. The loop bench still takes about 44 minutes a
-       corner.
+       all-transistor run. The bbpd, pump and ref_loss benches were
+       shortened with every figure within 0.02 ps, 0.001 fC and 0.2 mV
+       (``doc/notes/bench-run-time.rst``). A loop bench that runs its
+       decks two at a time saved about 14 minutes at typical but is not
+       merged, because its all-transistor run has not passed end to end.
+       The loop bench still takes about an hour a corner.
      - Bench times of the clean clone's CI run in the datasheet, section 4
        (blocks 13.0 minutes, dtc 5.3, loop's settling run alone 24.3 at
        typical); ``scripts/bench_times.tcl`` writes the full table from a
