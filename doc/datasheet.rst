@@ -43,7 +43,7 @@ their ports.
      - 6.0 kOhm rppd in series with 120 pF, 6.0 pF across
    * - ``vco``
      - vdd vss tankp tankn ct ibias vctrl band[4:0]
-     - Cross-coupled NMOS core, 5-bit MIM bank, AC-coupled MOS varactor
+     - Cross-coupled NMOS core, 5-bit MIM bank, two AC-coupled varactor slices in an isolated p-well on vctrl
    * - ``div23_cml``
      - vdd vss inp inn p modin modout outp outn ibias
      - CML 2/3 prescaler, AC-coupled from the tank
@@ -61,7 +61,7 @@ their ports.
      - Sense-amplifier bang-bang flop with a 6-bit clock-delay trim
    * - ``outbuf``
      - vdd vss inp inn outp outn ibias
-     - CML-to-CMOS output buffer, 200 fF per output
+     - CML pair into self-biased, AC-coupled inverters, 200 fF per output
 
 The coil is a centre-tapped 1.0 nH pi model with Q = 10 at 4.5 GHz and 50 fF
 at each end. It stays outside every cell.
