@@ -79,14 +79,16 @@ with every block on transistors and the whole ``ctrl`` logic in d_cosim in
 its locked gear, so that the offset loop and the LMS act on the transistor
 flop's decisions. One held run of the whole loop gives the frequency error
 and the first edges, and the all-transistor run's own start, held up to its
-first DTC edge, gives the whole loop's Kvco. Where the whole loop's operating
-point does not solve, the oscillator-and-divider half and the
-detector-and-pump half are solved apart and passed as ``.nodeset``. The
-figures below come from the schematic on channel N = 30.25 (4.5375 GHz), in
-the second CI run of a clean clone, whose all-transistor runs were still
-going when this was written (entries "unfinished when written"). At slow the settling run finds no
-operating point with the present pump, so nothing is measured there
-(``doc/notes/loop-settle-op-slow.rst``).
+first DTC edge, gives the whole loop's Kvco. The whole loop's operating point
+is passed to the held and all-transistor runs as ``.nodeset``, solved whole
+where it solves and from the oscillator-and-divider and detector-and-pump
+halves where it does not. The CMOS dividers start just after their output
+rose, so that the first divided edge comes after a full count
+(``doc/notes/loop-divider-start.rst``). The figures below come from the
+schematic on channel N = 30.25 (4.5375 GHz), in this work's CI run of a clean
+clone. At slow the bench stops in its coarse band scan, where the rf part's
+operating point on one band fails at the split varactor's isolation diode
+(``doc/notes/loop-settle-op-slow.rst``), so nothing is measured there.
 
 The lock point is the static phase offset, the phase error at which the net
 charge into the filter over a reference cycle is zero, fitted over the
@@ -105,55 +107,65 @@ least half the size that the settling run's charge gain predicts.
      - fast_1p26V_m40C
      - Limit
    * - Largest phase error from the lock point, cycles 1 to 10 (ps)
-     - unfinished when written
-     - unfinished when written
+     - 18.27
+     - 578.1
      - at most 10
    * - Divider count errors
-     - unfinished when written
-     - unfinished when written
+     - 0
+     - 3
      - 0
    * - Pump sign errors (judged cycles)
-     - unfinished when written (unfinished when written)
-     - unfinished when written (unfinished when written)
+     - 0 (7)
+     - 0 (10)
      - 0
    * - Supply power, output buffer loaded (mW)
-     - unfinished when written
-     - unfinished when written
+     - 23.34
+     - 29.27
      - at most 90 (typical)
    * - g and btrim, first and last divided edge
-     - unfinished when written to unfinished when written, unfinished when written to unfinished when written
-     - unfinished when written to unfinished when written, unfinished when written to unfinished when written
+     - 20240 to 20240, 32 to 32
+     - 25245 to 25277, 32 to 32
      -
    * - Largest gap to the model from the same start (ps)
-     - unfinished when written
-     - unfinished when written
+     - 11.80
+     - 430.1
      - at most 2 (project row)
    * - Pump charge gain, run against the settling fit (%)
-     - unfinished when written
-     - unfinished when written
+     - -27.7
+     - -9.9
      - within 5 (project row)
    * - Kvco, whole loop against the rf part's fit (%)
-     - unfinished when written
-     - unfinished when written
+     - +4.8
+     - +6.6
      - within 5 (project row)
    * - Lock point (static phase offset, ps)
-     - -3.90
-     - -1.92
+     - -3.95
+     - -1.79
      -
    * - Settled within 10 ps of the lock point, and held
      - 1 (from cycle 24 of 50)
      - 1 (from cycle 23 of 50)
      - 1
    * - Largest gap to the model's step response (% of the start)
-     - 2.42
-     - 9.30
+     - 2.06
+     - 8.87
      - at most 20
 
-From the plan's 100 ps start (``make loop-100ps``, outside CI, with the
-previous pump) the settling run reached and held the band from cycle 76 with
-a 12.8 ps overshoot, and the model's response stayed within 4.51 % of it.
-Phase errors of every cycle are printed in the bench's log and plotted with
-the model's response in ``doc/lock_transient.png``.
+At typical the all-transistor run's error rises by about 1.3 ps every cycle,
+before and after the reference step, while the model from the same start
+stays within 6.8 ps. The oscillator drifts by about 195 ppm while its in-cell
+gate reference recovers from the tank's start-up, and the 1.27 MHz loop
+cannot pull that in over ten cycles, so ``first_lock`` is missed
+(``doc/notes/loop-first-lock-drift.rst``). The divider counts and the pump's
+signs are right. At fast the divider counted 30 in three cycles where the
+logic chose 31, so the error ran to -578 ps; the swallow fails in the whole
+loop there although the prescaler's own bench divides correctly from a
+0.5 V tank, which is not traced yet. From the plan's 100 ps start (``make loop-100ps``, outside
+CI, with the previous pump and oscillator) the settling run reached and held
+the band from cycle 76 with a 12.8 ps overshoot, and the model's response
+stayed within 4.51 % of it. Phase errors of every cycle are printed in the
+bench's log and plotted with the model's response in
+``doc/lock_transient.png``.
 
 3.2 Oscillator
 --------------
@@ -180,29 +192,29 @@ come from the schematic, in the sign-off run of a clean clone.
      - fast_1p26V_m40C
      - Limit
    * - Lowest frequency (GHz)
-     - 4.216
+     - 4.217
      - 4.095
      - 4.351
      - at most 4.4
    * - Highest frequency (GHz)
-     - 4.930
+     - 4.931
      - 4.830
      - 5.056
      - at least 4.6
    * - Smallest band overlap (MHz)
-     - 70.6
-     - 67.9
-     - 75.6
+     - 70.5
+     - 68.0
+     - 75.8
      - at least 10
    * - Largest band step over band span
-     - 0.201
-     - 0.213
-     - 0.190
+     - 0.205
+     - 0.211
+     - 0.184
      - at most 1/3 (project row)
    * - Largest over smallest gain of a band over the window
-     - 1.36
+     - 1.39
      - 1.29
-     - 1.51
+     - 1.49
      - at most 2 (project row)
    * - Gain at the 4.5 GHz lock point (MHz/V)
      - 200
@@ -210,27 +222,28 @@ come from the schematic, in the sign-off run of a clean clone.
      - 195
      - -
    * - Supply pushing, band 16 (MHz/V)
-     - -108
-     - -148
-     - -40
+     - -108.9
+     - -149.1
+     - -51.4
      - -
    * - Margin to the window after the other temperature and supply extreme (mV)
-     - -90.9
+     - -92.8
      - -104.2
-     - -57.0
+     - -58.3
      - at least 0 (project row)
    * - Largest terminal voltage of a tank device (V)
-     - 1.39
-     - 1.31
-     - 1.41
+     - 1.392
+     - 1.310
+     - 1.413
      - at most 1.65
 
-Over every band and point the gain runs from 133 to 281 MHz/V at typical
-(104 to 276 at slow), against 60 to 230 MHz/V with one varactor
-(``doc/notes/vco-gain-flatness.rst``). The reference stack falls by 0.16 V
-from -40 to 125 C, so with band search at ``vmid`` the window margin is +29,
-+21 and +71 mV at typical, slow and fast, and at ``vmid`` + 0.1 V, where the
-logic still searches, it is negative. The tuning curves are plotted in
+Over every band and point the gain runs from about 130 to 280 MHz/V at
+typical, against 60 to 230 MHz/V with one varactor
+(``doc/notes/vco-gain-flatness.rst``, runs outside CI). The reference stack
+falls by 0.16 V from -40 to 125 C, so with band search at ``vmid`` the window
+margin is +29, +21 and +71 mV at typical, slow and fast (copies of the
+temperature bench, outside CI), and at ``vmid`` + 0.1 V, where the logic
+still searches, it is negative. The tuning curves are plotted in
 ``doc/tuning_curves.png``. The in-cell reference recovers more slowly after
 start-up than gates on ``vdd``: the frequency is 945 kHz off after 5 ns at
 typical (``tb_vco_settle``).
@@ -326,12 +339,12 @@ sign-off run of a clean clone.
    * - Pump DC current, trim 4 (uA)
      - 206.4
      - 179.1
-     - 240.3
+     - 240.0
      -
    * - Charge gain over DC current
      - 0.980
      - 0.990
-     - 0.966
+     - 0.967
      - 0.9 to 1.1 (project row)
    * - Charge at zero width difference (fC)
      - +0.168
@@ -339,9 +352,9 @@ sign-off run of a clean clone.
      - +0.036
      - within +-0.5 (project row)
    * - Reference spur (dBc)
-     - -118.6
-     - -105.5
-     - -109.2
+     - -117.8
+     - -107.1
+     - -108.0
      - at most -40
    * - vctrl under hold, 5 us after power-up (mV from vmid)
      - 0.055
@@ -356,11 +369,11 @@ sign-off run of a clean clone.
    * - Deepest vctrl droop in 50 ns after the reference stops (mV)
      - -511
      - -479
-     - -513
+     - -514
      - stretch, -10
 
-With eight mismatch samples at typical the reference spur is -118.3 to
--101.4 dBc. The PFD's reset pulse is 202 ps at typical (``tb_pfd``, loaded
+With eight mismatch samples at typical the reference spur is -116.2 to
+-95.3 dBc. The PFD's reset pulse is 202 ps at typical (``tb_pfd``, loaded
 by the pump's switch drivers). These drivers load ``up`` and ``dn``
 unequally, so a 100 ps lead gives 98.2 ps of width difference and a 100 ps
 lag 103.4 ps; matching them is open.

@@ -336,10 +336,10 @@ the three corners (schematic).
        The varactor is split into two body-tied slices in an isolated
        p-well on vctrl, biased one stack diode apart, so their C-V steps
        tile the window.
-     - Row ``vco_gain_ratio``: 1.36, 1.29 and 1.51 at typical, slow and
-       fast (5.9 to 10.3 before; ``vco`` bench, schematic,
+     - Row ``vco_gain_ratio``: 1.39, 1.29 and 1.49 at typical, slow and
+       fast (5.9 to 10.3 before; ``vco`` bench, schematic, CI run,
        ``doc/notes/vco-gain-flatness.rst``). Row ``vco_temperature_window``
-       still fails at ``vmid`` + 0.1 V (-104 to -57 mV), and at ``vmid``
+       still fails at ``vmid`` + 0.1 V (-104 to -58 mV), and at ``vmid``
        its margin fell to +21 to +71 mV because the new gate stack falls
        when hot (pending).
    * - L9

@@ -43,21 +43,21 @@ datasheet (`doc/datasheet.rst`).
 
 | Row | Specification | Figure | Bench, corner | Status |
 |---|---|---|---|---|
-| First lock on transistors | within 10 ps over the last ten cycles | run unfinished when written (CI of this work) | `loop` (all-transistor run, ctrl in d_cosim), typ_1p20V_27C | open until the run ends |
-| Power, whole loop in lock | at most 90 mW | run unfinished when written | `loop` (all-transistor run), typ_1p20V_27C | open until the run ends |
-| Divider count against the logic's moduli | no error | unfinished when written | `loop` (all-transistor run), typ / fast | open: slow not measured |
-| Pump correction sign | no error | unfinished when written | `loop` (all-transistor run), typ / fast | open: slow not measured |
+| First lock on transistors | within 10 ps over the last ten cycles | 18.27 ps from the lock point at the end | `loop` (all-transistor run, ctrl in d_cosim), typ_1p20V_27C | open: the oscillator drifts after start-up |
+| Power, whole loop in lock | at most 90 mW | 23.3 mW | `loop` (all-transistor run), typ_1p20V_27C | met |
+| Divider count against the logic's moduli | no error | 0 / 3 | `loop` (all-transistor run), typ / fast | open: 3 swallow misses at fast, slow not measured |
+| Pump correction sign | no error | 0 of 7 / 0 of 10 | `loop` (all-transistor run), typ / fast | open: slow not measured |
 | Settling from a 50 ps phase error | reaches and holds 10 ps | 1 / 1 (1 = held) | `loop` (settling run, behavioural oscillator), typ / fast | open: slow not measured |
-| Model against transistors | at most 20 % of the step | 2.42 / 9.30 % | `loop` (settling run against the model), typ / fast | open: slow not measured |
+| Model against transistors | at most 20 % of the step | 2.06 / 8.87 % | `loop` (settling run against the model), typ / fast | open: slow not measured |
 | Lock time after band search | at most 5 us | 5.48 / 9.21 / 9.19 us, at the near-integer channel N = 30.0037 | `blocks` (model), typ / slow / fast | open |
 | Bandwidth | 1.0 to 2.2 MHz | 1.27 / 1.25 / 1.28 MHz | `blocks` (model), typ / slow / fast | met |
 | Peaking | at most 2.5 dB | 1.50 / 1.32 / 1.75 dB | `blocks` (model), typ / slow / fast | met |
 | Integrated jitter, estimate | at most 1.5 ps rms | 0.460 / 0.572 / 0.390 ps | `blocks` (model), typ / slow / fast | met |
 | Fractional spur | at most -40 dBc | -48.8 / -43.0 / -44.6 dBc | `blocks` (model), typ / slow / fast | met |
-| Reference spur | at most -40 dBc | -118.6 / -105.5 / -109.2 dBc, -101.4 worst of 8 mismatch samples | `spur`, typ / slow / fast | met |
-| Oscillator coverage | 4.4 to 4.6 GHz | 4.216 to 4.930 GHz (typ), 4.095 to 4.830 (slow), 4.351 to 5.056 (fast) | `vco`, each corner | met |
-| Oscillator gain over the window | within a factor of 2 | 1.36 / 1.29 / 1.51 | `vco`, typ / slow / fast | met |
-| Band overlap | at least 10 MHz | 67.9 MHz worst (slow) | `vco`, each corner | met |
+| Reference spur | at most -40 dBc | -117.8 / -107.1 / -108.0 dBc, -95.3 worst of 8 mismatch samples | `spur`, typ / slow / fast | met |
+| Oscillator coverage | 4.4 to 4.6 GHz | 4.217 to 4.931 GHz (typ), 4.095 to 4.830 (slow), 4.351 to 5.056 (fast) | `vco`, each corner | met |
+| Oscillator gain over the window | within a factor of 2 | 1.39 / 1.29 / 1.49 | `vco`, typ / slow / fast | met |
+| Band overlap | at least 10 MHz | 68.0 MHz worst (slow) | `vco`, each corner | met |
 | Oscillator device stress | at most 1.65 V | 1.41 V worst (fast) | `vco`, each corner | met |
 | DTC range | at least 240 ps | 352.5 / 431.3 / 282.7 ps | `dtc`, typ / slow / fast | met |
 | DTC LSB | under 2 ps | 0.690 / 0.844 / 0.553 ps | `dtc`, typ / slow / fast | met |
