@@ -593,14 +593,14 @@ within 2 ns is not met, so the droop is stated here.
 4. Benches and run time
 =======================
 
-The second ``.ci/run`` of this work on a clean clone, with an empty HOME and
-nothing beside it, started at 04:23. The table gives each bench's longest
-run in it (first to last file of the run folder, machine shared by up to
-eight runs), beside the aim. The loop bench's typical and fast runs and the
-planted faults were still running when this was written, so the CI's total
-time is not given here. ``scripts/bench_times.tcl`` writes the full table,
-with the total and the CPU minutes, from a finished run's folders
-(``doc/bench_times.rst``).
+This work's ``.ci/run`` on a clean clone of commit 7aae2c2, with an empty
+HOME and nothing beside it, started at 10:28. Its sign-off benches ended
+after 91 minutes (5473 s, spec step OPEN), and the planted faults were still
+running when this was written, so the CI's total time is not given here. The
+table gives each bench's longest run and the sum over its runs (first to
+last file of each run folder, machine shared by up to eight runs), from
+``tclsh scripts/bench_times.tcl``, which writes the full table with the
+faults and totals from a finished run's folders.
 
 .. list-table::
    :header-rows: 1
@@ -608,46 +608,59 @@ with the total and the CPU minutes, from a finished run's folders
    * - Bench
      - Runs
      - Longest run (min)
+     - All runs (min)
      - Aim a run (min)
-   * - ``vco``
+   * - ``loop``
      - 3
-     - 11.2
-     - 3
-   * - ``dtc``
-     - 27
-     - 5.3
-     - 2
+     - 65.5
+     - 125.8
+     - 20
    * - ``blocks``
      - 3
      - 13.0
+     - 38.7
      - 8
+   * - ``dtc``
+     - 27
+     - 4.6
+     - 117.5
+     - 2
+   * - ``vco``
+     - 3
+     - 9.8
+     - 28.9
+     - 3
    * - ``spur``
      - 11
-     - 2.2
+     - 2.1
+     - 19.9
      - 1
    * - ``bbpd``
      - 3
-     - 4.8
-     -
-   * - ``pump``
-     - 3
-     - 3.9
+     - 2.9
+     - 8.2
      -
    * - ``vco_temperature``
      - 3
-     - 4.2
+     - 2.8
+     - 8.0
      -
-   * - ``loop``, settling run alone at typical
-     - 1
-     - 24.3
-     - 20 for the whole bench
+   * - ``pump``
+     - 3
+     - 1.2
+     - 3.5
+     -
+   * - ``ref_loss``
+     - 3
+     - 1.1
+     - 3.0
+     -
 
-Without the loop and the faults these runs took about 265 one-core minutes,
-already over the 180 aimed at. The loop bench dominates: its settling run
-alone took 24 minutes at typical, and it starts only after the DTC's 27 runs
-have been dispatched, with the planted faults after it. The DTC bench takes
-about 3.5 to 5 minutes a run against 2, because its 78 codes cost about 3 s
-of CPU each at its 25 ps step.
+The benches alone took about 365 one-core minutes, against the 180 aimed at
+for the whole run. The loop bench dominates: its typical and fast runs took
+about an hour each, and they started 22 minutes into the run, after the
+DTC's 27 runs had been dispatched. The bbpd and pump benches fell from 4.8
+and 3.9 minutes a run to 2.9 and 1.2 (``doc/notes/bench-run-time.rst``).
 
 5. Known limitations
 ====================
