@@ -184,16 +184,13 @@ coarser step.
 --------------------
 
 ``tests/cases/model_params_slow.json`` and ``model_params_fast.json`` are
-typed in from the datasheet's slow and fast columns and scaled from the
-typical file by ``tests/cases/model_params_corners.py``. They are not
-simulated. Each band keeps its shape. Its frequencies are scaled by the
-ratio of the corner's coverage centre to the typical one, and its swing
-about the mid-window frequency by the typical band-step-over-span figure
-(0.232) over the corner's (0.222 slow, 0.265 fast). The DTC takes the
-corner's LSB (0.9641 and 0.5522 ps), its INL bow is scaled by the corner's
-INL over the typical one (2.048 and 0.877 against 1.127 ps), and the PFD
-takes the corner's reset pulse (239 and 164 ps). The pump, filter, BBPD and
-noise figures stay typical.
+written from the typical file by ``tests/cases/model_params_corners.py``.
+They are not simulated. Each takes the corner's own band curves (bands 0, 8,
+16, 24 and 31, typed in from the vco bench at that corner, schematic). The
+DTC takes the corner's LSB (0.9641 and 0.5522 ps), its INL bow is scaled by
+the corner's INL over the typical one (2.048 and 0.877 against 1.127 ps),
+and the PFD takes the corner's reset pulse (239 and 164 ps). The pump,
+filter, BBPD and noise figures stay typical.
 
 6. Results
 ----------

@@ -116,20 +116,22 @@ Each line is weighted by the magnitude of H/N at its offset.
 
 ``tests/cases/model_params_typ.json`` holds the datasheet's typical figures
 typed in (written by ``python3 tests/cases/model_params_typ.py``), not a
-simulation. Its band curves, INL bow, noise and BBPD figures are shapes and
-plan estimates around those figures. The table gives what
-``python3 -m model.blocks`` printed for it over 252 channels.
+simulation. Its band curves are those of bands 0, 8, 16, 24 and 31 from the
+vco bench at typical (schematic, split varactor). Its INL bow, noise and BBPD
+figures are shapes and plan estimates around the datasheet's figures. The
+table gives what ``python3 -m model.blocks`` printed for it over 252
+channels, with band search at ``vmid`` + 0.1 V.
 
 =====================  ============  ======================================
 Figure                 Model         Worst case
 =====================  ============  ======================================
-Lock time              5.45 µs       N = 30.0037 (near-integer), 3.23 µs
+Lock time              3.73 µs       N = 30.0037 (near-integer), 3.25 µs
                                      on the other channels run
-Bandwidth              1.90 to       trim 3 on every channel (271 µA of
-                       2.09 MHz      charge gain)
-Peaking                1.15 dB
-Jitter                 0.235 ps      N = 29.83, reference −150 dBc/Hz floor
-                                     and −130 dBc/Hz at 1 kHz
+Bandwidth              1.84 to
+                       2.21 MHz
+Peaking                1.18 dB
+Jitter                 0.247 ps      reference −150 dBc/Hz floor and
+                                     −130 dBc/Hz at 1 kHz
 Fractional spur        −47.6 dBc     N = 30.0032, 478 kHz offset
 =====================  ============  ======================================
 

@@ -89,25 +89,41 @@ up to 1.09 V when cold, because the gain above 0.75 V is low. Band search
 should therefore run at ``vmid`` (0.575 V), where every corner keeps more
 than 160 mV.
 
-5. Band search left at vmid + 0.1 V
------------------------------------
+5. Band search at vmid, tried
+-----------------------------
 
-Moving the logic's search point to ``vmid`` (``SEARCH_VSTEP`` 00 in
-``ctrl`` and ``band_search``, the model's ``SEARCH_OFFSET_V`` 0) made two
-cases of the logic bench fail (``make -C tb logic``): ``fraction_1_150_gain_low``
-flagged lock with g 5.34 % from the fitted gain, and
-``offset_off_1_150_minus_2ps`` let g run away to +3.99 % with the offset loop
-off. The logic bench's plant still takes the first oscillator's band shapes,
-so the change was withdrawn until the plant carries the present oscillator
-and both cases are understood. The bench therefore searches at 0.675 V, as
-the logic does, and the row fails at every corner on the schematic (signoff
-sim, run folders ``build/signoff/vt675-CORNER``).
+The logic searches the band at ``vmid`` + 0.1 V (``SEARCH_VSTEP`` 01), and
+the bench searches where the logic does, so the row fails at every corner
+(-92.8, -104.2 and -58.3 mV, CI run before this work). A copy of the bench
+searching at ``vmid`` (0.575 V) meets it at every corner. The results below
+come from the schematic with the split varactor, run with ``signoff sim
+signoff/chargeramp.toml vco_temperature --corner CORNER`` on a branch with
+the search at ``vmid`` (run folders ``build/signoff/vt575-CORNER`` there).
 
 ==================  ==============  ==============  ==============
 Figure              typ_1p20V_27C   slow_1p14V      fast_1p26V
                                     _125C           _m40C
 ==================  ==============  ==============  ==============
-cold_to_hot (mV)    -92.8           143.9           -244.3
-hot_to_cold (mV)    -14.1           -22.0           -10.3
-window_margin_mv    -92.8           -22.0           -244.3
+cold_to_hot_band    15              21              7
+cold_to_hot (V)     0.328, 0.427    0.321, 0.422    0.370, 0.460
+hot_to_cold_band    13              19              5
+hot_to_cold (V)     0.690, 0.800    0.705, 0.830    0.655, 0.752
+cold_to_hot (mV)    28.4            21.2            70.3
+hot_to_cold (mV)    49.8            20.3            98.4
+window_margin_mv    28.4            20.3            70.3
+wall time (s)       199             274             328
 ==================  ==============  ==============  ==============
+
+The logic bench's plant now carries the present oscillator's curves at
+each corner (bands 0, 8, 16, 24 and 31 typed in from the vco bench into
+``tests/cases/model_params_typ.py`` and ``model_params_corners.py``), and
+every case passes with the search at ``vmid`` + 0.1 V. Moving the logic,
+the model and the logic bench to ``vmid`` on that plant failed
+``fraction_1_150_gain_low`` and ``offset_off_1_150_plus_2ps``, because the
+gain loop took decisions during the loop's pull-in. A gate that holds the
+gain loop until the flop is balanced passed both, but raised the model's
+lock time (9.14 us at typical on the near-integer channel) and left
+``cold_start_slow`` failing on the pump trim step (notes "Logic: gain loop
+driven by the pull-in transient" and "Logic: pump trim step at the present
+oscillator's gain"). The search therefore stays at ``vmid`` + 0.1 V and the
+row stays open.

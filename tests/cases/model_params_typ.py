@@ -4,19 +4,17 @@
 """Writes model_params_typ.json beside this file.
 
 Run as python3 tests/cases/model_params_typ.py.  The figures are typed in
-from the datasheet's typical column, not simulated.  The band curves, the
-INL table and the noise figures are shapes built around those figures.
+from the datasheet's typical column, not simulated.  The band curves are
+typed in from the vco bench's vco_curves.txt (signoff sim vco at
+typ_1p20V_27C, schematic) for five of the 32 bands.  The INL table and the
+noise figures are shapes built around the datasheet's figures.
 """
 
 import json
-import math
 import os
 
 # ---- datasheet, typical ------------------------------------------------------
 FREF = 150e6
-F_LOWEST = 4.182e9          # band 0 at 0.30 V
-F_HIGHEST = 4.859e9         # band 31 at 0.85 V
-KVCO_LOCK = 165e6           # loop bench, at the lock point
 ICP_TRIM4 = 223.1e-6        # mean of up 223.4 and down 222.8 uA
 CHARGE_GAIN = 0.301e-15 / 1e-12
 LOCK_OFFSET = 7.11e-12      # loop rests late, so charge leaves at zero error
@@ -33,19 +31,23 @@ BBPD_TRIM_STEP = 24e-12 / 64
 BBPD_LATENCY = 2e-9
 
 WINDOW = (0.30, 0.85)
-MEASURED_BANDS = (0, 8, 16, 24, 31)
+
+# ---- vco bench, typ_1p20V_27C, schematic ---------------------------------------
+# frequency in MHz by band
+VCTRL_POINTS = (0.30, 0.41, 0.52, 0.63, 0.74, 0.85)
+BAND_CURVES = {
+    0:  (4216.892, 4234.429, 4251.381, 4270.161, 4287.875, 4302.730),
+    8:  (4346.069, 4364.472, 4383.886, 4404.901, 4424.651, 4441.228),
+    16: (4487.932, 4508.971, 4530.436, 4553.905, 4575.705, 4593.948),
+    24: (4645.333, 4668.790, 4693.029, 4719.694, 4743.807, 4764.228),
+    31: (4798.288, 4823.844, 4851.590, 4880.845, 4907.725, 4930.892),
+}
 
 
-def band_curve(band):
-    """Tank frequency against vctrl, rising 2.0 % over the window."""
-    slope, bow = 0.04404, 0.01335
-    span = 1 + slope * 0.55 - bow * 0.55 ** 2
-    step = (F_HIGHEST / F_LOWEST / span) ** (1 / 31)
-    points = [WINDOW[0] + 0.11 * i for i in range(6)]
-    freqs = [F_LOWEST * step ** band * (1 + slope * (v - 0.3) - bow * (v - 0.3) ** 2)
-             for v in points]
-    return {"band": band, "vctrl_v": [round(v, 3) for v in points],
-            "freq_hz": [round(f, -3) for f in freqs]}
+def band_curves(curves):
+    return [{"band": band, "vctrl_v": list(VCTRL_POINTS),
+             "freq_hz": [round(f * 1e6, -3) for f in freqs]}
+            for band, freqs in sorted(curves.items())]
 
 
 def inl_table():
@@ -57,7 +59,8 @@ def inl_table():
 def main():
     params = {
         "note": ("typed in from the datasheet's typical figures (typ_1p20V_27C, schematic) "
-                 "by python3 tests/cases/model_params_typ.py, not a simulation; band curves, "
+                 "by python3 tests/cases/model_params_typ.py, not a simulation; band curves "
+                 "typed in from the vco bench (signoff sim vco, typ_1p20V_27C, schematic); "
                  "INL bow, oscillator and pump noise and BBPD figures are shapes and plan "
                  "estimates built around them"),
         "corner": "typ_1p20V_27C",
@@ -74,7 +77,7 @@ def main():
             "reset_delay_s": RESET_DELAY,
         },
         "vco": {
-            "bands": [band_curve(band) for band in MEASURED_BANDS],
+            "bands": band_curves(BAND_CURVES),
             "window_v": list(WINDOW),
             "isf_rms": 0.5,
             "isf_dc": 0.1,

@@ -126,27 +126,23 @@ def test_settle_time_too_short():
 
 
 # ---- corner parameter files ---------------------------------------------------------------
-def test_corner_scaling():
+def test_corner_derivation():
     with open(TYPICAL) as handle:
         typical = json.load(handle)
     corner = model_params_corners.CORNERS["slow"]
     slow = model_params_corners.derive(typical, corner)
     assert slow["corner"] == "slow_1p14V_125C"
     assert slow["dtc"]["lsb_s"] == 0.9641e-12
-    ratio = corner["inl"] / model_params_corners.TYPICAL["inl"]
+    ratio = corner["inl"] / model_params_corners.TYPICAL_INL
     assert slow["dtc"]["inl_s"][0] == pytest.approx(typical["dtc"]["inl_s"][0] * ratio, rel=1e-6)
 
-    # mid-window frequency by the centre ratio, swing by the span ratio
-    centre = (corner["low"] + corner["high"]) / (4.182e9 + 4.859e9)
-    swing = 0.232 / corner["ratio"]
-    band_typ = typical["vco"]["bands"][0]
-    band_slow = slow["vco"]["bands"][0]
-    mid_typ = 0.5 * (band_typ["freq_hz"][2] + band_typ["freq_hz"][3])
-    mid_slow = 0.5 * (band_slow["freq_hz"][2] + band_slow["freq_hz"][3])
-    assert mid_slow == pytest.approx(centre * mid_typ, rel=2e-4)
-    span_typ = band_typ["freq_hz"][-1] - band_typ["freq_hz"][0]
-    span_slow = band_slow["freq_hz"][-1] - band_slow["freq_hz"][0]
-    assert span_slow == pytest.approx(centre * swing * span_typ, rel=1e-3)
+    # band curves are the slow table, not a scaled typical one
+    bands = {band["band"]: band for band in slow["vco"]["bands"]}
+    assert sorted(bands) == [0, 8, 16, 24, 31]
+    assert bands[16]["vctrl_v"] == typical["vco"]["bands"][2]["vctrl_v"]
+    assert bands[16]["freq_hz"][2] == 4419.810e6
+    assert bands[31]["freq_hz"][-1] == 4830.121e6
+    assert bands[0]["freq_hz"][0] < typical["vco"]["bands"][0]["freq_hz"][0]
 
 
 def test_corner_files_match_generator():
