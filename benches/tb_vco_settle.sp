@@ -59,31 +59,30 @@ set step = 4e-12
 tran $step 62n 0 $step
 let vdiff = v(tankp) - v(tankn)
 
-* ---- frequency over 8 periods in each 2 ns window --------------------------
-* Each count is mapped back through f = tan(pi f_num h)/(pi h) for the phase
-* error of the trapezoidal rule at the fixed step h.
-let t_first = 0
-let t_last = 0
-meas tran t_first when vdiff=0 td=58n rise=1
-meas tran t_last when vdiff=0 td=58n rise=9
-let f_num = 8/(t_last - t_first)
-let f_final = tan(pi*f_num*$step)/(pi*$step)
-let settle = 0
-foreach window 5n 7n 9n 11n 13n 15n 17n 19n 21n 23n 25n 27n 29n 31n 33n 35n 37n 39n 41n 43n 45n 47n 49n 51n 53n 55n 57n
-  meas tran t_first when vdiff=0 td=$window rise=1
-  meas tran t_last when vdiff=0 td=$window rise=9
-  let f_num = 8/(t_last - t_first)
-  let f_window = tan(pi*f_num*$step)/(pi*$step)
-  let error = abs(f_window - f_final)
-  if error > settle
-    let settle = error
-  end
-  echo "window $window: $&f_window Hz"
+* ---- 8-period windows from 5 ns, 1 ns apart --------------------------------
+* meas keeps seven digits, so each window is measured as one span (1 fs, about
+* 0.6 ppm) rather than as two absolute crossing times (10 fs each at 58 ns).
+* A failed meas keeps its old value, so the span is cleared before each window
+* and a missing crossing reaches the post as 0.
+set numdgt = 12
+echo "step = $step" > vco_settle.txt
+let periods = 8
+let start = 5e-9
+while start < 49.5e-9
+  let span = 0
+  meas tran span trig vdiff val=0 td=$&start rise=1 targ vdiff val=0 td=$&start rise=9
+  print start periods span >> vco_settle.txt
+  let start = start + 1e-9
 end
-let f_final_ghz = f_final/1e9
-let settle_khz = settle/1e3
-echo "f_final_ghz = $&f_final_ghz"
-echo "settle_khz = $&settle_khz"
+
+* ---- reference over the run's last 40 periods ------------------------------
+* Single windows have read 18 to 29 ppm off both neighbours (one crossing 30
+* to 50 fs out), so the reference spans 40 periods and ends before 62 ns.
+let final = 52e-9
+let periods = 40
+let span = 0
+meas tran span trig vdiff val=0 td=52n rise=1 targ vdiff val=0 td=52n rise=41
+print final periods span >> vco_settle.txt
 rusage totcputime
 .endc
 .end

@@ -21,7 +21,7 @@ T {0.35 pF: matches CC1} 1120 740 0 0 0.2 0.2 {}
 T {isolbox: varactor bodies on vctrl, so no body effect squeezes the steps} 2140 290 0 0 0.2 0.2 {}
 T {wire load estimate, 40 um} -580 740 0 0 0.2 0.2 {}
 T {wire load estimate, 40 um} -280 740 0 0 0.2 0.2 {}
-T {0.94 pF: the NQS varactor needs a capacitive node, and it filters 2f} 1720 290 0 0 0.2 0.2 {}
+T {0.24 pF: NQS time step, fast vctrl recovery} 1720 290 0 0 0.2 0.2 {}
 T {0.58 pF: centres the bands on 4.5 GHz} 820 -10 0 0 0.2 0.2 {}
 T {W 4u L 2u: reference diode, 25 uA in moderate inversion} 40 -1010 0 0 0.2 0.2 {}
 T {m 4 of MBN1: the 4:1 density sets the current with RBS} 440 -1010 0 0 0.2 0.2 {}
@@ -31,8 +31,8 @@ T {matches MBP1} 1640 -1010 0 0 0.2 0.2 {}
 T {W 0.5u L 10u: weak pull-up, about 1 uA} 40 -1310 0 0 0.2 0.2 {}
 T {turns the start-up off once nref rises} 440 -1310 0 0 0.2 0.2 {}
 T {pulls pref down while the reference is off} 840 -1310 0 0 0.2 0.2 {}
-T {m 10 of MBP1: 250 uA, low stack impedance for the gate charge} 40 -710 0 0 0.2 0.2 {}
-T {W 100u L 0.5u: moderate inversion, three in series set vgate near 1.06 V} 440 -710 0 0 0.2 0.2 {}
+T {m 40 of MBP1: 1 mA, vgate settles in 4 ns} 40 -710 0 0 0.2 0.2 {}
+T {W 400u L 0.5u: 2.5 uA/um, vgate near 1.06 V} 440 -710 0 0 0.2 0.2 {}
 T {matches MR1, vgatelow one diode below vgate} 840 -710 0 0 0.2 0.2 {}
 T {0.5 pF: filters 2f, small to keep vgate fast} 1240 -710 0 0 0.2 0.2 {}
 T {matches MR1} 2040 -710 0 0 0.2 0.2 {}
@@ -160,7 +160,7 @@ C {lab_pin.sym} -600 780 0 0 {name=l257 lab=vss}
 C {capa.sym} -300 750 0 0 {name=CW7 m=1 value=5f footprint=1206 device="wire load"}
 C {lab_pin.sym} -300 720 0 0 {name=l258 lab=varlown}
 C {lab_pin.sym} -300 780 0 0 {name=l259 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1700 300 0 0 {name=CV model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1700 300 0 0 {name=CV model=cap_cmim w=12.5e-6 l=12.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 270 0 0 {name=l31 lab=vctrl}
 C {lab_pin.sym} 1700 330 0 0 {name=l32 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CF model=cap_cmim w=19.6e-6 l=19.6e-6 m=1 spiceprefix=X}
@@ -409,22 +409,22 @@ C {lab_pin.sym} 820 -1330 0 0 {name=l217 lab=pref}
 C {lab_pin.sym} 780 -1300 0 0 {name=l218 lab=start}
 C {lab_pin.sym} 820 -1270 0 0 {name=l219 lab=vss}
 C {lab_pin.sym} 820 -1300 0 0 {name=l220 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -700 0 0 {name=MPR l=2u w=40u ng=4 m=10 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -700 0 0 {name=MPR l=2u w=40u ng=4 m=40 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -730 0 0 {name=l221 lab=vdd}
 C {lab_pin.sym} -20 -700 0 0 {name=l222 lab=pref}
 C {lab_pin.sym} 20 -670 0 0 {name=l223 lab=vgate}
 C {lab_pin.sym} 20 -700 0 0 {name=l224 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -700 0 0 {name=MR1 l=0.5u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -700 0 0 {name=MR1 l=0.5u w=400u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -730 0 0 {name=l225 lab=vgate}
 C {lab_pin.sym} 380 -700 0 0 {name=l226 lab=vgate}
 C {lab_pin.sym} 420 -670 0 0 {name=l227 lab=vgatelow}
 C {lab_pin.sym} 420 -700 0 0 {name=l228 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -700 0 0 {name=MR2 l=0.5u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -700 0 0 {name=MR2 l=0.5u w=400u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -730 0 0 {name=l229 lab=vgatelow}
 C {lab_pin.sym} 780 -700 0 0 {name=l230 lab=vgatelow}
 C {lab_pin.sym} 820 -670 0 0 {name=l231 lab=vstack}
 C {lab_pin.sym} 820 -700 0 0 {name=l232 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -700 0 0 {name=MR3 l=0.5u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -700 0 0 {name=MR3 l=0.5u w=400u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -730 0 0 {name=l260 lab=vstack}
 C {lab_pin.sym} 1980 -700 0 0 {name=l261 lab=vstack}
 C {lab_pin.sym} 2020 -670 0 0 {name=l262 lab=vss}

@@ -49,3 +49,6 @@ example a flipped voltage follower referred to ``vstack``, would return the
 gate charge as fast as RB1 and RB2 allow. It has not been designed or run.
 Until then the loop bench's all-transistor run, which starts in lock, should
 start the oscillator at least 10 ns before its first counted edge.
+
+The stack now carries 1 mA at the same density and CV is smaller, which
+brings the error at 5 ns near 15 ppm at typical (``vco-start-up-drift.rst``).
