@@ -71,7 +71,8 @@ set vdd_nominal = "$&vdd_nominal"
 
 * runs 0 to 31 ramp every band, runs 32 and 33 repeat band 16 at vdd -+ 30 mV
 * over 0.45 to 0.70 V only
-foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33
+set runs = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 )
+foreach run $runs
   if $run < 32
     let band_now = $run
     let supply = $vdd_nominal

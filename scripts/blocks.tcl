@@ -13,6 +13,104 @@ namespace eval blocks {
         rf   {vco divider}
         core {filter pump dtc bbpd noise}
     }
+
+    # ngspice runs at once, the DTC's included
+    variable lanes 2
+    variable busy  0
+    variable queue {}
+    variable tasks {}
+}
+
+# ---- decks side by side ----------------------------------------------------------
+# Every chain of decks that needs nothing from another runs as a task of its
+# own (a coroutine). A deck waits for a free lane, runs in the background and
+# resumes its task when ngspice exits.
+proc blocks::lane_take {} {
+    variable lanes
+    variable busy
+    variable queue
+    while {$busy >= $lanes} {
+        lappend queue [info coroutine]
+        yield
+    }
+    incr busy
+}
+
+proc blocks::lane_give {} {
+    variable busy
+    variable queue
+    incr busy -1
+    if {[llength $queue]} {
+        set next [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+        after idle [list $next]
+    }
+}
+
+# Runs a deck already written to dir and returns the spice::start_watched run
+# once ngspice has exited. Only a task can call it.
+proc blocks::run_deck {dir deck log} {
+    if {[info coroutine] eq ""} { error "blocks: $deck was run outside a task" }
+    lane_take
+    set run [spice::start_watched $dir $deck $log [list after idle [info coroutine]]]
+    yield
+    lane_give
+    return $run
+}
+
+# Stands in for the framework's simulate inside the parts, so that the decks
+# of one part can run beside those of another.
+proc blocks::simulate {name text} {
+    global work
+    write_file [file join $work $name.sp] $text
+    set run [run_deck $work $name.sp $name.log]
+    if {[spice::finish $run]} {
+        fail "simulation $name failed; see [file join $work $name.log]"
+    }
+    note "$name took [format %.1f [expr {([clock milliseconds] - [dict get $run started]) / 1000.0}]] s"
+    return [spice::figures [file join $work $name.log]]
+}
+proc blocks::rf::simulate {name text} { blocks::simulate $name $text }
+proc blocks::core::simulate {name text} { blocks::simulate $name $text }
+
+# Starts script as the task name. It runs until its first deck at once.
+proc blocks::spawn {name script} {
+    variable tasks
+    if {[dict exists $tasks $name]} { error "blocks: task $name is started twice" }
+    dict set tasks $name [dict create done 0 failed 0 result "" waiters {}]
+    coroutine ::blocks::task_$name blocks::task_body $name $script
+}
+
+# A failure is kept with the task and raised where it is awaited, because
+# an error inside a coroutine resumed from the event loop would reach no one.
+proc blocks::task_body {name script} {
+    variable tasks
+    set failed [catch {uplevel #0 $script} result]
+    dict set tasks $name failed $failed
+    dict set tasks $name result $result
+    dict set tasks $name done 1
+    foreach waiter [dict get $tasks $name waiters] {
+        after idle [list $waiter]
+    }
+    dict set tasks $name waiters {}
+}
+
+# Result of the task name, waiting for it when the caller is a task itself.
+proc blocks::await {name} {
+    variable tasks
+    if {![dict exists $tasks $name]} { error "blocks: task $name was never started" }
+    while {![dict get $tasks $name done]} {
+        if {[info coroutine] eq ""} {
+            vwait ::blocks::tasks
+            continue
+        }
+        dict with tasks $name { lappend waiters [info coroutine] }
+        yield
+    }
+    if {[dict get $tasks $name failed]} {
+        fail "$name: [dict get $tasks $name result]"
+    }
+    return [dict get $tasks $name result]
 }
 
 # ---- environment ---------------------------------------------------------------
@@ -89,9 +187,11 @@ proc blocks_bench {} {
     global work corner fref
     blocks::check_environment
 
-    blocks::core::start_dtc
-    set rf [blocks::timed rf]
-    set core [blocks::timed core]
+    blocks::spawn dtc blocks::core::run_dtc
+    blocks::spawn rf {blocks::timed rf}
+    blocks::spawn core {blocks::timed core}
+    set rf [blocks::await rf]
+    set core [blocks::await core]
 
     set params [file join $work params.json]
     write_file $params [json::write object \

@@ -410,10 +410,9 @@ proc blocks::core::resolve_deck {flip} {
 # DTC: the dtc bench's own deck and post script, in a folder of their own
 # ============================================================================
 # The DTC deck is the longest of the core part and needs nothing from the
-# others, so it starts first and runs beside them.
-proc blocks::core::start_dtc {} {
+# others, so it runs as a task of its own beside them.
+proc blocks::core::run_dtc {} {
     global root work header netlist stdcells
-    variable dtc_run
     set folder [file join $work dtc]
     file mkdir $folder
     set fh [open [file join $root benches dtc.sp]]
@@ -423,20 +422,17 @@ proc blocks::core::start_dtc {} {
     if {$stdcells ne ""} { lappend wrapped ".include $stdcells" }
     write_file [file join $folder dtc.sp] [join [concat $wrapped [lrange $lines 1 end]] \n]
     spice::write_spiceinit $folder
-    set dtc_run [spice::start $folder dtc.sp dtc.log]
+    set run [blocks::run_deck $folder dtc.sp dtc.log]
+    if {[spice::finish $run]} {
+        error "the dtc deck failed; see [file join $folder dtc.log]"
+    }
+    note [format "dtc took %.1f s" [expr {([clock milliseconds] - [dict get $run started]) / 1000.0}]]
+    return $folder
 }
 
 proc blocks::core::finish_dtc {} {
     global root
-    variable dtc_run
-    if {![info exists dtc_run]} { error "the dtc deck was never started" }
-    set run $dtc_run
-    unset dtc_run
-    set folder [dict get $run dir]
-    if {[spice::finish $run]} {
-        error "the dtc deck failed; see [file join $folder dtc.log]"
-    }
-    note [format "dtc done %.1f s after its start" [expr {([clock milliseconds] - [dict get $run started]) / 1000.0}]]
+    set folder [blocks::await dtc]
     set here [pwd]
     cd $root
     set status [catch {exec tclsh [file join $root scripts dtc_post.tcl] [file join $folder dtc_delays.txt] 2>@1} output]
@@ -613,12 +609,23 @@ proc blocks::core::latency {rising falling} {
 # ============================================================================
 # core part of the blocks bench
 # ============================================================================
+proc blocks::core::flop_runs {} {
+    variable flop_trim
+    set flips [simulate core_flip [flip_deck]]
+    set resolved [simulate core_resolve [resolve_deck [get $flips flip_source_$flop_trim]]]
+    return [list $flips $resolved]
+}
+
 proc blocks::core::measure {} {
     variable flop_trim
     variable flop_probes
     variable flop_budget
     variable dtc_jitter
     global work vdd corner
+
+    # The flop's two decks need nothing from the pump's, so they run as a
+    # task beside them.
+    blocks::spawn core_flop blocks::core::flop_runs
 
     # filter, pump DC currents and noise
     set figures [simulate core_small [small_signal_deck]]
@@ -660,10 +667,9 @@ proc blocks::core::measure {} {
         [expr {[dict get $charge offset] * 1e15}] [expr {[dict get $charge reset] * 1e12}]]
 
     # bang-bang flop
-    set flips [simulate core_flip [flip_deck]]
+    lassign [blocks::await core_flop] flips resolved
     set offset [get $flips flip_offset_$flop_trim]
     set step [expr {([get $flips flip_offset_63] - [get $flips flip_offset_0]) / 63.0}]
-    set resolved [simulate core_resolve [resolve_deck [get $flips flip_source_$flop_trim]]]
     set early {}
     set late {}
     set index 0

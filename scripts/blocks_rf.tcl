@@ -756,23 +756,32 @@ proc blocks::rf::divider_estimate {slew} {
     return [list $jitter $text]
 }
 
+# Kick run and the noise run that takes its bias points.
+proc blocks::rf::kick_and_noise {band frequency} {
+    set kick [kick_run $band $frequency]
+    return [list $kick [noise_run $band [dict get $kick points] [dict get $kick frequency]]]
+}
+
 # Key / JSON-text pairs for "vco" and "divider".
 proc blocks::rf::measure {} {
     variable channels
     set probe [probe]
     set bands [table_bands $probe]
     note "bands measured: $bands"
-    set table [table $bands]
 
-    # kick and noise runs at the band nearest the middle channel
+    # kick and noise runs at the band nearest the middle channel, started
+    # ahead of the table because they are the longer chain
     set middle [expr {0.5 * ([lindex $channels 0] + [lindex $channels 1])}]
     set fit [measure::fit_quadratic {*}$probe]
     if {[catch {measure::solve_fit $fit $middle 0 31} band]} {
         fail "no band reaches [expr {$middle / 1e9}] GHz at vmid"
     }
     set band [expr {round($band)}]
-    set kick [kick_run $band [expr {[lindex $fit 0] + [lindex $fit 1] * $band + [lindex $fit 2] * $band * $band}]]
-    lassign [noise_run $band [dict get $kick points] [dict get $kick frequency]] white flicker
+    set frequency [expr {[lindex $fit 0] + [lindex $fit 1] * $band + [lindex $fit 2] * $band * $band}]
+    blocks::spawn rf_kick [list blocks::rf::kick_and_noise $band $frequency]
+    set table [table $bands]
+    lassign [blocks::await rf_kick] kick noise
+    lassign $noise white flicker
 
     # Only the square of the ISF's mean enters the flicker term, so its
     # magnitude is passed on.

@@ -106,6 +106,36 @@ proc spice::start {dir deck log} {
     return [dict create dir $dir log $log channel $channel started [clock milliseconds]]
 }
 
+# Starts ngspice in batch in the background and evaluates done at global
+# level once it exits; finish then reaps it. The output is copied to the log
+# from the event loop, because a pipe opened for reading cannot also send its
+# standard output to a file.
+proc spice::start_watched {dir deck log done} {
+    set here [pwd]
+    cd $dir
+    set status [catch {open |[list ngspice -b $deck 2>@1] r} channel]
+    cd $here
+    set started [clock milliseconds]
+    if {$status} {
+        after idle $done
+        return [dict create dir $dir log $log channel "" started $started]
+    }
+    set out [open [file join $dir $log] w]
+    fconfigure $channel -blocking 0 -translation binary
+    fconfigure $out -translation binary
+    fileevent $channel readable [list spice::copy_output $channel $out $done]
+    return [dict create dir $dir log $log channel $channel started $started]
+}
+
+proc spice::copy_output {channel out done} {
+    puts -nonewline $out [read $channel]
+    if {[eof $channel]} {
+        fileevent $channel readable {}
+        close $out
+        uplevel #0 $done
+    }
+}
+
 # waits for a run of spice::start; returns 0 on success, 1 on any error
 proc spice::finish {run} {
     set channel [dict get $run channel]

@@ -137,3 +137,173 @@ The typical corner, the faults at fast and typical, and the mismatch samples
 of spur were not run. The ``minutes`` of the four benches stay at 20 (bbpd),
 15 (pump), 15 (spur) and 10 (ref_loss), because a planted fault's bbpd run
 took 9.6 minutes in a loaded CI run before this change.
+
+Blocks and vco benches
+======================
+
+Cause
+-----
+
+In the CI run of this work the ``blocks`` bench took 768, 780 and 772 s at
+typ_1p20V_27C, slow_1p14V_125C and fast_1p26V_m40C, and the ``vco`` bench
+587, 557 and 589 s, and their planted faults (``halved_pump_bias``,
+``vco_band_bits_swapped``) rerun each of them at three corners. Both
+benches spend their time in fixed-step transients of the oscillator with its
+coil, bias cell and loads. Every run of the vco deck is a 4.4 ns transient
+(2.5 ns for the two pushing runs) at 5 ps, about 910 time points at 15 to
+17 ms each after an operating point of about 2 s, and the 34 runs followed
+one another in one ngspice process. The blocks bench ran its DTC deck beside
+the others, but its eight rf and core decks ran one after another, so the
+DTC's process sat idle for the second half of the run.
+
+The blocks bench at typical was run unchanged
+(``signoff sim signoff/chargeramp.toml blocks --corner typ_1p20V_27C --samples 0 --out build/signoff/base_blocks_typ``,
+schematic, load average 13 to 15 on 8 cores). Its decks took the times in
+the following table. Both runs of the table were made under the same load.
+
+=============  ==========================  ===========================
+Deck           Unchanged bench             Decks side by side
+=============  ==========================  ===========================
+rf_probe       62.2 s                      75.7 s
+rf_table       238.1 s                     239.7 s
+rf_kick        330.9 s                     360.7 s
+rf_noise       91.3 s                      71.9 s
+core_small     20.4 s                      33.9 s
+core_pulses    67.8 s                      111.3 s
+core_flip      123.3 s                     199.6 s
+core_resolve   48.1 s                      78.0 s
+dtc            518 s                       567.5 s
+whole bench    16:37, 954 s of CPU         15:07, 980 s of CPU
+=============  ==========================  ===========================
+
+Trials that were not kept
+-------------------------
+
+Each trial ran bands 0, 16 and 31 and both pushing runs of the vco deck at
+typ_1p20V_27C (schematic) through ``signoff sim`` from a copy of the
+worktree outside it (``/tmp/bs3-exp/wt``), against the same runs at the
+committed settings (run ``vs5``). The grid points are those of
+``scripts/vco_post.tcl``.
+
+================================  =========  ========================================================
+Trial                             Run        Result against the 5 ps runs
+================================  =========  ========================================================
+10 ps maximum step                ``vs10``   483 time points a band against 912 and a third less
+                                             transient time, frequencies moved by up to 4.8 MHz
+                                             and slopes by up to 12 %
+ramp and readings 0.25 ns         ``vsh25``  6 % fewer points, slopes at 0.30 V moved by up to 8 %,
+earlier                                      because the first period is read before the tank settles
+================================  =========  ========================================================
+
+The slopes set the ``vco_gain_ratio`` row, and these changes were held to
+0.1 % of its value, so neither was kept. No deck of the blocks bench was
+changed, and its figures were held to 1 %. Its ISF mean (``isf_dc``, 0.020
+at typical) is a small difference of phase steps, which a change to the kick
+run, or to the probe that sets its step, would likely move by more than that.
+The plateaus of the band table are still moving by about 1 MHz when read
+(see ``blocks-rf.rst``), so a shorter plateau would move the gain that the
+model takes from them. Neither was tried.
+
+Fix
+---
+
+Neither change alters a deck. Every run is the same transient as before,
+and the CPU time stays that of the decks.
+
+===========  ==========================================================================
+Bench        Change
+===========  ==========================================================================
+vco          ``benches/vco.sp`` lists its runs on one line (``set runs = ( ... )``),
+             and the bench is now a command, ``scripts/vco_bench.tcl``. It deals the
+             runs out in turn to two copies of the deck, each with the corner's
+             header and cells, runs them side by side, merges their band files and
+             hands the result to ``scripts/vco_post.tcl``.
+blocks       Each chain of decks that needs nothing from another runs as a task (a
+             Tcl coroutine) in ``scripts/blocks.tcl``: the DTC, the probe and then
+             the table, the kick run and then the noise run, the small-signal deck
+             and then the pulses, and the flip search and then the resolution run.
+             At most ``blocks::lanes`` ngspice processes run at once, the DTC's
+             included. The kick run starts ahead of the table because its chain is
+             the longer.
+===========  ==========================================================================
+
+Both benches run two ngspice processes at once, as the blocks bench did
+before. The number is set by ``vco_bench::lanes`` and ``blocks::lanes``.
+Three or four were not run, because the runs of this change were held to two
+processes. From the deck times above, three lanes would bring the blocks
+bench close to the time of its DTC deck alone.
+
+The run times are given in the following table as wall time and user CPU
+time of the whole ``signoff sim`` call (schematic, ``--samples 0``). The
+times before are those of the CI run, in which the three corners ran at once.
+The load on the machine changed between runs, so each change was also
+compared with the unchanged bench under the same load. The vco deck as
+committed took 6:17 and 376 s of CPU at typical (load average about 7,
+``/tmp/bs3-base``, run ``build/signoff/base_vco_typ``), and the split bench
+3:16 and 383 s right after it. The blocks bench as committed took 16:37 and
+954 s at typical (load average 13 to 15), and with its decks side by side
+15:07 and 980 s under the same load.
+
+=======  ========  =======  ========================  =======================================
+Bench    Corner    CI run   After                     Run folder
+=======  ========  =======  ========================  =======================================
+vco      typ       9:47     3:16, 383 s               ``build/signoff/vco_split_typ2``
+vco      typ       9:47     6:51, 503 s (load 13)     ``build/signoff/vco_split_typ``
+vco      slow      9:17     4:51, 371 s               ``build/signoff/vco_split_slow``
+vco      fast      9:49     5:01, 357 s               ``build/signoff/vco_split_fast``
+blocks   typ       12:48    15:07, 980 s (load 14)    ``build/signoff/blocks_lanes_typ``
+blocks   slow      13:00    11:04, 732 s              ``build/signoff/blocks_lanes_slow``
+blocks   fast      12:52    10:06, 720 s              ``build/signoff/blocks_lanes_fast``
+=======  ========  =======  ========================  =======================================
+
+Every figure agrees with the CI run in every printed digit at all three
+corners: the eleven figures of ``scripts/vco_post.tcl``, the 626 numbers of
+the blocks bench's ``params.json`` and its five model rows. They are listed
+in the following table.
+
+=======================  ==========  ==========  ==========
+Figure                   typ         slow        fast
+=======================  ==========  ==========  ==========
+``f_low_ghz``            4.21689     4.09525     4.35127
+``f_high_ghz``           4.93089     4.83012     5.05555
+``overlap_min_mhz``      70.4994     68.0339     75.7756
+``step_to_span_max``     0.204591    0.211028    0.184295
+``kvco_ratio_max``       1.39211     1.28647     1.4924
+``kvco_mhz_per_v``       200.119     199.571     199.654
+``pushing_mhz_per_v``    -108.93     -149.06     -51.3672
+``stress_max_v``         1.39212     1.30998     1.41345
+``lock_time_us``         5.480       9.207       9.187
+``bandwidth_mhz``        1.2724      1.2503      1.2776
+``peaking_db``           1.4990      1.3150      1.7476
+``jitter_ps``            0.4596      0.5715      0.3902
+``frac_spur_dbc``        -48.83      -43.00      -44.64
+=======================  ==========  ==========  ==========
+
+The two benches stay above their aims of 3 and 6 minutes under load, and
+their CPU time is unchanged (2 to 3 % more). The CPU time of both is set by
+fixed-step transients of the tank, and for the vco bench the trials above
+show that neither the step nor the start can be changed within the
+tolerances. The blocks bench also reruns the whole DTC deck
+(258 to 568 s of the run), which is the dtc bench's own deck at the same
+corner.
+
+Planted faults
+--------------
+
+Each fault was applied with ``patch -p1`` to a copy of the worktree in /tmp
+and built with ``make -s netlists``, and its bench was run there through
+``signoff sim`` at typ_1p20V_27C with the changed benches.
+
+=========================  ==============  ==========================================  ===========
+Fault                      Row             Result                                      Run
+=========================  ==============  ==========================================  ===========
+``vco_band_bits_swapped``  vco_band_step   caught, 0.3892 (at most 0.3333),            7:31, 466 s
+                                           0.2046 without the fault
+``halved_pump_bias``       bandwidth       caught, 0.6936 MHz (at least 1),            6:47, 691 s
+                                           1.2724 MHz without the fault
+=========================  ==============  ==========================================  ===========
+
+The fault runs are ``/tmp/bs3-fault/build/signoff/fault_vco_typ`` and
+``/tmp/bs3-fault-pump/build/signoff/fault_blocks_typ``. The faults were not
+run at slow or fast. The ``minutes`` of the benches are now 12 (vco) and 23
+(blocks), 1.5 times the longest run measured here (7:31 and 15:07).
