@@ -14,7 +14,7 @@ through kit buffers and vctrl from a source through 50 ohm, so one transient
 can step through bands and control voltages. Every run uses
 ``method=trap`` at a fixed maximum step.
 
-The runs are listed below in the order in which they are made.
+The runs are listed below. The table and kick runs are made side by side, each chain in its own order.
 
 =======  ==========================================  ===============  ===========
 Run      Content                                     Step             Length
