@@ -15,7 +15,14 @@ source [file join $root scripts measure.tcl]
 # model.step is imported from the project's root, wherever the bench runs
 set ::env(PYTHONPATH) [join [concat [list $root] [expr {[info exists ::env(PYTHONPATH)] ? [list $::env(PYTHONPATH)] : {}}]] :]
 
+# Decks started side by side are ended with the bench, so that none is left
+# running after a failure.
+set running_decks [dict create]
+
 proc fail {message} {
+    dict for {name process} $::running_decks {
+        catch {exec kill $process}
+    }
     puts stderr "characterise: $message"
     puts "characterise: $message"
     exit 1
@@ -119,14 +126,68 @@ proc write_file {path text} {
 }
 
 proc simulate {name text} {
+    return [simulate_finish [simulate_start $name $text]]
+}
+
+# As simulate, but a failed run returns 1 and leaves the bench going.
+proc simulate_tried {name text} {
+    global work
+    set run [simulate_start $name $text]
+    set failed [spice::finish $run]
+    dict unset ::running_decks $name
+    if {$failed} {
+        note "$name failed; see [file join $work $name.log]"
+        return 1
+    }
+    note "$name took [format %.1f [expr {([clock milliseconds] - [dict get $run started]) / 1000.0}]] s"
+    return 0
+}
+
+proc simulate_start {name text} {
     global work
     write_file [file join $work $name.sp] $text
-    set started [clock milliseconds]
-    if {[spice::run $work $name.sp $name.log]} {
-        fail "simulation $name failed; see [file join $work $name.log]"
+    set run [spice::start $work $name.sp $name.log]
+    dict set run name $name
+    if {[dict get $run channel] ne ""} {
+        dict set ::running_decks $name [pid [dict get $run channel]]
     }
-    note "$name took [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
-    return [spice::figures [file join $work $name.log]]
+    return $run
+}
+
+# Decks run side by side are collected in turn, so a deck's time is taken
+# from the last write to its log, to the second.
+proc simulate_finish {run} {
+    global work
+    set name [dict get $run name]
+    set failed [spice::finish $run]
+    dict unset ::running_decks $name
+    set seconds [expr {([clock milliseconds] - [dict get $run started]) / 1000.0}]
+    set log [file join $work $name.log]
+    if {[file exists $log]} {
+        set seconds [expr {min($seconds, [file mtime $log] + 1 - [dict get $run started] / 1000.0)}]
+    }
+    if {$failed} {
+        fail "simulation $name failed; see $log"
+    }
+    note "$name took [format %.1f $seconds] s"
+    return [spice::figures $log]
+}
+
+# Decks side by side, collected in the order given, with each deck's figures
+# returned by name. Two at once leave the shared machine to the other benches.
+proc simulate_side_by_side {decks {limit 2}} {
+    set waiting $decks
+    set running {}
+    set figures [dict create]
+    while {[llength $waiting] || [llength $running]} {
+        while {[llength $waiting] && [llength $running] < $limit} {
+            set waiting [lassign $waiting name text]
+            lappend running [simulate_start $name $text]
+        }
+        set running [lassign $running run]
+        dict set figures [dict get $run name] [simulate_finish $run]
+    }
+    return $figures
 }
 
 proc figure {figures name} {
@@ -276,16 +337,22 @@ proc tank_frequency_window {table t0 t1} {
 
 # Coarse scan of three bands at mid-window; the band whose frequency meets
 # the channel there is interpolated (frequency against band is smooth).
-proc coarse_band {} {
-    global work fch
-    set bands {0 16 31}
+set coarse_bands {0 16 31}
+
+proc coarse_deck {} {
+    global coarse_bands
     set body [list [deck_head "coarse band scan"] "vsupply vdd 0 {vdd}" [tie_lines] [rf_lines] \
         ".save v(tankp) v(tankn)" ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=12"]
-    foreach band $bands {
+    foreach band $coarse_bands {
         lappend body [band_alters $band] "tran 4p 10n" "wrdata coarse_$band.txt v(tankp) v(tankn)" "destroy all"
     }
     lappend body ".endc" ".end"
-    simulate coarse [join $body \n]
+    return [join $body \n]
+}
+
+proc coarse_band {} {
+    global work fch coarse_bands
+    set bands $coarse_bands
     set freqs [lmap band $bands {tank_frequency [measure::read_table [file join $work coarse_$band.txt]] 4e-9}]
     note "coarse scan at 0.575 V: [lmap b $bands f $freqs {format {%d:%.4f} $b [expr {$f / 1e9}]}] GHz"
     set fit [measure::fit_quadratic $bands $freqs]
@@ -467,16 +534,22 @@ proc full_lines {band vvp {hold tie0} {vstep {tie0 tie0}}} {
 proc oscillator_fit {band} {
     global work
     set voltages {0.475 0.575 0.675}
-    set body [list [deck_head "oscillator gain"] "vsupply vdd 0 {vdd}" [tie_lines] [rf_lines] \
-        ".save v(tankp) v(tankn) v(vctrl)" ".control" [band_alters $band] \
-        "set wr_singlescale" "set wr_vecnames" "set numdgt=12"]
-    set index 0
-    foreach v $voltages {
-        lappend body "alter vctl dc=$v" "tran 4p 12n" "wrdata kvco_$index.txt v(tankp) v(tankn) v(vctrl)" "destroy all"
-        incr index
+
+    # The three points go into two decks side by side rather than three,
+    # because every deck reads and sets up the rf part again.
+    set decks {}
+    foreach {part indices} {a {0 1} b {2}} {
+        set body [list [deck_head "oscillator gain, part $part"] "vsupply vdd 0 {vdd}" [tie_lines] [rf_lines] \
+            ".save v(tankp) v(tankn) v(vctrl)" ".control" [band_alters $band] \
+            "set wr_singlescale" "set wr_vecnames" "set numdgt=12"]
+        foreach index $indices {
+            lappend body "alter vctl dc=[lindex $voltages $index]" "tran 4p 12n" \
+                "wrdata kvco_$index.txt v(tankp) v(tankn) v(vctrl)" "destroy all"
+        }
+        lappend body ".endc" ".end"
+        lappend decks kvco_$part [join $body \n]
     }
-    lappend body ".endc" ".end"
-    simulate kvco [join $body \n]
+    simulate_side_by_side $decks
     set freqs {}
     for {set i 0} {$i < 3} {incr i} {
         lappend freqs [tank_frequency [measure::read_table [file join $work kvco_$i.txt]] 4e-9]
@@ -488,8 +561,8 @@ proc oscillator_fit {band} {
 # ---- DTC gain at this corner ------------------------------------------------------------
 # Two edges at code 0, then two at code 511, from sources through kit buffers.
 # The gain in codes per oscillator period sets the accumulator's preset g.
-proc dtc_gain {} {
-    global tref vdd tvco
+proc dtc_gain_deck {} {
+    global tref vdd
     set probe [expr {2e-9 + 3.5 * $tref}]
     set body [list [deck_head "DTC gain"] "vsupply vdd 0 {vdd}" [tie_lines] [reference_lines [list $probe]] [core_line] \
         [bias_sinks {ibias_vco ibias_cml ibias_buf}] \
@@ -507,7 +580,11 @@ proc dtc_gain {} {
     lappend body "meas tran tbuf when v(xcore.ref)=[expr {0.5 * $vdd}] rise=1" "let dbuf = tbuf - $probe" \
         {echo "dtc_d1 = $&d1"} {echo "dtc_d2 = $&d2"} {echo "dtc_d3 = $&d3"} {echo "dtc_d4 = $&d4"} \
         {echo "ref_buffer = $&dbuf"} ".endc" ".end"
-    set figures [simulate dtc_gain [join $body \n]]
+    return [join $body \n]
+}
+
+proc dtc_gain {figures} {
+    global tvco
     set d0 [figure $figures dtc_d2]
     set d511 [figure $figures dtc_d4]
     set buffer [figure $figures ref_buffer]
@@ -582,21 +659,28 @@ proc start_state_ic {{rf 0}} {
 # on transistors, from the preset codes and control voltage. With edges empty
 # the reference stays low (to find the first DTC edge).
 proc settle_deck {name vlock fit phi0 edges stop vvp c1node} {
-    global tref nratio frac fref
-    lassign $fit c0 c1 c2
-    set tfirst [expr {2 * $tref}]
-    set body [list [deck_head "settling run $name"] \
-        ".include [file join $::root models osc_div.spice]" \
-        "vsupply vdd 0 {vdd}" [tie_lines] [core_line] [bias_sinks {ibias_vco ibias_cml ibias_buf}] \
-        "xosc vctrl div vdd 0 osc_div fref=$fref nratio=$nratio frac=$frac c0=$c0 c1=$c1 c2=$c2 phi0=$phi0 tfirst=$tfirst acc1=0" \
-        [accumulator_lines $vvp div rst_n] [reset_lines] \
-        [expr {[llength $edges] ? [reference_lines $edges] : [idle_reference_lines]}] \
-        ".ic v(vctrl)=$vlock v(xcore.xlpf.$c1node)=$vlock [start_state_ic]" \
+    set body [list [deck_head "settling run $name"] {*}[settle_circuit $vlock $fit $phi0 $edges $vvp] \
+        [settle_ic $vlock $c1node] \
         ".save v(xcore.ref) v(dtcout) v(div) v(vctrl) v(xcore.xlpf.$c1node)" \
         ".tran 2p $stop 0 20p" ".control" "run" "set wr_singlescale" "set wr_vecnames" "set numdgt=12" \
         "let c1node = v(xcore.xlpf.$c1node)" \
         "wrdata $name.txt v(xcore.ref) v(dtcout) v(div) v(vctrl) c1node" "rusage" ".endc" ".end"]
     return [join $body \n]
+}
+
+proc settle_circuit {vlock fit phi0 edges vvp} {
+    global tref nratio frac fref
+    lassign $fit c0 c1 c2
+    set tfirst [expr {2 * $tref}]
+    return [list ".include [file join $::root models osc_div.spice]" \
+        "vsupply vdd 0 {vdd}" [tie_lines] [core_line] [bias_sinks {ibias_vco ibias_cml ibias_buf}] \
+        "xosc vctrl div vdd 0 osc_div fref=$fref nratio=$nratio frac=$frac c0=$c0 c1=$c1 c2=$c2 phi0=$phi0 tfirst=$tfirst acc1=0" \
+        [accumulator_lines $vvp div rst_n] [reset_lines] \
+        [expr {[llength $edges] ? [reference_lines $edges] : [idle_reference_lines]}]]
+}
+
+proc settle_ic {vlock c1node} {
+    return ".ic v(vctrl)=$vlock v(xcore.xlpf.$c1node)=$vlock [start_state_ic]"
 }
 
 # ---- all-transistor run ----------------------------------------------------------------------
@@ -636,9 +720,13 @@ proc op_nodesets {name band v vvp c1node} {
         return ""
     }
     note "$name: no operating point solved whole in $seconds s, solving the two halves"
-    set nodes [op_halves $name $parts $v $c1node]
+    set lines [nodeset_lines $ic [op_halves $name $parts $v $c1node]]
+    note "$name: [llength $lines] nodes set"
+    return [join $lines \n]
+}
 
-    # nodes under .ic keep only their .ic
+# .nodeset lines for every node but those under .ic, which keep only their .ic
+proc nodeset_lines {ic nodes} {
     set fixed {}
     foreach {all node} [regexp -all -inline {v\(([^)]+)\)=} $ic] {
         lappend fixed $node
@@ -648,6 +736,35 @@ proc op_nodesets {name band v vvp c1node} {
         if {$node in $fixed} continue
         lappend lines [format ".nodeset v(%s)=%.9g" $node $value]
     }
+    return $lines
+}
+
+# The settling deck's operating point, tried whole first as the loop's is.
+# Where it fails, the detector-and-pump half is solved alone with the
+# divided clock held low, where the oscillator model leaves it at time 0,
+# and its nodes are passed to both settling decks as .nodeset.
+proc settle_nodesets {name vlock fit vvp c1node} {
+    global work
+    set ic [settle_ic $vlock $c1node]
+    set parts [settle_circuit $vlock $fit 0 {} $vvp]
+
+    set body [list [deck_head "operating point $name"] {*}$parts $ic {*}[op_control $name]]
+    write_file [file join $work $name.sp] [join $body \n]
+    set started [clock milliseconds]
+    set failed [spice::run $work $name.sp $name.log]
+    set seconds [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]
+    if {!$failed} {
+        note "$name: solved whole in $seconds s"
+        return ""
+    }
+    note "$name: no operating point solved whole in $seconds s, solving the detector half"
+
+    set core [lsearch -all -inline -not -regexp $parts {^(xosc |\.include .*osc_div)}]
+    set body [list [deck_head "operating point $name, detector half"] {*}$core \
+        "vdivop div_src 0 0" "rdivop div_src div 1k" $ic {*}[op_control ${name}_core]]
+    simulate ${name}_core [join $body \n]
+    set nodes [dict remove [read_op [file join $work ${name}_core.raw]] div_src]
+    set lines [nodeset_lines $ic $nodes]
     note "$name: [llength $lines] nodes set"
     return [join $lines \n]
 }
@@ -825,14 +942,40 @@ proc figures {title pairs} {
 # Oscillator frequency in the whole loop with the reference held, from vctrl
 # and C1 both at v, up to the first DTC edge (after which the PFD holds DN
 # and vctrl falls). Returns {frequency first_edges}, with three edges.
-proc held_run {name band v vvp c1node stop nodesets} {
+proc held_start {name band v vvp c1node stop nodesets} {
+    return [simulate_start $name [with_lines [xtor_deck $name $band $v $v {} $stop $vvp $c1node] $nodesets]]
+}
+
+proc held_result {run v stop} {
     global work fch
-    simulate $name [with_lines [xtor_deck $name $band $v $v {} $stop $vvp $c1node] $nodesets]
+    simulate_finish $run
+    set name [dict get $run name]
     set table [measure::read_table [file join $work $name.txt]]
     set f [held_frequency $table $stop]
     note [format "held run at %.5f V: oscillator %.6f GHz, %.1f ppm from the channel" \
         $v [expr {$f / 1e9}] [expr {($f - $fch) / $fch * 1e6}]]
     return [list $f [first_edges $table 3]]
+}
+
+# The all-transistor run starts about 10 mV above the held run, and at
+# typical its operating point failed whole there although the held run's
+# had solved. Only then is the run repeated with the held run's own
+# operating point as .nodeset, from which the start solves without stepping
+# and so keeps the held run's state of the DTC latch.
+proc xtor_retry {name deck nodesets v} {
+    global work
+    set log [file join $work $name.log]
+    set fh [open $log]
+    set text [read $fh]
+    close $fh
+    if {$nodesets ne "" || ![regexp {operating point could not be simulated|Transient op failed} $text]} {
+        fail "simulation $name failed; see $log"
+    }
+    file rename -force $log [file join $work ${name}_whole.log]
+    set ic [lindex [regexp -inline -line {^\.ic .*$} $deck] 0]
+    set lines [nodeset_lines $ic [read_op [file join $work xtor_op.raw]]]
+    note "$name: no operating point solved whole at [format %.5f $v] V, $name again with the held run's [llength $lines] nodes set"
+    simulate $name [with_lines $deck [join $lines \n]]
 }
 
 # Tank frequency from 2 ns to the first DTC edge, while the loop is still held.
@@ -872,8 +1015,9 @@ proc loop_bench {{parts all}} {
     note [format "filter: R %.0f ohm, C1 %.1f pF on %s, C2 %.2f pF" $r [expr {$c1 * 1e12}] $c1node [expr {$c2 * 1e12}]]
 
     # ---- oscillator and DTC at this corner
+    set figures [simulate_side_by_side [list coarse [coarse_deck] dtc_gain [dtc_gain_deck]]]
     set band [coarse_band]
-    lassign [dtc_gain] lsb t0 g buffer
+    lassign [dtc_gain [dict get $figures dtc_gain]] lsb t0 g buffer
     set gain [expr {round($g * 64)}]
     set vvp [compile_accumulator 0 $gain]
     set vlock ""
@@ -889,16 +1033,34 @@ proc loop_bench {{parts all}} {
     set kvco [expr {[lindex $fit 1] + 2 * [lindex $fit 2] * $vlock}]
     note [format "band %d, lock point %.4f V, Kvco %.1f MHz/V, DTC gain %.2f codes a period" $band $vlock [expr {$kvco / 1e6}] $g]
 
-    # ---- settling run
-    simulate settle_first [settle_deck settle_first $vlock $fit 0 {} [expr {4.6 * $tref}] $vvp $c1node]
+    # ---- settling run, and the held run beside it
+    # The held run starts 20 mV below the lock point of the oscillator fit,
+    # with the accumulator preset to where the settling run will leave it, so
+    # that it needs nothing from the settling run. The all-transistor run
+    # trims its start by the held run's frequency error.
+    set settle_nodes [settle_nodesets settle_op $vlock $fit $vvp $c1node]
+    set first_run [simulate_start settle_first \
+        [with_lines [settle_deck settle_first $vlock $fit 0 {} [expr {4.6 * $tref}] $vvp $c1node] $settle_nodes]]
+    if {$parts ne "settle"} {
+        set preset [expr {round(fmod(($settle_cycles + 1) * $frac, 1.0) * 65536) % 65536}]
+        set ctrl_vvp [compile_ctrl $preset $gain]
+        set v_a [expr {$vlock - 0.02}]
+        set held_stop [expr {4.1 * $tref}]
+        set nodesets [op_nodesets xtor_op $band $v_a $ctrl_vvp $c1node]
+        set held_run [held_start xtor_held $band $v_a $ctrl_vvp $c1node $held_stop $nodesets]
+    }
+    simulate_finish $first_run
     set first [first_edges [measure::read_table [file join $work settle_first.txt]] 3]
     set codes [lmap k {0 1 2} {expr {min(511, round($g * fmod($k * $frac, 1.0)))}}]
     lassign [nominal_first $first $codes $lsb] nominal second
     set edges [reference_edges [expr {[lindex $first 1 0] + $phase0}] $nominal 0.0 $settle_cycles $buffer {} $second]
     set stop [expr {[lindex $edges end] + 0.5 * $tref}]
-    simulate settle [settle_deck settle $vlock $fit [expr {-$phase0}] $edges $stop $vvp $c1node]
+    simulate_finish [simulate_start settle [with_lines [settle_deck settle $vlock $fit [expr {-$phase0}] $edges $stop $vvp $c1node] $settle_nodes]]
     set table [measure::read_table [file join $work settle.txt]]
     lassign [loop_edges $table] ref fb
+    if {[llength $fb] != $settle_cycles + 1} {
+        note "settling run: [llength $fb] DTC edges, not [expr {$settle_cycles + 1}], so the held run's preset is not the accumulator's state at its end"
+    }
     set ref [lrange $ref 1 end]
     set errors [lmap pair [measure::phase_errors $ref $fb $tref] {lindex $pair 1}]
 
@@ -917,7 +1079,6 @@ proc loop_bench {{parts all}} {
     set t [measure::column $table time]
     set t_end [expr {[lindex $ref end] + 0.4 * $tref}]
     set vc1_end [measure::value_at $t [measure::column $table c1node] $t_end]
-    set preset [expr {round(fmod([llength $fb] * $frac, 1.0) * 65536) % 65536}]
 
     # model from the same start, relative to the lock point
     set relative [lmap e $errors {expr {$e - $lock}}]
@@ -944,24 +1105,26 @@ proc loop_bench {{parts all}} {
     }
 
     # ---- all-transistor run
-    # A held run 20 mV below the settling run's end gives the whole loop's
-    # frequency error and its first three edges, and the start (vctrl and C1
-    # equal, as in lock) is trimmed by that error. The all-transistor run is
-    # itself held up to its first DTC edge, and its frequency there gives
-    # Kvco in the whole loop.
-    set vvp [compile_ctrl $preset $gain]
-    set v_a [expr {$vc1_end - 0.02}]
-    set nodesets [op_nodesets xtor_op $band $v_a $vvp $c1node]
-    lassign [held_run xtor_held $band $v_a $vvp $c1node [expr {4.1 * $tref}] $nodesets] f_a first
+    # The held run gave the whole loop's frequency error and its first three
+    # edges, and the start (vctrl and C1 equal, as in lock) is trimmed by
+    # that error. It is collected only now, although it ends first, so that
+    # a failure there leaves the settling run's rows printed. The
+    # all-transistor run is itself held up to its first DTC edge, and its
+    # frequency there gives Kvco in the whole loop.
+    lassign [held_result $held_run $v_a $held_stop] f_a held_first
+    set vvp $ctrl_vvp
     set v_start [expr {$v_a - ($f_a - $fch) / $kvco}]
-    set first [edges_at_frequency $first $f_a $fch]
+    set first [edges_at_frequency $held_first $f_a $fch]
 
     set codes [lmap k {0 1 2} {expr {min(511, round($g * fmod($preset / 65536.0 + $k * $frac, 1.0)))}}]
     lassign [nominal_first $first $codes $lsb] nominal second
     set edges [reference_edges [lindex $first 1 0] $nominal [expr {$lock + $xtor_start}] $xtor_cycles $buffer \
         [list $xtor_step] $second]
     set stop [expr {[lindex $edges end] + $buffer + 0.9 * $tref}]
-    simulate xtor [with_lines [xtor_deck xtor $band $v_start $v_start $edges $stop $vvp $c1node] $nodesets]
+    set deck [xtor_deck xtor $band $v_start $v_start $edges $stop $vvp $c1node]
+    if {[simulate_tried xtor [with_lines $deck $nodesets]]} {
+        xtor_retry xtor $deck $nodesets $v_start
+    }
     set trace [ctrl_trace xtor]
 
     set table [measure::read_table [file join $work xtor.txt]]

@@ -13,19 +13,77 @@ deck held vctrl and the filter's C1 node at 0.6215 V and both PFD flops
 reset with ``.ic``. The same bench's settling run had solved at slow with the
 previous pump. Every loop row is therefore unmeasured at slow.
 
+The failure was repeated on the present tree (``signoff sim
+signoff/chargeramp.toml loop --corner slow_1p14V_125C --out
+build/signoff/base-slow``, schematic). After the failed source stepping every
+node of the deck read NaN, those of the oscillator model included.
+
 2. Cause
 --------
 
-Not traced. The settling deck is the first one of the bench that carries the
-make-before-break pump at slow: its new switch drivers and the cascodes that
-``hold`` switches off add high-impedance nodes between the current sources
-and the switches. The all-transistor runs get their operating point from the
-two halves of the loop as ``.nodeset`` when the whole solve fails; the
-settling run has no such fallback.
+Not traced to one device. The detector-and-pump half alone (the settling
+deck less the oscillator model, with the divided clock held low through
+1 kohm) also fails both gmin steppings at slow, and solves only by source
+stepping (18.6 s, run by hand on the deck of ``base-slow`` in
+``build/exp-slow``). With the oscillator model in the deck, source stepping
+fails as well. The same whole deck with the oscillator model's time-step
+guide (``Bguide``, ``Rguide``, ``Cguide``) taken out failed in the same way
+(82 s), so the guide is not the cause. The whole deck given the detector
+half's 383 node voltages as ``.nodeset`` solved at once, without any
+stepping, in 3.4 s.
 
 3. Fix
 ------
 
-Open. The next step is the same fallback for the settling deck, with the
-detector-and-pump half solved alone at the deck's ``.ic`` and its nodes
-passed as ``.nodeset``.
+The settling decks now get the same fallback as the all-transistor runs.
+Before ``settle_first``, the bench solves the settling deck's operating
+point alone in a one-step transient (``settle_op``). Where it solves, the
+decks are left unchanged, as at typical. Where it fails, the
+detector-and-pump half is solved alone under the same ``.ic`` lines with
+the divided clock held low, where the oscillator model leaves it at time 0
+(``settle_op_core``), and every node except those under ``.ic`` is passed to
+``settle_first`` and ``settle`` as a ``.nodeset``.
+
+The table gives the bench's run at slow with the fallback (``signoff sim
+signoff/chargeramp.toml loop --corner slow_1p14V_125C --out
+build/signoff/new-slow``, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Result
+   * - ``settle_op``, solved whole
+     - failed after 49.3 s
+   * - ``settle_op_core``, detector half
+     - solved in 23.8 s, 383 nodes set
+   * - ``settle_first``
+     - ran through (126.8 s), three divided and DTC edges
+   * - DTC delay in place at code 0
+     - 1183.44 ps, first edge 346.67 ps late, second 5.28 ps early
+   * - ``xtor_op``, whole loop
+     - solved whole in 140.4 s
+   * - ``xtor_held``
+     - failed: no divided edge in 27.3 ns
+
+4. Failure further on
+---------------------
+
+The held run of the whole loop on transistors fails at slow. Its tank
+oscillates at 4.533719 GHz (833 ppm under the channel at 0.60155 V, about
+1.27 V peak to peak differential), but the divided clock stays at vdd for
+the whole 27.3 ns, so no divided or DTC edge comes and the bench stops
+("fewer than 3 divided or DTC edges in the run with the reference held").
+This matches the blocks bench at slow, where the CML-to-CMOS converter never
+switches. It is a failure of the rf chain at slow and not of the loop bench,
+and no loop row of the all-transistor run can be measured at slow until the
+converter switches there.
+
+In that run the bench stopped the settling run beside the held run when the
+held run failed. The bench now collects the held run only after the settling
+run's rows are printed. The settling run at slow was not repeated in time,
+so its rows (``settle_locked``, ``model_error_pct``) are still unmeasured at
+slow. In the stopped run it had run for about 20 minutes without an error.
+Note that signoff takes no row from a bench that exits with an error, so
+while the held run fails at slow the settling rows will stand in the log
+only.
