@@ -73,7 +73,11 @@ set tvco     [expr {1.0 / $fch}]
 set window   {0.30 0.85}
 set lockband {0.40 0.75}
 set phase0   50e-12
-set settle_cycles 50
+# From 50 ps the settling run holds 10 ps from cycle 24 at typical and 23 at
+# fast, and the last 20 cycles are judged, so 43 cycles would do. 46 keeps
+# the accumulator's end state (47 DTC edges, fraction 0.75) that the held
+# and all-transistor runs take as their preset.
+set settle_cycles 46
 set xtor_cycles   10
 set hold_limit    $measure::lock_band
 set sign_deadband 2e-12
@@ -85,6 +89,17 @@ set xtor_start    -5e-12
 set xtor_step     {6 -10e-12}
 
 array set code_of_trim {cp 4 bbpd 32}
+
+# Decks run at once. Two suit CI; LOOP_DECKS=1 runs every deck alone, for a
+# machine shared with other benches.
+set deck_limit 2
+if {[info exists ::env(LOOP_DECKS)]} {
+    if {$::env(LOOP_DECKS) ni {1 2}} {
+        fail "LOOP_DECKS takes 1 or 2, not '$::env(LOOP_DECKS)'"
+    }
+    set deck_limit $::env(LOOP_DECKS)
+}
+if {$deck_limit < 2} { note "one deck at a time (LOOP_DECKS=1)" }
 
 spice::write_spiceinit $work
 note "corner $corner, channel N $nratio ([format %.4f [expr {$fch / 1e9}]] GHz)"
@@ -173,9 +188,10 @@ proc simulate_finish {run} {
     return [spice::figures $log]
 }
 
-# Decks side by side, collected in the order given, with each deck's figures
-# returned by name. Two at once leave the shared machine to the other benches.
-proc simulate_side_by_side {decks {limit 2}} {
+# Decks side by side, deck_limit at once, collected in the order given, with
+# each deck's figures returned by name.
+proc simulate_side_by_side {decks} {
+    set limit $::deck_limit
     set waiting $decks
     set running {}
     set figures [dict create]
@@ -1026,7 +1042,7 @@ proc edges_at_frequency {first f_held f_new} {
 
 proc loop_bench {{parts all}} {
     global work vdd tref fref fch nratio frac phase0 settle_cycles xtor_cycles hold_limit lockband
-    global xtor_start xtor_step sign_deadband
+    global xtor_start xtor_step sign_deadband deck_limit
 
     lassign [filter_caps] c1 c2 c1node
     set r [filter_resistor $c1node]
@@ -1055,19 +1071,29 @@ proc loop_bench {{parts all}} {
     # The held run starts 20 mV below the lock point of the oscillator fit,
     # with the accumulator preset to where the settling run will leave it, so
     # that it needs nothing from the settling run. The all-transistor run
-    # trims its start by the held run's frequency error.
+    # trims its start by the held run's frequency error. With one deck at a
+    # time the held run follows the settling run.
     set settle_nodes [settle_nodesets settle_op $vlock $fit $vvp $c1node]
     set first_run [simulate_start settle_first \
         [with_lines [settle_deck settle_first $vlock $fit 0 {} [expr {4.6 * $tref}] $vvp $c1node] $settle_nodes]]
+    if {$deck_limit < 2} {
+        simulate_finish $first_run
+        set first_run {}
+    }
+    set held_run {}
     if {$parts ne "settle"} {
         set preset [expr {round(fmod(($settle_cycles + 1) * $frac, 1.0) * 65536) % 65536}]
         set ctrl_vvp [compile_ctrl $preset $gain]
         set v_a [expr {$vlock - 0.02}]
-        set held_stop [expr {4.1 * $tref}]
+        # The run ends past its third DTC edge, which came at 22.53 ns at
+        # typical and 21.68 ns at fast.
+        set held_stop [expr {3.75 * $tref}]
         set nodesets [op_nodesets xtor_op $band $v_a $ctrl_vvp $c1node]
-        set held_run [held_start xtor_held $band $v_a $ctrl_vvp $c1node $held_stop $nodesets]
+        if {$deck_limit >= 2} {
+            set held_run [held_start xtor_held $band $v_a $ctrl_vvp $c1node $held_stop $nodesets]
+        }
     }
-    simulate_finish $first_run
+    if {$first_run ne ""} { simulate_finish $first_run }
     set first [first_edges [measure::read_table [file join $work settle_first.txt]] 3]
     set codes [lmap k {0 1 2} {expr {min(511, round($g * fmod($k * $frac, 1.0)))}}]
     lassign [nominal_first $first $codes $lsb] nominal second
@@ -1129,6 +1155,9 @@ proc loop_bench {{parts all}} {
     # a failure there leaves the settling run's rows printed. The
     # all-transistor run is itself held up to its first DTC edge, and its
     # frequency there gives Kvco in the whole loop.
+    if {$held_run eq ""} {
+        set held_run [held_start xtor_held $band $v_a $ctrl_vvp $c1node $held_stop $nodesets]
+    }
     lassign [held_result $held_run $v_a $held_stop] f_a held_first
     set vvp $ctrl_vvp
     set v_start [expr {$v_a - ($f_a - $fch) / $kvco}]

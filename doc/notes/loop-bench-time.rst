@@ -261,3 +261,262 @@ after the other, so the bench still takes close to an hour a corner on a
 loaded machine, and the 45 minute aim is not met. The settling run's 50 cycles
 were kept, because at typical it holds the band only from cycle 24 and
 ``settle_locked`` judges the last 20 cycles.
+
+7. Settling run's length
+------------------------
+
+The settling run costs 25.6 s a reference cycle at typical and 29.1 s at
+fast (``settle``, 1281.5 s and 1455.5 s for 50 cycles in the last CI run, on
+one core), so its length is chosen in cycles. ``loop_settles`` needs the run
+to reach 10 ps of the lock point and hold it over the last 20 cycles, and
+``model_agreement`` takes the largest gap to the model over every cycle as a
+share of the start. The table gives the cycle from which the model's response
+stays within 10 ps, for each start, with the parameters of the CI run's two
+settling runs (``model.step``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start
+     - typ_1p20V_27C
+     - fast_1p26V_m40C
+   * - 20 ps
+     - 17
+     - 14
+   * - 30 ps
+     - 21
+     - 17
+   * - 40 ps
+     - 23
+     - 19
+   * - 50 ps
+     - 24
+     - 20
+   * - 60 ps
+     - 25
+     - 21
+   * - 80 ps
+     - 73
+     - 51
+   * - 100 ps
+     - 93
+     - 68
+
+Above about 70 ps the overshoot leaves the band (-10.8 ps at cycle 58 from
+80 ps at typical), which is why the plan's 100 ps start needs about 95
+cycles. Below 50 ps the count falls slowly, because the first cycles move
+little. From 30 ps the run would save three cycles, but the step that
+``model_error_pct`` divides by falls from 54 to 34 ps at typical and from 52
+to 32 ps at fast. At fast the largest gap is 4.61 ps at cycle 25 (8.89 %),
+and if that gap does not shrink with the start it becomes 14.5 %. The start
+therefore stays at 50 ps.
+
+From 50 ps the CI run held the band from cycle 24 at typical and from cycle 23
+at fast (the model says 20), so 43 cycles would do. The held and
+all-transistor runs are preset to the accumulator's state at the settling
+run's end, whose fraction is (N + 1) x 0.25 modulo 1 after N cycles. With 46
+cycles it stays 0.75, and their decks do not change. The run is now 46
+cycles, which saves four cycles (about 102 s at typical and 116 s at fast).
+
+The arithmetic against the budget is as follows. At 25.6 s a cycle, 46
+cycles take 1178 s, about the 20 minutes allowed for the whole bench, and the
+all-transistor run alone took 1205 s. No start error brings the bench within
+20 minutes a corner on one core.
+
+Up to its last point the 46-cycle run is the 50-cycle run, because neither
+the step limit nor the reference's points before the end depend on the stop
+time. The CI run's settling tables cut after 46 cycles give the figures
+below (the bench's own measures, run on the tables outside the bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ, 50 cycles
+     - typ, 46 cycles
+     - fast, 50 cycles
+     - fast, 46 cycles
+   * - Lock point
+     - -3.956 ps
+     - -3.946 ps
+     - -1.788 ps
+     - -1.805 ps
+   * - Largest error over the last 20 cycles
+     - 7.04 ps
+     - 6.40 ps
+     - 7.09 ps
+     - 6.53 ps
+   * - Within 10 ps from cycle
+     - 24
+     - 24
+     - 23
+     - 23
+   * - ``model_error_pct``
+     - 2.05 %
+     - 2.06 %
+     - 8.89 %
+     - 8.89 %
+
+The bench's own 46-cycle runs (``build/signoff/new-typ`` and
+``build/signoff/new-fast``) wrote the same settling table as the CI run, row
+for row up to their last point (36784 of 36785 rows at typical, 38568 of
+38569 at fast), so every phase error is unchanged. They gave lock points of
+-3.943 and -1.802 ps (-3.953 and -1.79 ps in CI), ``model_error_pct`` 2.07
+and 8.87 % (2.06 and 8.87 %), and ``settle_locked`` 1 from cycle 24 and 23.
+The ``from lock point`` and ``model`` columns moved by at most 0.02 ps.
+
+The largest gap to the model lies at cycle 36 at typical and cycle 25 at
+fast, inside both lengths. The lock point moves by at most 0.017 ps, and the
+all-transistor run's reference edges move with it. Note that a ten-cycle
+hold window, as the all-transistor rows use, would allow 38 cycles (4.34 ps
+at typical, 4.08 ps at fast, lock point within 0.13 ps). The window of
+``settle_locked`` was left at 20 cycles.
+
+8. Held run's end
+-----------------
+
+The held run gives the oscillator's frequency from 2 ns to its first DTC
+edge and the first three divided and DTC edges. Its third DTC edge came at
+22.53 ns at typical and 21.68 ns at fast, and the run went on to 27.33 ns
+(4.1 reference periods). It now stops at 25.00 ns (3.75 periods). The step
+limit is the 4 ps given to ``.tran``, so the run is the same as before up to
+its end. A run that does not reach its third DTC edge still stops the bench
+("fewer than 3 divided or DTC edges").
+
+The held run of the baseline at typical (``build/signoff/base-typ``) and the
+one of the changed bench (``build/signoff/new-typ``) wrote the same 7355 rows
+up to 25 ns, digit for digit, out of 7946 and 7356. The frequency
+(4.533711 GHz), the three divided edges (8072.776, 14921.528 and
+21587.935 ps) and the three DTC edges (9308.445, 15807.159 and 22530.481 ps)
+are therefore the same, and the run has 7.4 % fewer time points.
+
+9. Not changed
+--------------
+
+The coarse scan and the Kvco decks read the tank's frequency from 4 ns to
+their end (10 ns and 12 ns). The oscillator still drifts there, so a shorter
+deck reads a different frequency. Cut on the CI run's tables at typical, the
+frequency to 8 ns lay 49 to 57 ppm above the 10 ns reading in the three
+bands, and 83 to 95 ppm above the 12 ns reading at the three Kvco points
+(the 10 ppm check fails). Both decks keep their length.
+
+The KLU solver was tried on ``settle_first`` from the baseline at typical. It
+took 249 s of CPU against 167 s with the default solver, on the same loaded
+machine but not side by side, so it is not used.
+
+``dtc_gain`` (28 ns) and ``settle_first`` (30.7 ns) end 2 to 5 ns after their
+last edge, and each could lose about 5 s. They were left as they are.
+
+10. One deck at a time
+----------------------
+
+``LOOP_DECKS=1`` in the environment makes the bench run each deck alone, in
+the same order, with the held run after the settling run's rows. The decks
+themselves do not change. It is meant for a machine shared with other
+benches, where two corners at once would otherwise start four simulators.
+
+11. Runs
+--------
+
+The baseline ran at typical with the merged decks side by side (``signoff
+sim signoff/chargeramp.toml loop --corner typ_1p20V_27C --out
+build/signoff/base-typ``, schematic). Its held run was kept to the end, and
+the bench was stopped in its settling run, which is the CI run's deck with
+the same cells, model and accumulator, to free the machine for the runs
+below. Its all-transistor run was not run. The changed bench then ran at the
+three corners (``--out build/signoff/new-slow``, ``new-typ`` and
+``new-fast``, schematic), typical with two decks at once and slow and fast
+with ``LOOP_DECKS=1``, so that no more than three simulators ran.
+
+The machine ran 9 to 15 other simulators at the time (load average 8 to
+15 on 8 cores), and unchanged decks took 1.6 to 3.5 times their CI time, so
+the times below compare the runs' time points rather than their seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - CI run, typical
+     - ``new-typ``
+     - CI run, fast
+     - ``new-fast``
+   * - ``coarse``
+     - 140.7 s
+     - 367.7 s
+     - 161.0 s
+     - 371.7 s
+   * - ``dtc_gain``
+     - 64.5 s
+     - 228.6 s (beside ``coarse``)
+     - 67.7 s
+     - 222.2 s
+   * - ``kvco`` (``kvco_a``, ``kvco_b``)
+     - 170.7 s
+     - 282.8 s beside 180.6 s
+     - 185.2 s
+     - 403.4 s, 218.8 s
+   * - ``settle_op``
+     - not run
+     - 15.1 s
+     - not run
+     - 27.7 s
+   * - ``settle_first``
+     - 77.5 s
+     - 271.8 s
+     - 77.0 s
+     - 286.0 s
+   * - ``xtor_op``
+     - 54.8 s
+     - 147.0 s (beside ``settle_first``)
+     - 17.5 s
+     - 42.1 s
+   * - ``settle``
+     - 1281.5 s, 39856 points
+     - 2367.9 s, 36785 points
+     - 1455.5 s, 41797 points
+     - 1952.8 s, 38569 points
+   * - ``xtor_held``
+     - 488.6 s, 7949 points
+     - 1214.4 s, 7356 points (beside ``settle``)
+     - 440.0 s, 9038 points
+     - 399.7 s, 8402 points
+   * - ``xtor``
+     - 1205.4 s
+     - 1243.2 s
+     - 1521.1 s
+     - 1372.6 s
+   * - Bench, start to end
+     - about 57 min
+     - 76.0 min (two decks at once)
+     - about 64 min
+     - 88.5 min (one deck at a time)
+
+The CI run's held runs started 20 mV below the settling run's end, so the
+baseline's held run (1115.7 s, 7946 points, beside its settling run) is the
+one that the changed run repeats up to 25 ns. At slow the bench stopped in
+the coarse scan after 381 s (band 16's operating point at the varactor's
+isolation diode, as in CI, see the note "Settling run without an operating
+point at slow").
+
+From the time points, the two changes save 7.7 % of the settling run and
+7.4 % of the held run, about 135 s of one core at typical and 145 s at fast
+against the CI run's times. The bench at typical then needs about 56
+minutes of one core, and with two decks at once its path through
+``coarse``, ``kvco_a``, ``settle_first``, ``settle`` and ``xtor`` is about
+45 minutes at the CI run's speed. The 20 minute aim is not met, because the
+settling run (1178 s at typical) and the all-transistor run (1205 s) follow
+one another and neither can be shortened without changing a row.
+
+The all-transistor run at typical gave the CI run's counts and moduli. Its
+ten ``xtor cycle`` errors from the lock point lay 0.00 to 0.17 ps below the
+CI run's (0.15 ps and more from cycle 8), with its start 0.06 mV higher
+(0.57938 V) because the held run now starts from the oscillator fit's lock
+point. At fast the counts and moduli were the CI run's too (30 in every cycle
+where the logic chose 31 in cycles 1, 5 and 9), and the errors lay 0.09 to
+0.26 ps below the CI run's, with the start 0.09 mV higher (0.57191 V). The
+changes above move the reference edges only by the lock point's 0.01 to
+0.02 ps, so the rest of both offsets is taken to come from the held run's
+new start. The
+0.2 ps check against the CI run therefore holds at typical and is exceeded
+by up to 0.06 ps at fast from cycle 6, and no all-transistor run of the
+merged decks before these changes exists to compare with.
