@@ -358,7 +358,7 @@ set coarse_bands {0 16 31}
 proc coarse_deck {} {
     global coarse_bands
     set body [list [deck_head "coarse band scan"] "vsupply vdd 0 {vdd}" [tie_lines] [rf_lines] \
-        [rf_start_line] ".save v(tankp) v(tankn)" ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=12"]
+        [rf_start_line 16] ".save v(tankp) v(tankn)" ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=12"]
     foreach band $coarse_bands {
         lappend body [band_alters $band] "tran 4p 10n" "wrdata coarse_$band.txt v(tankp) v(tankn)" "destroy all"
     }
@@ -556,7 +556,7 @@ proc oscillator_fit {band} {
     set decks {}
     foreach {part indices} {a {0 1} b {2}} {
         set body [list [deck_head "oscillator gain, part $part"] "vsupply vdd 0 {vdd}" [tie_lines] [rf_lines] \
-            [rf_start_line] ".save v(tankp) v(tankn) v(vctrl)" ".control" [band_alters $band] \
+            [rf_start_line $band] ".save v(tankp) v(tankn) v(vctrl)" ".control" [band_alters $band] \
             "set wr_singlescale" "set wr_vecnames" "set numdgt=12"]
         foreach index $indices {
             lappend body "alter vctl dc=[lindex $voltages $index]" "tran 4p 12n" \
@@ -677,12 +677,43 @@ proc divider_start_ic {} {
     return $ic
 }
 
-# The same start as a .nodeset for the rf part alone. At slow its operating
-# point on band 31 failed every stepping without a start, and its transient
-# solve had not ended after 25 minutes; under .ic band 0 failed instead.
-proc rf_start_line {} {
+# The same start as a .nodeset for the rf part alone, with the oscillator's
+# own operating point. At slow the rf part without a start hung in its
+# transient solve on band 31, and with the dividers' start alone band 16
+# failed every stepping with every node at NaN.
+proc rf_start_line {band} {
+    set lines {}
     set start [divider_start_ic]
-    return [expr {[llength $start] ? ".nodeset [join $start]" : ""}]
+    if {[llength $start]} { lappend lines ".nodeset [join $start]" }
+    lappend lines {*}[oscillator_start $band]
+    return [join $lines \n]
+}
+
+# The oscillator is solved alone (bias cell, coil, band from tie cells),
+# where its self-biased gate reference and the varactors' well converge,
+# and its nodes are passed as .nodeset. The bank's switch nodes are left
+# out, because they follow the band and the decks step through bands.
+proc oscillator_start {band} {
+    global work behavioural
+    if {"vco" in $behavioural} { return {} }
+    set name oscillator_op
+    set body [list [deck_head "oscillator operating point"] "vsupply vdd 0 {vdd}" [tie_lines] \
+        "xbias vdd 0 tie1 tie0 tie0 ibias_cp ibias_vco ibias_cml ibias_dtc ibias_buf vmid bias" \
+        [bias_sinks {ibias_cp ibias_cml ibias_dtc ibias_buf}] \
+        "xvco vdd 0 tankp tankn ct ibias_vco vctrl [bits $band 5] vco" \
+        "xcoil tankp tankn ct 0 coil_pi" "vctl vctl_src 0 0.575" "rctl vctl_src vctrl 1k" \
+        {*}[op_control $name]]
+    simulate $name [join $body \n]
+    set lines {}
+    dict for {node value} [read_op [file join $work $name.raw]] {
+        if {$node in {tankp tankn ct vctrl}} {
+            lappend lines [format ".nodeset v(%s)=%.9g" $node $value]
+        } elseif {[regexp {^xvco\.([^.]+)$} $node -> inner] && ![regexp {^(sw|bankp|bankn)\d+$} $inner]} {
+            lappend lines [format ".nodeset v(xrf.xvco.%s)=%.9g" $inner $value]
+        }
+    }
+    if {[llength $lines] < 8} { fail "$name: [llength $lines] oscillator nodes to set" }
+    return $lines
 }
 
 # ---- settling run ------------------------------------------------------------------------------

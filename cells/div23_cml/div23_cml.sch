@@ -46,9 +46,9 @@ T {MO6 W 1u: pulls level high for M low} 2630 120 0 0 0.15 0.15 {}
 T {MO7 W 0.5u: diode of the pull-down mirror} 2630 140 0 0 0.15 0.15 {}
 T {MO8 W 0.5u: pulls level low for M high} 2630 160 0 0 0.15 0.15 {}
 T {MNO9 W 0.5u: small load only; MPO9 W 1u: twice the NMOS for equal edges} 2630 180 0 0 0.15 0.15 {}
-T {enable: NAND of p and modin, and modin inverted} -760 400 0 0 0.3 0.3 {}
-T {MPE1, MPE2 W 1u: NAND pull-ups} -760 800 0 0 0.15 0.15 {}
-T {MNE1, MNE2 W 1u: series pair, twice a unit NMOS} -760 820 0 0 0.15 0.15 {}
+T {enable: p with modin or its late copy, and modin inverted} -760 400 0 0 0.3 0.3 {}
+T {XDLYM dlygate4sd1: enable 0.55 to 0.69 ns, one swallow slot at any phase} -760 760 0 0 0.15 0.15 {}
+T {XOAIE o21ai: p with modin or its late copy} -760 780 0 0 0.15 0.15 {}
 T {MNE3, MNM3 W 1u: each drives one switch gate} -760 840 0 0 0.15 0.15 {}
 T {MPE3, MPM3 W 2u: twice the NMOS for equal edges} -760 860 0 0 0.15 0.15 {}
 T {outputs} 180 300 0 0 0.3 0.3 {}
@@ -693,45 +693,21 @@ N 3300 -140 3330 -140 {lab=vss}
 C {lab_pin.sym} 3330 -140 0 1 {name=l166 sig_type=std_logic lab=vss}
 N 3300 -110 3300 -90 {lab=vss}
 C {lab_pin.sym} 3300 -90 0 0 {name=l167 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -620 500 0 0 {name=MPE1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -460 500 0 1 {name=MPE2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N -600 470 -600 450 {lab=vdd}
-N -600 450 -540 450 {lab=vdd}
-N -540 450 -480 450 {lab=vdd}
-N -480 450 -480 470 {lab=vdd}
-C {lab_pin.sym} -540 450 0 0 {name=l168 sig_type=std_logic lab=vdd}
-N -600 500 -570 500 {lab=vdd}
-C {lab_pin.sym} -570 500 0 1 {name=l169 sig_type=std_logic lab=vdd}
-N -480 500 -510 500 {lab=vdd}
-C {lab_pin.sym} -510 500 0 0 {name=l170 sig_type=std_logic lab=vdd}
-N -600 530 -600 560 {lab=enable_n}
-N -480 530 -480 560 {lab=enable_n}
-N -600 560 -480 560 {lab=enable_n}
-N -480 560 -420 560 {lab=enable_n}
-N -420 560 -360 560 {lab=enable_n}
-C {lab_wire.sym} -420 560 0 0 {name=l171 sig_type=std_logic lab=enable_n}
-N -600 560 -600 580 {lab=enable_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} -620 610 0 0 {name=MNE1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N -600 640 -600 655 {lab=nand_e}
-N -600 655 -600 670 {lab=nand_e}
-N -600 655 -560 655 {lab=nand_e}
-C {lab_pin.sym} -560 655 0 1 {name=l172 sig_type=std_logic lab=nand_e}
-C {sg13g2_pr/sg13_lv_nmos.sym} -620 700 0 0 {name=MNE2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N -600 610 -570 610 {lab=vss}
-C {lab_pin.sym} -570 610 0 1 {name=l173 sig_type=std_logic lab=vss}
-N -600 700 -570 700 {lab=vss}
-C {lab_pin.sym} -570 700 0 1 {name=l174 sig_type=std_logic lab=vss}
-N -600 730 -600 750 {lab=vss}
-C {lab_pin.sym} -600 750 0 0 {name=l175 sig_type=std_logic lab=vss}
-N -640 500 -680 500 {lab=p}
-N -680 500 -680 610 {lab=p}
-N -680 610 -640 610 {lab=p}
-N -680 500 -740 500 {lab=p}
-C {lab_pin.sym} -740 500 0 0 {name=l176 sig_type=std_logic lab=p}
-N -440 500 -410 500 {lab=modin}
-C {lab_pin.sym} -410 500 0 1 {name=l177 sig_type=std_logic lab=modin}
-N -640 700 -740 700 {lab=modin}
-C {lab_pin.sym} -740 700 0 0 {name=l178 sig_type=std_logic lab=modin}
+C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} -640 560 0 0 {name=XDLYM VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_o21ai_1.sym} -480 560 0 0 {name=XOAIE VDD=vdd VSS=vss prefix=sg13g2_ }
+N -680 560 -700 560 {lab=modin}
+N -700 560 -700 520 {lab=modin}
+N -700 520 -560 520 {lab=modin}
+N -700 560 -740 560 {lab=modin}
+C {lab_pin.sym} -740 560 0 0 {name=l168 sig_type=std_logic lab=modin}
+N -600 560 -580 560 {lab=modin_late}
+N -580 560 -560 560 {lab=modin_late}
+C {lab_wire.sym} -580 560 0 0 {name=l169 sig_type=std_logic lab=modin_late}
+N -560 600 -740 600 {lab=p}
+C {lab_pin.sym} -740 600 0 0 {name=l170 sig_type=std_logic lab=p}
+N -400 560 -380 560 {lab=enable_n}
+N -380 560 -360 560 {lab=enable_n}
+C {lab_wire.sym} -380 560 0 0 {name=l171 sig_type=std_logic lab=enable_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} -320 530 0 0 {name=MPE3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -320 620 0 0 {name=MNE3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -340 530 -360 530 {lab=enable_n}

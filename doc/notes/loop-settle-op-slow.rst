@@ -101,3 +101,65 @@ varactor's isolation diode (``xrf.xvco.xdiso``). The same decks solve at
 typical and fast, and the blocks and oscillator benches solve at slow. Open:
 the loop's rf decks need the operating point that the oscillator bench
 finds, passed as ``.nodeset``, or a start for the isolated p-well.
+
+6. Cause and fix of the coarse scan
+-----------------------------------
+
+The coarse deck of the CI run at slow was rerun band by band (schematic,
+slow_1p14V_125C, decks and logs in ``build/trace_slow``). Band 16 failed in
+the same way on its own, so it does not inherit a state from band 0. The
+start decides the outcome, as the table shows.
+
+=============================================  ==========  =============  ==========
+Start of the rf part                           band 0      band 16        band 31
+=============================================  ==========  =============  ==========
+dividers only (CI)                             gmin        fails (NaN)    gmin
+none                                           transient   gmin           no end
+dividers and the oscillator's own nodes        gmin        gmin           gmin
+=============================================  ==========  =============  ==========
+
+"gmin" is dynamic gmin stepping and "transient" is the transient stepping
+after gmin and source stepping had failed. Without a start, band 31 was
+still in its transient stepping when the run was stopped after about a
+minute (section 4 reports 25 minutes). In the failing solve every node
+voltage is NaN, and ngspice names the isolation diode only because its
+error is the largest. The tank frequencies at 0.575 V do not depend on the
+start (4.1353, 4.4267 and 4.7636 GHz on bands 0, 16 and 31).
+
+The vco cell is not at fault. Each of its nodes has a DC path: the varactor
+well is ``vctrl`` itself, the varactor gates are fed through rppd from
+``vgate`` and ``vgatelow``, and the isolation diode is reverse biased by
+about 0.57 V. The solve is lost where two poorly conditioned parts meet: the
+CMOS cells' dynamic nodes, which have no unique DC state, and the oscillator's
+self-biased gate reference (``nref``, ``pref`` and its start-up device),
+from which ``vgate`` and ``vgatelow`` hang.
+
+The bench now solves the oscillator alone first (bias cell, coil, band from
+tie cells, 1 to 2 s) and passes its nodes as ``.nodeset`` with the dividers'
+start, leaving out the bank's switch nodes, which follow the band
+(``oscillator_start`` and ``rf_start_line`` in ``scripts/characterise.tcl``).
+The coarse and oscillator-gain decks take the start. At typical and fast
+the two steps gave the same bands, frequencies and lock points as the CI
+run (``build/signoff/typ_start`` and ``build/signoff/fast_start``, both
+stopped after the oscillator gain). The loop bench ran at slow as follows (``signoff sim signoff/chargeramp.toml loop --corner
+slow_1p14V_125C --out build/signoff/slow_start``, schematic).
+
+====================  ==========================================================
+Step                  Result
+====================  ==========================================================
+coarse (185 s)        4.1353, 4.4267 and 4.7636 GHz on bands 0, 16 and 31
+DTC gain (74 s)       1169.31 ps at code 0, LSB 0.855 ps
+kvco (235 s)          4.50944, 4.53053 and 4.55178 GHz at 0.475, 0.575, 0.675 V
+lock point            band 21, 0.6079 V, Kvco 212.3 MHz/V, 257.88 codes a period
+settle_first          fails its operating point, as in section 1
+====================  ==========================================================
+
+The settling run's operating point is still open. It failed under dynamic
+gmin, true gmin, source and transient stepping ("Timestep too small; initial
+timepoint: cause unrecorded"), so every loop row is still unmeasured at slow.
+
+The start is not a general cure. A diagnostic deck of the rf part at slow
+with ``p`` at 1111 and a kit buffer on ``div`` failed in the same way with
+the oscillator's nodes and the dividers' start, and solved only with every
+node of the oscillator-gain deck's solution as ``.nodeset``
+(``build/swallow/slow_1p14V_125C``).
