@@ -55,12 +55,12 @@ crossing averages out and those cases passed.
 
 A gain loop that starts only after two windows of 64
 decisions in a row each hold 20 to 44 ones, which is the balance that the
-lock detector uses, was built in a branch of the logic and the model. The flop then sits inside the error's spread, so the
+lock detector uses, was built in a working copy of the logic and the model, which was not kept. The flop then sits inside the error's spread, so the
 pull-in has passed and the offset loop has centred the flop. The offset
 loop still starts when the loop closes. One window is not enough, because a
 window that straddles the crossing is balanced. The model's lock run did the same, and a model test that
 holds g fixed with the flop's clock beyond the trim's reach failed on the
-present model (g moved from 324.5 to 315.3) and passed on the branch.
+present model (g moved from 324.5 to 315.3) and passed on the working copy.
 
 The attempts that were not kept are listed below. Each was run on the
 present oscillator's table with the search at ``vmid``.

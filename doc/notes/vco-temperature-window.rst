@@ -97,7 +97,7 @@ the bench searches where the logic does, so the row fails at every corner
 (-92.8, -104.2 and -58.3 mV, CI run before this work). A copy of the bench
 searching at ``vmid`` (0.575 V) meets it at every corner. The results below
 come from the schematic with the split varactor, run with ``signoff sim
-signoff/chargeramp.toml vco_temperature --corner CORNER`` on a branch with
+signoff/chargeramp.toml vco_temperature --corner CORNER`` in a working copy with
 the search at ``vmid`` (run folders ``build/signoff/vt575-CORNER`` there).
 
 ==================  ==============  ==============  ==============
