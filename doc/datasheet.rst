@@ -434,7 +434,16 @@ loses the swallowed cycle at fast and 20 um at slow), and its latches'
 cross-coupled pairs are 8 um, because at 4 um the latches stayed in their
 balanced start on the tank's own swing at slow
 (``doc/notes/blocks-slow-converter.rst``). The CMOS cell's ``a_n`` inverter
-is 1.5/3 um. The output buffer's third and fourth inverters are AC-coupled
+is 1.5/3 um. The prescaler's swallow enable is ``p`` with ``modin`` or a
+copy of ``modin`` delayed through a kit delay cell (``o21ai`` and
+``dlygate4sd1``), so it lasts 0.55 to 0.69 ns, longer than one swallow slot
+(441 ps) and shorter than the 662 ps to the next. The NAND of ``p`` and
+``modin`` that it replaces lasted about 423 ps, and in the whole loop at fast
+its phase let a swallow fall between two slots, so the divider counted 30
+where the logic chose 31 (``doc/notes/loop-fast-swallow.rst``; a phase sweep
+of 22 ``modin`` pulses, outside CI, now swallows every one at every corner).
+The prescaler's own bench holds ``modin`` static and cannot show this. The
+output buffer's third and fourth inverters are AC-coupled
 and held at their trip points by feedback resistors, so its duty cycle
 follows the tank's crossing at every corner. At slow its output swings 0.13
 to 0.98 V at 4.6 GHz (``doc/notes/outbuf-every-corner.rst``).
@@ -574,9 +583,13 @@ is flagged in the divided domain and asserts ``hold`` at once.
 The logic bench (``make -C tb logic``, cocotb on Icarus) closes every loop
 of ``ctrl`` around the model's event-driven plant with the typical, slow and
 fast parameter files in ``tests/cases`` (typed in from the block figures of
-the first loop, not simulated). All 37 cases pass. The cold starts settle the
-phase 2.2 to 3.2 us after the loop closes and end with g within 0.41 %, and
-the lock flag follows 7.7 to 8.1 us after closing. The lost reference
+the first loop, with the present oscillator's band curves at each corner
+typed in from its bench; not simulated). All 37 cases pass (this work). The
+cold starts settle the phase 2.6 to 3.6 us after the loop closes and end with
+g within 0.35 %, and the lock flag follows 7.7 to 8.6 us after closing. At
+slow the pump trim lands one Kvco count from the boundary between codes 1
+and 2, because a code is 12.5 to 14 % of the current near 200 MHz/V
+(``doc/notes/logic-trim-step.rst``). The lost reference
 asserts ``hold`` 47 ns after the last edge and the loop relocks after the
 reference returns. The case whose DTC range is shorter than one oscillator
 period ends with ``fail`` set and no lock. The reset test finds every output
