@@ -390,10 +390,9 @@ the three corners (schematic).
      - The cells contain no wires.
      - C
      - ``lpf``, ``bias``, ``cml2cmos``, ``div23_cmos``, ``cp``, ``pfd``,
-       ``bbpd``, ``outbuf`` and ``div23_cml`` are drawn with wires in
-       signal-flow order, with labels for supplies and far nets. The script
-       that wrote the PFD grid is removed. ``dtc`` and ``vco`` are still
-       grids.
+       ``bbpd``, ``outbuf``, ``div23_cml`` and ``vco`` are drawn with wires
+       in signal-flow order, with labels for supplies and far nets. The
+       script that wrote the PFD grid is removed. ``dtc`` is still a grid.
      - Each redrawn cell netlists to the same devices and nets as before
        (sorted netlist lines compared); the faults that patch these cells were
        remade against the new drawings.
