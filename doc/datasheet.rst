@@ -181,7 +181,7 @@ voltages from 0.30 to 0.85 V. Band 16 runs twice more at 30 mV below and
 above the corner's supply for the pushing. The temperature bench searches
 the band for 4.5 GHz at one extreme of temperature and supply, as band
 search does at ``vmid`` + 0.1 V, and tunes it at the other. The figures
-come from the schematic, in the sign-off run of a clean clone.
+come from the schematic, in this work's sign-off run of a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -193,38 +193,38 @@ come from the schematic, in the sign-off run of a clean clone.
      - Limit
    * - Lowest frequency (GHz)
      - 4.217
-     - 4.095
+     - 4.096
      - 4.351
      - at most 4.4
    * - Highest frequency (GHz)
-     - 4.931
-     - 4.830
-     - 5.056
+     - 4.932
+     - 4.832
+     - 5.057
      - at least 4.6
    * - Smallest band overlap (MHz)
-     - 70.5
+     - 71.2
      - 68.0
-     - 75.8
+     - 76.0
      - at least 10
    * - Largest band step over band span
-     - 0.205
-     - 0.211
-     - 0.184
+     - 0.202
+     - 0.214
+     - 0.185
      - at most 1/3 (project row)
    * - Largest over smallest gain of a band over the window
-     - 1.39
-     - 1.29
-     - 1.49
+     - 1.40
+     - 1.33
+     - 1.58
      - at most 2 (project row)
    * - Gain at the 4.5 GHz lock point (MHz/V)
-     - 200
-     - 200
-     - 195
+     - 203
+     - 199
+     - 196
      - -
    * - Supply pushing, band 16 (MHz/V)
-     - -108.9
-     - -149.1
-     - -51.4
+     - -107.8
+     - -149.8
+     - -37.4
      - -
    * - Margin to the window after the other temperature and supply extreme (mV)
      - -92.8
@@ -232,9 +232,9 @@ come from the schematic, in the sign-off run of a clean clone.
      - -58.3
      - at least 0 (project row)
    * - Largest terminal voltage of a tank device (V)
-     - 1.392
-     - 1.310
-     - 1.413
+     - 1.372
+     - 1.293
+     - 1.386
      - at most 1.65
 
 Over every band and point the gain runs from about 130 to 280 MHz/V at
@@ -244,9 +244,14 @@ falls by 0.16 V from -40 to 125 C, so with band search at ``vmid`` the window
 margin is +29, +21 and +71 mV at typical, slow and fast (copies of the
 temperature bench, outside CI), and at ``vmid`` + 0.1 V, where the logic
 still searches, it is negative. The tuning curves are plotted in
-``doc/tuning_curves.png``. The in-cell reference recovers more slowly after
-start-up than gates on ``vdd``: the frequency is 945 kHz off after 5 ns at
-typical (``tb_vco_settle``).
+``doc/tuning_curves.png``. The reference stack carries 1 mA (MPR m 40, MR1
+to MR3 at 400 um) and the vctrl decoupling is 0.24 pF, so the gate nodes
+recover from the tank's start-up within about 4 ns. With vctrl fed through
+1 kOhm the frequency 5 ns after the kick lies +15.5, +17.5 and +6.5 ppm from
+its last 40 periods at typical, slow and fast, and within 3.6 ppm at 10 ns
+(``tb_vco_settle`` with ``scripts/vco_settle_post.tcl``, outside CI; +214,
++132 and +186 ppm at 5 ns with the earlier 0.25 mA stack). The oscillator
+then draws 6.9 mA (8.3 mW at typical), over its 5 mW budget.
 
 3.3 DTC
 -------
