@@ -219,7 +219,12 @@ is not built yet, as a rule for that part and an entry of the pending list.
      - A bench fixes the band at one temperature and supply extreme and finds
        vctrl at the others; the varactor span and the lock-point range keep it
        within 0.30 to 0.85 V.
-     - Not built yet; listed as pending.
+     - Row ``vco_temperature_window`` (``vco_temperature`` bench). It fails
+       with band search at ``vmid`` + 0.1 V, where the logic searches, and
+       is met in a copy of the bench searching at ``vmid`` (+28.4, +20.3 and
+       +70.3 mV). Moving the logic there was tried and not kept (notes
+       "Logic: gain loop driven by the pull-in transient" and "Logic: pump
+       trim step at the present oscillator's gain"); pending.
 
 3. Review of the first loop
 ===========================
@@ -336,9 +341,12 @@ the three corners (schematic).
        The varactor is split into two body-tied slices in an isolated
        p-well on vctrl, biased one stack diode apart, so their C-V steps
        tile the window.
-     - Row ``vco_gain_ratio``: 1.39, 1.29 and 1.49 at typical, slow and
-       fast (5.9 to 10.3 before; ``vco`` bench, schematic, CI run,
-       ``doc/notes/vco-gain-flatness.rst``). Row ``vco_temperature_window``
+     - Row ``vco_gain_ratio``: 1.40, 1.33 and 1.58 at typical, slow and
+       fast (5.9 to 10.3 before; ``vco`` bench, schematic, this work's CI
+       run, ``doc/notes/vco-gain-flatness.rst``). The reference stack now
+       carries 1 mA, so the tank is within 20 ppm of its final frequency
+       5 ns after start-up at every corner (``tb_vco_settle``, outside CI,
+       ``doc/notes/vco-start-up-drift.rst``). Row ``vco_temperature_window``
        still fails at ``vmid`` + 0.1 V (-104 to -58 mV), and at ``vmid``
        its margin fell to +21 to +71 mV because the new gate stack falls
        when hot (pending).
@@ -353,7 +361,9 @@ the three corners (schematic).
        benches fed from the bias cell; the flop's banks of 1.6 um MIM
        units. The output buffer's third and fourth inverters are AC-coupled
        and held at their trip points by feedback resistors, and its
-       cross-coupled pairs are gone.
+       cross-coupled pairs are gone. The prescaler's swallow enable is ``p``
+       with ``modin`` or a delayed copy, so it spans one swallow slot at any
+       phase; the NAND it replaces lost a swallow in the whole loop at fast.
      - Rows ``prescaler_divides`` (now from a 0.5 V tank with every latch
        balanced), ``cmos_cell_divides``, ``bbpd_trim_early`` and
        ``bbpd_trim_late`` met at every corner, each with a planted fault.
