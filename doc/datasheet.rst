@@ -463,7 +463,7 @@ and counts Kvco as the logic does, with the trim picked from the two counts
 alone, and gives the worst figure over 252 channels: a 1 MHz grid over 4.4
 to 4.6 GHz, channels within 2 MHz of an integer, N = 30.0037 and channels
 where g times the fraction is near an integer. Its figures from the
-schematic's block measurements, in the sign-off run of a clean clone, are
+schematic's block measurements, in this work's CI run of a clean clone, are
 listed below. Jitter is an estimate from ``.noise`` and the oscillator's
 impulse sensitivity, with the reference assumed at -150 dBc/Hz floor and
 -130 dBc/Hz at 1 kHz. The ISF kicks start at 10 ns, after the oscillator's
@@ -480,27 +480,27 @@ than 1e-4 before them.
      - Limit
    * - Lock time after band search (us)
      - 5.48
-     - 9.21
+     - 9.18
      - 9.19
      - at most 5
    * - Closed-loop bandwidth, worst channel (MHz)
-     - 1.27
+     - 1.26
      - 1.25
-     - 1.28
+     - 1.31
      - 1.0 to 2.2
    * - Peaking (dB)
-     - 1.50
-     - 1.32
-     - 1.75
+     - 1.51
+     - 1.31
+     - 1.72
      - at most 2.5
    * - Integrated jitter, 10 kHz to 75 MHz (ps rms)
-     - 0.460
-     - 0.572
+     - 0.497
+     - 0.573
      - 0.390
      - at most 1.5 (stretch 1.2)
    * - Worst fractional spur (dBc)
      - -48.8
-     - -43.0
+     - -43.1
      - -44.6
      - at most -40 (stretch -45)
 
@@ -508,7 +508,7 @@ With the split varactor the gain stays within a factor of 1.5 over the
 window, and the bandwidth, peaking, jitter and spur rows are met at every
 corner. The lock time misses its row at every corner on the near-integer
 channel N = 30.0037. Away from near-integer channels the worst lock takes
-3.37, 4.83 and 3.55 us at typical, slow and fast.
+3.37, 4.81 and 3.45 us at typical, slow and fast.
 
 The block figures that the model takes are listed below.
 
@@ -544,9 +544,9 @@ The block figures that the model takes are listed below.
      - 0.844 ps, 0.83 ps
      - 0.553 ps, 0.63 ps
    * - Oscillator ISF rms, q_max
-     - 0.694, 0.909 pC
-     - 0.706, 0.715 pC
-     - 0.706, 1.059 pC
+     - 0.695, 0.909 pC
+     - 0.704, 0.715 pC
+     - 0.709, 1.058 pC
    * - Tank noise current, white
      - 3.15e-22 A^2/Hz
      - 3.17e-22 A^2/Hz
@@ -556,12 +556,12 @@ The DTC's jitter
 (0.8 ps rms) is the plan's estimate, not a simulation, and the dividers'
 jitter is a kT/C estimate over the converter's measured slew, because every
 stage of the divided path latches and ``.noise`` has no bias point in the
-middle of a transition. At slow, the worst corner, the jitter is 0.520 ps
+middle of a transition. At slow, the worst corner, the jitter is 0.522 ps
 from the pump, 0.150 ps from the oscillator, 0.121 ps from the DTC and
-dividers, 0.113 ps from the filter resistor, 0.071 ps from the reference,
+dividers, 0.114 ps from the filter resistor, 0.071 ps from the reference,
 0.037 ps from quantisation and 0.009 ps from the LMS residue. The phase noise by source there is plotted in
-``doc/phase_noise.png`` (model, from the parameters of the sign-off run of a
-clean clone, drawn by ``python3 -m model.blocks PARAMS --plot``).
+``doc/phase_noise.png`` (model, typical, from the parameters of this work's
+CI run, drawn by ``python3 -m model.blocks PARAMS --plot``).
 
 3.7 Control logic
 -----------------
