@@ -559,7 +559,7 @@ stage of the divided path latches and ``.noise`` has no bias point in the
 middle of a transition. At slow, the worst corner, the jitter is 0.522 ps
 from the pump, 0.150 ps from the oscillator, 0.121 ps from the DTC and
 dividers, 0.114 ps from the filter resistor, 0.071 ps from the reference,
-0.037 ps from quantisation and 0.009 ps from the LMS residue. The phase noise by source there is plotted in
+0.037 ps from quantisation and 0.009 ps from the LMS residue. The phase noise by source at typical is plotted in
 ``doc/phase_noise.png`` (model, typical, from the parameters of this work's
 CI run, drawn by ``python3 -m model.blocks PARAMS --plot``).
 
