@@ -77,17 +77,19 @@ the DTC at the corner, runs the settling run with the behavioural oscillator
 and dividers, compares it with the model, and then runs ten reference cycles
 with every block on transistors and the whole ``ctrl`` logic in d_cosim in
 its locked gear, so that the offset loop and the LMS act on the transistor
-flop's decisions. One held run of the whole loop gives the frequency error
-and the first edges, and the all-transistor run's own start, held up to its
-first DTC edge, gives the whole loop's Kvco. The whole loop's operating point
-is passed to the held and all-transistor runs as ``.nodeset``, solved whole
-where it solves and from the oscillator-and-divider and detector-and-pump
-halves where it does not. The CMOS dividers start just after their output
-rose, so that the first divided edge comes after a full count
-(``doc/notes/loop-divider-start.rst``). The figures below come from the
-schematic on channel N = 30.25 (4.5375 GHz), in this work's CI run of a clean
-clone. At slow the bench stops in its coarse band scan, where the rf part's
-operating point on one band fails at the split varactor's isolation diode
+flop's decisions. One held run of the whole loop, made beside the settling
+run, gives the frequency error and the first edges, and the all-transistor
+run's own start, held up to its first DTC edge, gives the whole loop's Kvco.
+The whole loop's operating point is passed to the held and all-transistor
+runs as ``.nodeset``, solved whole where it solves and from the
+oscillator-and-divider and detector-and-pump halves where it does not, and
+the rf decks start from the oscillator's own operating point. The CMOS
+dividers start just after their output rose, so that the first divided edge
+comes after a full count (``doc/notes/loop-divider-start.rst``). The figures
+below come from the schematic on channel N = 30.25 (4.5375 GHz), in this
+work's CI run of a clean clone. At slow the bench now passes its coarse scan,
+oscillator gain and settling operating point, and stops at the whole loop's
+operating point, whose detector-and-pump half fails at its first time point
 (``doc/notes/loop-settle-op-slow.rst``), so nothing is measured there.
 
 The lock point is the static phase offset, the phase error at which the net
@@ -106,66 +108,67 @@ least half the size that the settling run's charge gain predicts.
      - typ_1p20V_27C
      - fast_1p26V_m40C
      - Limit
-   * - Largest phase error from the lock point, cycles 1 to 10 (ps)
-     - 18.27
-     - 578.1
+   * - Largest phase error from the lock point, last ten cycles (ps)
+     - 5.39
+     - 6.48
      - at most 10
    * - Divider count errors
      - 0
-     - 3
+     - 0
      - 0
    * - Pump sign errors (judged cycles)
-     - 0 (7)
-     - 0 (10)
+     - 5 (10)
+     - 5 (10)
      - 0
    * - Supply power, output buffer loaded (mW)
-     - 23.34
-     - 29.27
+     - 24.21
+     - 30.11
      - at most 90 (typical)
    * - g and btrim, first and last divided edge
      - 20240 to 20240, 32 to 32
-     - 25245 to 25277, 32 to 32
+     - 25245 to 25245, 32 to 32
      -
    * - Largest gap to the model from the same start (ps)
-     - 11.80
-     - 430.1
+     - 0.70
+     - 0.96
      - at most 2 (project row)
    * - Pump charge gain, run against the settling fit (%)
-     - -27.7
-     - -9.9
+     - -30.7
+     - -21.3
      - within 5 (project row)
    * - Kvco, whole loop against the rf part's fit (%)
-     - +4.8
-     - +6.6
+     - +4.1
+     - +5.7
      - within 5 (project row)
    * - Lock point (static phase offset, ps)
-     - -3.95
-     - -1.79
+     - -3.96
+     - -1.85
      -
    * - Settled within 10 ps of the lock point, and held
-     - 1 (from cycle 24 of 50)
-     - 1 (from cycle 23 of 50)
+     - 1 (from cycle 24 of 46)
+     - 1 (from cycle 23 of 46)
      - 1
    * - Largest gap to the model's step response (% of the start)
-     - 2.06
-     - 8.87
+     - 2.02
+     - 8.85
      - at most 20
 
-At typical the all-transistor run's error rises by about 1.3 ps every cycle,
-before and after the reference step, while the model from the same start
-stays within 6.8 ps. The oscillator drifts by about 195 ppm while its in-cell
-gate reference recovers from the tank's start-up, and the 1.27 MHz loop
-cannot pull that in over ten cycles, so ``first_lock`` is missed
-(``doc/notes/loop-first-lock-drift.rst``). The divider counts and the pump's
-signs are right. At fast the divider counted 30 in three cycles where the
-logic chose 31, so the error ran to -578 ps; the swallow fails in the whole
-loop there although the prescaler's own bench divides correctly from a
-0.5 V tank, which is not traced yet. From the plan's 100 ps start (``make loop-100ps``, outside
-CI, with the previous pump and oscillator) the settling run reached and held
-the band from cycle 76 with a 12.8 ps overshoot, and the model's response
-stayed within 4.51 % of it. Phase errors of every cycle are printed in the
-bench's log and plotted with the model's response in
-``doc/lock_transient.png``.
+With the oscillator's reference stack at 1 mA the tank no longer drifts
+after start-up, and at typical the all-transistor run holds within 5.4 ps of
+the lock point and within 0.7 ps of the model from the same start, so
+``first_lock`` is met. With the prescaler's widened swallow enable the
+divider counts every modulus right at fast too. In both runs the five cycles
+after the reference step sit 1.1 to 4.1 ps late in absolute phase, and there
+the whole loop's pump gives less than half the charge that the settling
+run's fit predicts, so they count as sign errors. The whole loop's charge
+gain is 21 to 31 % below the fit and its balance point lies about 5 ps later
+than the settling run's lock point, which is not traced yet. The settling
+run covers 46 reference cycles from a 50 ps start. From the plan's 100 ps
+start (``make loop-100ps``, outside CI, with the previous pump and
+oscillator) the settling run reached and held the band from cycle 76 with a
+12.8 ps overshoot, and the model's response stayed within 4.51 % of it.
+Phase errors of every cycle are printed in the bench's log and plotted with
+the model's response in ``doc/lock_transient.png``.
 
 3.2 Oscillator
 --------------
