@@ -37,28 +37,28 @@ blocks bench at each corner and closes the logic bench's loops.
 
 The figures below come from the schematic, or from the phase-domain model
 with parameters that the blocks bench measured on the schematic at the same
-corner (no block is drawn yet), all from one CI run of a clean clone
+corner (no block is drawn yet), all from this work's CI run of a clean clone
 (`signoff run`). Each names its bench and corner; the full tables are in the
 datasheet (`doc/datasheet.rst`).
 
 | Row | Specification | Figure | Bench, corner | Status |
 |---|---|---|---|---|
-| First lock on transistors | within 10 ps over the last ten cycles | 18.27 ps from the lock point at the end | `loop` (all-transistor run, ctrl in d_cosim), typ_1p20V_27C | open: the oscillator drifts after start-up |
-| Power, whole loop in lock | at most 90 mW | 23.3 mW | `loop` (all-transistor run), typ_1p20V_27C | met |
-| Divider count against the logic's moduli | no error | 0 / 3 | `loop` (all-transistor run), typ / fast | open: 3 swallow misses at fast, slow not measured |
-| Pump correction sign | no error | 0 of 7 / 0 of 10 | `loop` (all-transistor run), typ / fast | open: slow not measured |
+| First lock on transistors | within 10 ps over the last ten cycles | 5.39 ps from the lock point at worst | `loop` (all-transistor run, ctrl in d_cosim), typ_1p20V_27C | met |
+| Power, whole loop in lock | at most 90 mW | 24.2 mW | `loop` (all-transistor run), typ_1p20V_27C | met |
+| Divider count against the logic's moduli | no error | 0 / 0 | `loop` (all-transistor run), typ / fast | open: slow not measured |
+| Pump correction sign | no error | 5 of 10 / 5 of 10 | `loop` (all-transistor run), typ / fast | open: half-size charge after the step, slow not measured |
 | Settling from a 50 ps phase error | reaches and holds 10 ps | 1 / 1 (1 = held) | `loop` (settling run, behavioural oscillator), typ / fast | open: slow not measured |
-| Model against transistors | at most 20 % of the step | 2.06 / 8.87 % | `loop` (settling run against the model), typ / fast | open: slow not measured |
-| Lock time after band search | at most 5 us | 5.48 / 9.21 / 9.19 us, at the near-integer channel N = 30.0037 | `blocks` (model), typ / slow / fast | open |
-| Bandwidth | 1.0 to 2.2 MHz | 1.27 / 1.25 / 1.28 MHz | `blocks` (model), typ / slow / fast | met |
-| Peaking | at most 2.5 dB | 1.50 / 1.32 / 1.75 dB | `blocks` (model), typ / slow / fast | met |
-| Integrated jitter, estimate | at most 1.5 ps rms | 0.460 / 0.572 / 0.390 ps | `blocks` (model), typ / slow / fast | met |
-| Fractional spur | at most -40 dBc | -48.8 / -43.0 / -44.6 dBc | `blocks` (model), typ / slow / fast | met |
-| Reference spur | at most -40 dBc | -117.8 / -107.1 / -108.0 dBc, -95.3 worst of 8 mismatch samples | `spur`, typ / slow / fast | met |
-| Oscillator coverage | 4.4 to 4.6 GHz | 4.217 to 4.931 GHz (typ), 4.095 to 4.830 (slow), 4.351 to 5.056 (fast) | `vco`, each corner | met |
-| Oscillator gain over the window | within a factor of 2 | 1.39 / 1.29 / 1.49 | `vco`, typ / slow / fast | met |
+| Model against transistors | at most 20 % of the step | 2.02 / 8.85 % | `loop` (settling run against the model), typ / fast | open: slow not measured |
+| Lock time after band search | at most 5 us | 5.48 / 9.18 / 9.19 us, at the near-integer channel N = 30.0037 | `blocks` (model), typ / slow / fast | open |
+| Bandwidth | 1.0 to 2.2 MHz | 1.26 / 1.25 / 1.31 MHz | `blocks` (model), typ / slow / fast | met |
+| Peaking | at most 2.5 dB | 1.51 / 1.31 / 1.72 dB | `blocks` (model), typ / slow / fast | met |
+| Integrated jitter, estimate | at most 1.5 ps rms | 0.497 / 0.573 / 0.390 ps | `blocks` (model), typ / slow / fast | met |
+| Fractional spur | at most -40 dBc | -48.8 / -43.1 / -44.6 dBc | `blocks` (model), typ / slow / fast | met |
+| Reference spur | at most -40 dBc | -117.9 / -107.1 / -108.1 dBc, -95.4 worst of 8 mismatch samples | `spur`, typ / slow / fast | met |
+| Oscillator coverage | 4.4 to 4.6 GHz | 4.217 to 4.932 GHz (typ), 4.096 to 4.832 (slow), 4.351 to 5.057 (fast) | `vco`, each corner | met |
+| Oscillator gain over the window | within a factor of 2 | 1.40 / 1.33 / 1.58 | `vco`, typ / slow / fast | met |
 | Band overlap | at least 10 MHz | 68.0 MHz worst (slow) | `vco`, each corner | met |
-| Oscillator device stress | at most 1.65 V | 1.41 V worst (fast) | `vco`, each corner | met |
+| Oscillator device stress | at most 1.65 V | 1.39 V worst (fast) | `vco`, each corner | met |
 | DTC range | at least 240 ps | 352.5 / 431.3 / 282.7 ps | `dtc`, typ / slow / fast | met |
 | DTC LSB | under 2 ps | 0.690 / 0.844 / 0.553 ps | `dtc`, typ / slow / fast | met |
 | DTC INL after a least-squares line | at most 1.5 ps | 0.57 / 0.83 / 0.63 ps | `dtc`, typ / slow / fast | met |
@@ -70,12 +70,17 @@ datasheet (`doc/datasheet.rst`).
 | Dividers divide correctly | no wrong period | 0 at every corner | `div23_cml`, `div23_cmos` | met |
 | Output buffer duty at 4.6 GHz | 48 to 52 % | 50.6 / 50.4 / 50.6 % | `outbuf`, typ / slow / fast | met |
 
-At slow the loop bench finds no operating point for its settling run with
-the make-before-break pump, so no loop row is measured there. The lock time
-misses its row on a near-integer channel, and the oscillator loses its
-control window between temperature extremes with band search at `vmid` +
-0.1 V. The logic's flow, the register map's C header, the bring-up code and
-the DTC's layout are not built yet. Each of these stands in `signoff/pending`.
+At slow the loop bench now reaches the whole loop's operating point, which
+fails in its detector-and-pump half, so no loop row is measured there. At
+typical and fast the pump gives less than half its expected charge on the
+cycles after the reference step, and its charge gain in the whole loop is
+below the settling run's fit. The lock time misses its row on a
+near-integer channel, and the oscillator loses its control window between
+temperature extremes with band search at `vmid` + 0.1 V. The corner
+crossings (`make crossings`, `doc/crossings.rst`) show failures of the DTC,
+flop, pump offset, prescaler and oscillator bench at some crossings. The
+logic's flow, the register map's C header, the bring-up code and the DTC's
+layout are not built yet. Each of these stands in `signoff/pending`.
 
 ## Use
 
