@@ -375,18 +375,20 @@ the three corners (schematic).
      - Bench time put CI at 67 minutes.
      - B
      - The dtc bench measures 78 codes and rebuilds the rest; the blocks
-       bench runs the DTC deck beside its other parts; the loop bench runs
-       one held run and takes the whole loop's Kvco from the
-       all-transistor run. The bbpd, pump and ref_loss benches were
-       shortened with every figure within 0.02 ps, 0.001 fC and 0.2 mV
-       (``doc/notes/bench-run-time.rst``). A loop bench that runs its
-       decks two at a time saved about 14 minutes at typical but is not
-       merged, because its all-transistor run has not passed end to end.
-       The loop bench still takes about an hour a corner.
-     - Bench times of the clean clone's CI run in the datasheet, section 4
-       (blocks 13.0 minutes, dtc 5.3, loop's settling run alone 24.3 at
-       typical); ``scripts/bench_times.tcl`` writes the full table from a
-       finished run.
+       bench runs its decks in two lanes beside the DTC deck and the vco
+       bench splits its 34 runs over two decks, both with the same figures
+       in every digit; the loop bench runs one held run beside a 46-cycle
+       settling run and takes the whole loop's Kvco from the all-transistor
+       run. The bbpd, pump and ref_loss benches were shortened with every
+       figure within 0.02 ps, 0.001 fC and 0.2 mV
+       (``doc/notes/bench-run-time.rst``). Fewer DTC codes, a shorter DTC
+       period, a coarser step and fewer marks were measured and rejected
+       (``doc/notes/dtc-bench-time.rst``). The loop bench still takes about
+       50 minutes a corner, set by its settling run and all-transistor run
+       in series (``doc/notes/loop-bench-time.rst``).
+     - Bench times of this work's CI run in ``doc/bench_times.rst``
+       (written by ``scripts/bench_times.tcl``) and the datasheet, section
+       4; pending item ``bench_run_time``.
    * - L11
      - The band step over a band's span had no row, and figures were
        quoted without their runs.
