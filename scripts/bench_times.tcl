@@ -21,8 +21,7 @@ set times::aims {
 set times::ci_aim_minutes  35
 set times::cpu_aim_minutes 180
 
-# A run's wall time: first to last write in its folder. Every run is one
-# ngspice or one command at a time, so its wall time is its CPU time.
+# A run's wall time: first to last write in its folder.
 proc times::run_seconds {folder} {
     set stamps {}
     foreach path [glob -nocomplain -types f -directory $folder * .spiceinit */*] {
@@ -89,21 +88,23 @@ proc times::main {argv} {
     puts $fh "   edit the script, not this file.\n"
     puts $fh "The times below come from the run folders of $run. A run's time is"
     puts $fh "the span between the first and the last file written in its folder."
-    puts $fh "Every run is a single-threaded simulation or command, so the sum over"
-    puts $fh "runs is the CPU time that the sign-off run needs, which sets CI's time"
-    puts $fh "on a machine with fewer cores. The unit tests, model tests and logic"
-    puts $fh "units that CI runs ahead of sign-off are in the CI time only.\n"
+    puts $fh "Each simulation is single-threaded. The vco, blocks and loop benches run"
+    puts $fh "up to two simulations side by side within a run, so for them the sum over"
+    puts $fh "runs is the wall time of their runs and their CPU time can be up to twice"
+    puts $fh "that. For every other bench the sum is its CPU time. The unit tests, model"
+    puts $fh "tests and logic units that CI runs ahead of sign-off are in the CI time"
+    puts $fh "only.\n"
     puts $fh "1. Benches\n----------\n"
     puts $fh "Each bench's longest run is given beside its aim in minutes a run. Each"
     puts $fh "planted fault's runs, which follow the benches, make one row.\n"
     puts $fh [rst::table {Bench Runs {Longest run (min)} {Aim (min)} {All runs (min)}} $rows]
     puts $fh "\n2. Totals\n---------\n"
-    puts $fh "The whole CI and the sign-off run's CPU time are compared with their aims below.\n"
+    puts $fh "The whole CI and the sign-off run's summed run time are compared with their aims below.\n"
     puts $fh [rst::table {Figure Value {Aim (min)}} [list \
         [list "CI on 8 cores, wall (min)" [format %.1f $ci_minutes] $times::ci_aim_minutes] \
-        [list "Sign-off runs, CPU (min)" [format %.1f $cpu] $times::cpu_aim_minutes]]]
+        [list "Sign-off runs, summed (min)" [format %.1f $cpu] $times::cpu_aim_minutes]]]
     close $fh
-    puts "wrote $out: [format %.1f $cpu] CPU minutes over [llength $rows] benches"
+    puts "wrote $out: [format %.1f $cpu] run minutes over [llength $rows] benches"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
