@@ -614,14 +614,14 @@ within 2 ns is not met, so the droop is stated here.
 4. Benches and run time
 =======================
 
-This work's ``.ci/run`` on a clean clone of commit 7aae2c2, with an empty
-HOME and nothing beside it, started at 10:28. Its sign-off benches ended
-after 91 minutes (5473 s, spec step OPEN), and the planted faults were still
-running when this was written, so the CI's total time is not given here. The
-table gives each bench's longest run and the sum over its runs (first to
-last file of each run folder, machine shared by up to eight runs), from
-``tclsh scripts/bench_times.tcl``, which writes the full table with the
-faults and totals from a finished run's folders.
+This work's ``.ci/run`` on a clean clone of commit fa5bd2e, with an empty
+HOME and nothing beside it, took 98.9 minutes on 8 cores. Its sign-off
+benches ended after 77 minutes (4608 s, spec step OPEN with 33 of 49 items
+passed, every failure on the pending list) and its planted faults after 21
+more (1276 s, 8 of 8 caught). The table gives the longest benches' runs (first
+to last file of each run folder, machine shared by up to eight runs); the
+full table is in ``doc/bench_times.rst``, written by ``tclsh
+scripts/bench_times.tcl`` from the run's folders.
 
 .. list-table::
    :header-rows: 1
@@ -633,55 +633,45 @@ faults and totals from a finished run's folders.
      - Aim a run (min)
    * - ``loop``
      - 3
-     - 65.5
-     - 125.8
+     - 52.4
+     - 108.6
      - 20
-   * - ``blocks``
-     - 3
-     - 13.0
-     - 38.7
-     - 8
    * - ``dtc``
      - 27
-     - 4.6
-     - 117.5
+     - 5.1
+     - 122.4
      - 2
-   * - ``vco``
+   * - ``blocks``
      - 3
-     - 9.8
-     - 28.9
-     - 3
+     - 11.9
+     - 35.0
+     - 8
    * - ``spur``
      - 11
-     - 2.1
-     - 19.9
+     - 2.5
+     - 23.9
      - 1
-   * - ``bbpd``
+   * - ``vco``
      - 3
-     - 2.9
-     - 8.2
-     -
-   * - ``vco_temperature``
+     - 7.0
+     - 20.4
      - 3
-     - 2.8
-     - 8.0
-     -
-   * - ``pump``
+   * - fault ``halved_pump_bias``
      - 3
-     - 1.2
-     - 3.5
-     -
-   * - ``ref_loss``
-     - 3
-     - 1.1
-     - 3.0
-     -
+     - 14.0
+     - 34.7
+     - -
 
-The benches alone took about 365 one-core minutes, against the 180 aimed at
-for the whole run. The loop bench dominates: its typical and fast runs took
-about an hour each, and they started 22 minutes into the run, after the
-DTC's 27 runs had been dispatched. The bbpd and pump benches fell from 4.8
-and 3.9 minutes a run to 2.9 and 1.2 (``doc/notes/bench-run-time.rst``).
+The loop bench starts about 26 minutes into the run, after the DTC's 27
+runs, and takes about 50 minutes a corner, set by its 46-cycle settling run
+and its all-transistor run in series. The planted fault ``halved_pump_bias``
+reran the blocks bench at the three corners one after another and set the
+faults step's length. After this run it was aimed at the new ``pump_current``
+row of the short pump bench, where it is caught at every corner (104, 91 and
+121 uA against 154 uA; 206, 179 and 240 uA without it; ``signoff sim
+signoff/chargeramp.toml pump`` on a patched copy, schematic), which should
+shorten the faults step by about 12 minutes. That change was not run in a
+whole CI run.
 
 5. Known limitations
 ====================
@@ -689,33 +679,35 @@ and 3.9 minutes a run to 2.9 and 1.2 (``doc/notes/bench-run-time.rst``).
 The items below are open. Each stands in ``signoff/pending`` with its reason
 and figure.
 
-- At slow the loop bench's settling run finds no operating point with the
-  make-before-break pump, so no loop row is measured there
-  (``doc/notes/loop-settle-op-slow.rst``). A fallback that solves the
-  detector half alone is written but not yet merged, because it has not run
-  end to end.
+- At slow the loop bench stops at the whole loop's operating point, whose
+  detector-and-pump half fails at its first time point, so no loop row is
+  measured there (``doc/notes/loop-settle-op-slow.rst``). At slow the first
+  CMOS cell also gives no modulus output in the rf part alone
+  (``doc/notes/div23-cmos-modout-slow.rst``).
+- At typical and fast the five cycles after the reference step count as pump
+  sign errors, the whole loop's charge gain is 21 to 31 % below the settling
+  run's fit, and at fast its Kvco is 5.7 % off the fit.
 - The model's lock time misses 5 us on the near-integer channel
   N = 30.0037 at every corner (5.48 us at typical, about 9.2 us at slow and
   fast).
 - With band search at ``vmid`` + 0.1 V, a band found at one temperature and
   supply extreme does not tune within the window at the other. At ``vmid``
-  it does, with +21 to +71 mV of margin, but moving the logic's search point
-  failed two logic-bench cases whose plant still carries the first
-  oscillator's bands.
-- One slow mismatch sample of the DTC misses the INL harmonic row, and the
-  check-code gap misses at fast on a time-step artefact. The comparator is
-  not yet level-shifted with Schmitt feedback, and the DAC is not yet built
-  of unit capacitors.
+  it does, but moving the logic there needs a gain loop that the pull-in
+  cannot step and a finer pump trim.
+- Two DTC mismatch samples miss the INL harmonic row, and the check-code gap
+  misses at fast on a time-step artefact. The comparator is not yet
+  level-shifted with Schmitt feedback, and the DAC is not yet built of unit
+  capacitors.
+- At the corner crossings the DTC, the flop, the pump's offset, the prescaler
+  and the oscillator bench fail in some cases (``doc/crossings.rst``).
+- The oscillator draws 8.3 mW at typical against its 5 mW budget.
 - At slow the output buffer swings 0.13 to 0.98 V at 4.6 GHz, not rail to
   rail.
-- The all-transistor run's charge gain and its gap to the model differ from
-  the settling run's, and the run's start moves when the logic drives the
-  flop's trim, which is not traced.
 - The logic's ``hold`` reaches the pump 40 ns after a lost reference, not
   within 2 ns.
-- ``div23_cml``, ``dtc`` and ``vco`` are not yet drawn with wires in
-  signal-flow order.
-- The logic's flow, the C header and bring-up code, the DTC's layout and the
-  crossings run are not built.
-- CI takes over 35 minutes on 8 cores and over 180 CPU minutes (section
-  4), mostly because the loop bench takes about 45 to 60 minutes a corner.
+- ``dtc`` is not yet drawn with wires in signal-flow order.
+- The logic's flow, the C header and bring-up code and the DTC's layout are
+  not built.
+- CI takes over 35 minutes on 8 cores and over 180 minutes of runs (section
+  4), mostly because the loop bench takes about 50 minutes a corner and
+  starts behind the DTC's runs.
