@@ -32,7 +32,7 @@ varactor's 0.4 kOhm bias resistors, 0.35 pF coupling and the 0.5 pF on
 
 The oscillator's reference stack now carries 1 mA and its vctrl decoupling
 is 0.24 pF, so the tank is within 20 ppm of its final frequency 5 ns after
-start-up at every corner (note "Oscillator start-up drift"). In this work's
+start-up at every corner (note "Oscillator drift after start-up, gate reference and vctrl"). In this work's
 CI run (loop bench, schematic, typical) the all-transistor run held within
 5.39 ps of its lock point over its ten cycles and within 0.70 ps of the
 model from the same start, so ``first_lock`` is met. At fast it held within
