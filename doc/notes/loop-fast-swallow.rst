@@ -117,3 +117,6 @@ Row                      Value           Result
 The phase error now drifts by about 1.4 ps a cycle, as at typical in the CI
 run (18.27 ps held error there). The two wrong pump signs at fast have not
 been traced.
+
+In this work's CI run (loop bench, schematic) the all-transistor run counted
+every modulus right at typical and fast (``xtor_count_errors`` 0 at both).
