@@ -553,10 +553,11 @@ proc oscillator_fit {band} {
 
     # The three points go into two decks side by side rather than three,
     # because every deck reads and sets up the rf part again.
+    set start [rf_start_line $band]
     set decks {}
     foreach {part indices} {a {0 1} b {2}} {
         set body [list [deck_head "oscillator gain, part $part"] "vsupply vdd 0 {vdd}" [tie_lines] [rf_lines] \
-            [rf_start_line $band] ".save v(tankp) v(tankn) v(vctrl)" ".control" [band_alters $band] \
+            $start ".save v(tankp) v(tankn) v(vctrl)" ".control" [band_alters $band] \
             "set wr_singlescale" "set wr_vecnames" "set numdgt=12"]
         foreach index $indices {
             lappend body "alter vctl dc=[lindex $voltages $index]" "tran 4p 12n" \
