@@ -163,3 +163,24 @@ with ``p`` at 1111 and a kit buffer on ``div`` failed in the same way with
 the oscillator's nodes and the dividers' start, and solved only with every
 node of the oscillator-gain deck's solution as ``.nodeset``
 (``build/swallow/slow_1p14V_125C``).
+
+7. Whole loop's operating point at slow
+---------------------------------------
+
+With the oscillator's start and the settling deck's fallback together, the
+loop bench in this work's CI run (schematic, slow_1p14V_125C) got past the
+coarse scan, the oscillator gain (band 21, 0.6076 V, 212.8 MHz/V) and the
+settling deck's operating point (solved from the detector half, 390 nodes
+set). It then stopped at the whole loop's operating point (``xtor_op``). The
+loop did not solve whole (135 s), the oscillator-and-divider half solved
+(19 s), and the detector-and-pump half with the logic in d_cosim failed at
+its first time point ("Timestep too small; initial timepoint"), with the
+logic's output bridge currents at NaN. The settling half solves the same
+detector and pump with only the accumulator in d_cosim, so the difference
+lies in the ``ctrl`` bridges and their start at this corner.
+
+The cause is not traced. The next step is to solve that half with the
+``ctrl`` outputs held by their buffers at the logic's reset state, and to
+pass the settling half's nodes as its start. Because the bench exits at
+this point, signoff takes none of its rows at slow, including the
+settling run's, which would have run after the operating point.
