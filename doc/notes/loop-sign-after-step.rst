@@ -13,8 +13,8 @@ cycles' charges are listed below, from the bench's log.
 Cycles            typ_1p20V_27C                         fast_1p26V_m40C
 ================  ====================================  ====================================
 1 to 5            -5.1 to -5.4 ps from the lock point,  -6.1 to -6.5 ps,
-                  -1.05 to -1.71 fC                     see the log
-6 to 10           +5.0 to +5.3 ps, -0.01 to +0.46 fC    +4.7 to +5.9 ps, see the log
+                  -1.05 to -1.71 fC                     -1.23 to -2.78 fC
+6 to 10           +5.0 to +5.3 ps, -0.01 to +0.46 fC    +4.7 to +5.9 ps, -0.24 to +0.65 fC
 ================  ====================================  ====================================
 
 The settling run's charge gain is about 0.2 fC a ps at typical, so cycles 6
