@@ -307,9 +307,11 @@ the three corners (schematic).
      - Open. A comparator bench now prints the order of the output stage's
        crossings, with a planted fault that reverses it. The followers,
        cascoded tails and positive feedback are not designed yet.
-     - ``dtc_comparator`` bench, quick run: the switch-off crossing leads by
-       29.9 to 58.9 ps and the reset by 4.1 to 12.8 ps. Fault
-       ``dtc_comparator_order`` in ``signoff run``.
+     - ``dtc_comparator`` bench (schematic, this work's CI run): the
+       switch-off crossing leads by 34.0 to 56.6 ps and the reset by 4.8 to
+       13.1 ps over the three corners. Fault ``dtc_comparator_order``,
+       caught in the same run. The redesign stands as pending item
+       ``dtc_comparator``.
    * - L6
      - The DTC's ramp current falls towards the crossing, which bows the
        INL (2.05 ps at slow).
@@ -331,7 +333,10 @@ the three corners (schematic).
      - Open. Note that the kit draws a ``cap_cmim``'s mismatch once per
        instance, so the unit arrays must be vector instances to carry their
        real mismatch.
-     - None yet.
+     - The present DAC's mismatch is covered by the ``dtc`` bench's eight
+       mismatch samples a corner (row ``dtc_inl_mismatch``, worst 1.08 ps
+       at typical sample 5, schematic, this work's CI run). The unit arrays
+       stand as pending item ``dtc_dac_units``.
    * - L8
      - The oscillator lost its window over temperature and supply.
      - A
@@ -397,8 +402,9 @@ the three corners (schematic).
      - Row ``vco_band_step`` with a test case whose frequency falls with the
        band; the note on the lock point now names the pump's switching, not
        a detector gain, as the source of the extra charge.
-     - ``vco`` bench at every corner (0.195 to 0.202), fault
-       ``vco_band_bits_swapped``.
+     - ``vco`` bench at every corner (0.185 to 0.214, schematic, this
+       work's CI run), fault ``vco_band_bits_swapped`` caught in the same
+       run.
    * - L12
      - The cells contain no wires.
      - C
