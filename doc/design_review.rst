@@ -260,7 +260,11 @@ the three corners (schematic).
        and a reversed pump (only the first passes); ``loop`` bench at typical
        (errors -5.1 to +7.9 ps, 0 sign errors on 10 judged cycles, gap to the
        model 2.19 ps against the row's 2 ps with the accumulator alone in
-       d_cosim and 2.91 ps with the whole ``ctrl``, listed as pending).
+       d_cosim and 2.91 ps with the whole ``ctrl``, listed as pending). In
+       this work's CI run (schematic) the gap is 0.70 and 0.96 ps at
+       typical and fast, and the check finds 5 of 10 cycles wrong at both:
+       after the step the whole loop's pump gives under half the expected
+       charge (``doc/notes/loop-sign-after-step.rst``, pending).
    * - L2
      - Six slips planted in the loop bench's script passed the unit tests.
      - A
