@@ -448,8 +448,9 @@ copy of ``modin`` delayed through a kit delay cell (``o21ai`` and
 (441 ps) and shorter than the 662 ps to the next. The NAND of ``p`` and
 ``modin`` that it replaces lasted about 423 ps, and in the whole loop at fast
 its phase let a swallow fall between two slots, so the divider counted 30
-where the logic chose 31 (``doc/notes/loop-fast-swallow.rst``; a phase sweep
-of 22 ``modin`` pulses, outside CI, now swallows every one at every corner).
+where the logic chose 31 (``doc/notes/loop-fast-swallow.rst``; a diagnostic deck of the prescaler
+with 22 ``modin`` pulses 20 ps apart, schematic, outside CI, now swallows
+every one at typical, slow and fast).
 The prescaler's own bench holds ``modin`` static and cannot show this. The
 output buffer's third and fourth inverters are AC-coupled
 and held at their trip points by feedback resistors, so its duty cycle
@@ -592,7 +593,8 @@ The logic bench (``make -C tb logic``, cocotb on Icarus) closes every loop
 of ``ctrl`` around the model's event-driven plant with the typical, slow and
 fast parameter files in ``tests/cases`` (typed in from the block figures of
 the first loop, with the present oscillator's band curves at each corner
-typed in from its bench; not simulated). All 37 cases pass (this work). The
+typed in from its bench; not simulated). All 37 cases pass (``make -C tb
+logic``, model plant, this work's CI run). The
 cold starts settle the phase 2.6 to 3.6 us after the loop closes and end with
 g within 0.35 %, and the lock flag follows 7.7 to 8.6 us after closing. At
 slow the pump trim lands one Kvco count from the boundary between codes 1
