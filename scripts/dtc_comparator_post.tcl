@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ============================================================================
-# dtc_comparator_post.tcl DTC comparator crossing leads
+# dtc_comparator_post.tcl DTC comparator crossing leads and hysteresis
 # ============================================================================
 
 source [file join [file dirname [file normalize [info script]]] textfile.tcl]
@@ -62,19 +62,73 @@ proc dtc_comparator::figures {leads} {
         reset_lead_ps [tcl::mathfunc::min {*}$reset_lead]
 }
 
+# ---- hysteresis file ----------------------------------------------------------------
+
+# Returns a dict of sweep (up, down) to {first second}, the differential input
+# in mV at the first and the second gate crossing of that sweep. Fails on a
+# missing file, a garbled line, a crossing the deck did not find, or a
+# missing sweep.
+proc dtc_comparator::read_thresholds {path} {
+    set text [textfile::contents $path dtc_comparator "hysteresis file"]
+
+    set thresholds [dict create]
+    foreach record [textfile::records $text] {
+        lassign $record row line fields
+        lassign $fields sweep first second
+        if {[llength $fields] != 3
+                || $sweep ni {up down}
+                || ![string is double -strict $first]
+                || ![string is double -strict $second]} {
+            error "dtc_comparator: $path line $row is garbled: '$line'"
+        }
+        if {[dict exists $thresholds $sweep]} {
+            error "dtc_comparator: $path line $row: sweep $sweep is given twice"
+        }
+        dict set thresholds $sweep [list $first $second]
+    }
+    foreach sweep {up down} {
+        if {![dict exists $thresholds $sweep]} {
+            error "dtc_comparator: $path lacks the $sweep sweep"
+        }
+    }
+    return $thresholds
+}
+
+# The output rises at the second crossing of the upward sweep (output PMOS
+# on) and falls at the second crossing of the downward sweep (output NMOS
+# on). The sweep leads are positive when the conducting device switches off
+# first.
+proc dtc_comparator::hysteresis {thresholds} {
+    lassign [dict get $thresholds up] nmos_off pmos_on
+    lassign [dict get $thresholds down] pmos_off nmos_on
+    dict create \
+        set_threshold_mv     $pmos_on \
+        release_threshold_mv $nmos_on \
+        hysteresis_mv        [expr {$pmos_on - $nmos_on}] \
+        set_sweep_lead_mv    [expr {$pmos_on - $nmos_off}] \
+        reset_sweep_lead_mv  [expr {$pmos_off - $nmos_on}]
+}
+
 # ---- main --------------------------------------------------------------------------
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set path [lindex $argv 0]
+    lassign $argv path sweep_path
+    set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
     if {$path eq ""} {
-        set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
         set path [file join $folder dtc_comparator.txt]
     }
-    if {[catch {dtc_comparator::figures [dtc_comparator::read_leads $path]} result]} {
-        puts stderr $result
+    if {$sweep_path eq ""} {
+        set sweep_path [file join [file dirname $path] dtc_comparator_hysteresis.txt]
+    }
+    if {[catch {
+        set result [dtc_comparator::figures [dtc_comparator::read_leads $path]]
+        set result [dict merge $result \
+            [dtc_comparator::hysteresis [dtc_comparator::read_thresholds $sweep_path]]]
+    } message]} {
+        puts stderr $message
         exit 1
     }
     dict for {name value} $result {
-        puts [format "%-14s = %.2f" $name $value]
+        puts [format "%-20s = %.2f" $name $value]
     }
 }

@@ -65,12 +65,68 @@ test duplicate-edge "an edge given twice fails" -body {
     dtc_comparator::read_leads [makeFile "5 0 21.5 15.0\n5 0 21.5 15.0\n6 511 18.2 16.4\n" dtc_comparator_twice.txt]
 } -returnCodes error -match glob -result "*edge 5 is given twice*"
 
+# ---- known thresholds of the sweep ------------------------------------------------
+# The output rises at -4.00 mV and falls at -75.25 mV. The NMOS switches off
+# at -70.00 mV on the way up and the PMOS at -8.50 mV on the way down.
+
+proc hysteresis_of {name} {
+    dtc_comparator::hysteresis [dtc_comparator::read_thresholds [file join $::cases $name]]
+}
+
+test sweep-thresholds "both thresholds are the second crossing of each sweep" -body {
+    set result [hysteresis_of dtc_comparator_hysteresis.txt]
+    list [dict get $result set_threshold_mv] [dict get $result release_threshold_mv]
+} -result {-4.00 -75.25}
+
+test sweep-hysteresis "the hysteresis is the set less the release threshold" -body {
+    format %.2f [dict get [hysteresis_of dtc_comparator_hysteresis.txt] hysteresis_mv]
+} -result 71.25
+
+test sweep-leads "both sweep leads are positive in the right order" -body {
+    set result [hysteresis_of dtc_comparator_hysteresis.txt]
+    list [format %.2f [dict get $result set_sweep_lead_mv]] \
+         [format %.2f [dict get $result reset_sweep_lead_mv]]
+} -result {66.00 66.75}
+
+test sweep-swapped "a device that switches on first gives negative sweep leads" -body {
+    set result [hysteresis_of dtc_comparator_hysteresis_swapped.txt]
+    list [format %.2f [dict get $result set_sweep_lead_mv]] \
+         [format %.2f [dict get $result reset_sweep_lead_mv]]
+} -result {-66.00 -66.75}
+
+test sweep-missing-file "a missing hysteresis file fails" -body {
+    dtc_comparator::read_thresholds [file join $cases no_such_file.txt]
+} -returnCodes error -match glob -result "*no hysteresis file*"
+
+test sweep-missing-crossing "a sweep without its crossings fails" -body {
+    dtc_comparator::read_thresholds [file join $cases dtc_comparator_hysteresis_missing.txt]
+} -returnCodes error -match glob -result "*line 2 is garbled: 'sweep missing_crossing'*"
+
+test sweep-one-direction "a file without the downward sweep fails" -body {
+    dtc_comparator::read_thresholds [makeFile "up -70.0 -4.0\n" dtc_comparator_up.txt]
+} -returnCodes error -match glob -result "*lacks the down sweep*"
+
+test sweep-twice "a sweep given twice fails" -body {
+    dtc_comparator::read_thresholds [makeFile "up -70.0 -4.0\nup -70.0 -4.0\ndown -8.5 -75.25\n" dtc_comparator_up_twice.txt]
+} -returnCodes error -match glob -result "*sweep up is given twice*"
+
 # ---- the script as signoff runs it ----------------------------------------------
 
-test script-figures "the script prints both leads as name = number" -body {
+test script-figures "the script prints the leads and the hysteresis as name = number" -body {
     run_script [file join $cases dtc_comparator_ordered.txt]
-} -result {0 {set_lead_ps    = 18.20
-reset_lead_ps  = 15.00}}
+} -result {0 {set_lead_ps          = 18.20
+reset_lead_ps        = 15.00
+set_threshold_mv     = -4.00
+release_threshold_mv = -75.25
+hysteresis_mv        = 71.25
+set_sweep_lead_mv    = 66.00
+reset_sweep_lead_mv  = 66.75}}
+
+test script-no-sweep "the script exits non-zero without the hysteresis file" -body {
+    set folder [makeDirectory leads_only]
+    file copy -force [file join $cases dtc_comparator_ordered.txt] [file join $folder dtc_comparator.txt]
+    lindex [run_script [file join $folder dtc_comparator.txt]] 0
+} -result 1
 
 test script-exit "the script exits non-zero on a bad file" -body {
     lindex [run_script [file join $cases dtc_comparator_one_edge.txt]] 0

@@ -120,5 +120,7 @@ reset_lead_ps  7.83           12.75            4.13
 With the input skew of the two pairs swapped
 (``tests/faults/dtc_comparator_order.patch``, applied to a copy of the
 worktree) the typical run gives −41.58 ps and −28.53 ps and both rows fail.
-The hysteresis is not measured, because the comparator cannot be driven apart
-from the ramps in this schematic.
+The bench now also sweeps the islands slowly with the reset held off and
+prints both thresholds and the hysteresis, which the row
+``dtc_comparator_hysteresis`` holds above zero (see the note on the
+level-shifted comparator attempt).
