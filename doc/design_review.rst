@@ -308,13 +308,18 @@ the three corners (schematic).
    * - L5
      - The DTC comparator is neither level-shifted nor a Schmitt trigger.
      - A
-     - Open. A comparator bench now prints the order of the output stage's
-       crossings, with a planted fault that reverses it. The followers,
-       cascoded tails and positive feedback are not designed yet.
-     - ``dtc_comparator`` bench (schematic, this work's CI run): the
-       switch-off crossing leads by 34.0 to 56.6 ps and the reset by 4.8 to
-       13.1 ps over the three corners. Fault ``dtc_comparator_order``,
-       caught in the same run. The redesign stands as pending item
+     - Open. The comparator bench prints the order of the output stage's
+       crossings and, with the ramps driven apart from the DTC, both
+       thresholds and the hysteresis, with a planted fault that reverses the
+       order. Source followers on both ramps were tried: a PMOS follower
+       does not fit under the 1.2 V supply, and NMOS followers of 1 um by
+       1 um alone raised the INL at typical from 0.566 to 0.912 ps (note
+       "DTC: level-shifted comparator attempt"). The cell is unchanged.
+     - ``dtc_comparator`` bench (schematic, ``build/signoff/hyst_final`` of
+       the helper's worktree, three corners): the switch-off crossing leads
+       by 34.4 to 57.1 ps, the reset by 4.8 to 13.1 ps, and the hysteresis
+       is 71.1 to 73.4 mV. Fault ``dtc_comparator_order`` gives -45.0 ps
+       and -64.2 mV there. The redesign stands as pending item
        ``dtc_comparator``.
    * - L6
      - The DTC's ramp current falls towards the crossing, which bows the
