@@ -850,11 +850,24 @@ proc op_halves {name parts v c1node} {
     if {![dict exists $rf_nodes div]} { fail "$name: the oscillator half has no node div" }
 
     # detector half, with the divided clock held where the oscillator half left it
-    set body [list [deck_head "operating point $name, detector half"] {*}$core \
+    set ic ".ic v(vctrl)=$v v(xcore.xlpf.$c1node)=$v [start_state_ic]"
+    set head [list [deck_head "operating point $name, detector half"] {*}$core \
         [bias_sinks {ibias_vco ibias_cml ibias_buf}] [idle_reference_lines] \
-        "vdivop div_src 0 [dict get $rf_nodes div]" "rdivop div_src div 1k" \
-        ".ic v(vctrl)=$v v(xcore.xlpf.$c1node)=$v [start_state_ic]" {*}[op_control ${name}_core]]
-    simulate ${name}_core [join $body \n]
+        "vdivop div_src 0 [dict get $rf_nodes div]" "rdivop div_src div 1k"]
+    if {[simulate_tried ${name}_core [join [list {*}$head $ic {*}[op_control ${name}_core]] \n]]} {
+        # again with the DTC's edge flop reset
+        set flop [dtc_flop_ic]
+        set log [file join $work ${name}_core.log]
+        set fh [open $log]
+        set text [read $fh]
+        close $fh
+        if {$flop eq "" || ![regexp {operating point could not be simulated|Transient op failed} $text]} {
+            fail "simulation ${name}_core failed; see $log"
+        }
+        file rename -force $log [file join $work ${name}_core_free.log]
+        note "${name}_core: no operating point with the DTC's edge flop free (log ${name}_core_free.log), solving again with it reset"
+        simulate ${name}_core [join [list {*}$head "$ic $flop" {*}[op_control ${name}_core]] \n]
+    }
     set core_nodes [read_op [file join $work ${name}_core.raw]]
 
     # core nodes from the detector half, rf nodes from the oscillator half
@@ -864,6 +877,18 @@ proc op_halves {name parts v c1node} {
         dict set nodes $node $value
     }
     return $nodes
+}
+
+# With the divided clock high the DTC's edge flop (xfr) has its slave
+# transparent, and the DTC's reset loop has a DC solution only with go low.
+# At slow the detector half found none and ended with every node at NaN.
+# Holding the slave node low lets the master settle reset behind it, so go
+# and go_n start as after a DTC edge. The behavioural DTC has its go under
+# .ic already.
+proc dtc_flop_ic {} {
+    global behavioural
+    if {"dtc" in $behavioural} { return "" }
+    return "v(xcore.xdtc.xfr.net5)=0"
 }
 
 # The .ic lines hold only in a transient's operating point, so each solve is

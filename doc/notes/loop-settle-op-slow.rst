@@ -184,3 +184,133 @@ The cause is not traced. The next step is to solve that half with the
 pass the settling half's nodes as its start. Because the bench exits at
 this point, signoff takes none of its rows at slow, including the
 settling run's, which would have run after the operating point.
+
+8. Cause and fix of the whole loop's operating point
+----------------------------------------------------
+
+The failure of section 7 was repeated on the present tree (``signoff sim
+signoff/chargeramp.toml loop --corner slow_1p14V_125C --samples 0 --out
+build/signoff/slowop-a``, schematic). The whole loop failed after 52.7 s, the
+oscillator half solved in 8.8 s and the detector half failed every stepping.
+Its deck was then rerun by hand, one change at a time, in
+``build/exp-slowop`` (slow_1p14V_125C, schematic, one thread).
+
+The two detector halves differ in the divided clock. The settling half holds
+``div`` at 0 V, where the oscillator model leaves it, while the loop's half
+holds it at 1.13999 V, where the oscillator half leaves it (each CMOS cell
+starts just after its output rose). The logic's bridges are not the cause.
+At the failed point the bridge outputs stand at 0 V, as d_cosim starts its
+outputs at zero, and the bridge currents read NaN only because every analog
+node of the core does. The table gives the runs of the detector half.
+
+=====================================================  ==========================  ==========
+Detector half                                          Result                      Time
+=====================================================  ==========================  ==========
+as in the bench                                        fails                       about 22 s
+``btrim`` pins on tie cells at code 32                 fails                       28.2 s
+logic's ``div`` input on a tie cell, ``div`` high      fails                       22.2 s
+``div`` held at 0 V                                    source stepping             9.9 s
+``div`` high, nodes of the 0 V solve as ``.nodeset``   fails                       38.1 s
+``.nodeset`` of ``xcore.xdtc.go`` at 0 V               fails                       23.6 s
+``.ic`` of ``xcore.xdtc.go`` at 0 V                    source stepping             12.0 s
+``.ic`` of ``xcore.xdtc.xfr.net5`` at 0 V              source stepping             9.6 s
+=====================================================  ==========================  ==========
+
+"Fails" means that dynamic gmin, true gmin, source and transient stepping all
+failed ("Timestep too small; initial timepoint") with every node at NaN.
+
+The divided clock reaches the DTC's edge flop (``xfr``, a kit
+``sg13g2_dfrbp_1`` with D at vdd), whose output ``go`` starts the ramps.
+With its clock high the flop's slave is transparent, so ``go`` follows the
+master. With ``go`` high the ramps run to the rails and the comparator's
+output stays high. The reset latch is then set and cleared in turn through
+its own delay gates, and its reset would also clear ``go``, so no DC
+solution has ``go`` high. The only operating point has ``go`` low and the
+master holding the reset state, as after the DTC's own edge with the clock
+still high. At slow the solve does not find it, while at typical and fast
+the whole loop finds it unaided. Why slow differs has not been traced.
+
+The ``.ic`` on ``go`` solved, but with ``go_n`` also at 0 V, because the flop
+still held a one behind its clamped output. The ``.ic`` on the slave's
+storage node (``net5``, which drives both ``go`` and ``go_n``) gave a
+consistent state: ``go`` 0 V, ``go_n`` 1.14 V and the master node ``net6``
+at 1.14 V.
+
+The whole loop's deck was run by hand in the same way. The table gives the
+results.
+
+==================================================================  ===============  ========
+Whole loop                                                          Result           Time
+==================================================================  ===============  ========
+solved whole (bench)                                                fails            52.7 s
+``.ic`` of ``xcore.xdtc.go`` at 0 V                                 source stepping  37.2 s
+nodes of the half with ``div`` at 0 V as ``.nodeset``               fails            76.0 s
+nodes of the half with the ``.ic`` on ``go`` as ``.nodeset``        fails            81.2 s
+nodes of the half with the ``.ic`` on ``net5`` as ``.nodeset``      no stepping      5.0 s
+==================================================================  ===============  ========
+
+The ``.nodeset`` runs take the oscillator half's nodes as the bench does
+(672 nodes set).
+
+Fix. Where the detector half fails its operating point, the bench keeps the
+log as ``xtor_op_core_free.log`` and solves the half again with the slave
+node of the DTC's edge flop under ``.ic`` at 0 V (``dtc_flop_ic`` in
+``op_halves``). The whole loop's decks get the resulting nodes as
+``.nodeset`` as before, with no ``.ic`` of their own on the flop, so the
+circuit and the loop's decks are unchanged apart from the nodes set. A failure of another kind still
+stops the bench. The new path is taken only after a failed detector half.
+At typical and fast the whole loop solved whole (24.4 s and 10.2 s), so no
+half was solved there (``signoff sim signoff/chargeramp.toml loop --corner
+CORNER --samples 0`` with ``LOOP_DECKS=1``, schematic, run folders
+``build/signoff/slowop-typ`` and ``build/signoff/slowop-fast``, both
+stopped after ``xtor_op``).
+
+9. Loop rows at slow
+--------------------
+
+With the fix the loop bench ran through at slow in 26.3 minutes
+(``signoff sim signoff/chargeramp.toml loop --corner slow_1p14V_125C
+--samples 0 --out build/signoff/slowop-b``, schematic). The detector half
+failed in about 22 s with the flop free and solved in 9.6 s with it reset, and
+672 nodes were set. The held run and the all-transistor run then found
+their operating points without gmin or source stepping (150.7 s and
+589.5 s). The held run gave 4.532576 GHz at 0.58764 V (-1085.1 ppm), and the
+all-transistor run started at 0.61077 V, 12.9 ppm from the channel. A
+second run of the same command (``build/signoff/slowop-c``, 29.0 minutes)
+printed the same figures and cycle errors. The table gives the bench's
+figures.
+
+=========================  ============
+Figure                     Value
+=========================  ============
+``settle_locked``          1
+``settle_cycles``          24
+``lock_offset_ps``         -4.502
+``model_error_pct``        10.46
+``icp_model_ua``           182.0
+``kvco_mhz_per_v``         212.82
+``xtor_locked``            0
+``xtor_held_error_ps``     609.352
+``xtor_count_errors``      3
+``xtor_sign_errors``       0 of 10
+``power_mw``               17.585
+``icp_run_ua``             154.8
+``icp_run_vs_model_pct``   -14.98
+``kvco_run_mhz_per_v``     215.34
+``kvco_run_vs_model_pct``  1.19
+``xtor_model_gap_ps``      440.569
+``xtor_g_first``           16504
+``xtor_g_last``            16536
+``xtor_btrim_first``       32
+``xtor_btrim_last``        32
+=========================  ============
+
+The divider counted 30 tank periods in every cycle, while the logic chose 31
+in cycles 1, 5 and 9, as in the rf part alone at slow (see the note "First
+CMOS cell gives no modout at slow"). Each missed swallow moved the phase
+error by about one oscillator period (-224.8 ps from the lock point in cycle
+1, -435.2 ps in cycle 5 and -609.4 ps in cycle 9), which accounts for
+``xtor_locked``, ``xtor_held_error_ps`` and ``xtor_model_gap_ps``. The pump's
+charge gain of the run is fitted on those errors, far outside the range of
+the settling run's fit, so ``icp_run_vs_model_pct`` at slow is not a figure
+of the pump until the swallow works there.
