@@ -10,6 +10,7 @@
 + fref=150e6 nratio=30.25 frac=0.25
 + c0=4.4475e9 c1=150e6 c2=0
 + phi0=0 tfirst=10n acc1=0
++ cport=0 iport=0
 
 * ---- edge shape and time-step guide, in reference cycles -----------------------
 .param fch     = {nratio * fref}
@@ -61,6 +62,12 @@ Bedge trigger_n vss V = v(vdd,vss) * (1 - window(v(cycle,vss)))
 Bguide guide_source vss V = guide(v(cycle,vss))
 Rguide guide_source guide 0.1
 Cguide guide vss 1n
+
+* ---- control port --------------------------------------------------------------
+* The oscillator's vctrl port as the loop bench measured it on the rf part:
+* capacitance (varactors, XCV, isolation well) and the DC current it draws.
+Cport vctrl vss {cport}
+Iport vctrl vss dc {iport}
 
 * ---- kit cells, so that the next stage sees a real edge --------------------------
 Xinv rising trigger_n vdd vss sg13g2_inv_1

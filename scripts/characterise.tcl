@@ -575,6 +575,66 @@ proc oscillator_fit {band} {
     return [list $voltages $freqs]
 }
 
+# ---- oscillator's control port ---------------------------------------------------------
+# Capacitance and DC current of the vctrl port, {C I}, set by vctrl_load
+set port_load {0 0}
+
+# The rf part at the lock point, with vctl stepped by 10 mV at 10 ns through
+# 1 kohm, fitted from 8 ns, once the tank has grown. The filter's C2 sits on
+# vctrl, because through 1 kohm alone the tank leaves about 9 mV of ripple
+# there and the fit moves with its window. C2 is taken off the capacitance.
+# The 100 Mohm rshunt of deck_head on vctrl and on C2's inner plate is taken
+# off the current, because the settling run carries both nodes itself.
+proc vctrl_load {band vlock c2} {
+    global work
+    set step_at 10e-9
+    set stop 18e-9
+    set high [expr {$vlock + 0.01}]
+    set source [format "vctl vctl_src 0 pwl(0 %.6f %.4e %.6f %.4e %.6f)" \
+        $vlock $step_at $vlock [expr {$step_at + 50e-12}] $high]
+    if {![regsub -line {^vctl vctl_src 0 .*$} [rf_lines] $source lines]} { fail "rf part without vctl" }
+    set body [list [deck_head "oscillator control port"] "vsupply vdd 0 {vdd}" [tie_lines] $lines \
+        {*}[c2_lines] [rf_start_line $band] ".save v(tankp) v(tankn) v(vctrl) v(vctl_src)" \
+        ".control" [band_alters $band] "set wr_singlescale" "set wr_vecnames" "set numdgt=12" \
+        "tran 4p $stop" "wrdata vctrl_load.txt v(tankp) v(tankn) v(vctrl) v(vctl_src)" ".endc" ".end"]
+    simulate vctrl_load [join $body \n]
+
+    set table [measure::read_table [file join $work vctrl_load.txt]]
+    set f [tank_frequency_window $table 4e-9 $step_at]
+    if {[catch {measure::port_load_table $table v(vctl_src) v(vctrl) 1e3 [expr {1.0 / $f}] 8e-9 $stop} load]} {
+        fail "vctrl load: $load"
+    }
+    lassign $load total current
+    set capacitance [expr {$total - $c2}]
+    set leak [expr {$current - 2 * $vlock / 1e8}]
+    if {$capacitance <= 0} {
+        fail [format "vctrl load: %.3f pF in all, under C2's %.3f pF" [expr {$total * 1e12}] [expr {$c2 * 1e12}]]
+    }
+    note [format "oscillator's vctrl port at %.4f V: %.3f pF, %.1f nA drawn" \
+        $vlock [expr {$capacitance * 1e12}] [expr {$leak * 1e9}]]
+    figures "oscillator's control port" [list vctrl_load_pf %.4f [expr {$capacitance * 1e12}] \
+        vctrl_leak_na %.2f [expr {$leak * 1e9}]]
+    return [list $capacitance $leak]
+}
+
+# The lpf's capacitors from vctrl to ground, placed on the top level's vctrl.
+proc c2_lines {} {
+    global cell_text
+    set start [string first ".subckt lpf " [string tolower $cell_text]]
+    set stop [string first ".ends" [string tolower $cell_text] $start]
+    set body [string range $cell_text $start $stop]
+    lassign [regexp -inline {^\S+\s+\S+\s+(\S+)\s+(\S+)} $body] -> port_vctrl port_vss
+    set lines {}
+    foreach line [split $body \n] {
+        if {![regexp -nocase {^\s*(x\S*)\s+(\S+)\s+(\S+)\s+cap_cmim\s+(.*)$} $line -> name a b params]} continue
+        if {[lsort [list $a $b]] ne [lsort [list $port_vctrl $port_vss]]} continue
+        set nodes [lmap node [list $a $b] {expr {$node eq $port_vctrl ? "vctrl" : "0"}}]
+        lappend lines "${name}_c2 [join $nodes] cap_cmim $params"
+    }
+    if {![llength $lines]} { fail "lpf: no capacitor on $port_vctrl" }
+    return $lines
+}
+
 # ---- DTC gain at this corner ------------------------------------------------------------
 # Two edges at code 0, then two at code 511, from sources through kit buffers.
 # The gain in codes per oscillator period sets the accumulator's preset g.
@@ -621,14 +681,18 @@ proc loop_edges {table} {
     return [list $ref $fb]
 }
 
-# Net charge into the filter over each reference cycle, from the two capacitor
-# voltages 0.3 of a period before the reference edge and 0.7 after. Both are
-# averaged over 1 ns, because the reference's falling edge half a period away
-# kicks vctrl by hundreds of uV and the tank leaves its ripple on it.
+# Net charge into the filter and the oscillator's control port over each
+# reference cycle, from the two node voltages 0.3 of a period before the
+# reference edge and 0.7 after. Both are averaged over 1 ns, because the
+# reference's falling edge half a period away kicks vctrl by hundreds of uV
+# and the tank leaves its ripple on it. The oscillator port's capacitance is
+# counted with C2. Its DC current is not, so the charge is zero at the loop's
+# own balance point.
 proc cycle_charges {table ref_edges c1 c2} {
-    global tref
+    global tref port_load
     set t [measure::column $table time]
-    set nodes [list [list [measure::column $table c1node] $c1] [list [measure::column $table v(vctrl)] $c2]]
+    set c_vctrl [expr {$c2 + [lindex $port_load 0]}]
+    set nodes [list [list [measure::column $table c1node] $c1] [list [measure::column $table v(vctrl)] $c_vctrl]]
     if {[catch {measure::cycle_charges $t $nodes $ref_edges [expr {0.3 * $tref}] [expr {0.7 * $tref}] 1e-9} charges]} {
         fail "cycle charges: $charges"
     }
@@ -732,12 +796,13 @@ proc settle_deck {name vlock fit phi0 edges stop vvp c1node} {
 }
 
 proc settle_circuit {vlock fit phi0 edges vvp} {
-    global tref nratio frac fref
+    global tref nratio frac fref port_load
     lassign $fit c0 c1 c2
+    lassign $port_load cport iport
     set tfirst [expr {2 * $tref}]
     return [list ".include [file join $::root models osc_div.spice]" \
         "vsupply vdd 0 {vdd}" [tie_lines] [core_line] [bias_sinks {ibias_vco ibias_cml ibias_buf}] \
-        "xosc vctrl div vdd 0 osc_div fref=$fref nratio=$nratio frac=$frac c0=$c0 c1=$c1 c2=$c2 phi0=$phi0 tfirst=$tfirst acc1=0" \
+        "xosc vctrl div vdd 0 osc_div fref=$fref nratio=$nratio frac=$frac c0=$c0 c1=$c1 c2=$c2 phi0=$phi0 tfirst=$tfirst acc1=0 cport=$cport iport=$iport" \
         [accumulator_lines $vvp div rst_n] [reset_lines] \
         [expr {[llength $edges] ? [reference_lines $edges] : [idle_reference_lines]}]]
 }
@@ -1098,6 +1163,7 @@ proc loop_bench {{parts all}} {
     if {$vlock eq ""} { fail "no band locks within $lockband V" }
     set kvco [expr {[lindex $fit 1] + 2 * [lindex $fit 2] * $vlock}]
     note [format "band %d, lock point %.4f V, Kvco %.1f MHz/V, DTC gain %.2f codes a period" $band $vlock [expr {$kvco / 1e6}] $g]
+    set ::port_load [vctrl_load $band $vlock $c2]
 
     # ---- settling run, and the held run beside it
     # The held run starts 20 mV below the lock point of the oscillator fit,
@@ -1159,7 +1225,7 @@ proc loop_bench {{parts all}} {
     # model from the same start, relative to the lock point
     set relative [lmap e $errors {expr {$e - $lock}}]
     set model_setup [dict create fref_hz $fref ratio $nratio kvco_hz_per_v $kvco gain_a $slope \
-        r_ohm $r c1_f $c1 c2_f $c2 phase0_s [lindex $relative 0] cycles [llength $errors]]
+        r_ohm $r c1_f $c1 c2_f [expr {$c2 + [lindex $::port_load 0]}] phase0_s [lindex $relative 0] cycles [llength $errors]]
     set model {}
     set pairs [list settle_locked %d $settle_locked settle_cycles %d $settle_cycle \
         lock_offset_ps %.3f [expr {$lock * 1e12}]]

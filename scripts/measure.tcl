@@ -578,3 +578,117 @@ proc measure::solve_fit {coefficients f low high} {
     }
     return [expr {0.5 * ($low + $high)}]
 }
+
+# ---- oscillator port load --------------------------------------------------------
+
+# Running integral of values over times by the trapezoid rule, one entry a
+# sample, starting at 0.
+proc measure::running_integral {times values} {
+    if {[llength $times] != [llength $values]} {
+        error "measure: [llength $times] times against [llength $values] values"
+    }
+    set out {}
+    set sum 0.0
+    set previous_t {}
+    foreach t $times v $values {
+        if {$previous_t ne {}} {
+            if {$t < $previous_t} { error "measure: time runs backwards at $t" }
+            set sum [expr {$sum + 0.5 * ($v + $previous_v) * ($t - $previous_t)}]
+        }
+        lappend out $sum
+        set previous_t $t
+        set previous_v $v
+    }
+    return $out
+}
+
+# Means of values over [c - period/2, c + period/2] for each c of an
+# ascending list of centres. The integral is read exactly between samples,
+# for the samples joined by straight lines.
+proc measure::period_means {times values period centres} {
+    set integral [running_integral $times $values]
+    set ends {}
+    foreach c $centres {
+        lappend ends [expr {$c - 0.5 * $period}] [expr {$c + 0.5 * $period}]
+    }
+    set k 0
+    set last [expr {[llength $times] - 1}]
+    set at {}
+    foreach t [lsort -real $ends] {
+        if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+            error "measure: window edge $t lies outside the samples"
+        }
+        while {$k < $last - 1 && [lindex $times $k+1] < $t} { incr k }
+        set t0 [lindex $times $k]
+        set t1 [lindex $times $k+1]
+        set v0 [lindex $values $k]
+        set v1 [lindex $values $k+1]
+        set d [expr {$t - $t0}]
+        set slope [expr {$t1 > $t0 ? ($v1 - $v0) / ($t1 - $t0) : 0.0}]
+        dict set at $t [expr {[lindex $integral $k] + $v0 * $d + 0.5 * $slope * $d * $d}]
+    }
+    set means {}
+    foreach {start stop} $ends {
+        lappend means [expr {([dict get $at $stop] - [dict get $at $start]) / $period}]
+    }
+    return $means
+}
+
+# Capacitance and DC current of a port driven from a source through a
+# resistor, over [t0, t1], which must hold a step of the source. The charge
+# through the resistor is fitted as a + I t + C v(node) on means over one
+# period of the oscillator, which take out its ripple and every harmonic.
+# I is the current that the port draws from the node. Returns {C I}.
+proc measure::port_load {times source node resistance period t0 t1} {
+    if {[llength $times] != [llength $source] || [llength $times] != [llength $node]} {
+        error "measure: [llength $times] times against [llength $source] source and [llength $node] node values"
+    }
+    if {!($resistance > 0) || !($period > 0)} {
+        error "measure: resistance $resistance and period $period must be positive"
+    }
+    if {$t1 - $t0 < 20 * $period} {
+        error "measure: $t0 to $t1 s holds fewer than 20 periods"
+    }
+    set current [lmap s $source v $node {expr {($s - $v) / $resistance}}]
+    set charge [running_integral $times $current]
+    set centres {}
+    for {set c [expr {$t0 + 0.5 * $period}]} {$c <= $t1 - 0.5 * $period} {set c [expr {$c + 0.5 * $period}]} {
+        lappend centres $c
+    }
+    set q [period_means $times $charge $period $centres]
+    set v [period_means $times $node $period $centres]
+    set swing [expr {[tcl::mathfunc::max {*}$v] - [tcl::mathfunc::min {*}$v]}]
+    if {$swing < 1e-3} {
+        error "measure: the node moves by [format %.3g $swing] V, under the 1 mV that a capacitance needs"
+    }
+
+    # least squares in t and v about their means
+    set tm [mean $centres]
+    set vm [mean $v]
+    set qm [mean $q]
+    set stt 0.0; set stv 0.0; set svv 0.0; set stq 0.0; set svq 0.0
+    foreach c $centres x $v y $q {
+        set dt [expr {$c - $tm}]
+        set dv [expr {$x - $vm}]
+        set dq [expr {$y - $qm}]
+        set stt [expr {$stt + $dt * $dt}]
+        set stv [expr {$stv + $dt * $dv}]
+        set svv [expr {$svv + $dv * $dv}]
+        set stq [expr {$stq + $dt * $dq}]
+        set svq [expr {$svq + $dv * $dq}]
+    }
+    set det [expr {$stt * $svv - $stv * $stv}]
+    if {!($det > 1e-9 * $stt * $svv)} {
+        error "measure: the node follows time too closely to tell capacitance from current"
+    }
+    set leak [expr {($stq * $svv - $svq * $stv) / $det}]
+    set c [expr {($svq * $stt - $stq * $stv) / $det}]
+    if {!($c > 0)} { error "measure: the port takes [format %.3g $c] F, not a capacitance" }
+    return [list $c $leak]
+}
+
+# As port_load, from a table's time, source and node columns.
+proc measure::port_load_table {table source node resistance period t0 t1} {
+    return [port_load [column $table time] [column $table $source] [column $table $node] \
+        $resistance $period $t0 $t1]
+}

@@ -601,4 +601,124 @@ test lms-trace-empty-log "an empty log fails" -body {
     measure::lms_trace "" 2050
 } -returnCodes error -match glob -result "*no lms_trace record*"
 
+# ---- oscillator port load --------------------------------------------------------
+# A known capacitor and sink behind 1 kohm, stepped by 10 mV at 10 ns with a
+# 48 ps edge, sampled every 4 ps. Each sample interval holds one slope of the
+# source, so the node is exact there. The ripple rides on the node at twice
+# the tank's 4.5 GHz, as the varactors leave it on vctrl.
+proc port_record {capacitance sink {ripple 0.0} {stop 18e-9}} {
+    set r 1e3
+    set tau [expr {$r * $capacitance}]
+    set dt 4e-12
+    set start 0.58
+    set height 10e-3
+    set edge_start 10e-9
+    set edge_stop [expr {$edge_start + 12 * $dt}]
+    set slope [expr {$height / ($edge_stop - $edge_start)}]
+    set pi [expr {acos(-1)}]
+    set times {}
+    set sources {}
+    set nodes {}
+    set v [expr {$start - $sink * $r}]
+    set count [expr {round($stop / $dt)}]
+    for {set k 0} {$k <= $count} {incr k} {
+        set t [expr {$k * $dt}]
+        if {$t <= $edge_start} {
+            set s $start
+        } elseif {$t < $edge_stop} {
+            set s [expr {$start + $slope * ($t - $edge_start)}]
+        } else {
+            set s [expr {$start + $height}]
+        }
+        lappend times $t
+        lappend sources $s
+        lappend nodes [expr {$v + $ripple * sin(2 * $pi * 9.0e9 * $t + 0.4)}]
+
+        # exact step to the next sample, for a source linear over the interval
+        set t1 [expr {$t + $dt}]
+        set a [expr {$t1 > $edge_start && $t < $edge_stop ? $slope : 0.0}]
+        set particular [expr {$s - $a * $tau - $sink * $r}]
+        set v [expr {$particular + $a * $dt + ($v - $particular) * exp(-$dt / $tau)}]
+    }
+    return [list $times $sources $nodes]
+}
+
+test port-load-known "1.15 pF and 120 nA are found within 1 %" -body {
+    lassign [port_record 1.15e-12 120e-9] t s v
+    lassign [measure::port_load $t $s $v 1e3 [expr {1 / 4.5e9}] 4e-9 18e-9] c i
+    list [near $c 1.15e-12 0.0115e-12] [near $i 120e-9 1.2e-9]
+} -result {1 1}
+
+test port-load-ripple "9 mV of ripple at twice the tank frequency leaves them within 1 %" -body {
+    lassign [port_record 1.15e-12 120e-9 9e-3] t s v
+    lassign [measure::port_load $t $s $v 1e3 [expr {1 / 4.5e9}] 4e-9 18e-9] c i
+    list [near $c 1.15e-12 0.0115e-12] [near $i 120e-9 1.2e-9]
+} -result {1 1}
+
+test port-load-large "7.2 pF, far from settled at the end, within 1 %" -body {
+    lassign [port_record 7.2e-12 -50e-9 2e-3] t s v
+    lassign [measure::port_load $t $s $v 1e3 [expr {1 / 4.5e9}] 4e-9 18e-9] c i
+    list [near $c 7.2e-12 0.072e-12] [near $i -50e-9 0.5e-9]
+} -result {1 1}
+
+test port-load-no-step "a record without a step fails" -body {
+    lassign [port_record 1.15e-12 120e-9 0.0 9.9e-9] t s v
+    measure::port_load $t $s $v 1e3 [expr {1 / 4.5e9}] 2e-9 9.9e-9
+} -returnCodes error -match glob -result "*under the 1 mV*"
+
+test port-load-short "a window under 20 periods fails" -body {
+    lassign [port_record 1.15e-12 120e-9] t s v
+    measure::port_load $t $s $v 1e3 [expr {1 / 4.5e9}] 9e-9 12e-9
+} -returnCodes error -match glob -result "*fewer than 20 periods*"
+
+test port-load-outside "a window past the samples fails" -body {
+    lassign [port_record 1.15e-12 120e-9] t s v
+    measure::port_load $t $s $v 1e3 [expr {1 / 4.5e9}] 4e-9 20e-9
+} -returnCodes error -match glob -result "*outside the samples*"
+
+test port-load-reversed "source and node swapped give no capacitance" -body {
+    lassign [port_record 1.15e-12 0.0] t s v
+    measure::port_load $t $v $s 1e3 [expr {1 / 4.5e9}] 4e-9 18e-9
+} -returnCodes error -match glob -result "*not a capacitance*"
+
+proc port_table {columns rows} {
+    set lines [list [join $columns]]
+    foreach row $rows { lappend lines [join $row] }
+    return [join $lines \n]
+}
+
+test port-load-table "a table gives the capacitance of its record" -body {
+    lassign [port_record 1.15e-12 120e-9] t s v
+    set path [makeFile [port_table {time v(vctl_src) v(vctrl)} [lmap a $t b $s c $v {list $a $b $c}]] port_load.txt]
+    lassign [measure::port_load_table [measure::read_table $path] v(vctl_src) v(vctrl) 1e3 [expr {1 / 4.5e9}] 4e-9 18e-9] c
+    near $c 1.15e-12 0.0115e-12
+} -result 1
+
+test port-load-missing-column "a table without the node's column fails" -body {
+    lassign [port_record 1.15e-12 120e-9] t s v
+    set path [makeFile [port_table {time v(vctl_src) v(tankp)} [lmap a $t b $s c $v {list $a $b $c}]] port_missing.txt]
+    measure::port_load_table [measure::read_table $path] v(vctl_src) v(vctrl) 1e3 [expr {1 / 4.5e9}] 4e-9 18e-9
+} -returnCodes error -match glob -result "*no column 'v(vctrl)'*"
+
+test port-load-garbled "a garbled row fails" -body {
+    lassign [port_record 1.15e-12 120e-9] t s v
+    set rows [lmap a $t b $s c $v {list $a $b $c}]
+    lset rows 2000 {5.0e-9 0.58 0.5799-}
+    set path [makeFile [port_table {time v(vctl_src) v(vctrl)} $rows] port_garbled.txt]
+    measure::read_table $path
+} -returnCodes error -match glob -result "*is not a number*"
+
+test port-load-short-row "a row with a value missing fails" -body {
+    lassign [port_record 1.15e-12 120e-9] t s v
+    set rows [lmap a $t b $s c $v {list $a $b $c}]
+    lset rows 2000 {5.0e-9 0.58}
+    set path [makeFile [port_table {time v(vctl_src) v(vctrl)} $rows] port_short.txt]
+    measure::read_table $path
+} -returnCodes error -match glob -result "*has 2 values, not 3*"
+
+test period-means-exact "the mean of a line over a window is its value at the centre" -body {
+    set m [measure::period_means {0 1 2 3 4} {0 2 4 6 8} 1.5 {1.25 2.5}]
+    list [near [lindex $m 0] 2.5 1e-12] [near [lindex $m 1] 5.0 1e-12]
+} -result {1 1}
+
 cleanupTests

@@ -23,7 +23,9 @@ The table lists what the model is given.
    * - ``r_ohm``
      - rppd in the lpf netlist at 260 ohm a square (6006 ohm)
    * - ``c1_f``, ``c2_f``
-     - cap_cmim in the lpf netlist at 1.5 fF/um2 (120.2 pF, 6.0 pF)
+     - cap_cmim in the lpf netlist at 1.5 fF/um2 (120.2 pF, 6.0 pF), with
+       the oscillator's vctrl port capacitance (``vctrl_load_pf``) added to
+       C2
    * - ``ratio``, ``fref_hz``
      - channel of the bench (30.25, 150 MHz)
    * - ``phase0_s``

@@ -27,7 +27,14 @@ c2       0          oscillator curve, square term (Hz/V^2)
 phi0     0          initial phase (s), positive puts the edges early
 tfirst   10n        first edge with phi0 = 0, at least one reference period
 acc1     0          residue of the first edge, ``preset / 2^16``
+cport    0          capacitance of the oscillator's vctrl port (F)
+iport    0          DC current that the vctrl port draws (A)
 =======  =========  =======================================================
+
+The loop bench passes the port load that it measures on the rf part at the
+lock point as ``cport`` and ``iport`` (see the note "Pump sign errors after
+the reference step"), so that vctrl in the settling run carries the same
+capacitance and current as in the whole loop.
 
 The node ``x<instance>.trigger_n`` falls through vdd/2 exactly at each edge of
 the formula and ``x<instance>.phi`` holds the excess phase in ps. The delay of
