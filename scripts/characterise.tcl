@@ -79,6 +79,9 @@ set phase0   50e-12
 # and all-transistor runs take as their preset.
 set settle_cycles 46
 set xtor_cycles   10
+# The lock point fitted on the first 20 cycles lay within 0.5 ps of the
+# whole run's at typical and fast; 16 cycles were 2.2 ps off at typical.
+set settle_early  20
 set hold_limit    $measure::lock_band
 set sign_deadband 2e-12
 
@@ -144,17 +147,20 @@ proc simulate {name text} {
     return [simulate_finish [simulate_start $name $text]]
 }
 
-# As simulate, but a failed run returns 1 and leaves the bench going.
-proc simulate_tried {name text} {
+# As simulate_finish, but a failed run returns 1 and leaves the bench going.
+proc simulate_tried {run} {
     global work
-    set run [simulate_start $name $text]
+    set name [dict get $run name]
     set failed [spice::finish $run]
     dict unset ::running_decks $name
+    set log [file join $work $name.log]
     if {$failed} {
-        note "$name failed; see [file join $work $name.log]"
+        note "$name failed; see $log"
         return 1
     }
-    note "$name took [format %.1f [expr {([clock milliseconds] - [dict get $run started]) / 1000.0}]] s"
+    set seconds [expr {([clock milliseconds] - [dict get $run started]) / 1000.0}]
+    set seconds [expr {min($seconds, [file mtime $log] + 1 - [dict get $run started] / 1000.0)}]
+    note "$name took [format %.1f $seconds] s"
     return 0
 }
 
@@ -1074,7 +1080,7 @@ proc edges_at_frequency {first f_held f_new} {
 
 proc loop_bench {{parts all}} {
     global work vdd tref fref fch nratio frac phase0 settle_cycles xtor_cycles hold_limit lockband
-    global xtor_start xtor_step sign_deadband deck_limit
+    global xtor_start xtor_step sign_deadband deck_limit settle_early
 
     lassign [filter_caps] c1 c2 c1node
     set r [filter_resistor $c1node]
@@ -1131,7 +1137,64 @@ proc loop_bench {{parts all}} {
     lassign [nominal_first $first $codes $lsb] nominal second
     set edges [reference_edges [expr {[lindex $first 1 0] + $phase0}] $nominal 0.0 $settle_cycles $buffer {} $second]
     set stop [expr {[lindex $edges end] + 0.5 * $tref}]
-    simulate_finish [simulate_start settle [with_lines [settle_deck settle $vlock $fit [expr {-$phase0}] $edges $stop $vvp $c1node] $settle_nodes]]
+
+    set settle_text [with_lines [settle_deck settle $vlock $fit [expr {-$phase0}] $edges $stop $vvp $c1node] $settle_nodes]
+
+    # ---- all-transistor run's start
+    # The held run gave the whole loop's frequency error and its first three
+    # edges, and the start (vctrl and C1 equal, as in lock) is trimmed by
+    # that error. The reference edges are placed from lock_start, a lock
+    # point of the settling run.
+    set start_xtor {
+        if {$held_run eq ""} {
+            set held_run [held_start xtor_held $band $v_a $ctrl_vvp $c1node $held_stop $nodesets]
+        }
+        lassign [held_result $held_run $v_a $held_stop] f_a held_first
+        set vvp $ctrl_vvp
+        set v_start [expr {$v_a - ($f_a - $fch) / $kvco}]
+        set first [edges_at_frequency $held_first $f_a $fch]
+
+        set codes [lmap k {0 1 2} {expr {min(511, round($g * fmod($preset / 65536.0 + $k * $frac, 1.0)))}}]
+        lassign [nominal_first $first $codes $lsb] nominal second
+        set edges [reference_edges [lindex $first 1 0] $nominal [expr {$lock_start + $xtor_start}] $xtor_cycles $buffer \
+            [list $xtor_step] $second]
+        set stop [expr {[lindex $edges end] + $buffer + 0.9 * $tref}]
+        set deck [xtor_deck xtor $band $v_start $v_start $edges $stop $vvp $c1node]
+        set xtor_run [simulate_start xtor [with_lines $deck $nodesets]]
+    }
+
+    # ---- early lock point
+    # With two decks at once, a copy of the settling run that ends half a
+    # period after cycle settle_early runs beside the held run. Its lock
+    # point places the all-transistor run, which then runs beside the whole
+    # settling run. The copy is the settling run up to its last point,
+    # because neither the step limit nor the reference's points depend on
+    # the stop time. A stop and resume inside the settling deck is not used,
+    # because ngspice applies the .ic lines again on the resume and every
+    # later point moves.
+    set early ""
+    if {$held_run ne "" && $settle_early < $settle_cycles} {
+        set early [expr {[lindex $edges $settle_early] + 0.5 * $tref}]
+        simulate_finish [simulate_start settle_early \
+            [with_lines [settle_deck settle_early $vlock $fit [expr {-$phase0}] $edges $early $vvp $c1node] $settle_nodes]]
+        set table [measure::read_table [file join $work settle_early.txt]]
+        lassign [loop_edges $table] ref fb
+        set ref [lrange $ref 1 end]
+        set errors [lmap pair [measure::phase_errors $ref $fb $tref] {lindex $pair 1}]
+        set charges [cycle_charges $table [lrange $ref 1 end-1] $c1 $c2]
+        if {[catch {measure::balance_point [lrange $errors 1 end-1] $charges} balance]} {
+            fail "settling run to cycle $settle_early: $balance"
+        }
+        set lock_start [lindex $balance 0]
+        note [format "settling run to cycle %d: zero at %.2f ps from cycles 2 to %d" \
+            [llength $errors] [expr {$lock_start * 1e12}] [expr {[llength $errors] - 1}]]
+        set settle_run [simulate_start settle $settle_text]
+        eval $start_xtor
+    } else {
+        set settle_run [simulate_start settle $settle_text]
+    }
+
+    simulate_finish $settle_run
     set table [measure::read_table [file join $work settle.txt]]
     lassign [loop_edges $table] ref fb
     if {[llength $fb] != $settle_cycles + 1} {
@@ -1181,27 +1244,20 @@ proc loop_bench {{parts all}} {
     }
 
     # ---- all-transistor run
-    # The held run gave the whole loop's frequency error and its first three
-    # edges, and the start (vctrl and C1 equal, as in lock) is trimmed by
-    # that error. It is collected only now, although it ends first, so that
-    # a failure there leaves the settling run's rows printed. The
-    # all-transistor run is itself held up to its first DTC edge, and its
-    # frequency there gives Kvco in the whole loop.
-    if {$held_run eq ""} {
-        set held_run [held_start xtor_held $band $v_a $ctrl_vvp $c1node $held_stop $nodesets]
+    # With one deck at a time the held run only starts now, and the
+    # all-transistor run is placed from the whole run's lock point. Its rows
+    # are judged against the whole run's lock point either way. The run is
+    # itself held up to its first DTC edge, and its frequency there gives
+    # Kvco in the whole loop.
+    if {$early eq ""} {
+        set lock_start $lock
+        eval $start_xtor
+    } else {
+        note [format "settling run: lock point %.2f ps to cycle %d, %.2f ps in the whole run (%+.2f ps), so the all-transistor run starts %.2f ps from the whole run's" \
+            [expr {$lock_start * 1e12}] $settle_early [expr {$lock * 1e12}] [expr {($lock_start - $lock) * 1e12}] \
+            [expr {($lock_start + $xtor_start - $lock) * 1e12}]]
     }
-    lassign [held_result $held_run $v_a $held_stop] f_a held_first
-    set vvp $ctrl_vvp
-    set v_start [expr {$v_a - ($f_a - $fch) / $kvco}]
-    set first [edges_at_frequency $held_first $f_a $fch]
-
-    set codes [lmap k {0 1 2} {expr {min(511, round($g * fmod($preset / 65536.0 + $k * $frac, 1.0)))}}]
-    lassign [nominal_first $first $codes $lsb] nominal second
-    set edges [reference_edges [lindex $first 1 0] $nominal [expr {$lock + $xtor_start}] $xtor_cycles $buffer \
-        [list $xtor_step] $second]
-    set stop [expr {[lindex $edges end] + $buffer + 0.9 * $tref}]
-    set deck [xtor_deck xtor $band $v_start $v_start $edges $stop $vvp $c1node]
-    if {[simulate_tried xtor [with_lines $deck $nodesets]]} {
+    if {[simulate_tried $xtor_run]} {
         xtor_retry xtor $deck $nodesets $v_start
     }
     set trace [ctrl_trace xtor]

@@ -520,3 +520,230 @@ new start. The
 0.2 ps check against the CI run therefore holds at typical and is exceeded
 by up to 0.06 ps at fast from cycle 6, and no all-transistor run of the
 merged decks before these changes exists to compare with.
+
+12. Early lock point
+--------------------
+
+The all-transistor run's reference edges are placed 5 ps early of the
+settling run's lock point (``xtor_start``), so that run used to wait for the
+whole settling run. With two decks at once it now starts from the lock point
+of the settling run's first 20 reference cycles:
+
+* A copy of the settling deck (``settle_early``) ends half a period after
+  reference cycle 20 and runs beside the held run once ``settle_first`` has
+  ended. Its lock point is fitted on cycles 2 to 19 with the same measures
+  (``cycle_charges``, ``measure::balance_point``) as the whole run's.
+* The whole settling run (``settle``) then starts, and the all-transistor
+  run (``xtor``) starts beside it as soon as the held run has been collected.
+  No more than two simulators run at once.
+* The settling run's rows are printed when it ends, from the whole run, and
+  the all-transistor rows are still judged against the whole run's lock
+  point. The bench prints both lock points, their difference and the
+  all-transistor run's start from the whole run's lock point.
+
+The copy is the settling deck with another stop time, so its table is the
+settling run's table up to its last row (see section 7). The held run is now
+collected before the settling run ends, so a failure there stops the bench
+without the settling run's rows. With ``LOOP_DECKS=1`` the copy is not run,
+and the order is that of section 10.
+
+The number of cycles was chosen on the settling tables of two runs of
+unchanged main, schematic: the baseline at typical (``signoff sim
+signoff/chargeramp.toml loop --corner typ_1p20V_27C --samples 0 --out
+build/signoff/base_loop_typ``) and the settling part alone at fast
+(``tclsh scripts/swap.tcl 6 fast_1p26V_m40C``, ``build/swap/fast_1p26V_m40C/step6``).
+Each table was cut half a period after reference cycle K, as the copy's
+deck is, and fitted with the bench's own measures. The table gives the lock
+point from cycles 2 to K-1 less the whole run's (-3.958 ps at typical,
+-1.849 ps at fast).
+
+.. list-table::
+   :header-rows: 1
+
+   * - K
+     - typ_1p20V_27C
+     - fast_1p26V_m40C
+   * - 8
+     - -68.43 ps
+     - +2.61 ps
+   * - 10
+     - -8.07 ps
+     - +6.50 ps
+   * - 12
+     - +1.83 ps
+     - +3.30 ps
+   * - 16
+     - +2.24 ps
+     - +0.34 ps
+   * - 20
+     - +0.15 ps
+     - +0.32 ps
+
+K = 20 is the smallest of these within 0.5 ps at both corners. The estimate
+does not converge evenly. At fast, 18 and 19 cycles gave +0.49 and +0.51 ps,
+and at typical +1.07 and +0.60 ps, so the margin at fast is small.
+
+ngspice's own stop inside the settling deck (stop after cycle K, write the
+table so far, ``delete all``, ``resume``) was tried first and is not used.
+It was compared with the same deck without the stop on the baseline's
+settling deck cut to 8 cycles, with the stop at 50.886 ns:
+
+* ``stop when time > T`` makes ngspice place a time point at T, because a
+  stop whose first condition is on ``time`` is entered as a breakpoint. The
+  run then had 7543 rows against 7537.
+* With the time condition second (``stop when time gt 0 when time gt T``) no
+  point was added, and the 5206 rows up to the stop were the same. From the
+  first point after the resume the node voltages differed (by 1.2e-15 V in
+  v(div) there), the time points differed from the 24th point after the
+  stop, and the phase errors of cycles 6 to 8 moved by +0.043, +0.041 and
+  -0.004 ps.
+
+The resume runs the transient analysis again through the same job, and
+ngspice applies the ``.ic`` and ``.nodeset`` values to the solution before
+it, so the first Newton solve after the resume starts from another point. A
+ring of five kit inverters gave the same table with and without the stop
+only when its deck had neither line. The settling deck needs its ``.ic``
+line, so the copy is run instead.
+
+13. Runs with the early lock point
+----------------------------------
+
+The changed bench ran at typical and fast (``signoff sim
+signoff/chargeramp.toml loop --corner typ_1p20V_27C --samples 0 --out
+build/signoff/looptime_typ``, and ``fast_1p26V_m40C`` into
+``build/signoff/looptime_fast``, schematic). The typical run is compared
+with the baseline of unchanged main above (``build/signoff/base_loop_typ``),
+which ran half an hour earlier on the same shared machine.
+
+The settling table at typical is the baseline's, byte for byte (36770
+rows), and at fast it is that of the settling part alone above (38562 rows),
+so every ``settle cycle`` line and every settling row is unchanged. The
+copies' tables equal the whole runs' up to their last row (16798 and 17579
+rows). The copies gave -3.81 ps at typical and -1.53 ps at fast, as the
+cut tables above did, so the all-transistor run started 4.85 ps and 4.68 ps
+early of the whole run's lock point instead of 5 ps.
+
+The table gives the rows at typical against the baseline, and at fast
+against this work's CI run (datasheet, section 3.1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - typ, baseline
+     - typ, changed
+     - fast, CI
+     - fast, changed
+   * - ``xtor_locked``, ``xtor_held_error_ps``
+     - 1, 5.392 ps
+     - 1, 5.425 ps
+     - 1, 6.48 ps
+     - 1, 6.189 ps
+   * - ``xtor_count_errors``
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``xtor_sign_errors`` (judged)
+     - 5 (10)
+     - 5 (10)
+     - 5 (10)
+     - 5 (10)
+   * - ``power_mw``
+     - 24.206
+     - 24.206
+     - 30.11
+     - 30.107
+   * - ``settle_locked``, from cycle
+     - 1, 24
+     - 1, 24
+     - 1, 23
+     - 1, 23
+   * - ``model_error_pct``
+     - 2.02 %
+     - 2.02 %
+     - 8.85 %
+     - 8.85 %
+   * - ``icp_run_vs_model_pct``
+     - -30.66 %
+     - -30.82 %
+     - -21.3 %
+     - -20.93 %
+   * - ``kvco_run_vs_model_pct``
+     - +4.07 %
+     - +4.07 %
+     - +5.7 %
+     - +5.69 %
+   * - ``xtor_model_gap_ps``
+     - 0.700 ps
+     - 0.710 ps
+     - 0.96 ps
+     - 0.926 ps
+
+Every ``xtor cycle`` error at typical lies 0.12 to 0.15 ps above the
+baseline's, which is the start's own offset (+0.15 ps), and the largest
+error moved from cycle 2 (-5.39 ps) to cycle 10 (+5.43 ps). At fast the
+start lay 0.32 ps later, and the largest error fell from 6.48 ps to 6.19 ps
+(cycle 3). No row changed its outcome, and at fast the counts followed the
+logic's moduli on all eleven divided edges.
+
+The table gives the wall time of each deck, as the bench prints it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - typ, baseline
+     - typ, changed
+     - fast, changed
+   * - ``coarse`` beside ``dtc_gain``
+     - 72.9 s, 38.4 s
+     - 86.9 s, 43.2 s
+     - 96.8 s, 40.2 s
+   * - ``kvco_a`` beside ``kvco_b``
+     - 53.3 s, 28.4 s
+     - 69.0 s, 35.2 s
+     - 72.5 s, 40.0 s
+   * - ``settle_first`` (``xtor_op`` beside)
+     - 44.6 s
+     - 52.1 s
+     - 52.6 s
+   * - ``settle_early``
+     - not run
+     - 375.9 s
+     - 418.8 s
+   * - ``xtor_held``
+     - 222.6 s (beside ``settle``)
+     - 261.4 s (beside ``settle_early``)
+     - 300.5 s (beside ``settle_early``)
+   * - ``settle``
+     - 678.3 s
+     - 756.9 s (beside ``xtor``)
+     - 929.1 s (beside ``xtor``)
+   * - ``xtor``
+     - 699.4 s (after ``settle``)
+     - 756.6 s
+     - 1065.4 s
+   * - End of ``settle_first`` to the end
+     - 1381 s
+     - 1136 s
+     - 1486 s
+   * - Bench, first to last write in the run folder
+     - 1558 s
+     - 1352 s
+     - 1716 s
+
+At typical the path from ``settle_first`` to the end is 245 s (18 %)
+shorter, and the bench 206 s shorter. Side by side the settling and
+all-transistor runs took 12 % and 8 % longer than in the baseline, and the
+copy costs 376 s of a second core. The path is now the copy plus the longer
+of the two runs, instead of the sum of the two runs. At the CI run's times at
+typical (1281.5 s and 1205.4 s, section 11), and with the copy at half the
+settling run as here, the path would be about 1920 s instead of 2490 s,
+before any slowing from the runs side by side.
+
+With ``LOOP_DECKS=1`` the bench ran at typical in the order of section 10
+(``LOOP_DECKS=1 signoff sim signoff/chargeramp.toml loop --corner
+typ_1p20V_27C --samples 0 --out build/signoff/looptime_typ_one``,
+schematic, 2260 s). It ran no copy, and its all-transistor deck, its table,
+every row and every cycle line were the baseline's.
