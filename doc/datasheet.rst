@@ -85,12 +85,12 @@ runs as ``.nodeset``, solved whole where it solves and from the
 oscillator-and-divider and detector-and-pump halves where it does not, and
 the rf decks start from the oscillator's own operating point. The CMOS
 dividers start just after their output rose, so that the first divided edge
-comes after a full count (``doc/notes/loop-divider-start.rst``). The figures
+comes after a full count (note "Divided clock before a full count in the held run"). The figures
 below come from the schematic on channel N = 30.25 (4.5375 GHz), in this
 work's CI run of a clean clone. At slow the bench now passes its coarse scan,
 oscillator gain and settling operating point, and stops at the whole loop's
 operating point, whose detector-and-pump half fails at its first time point
-(``doc/notes/loop-settle-op-slow.rst``), so nothing is measured there.
+(note "Settling run without an operating point at slow"), so nothing is measured there.
 
 The lock point is the static phase offset, the phase error at which the net
 charge into the filter over a reference cycle is zero, fitted over the
@@ -242,7 +242,7 @@ come from the schematic, in this work's sign-off run of a clean clone.
 
 Over every band and point the gain runs from about 130 to 280 MHz/V at
 typical, against 60 to 230 MHz/V with one varactor
-(``doc/notes/vco-gain-flatness.rst``, runs outside CI). The reference stack
+(note "Oscillator gain across the control window", runs outside CI). The reference stack
 falls by 0.16 V from -40 to 125 C, so with band search at ``vmid`` the window
 margin is +29, +21 and +71 mV at typical, slow and fast (copies of the
 temperature bench, outside CI), and at ``vmid`` + 0.1 V, where the logic
@@ -310,12 +310,12 @@ at 4.5 ns single codes move by up to 3 ps at slow.
 The ramp's sources and switches are sized to stay saturated over the start
 range, the comparator tails have their own decoupled bias (1.9 pF), and the
 share switches open one stage before the ramp switches
-(``doc/notes/dtc-inl-slow.rst``). Eight mismatch samples at slow give an INL
+(note "DTC: INL bow at the slow corner"). Eight mismatch samples at slow give an INL
 of 0.576 to 0.989 ps. The check-code gap at fast misses its 0.2 ps row on
 code 15 alone, an artefact of the bench's 25 ps time step (a 5 ps copy
 rebuilds it within 0.02 ps). The comparison of the
 short table with the full 512-code table (``make dtc-full``, outside CI) is
-in ``doc/dtc_short_table.rst``.
+in document "DTC delay table from the superposition codes".
 
 3.4 Detector, pump, filter and bias
 -----------------------------------
@@ -441,21 +441,21 @@ The prescaler's tails are m 12 and 6, its swallow device is 16 um (12 um
 loses the swallowed cycle at fast and 20 um at slow), and its latches'
 cross-coupled pairs are 8 um, because at 4 um the latches stayed in their
 balanced start on the tank's own swing at slow
-(``doc/notes/blocks-slow-converter.rst``). The CMOS cell's ``a_n`` inverter
+(note "Prescaler stalled on the tank's own swing at slow"). The CMOS cell's ``a_n`` inverter
 is 1.5/3 um. The prescaler's swallow enable is ``p`` with ``modin`` or a
 copy of ``modin`` delayed through a kit delay cell (``o21ai`` and
 ``dlygate4sd1``), so it lasts 0.55 to 0.69 ns, longer than one swallow slot
 (441 ps) and shorter than the 662 ps to the next. The NAND of ``p`` and
 ``modin`` that it replaces lasted about 423 ps, and in the whole loop at fast
 its phase let a swallow fall between two slots, so the divider counted 30
-where the logic chose 31 (``doc/notes/loop-fast-swallow.rst``; a diagnostic deck of the prescaler
+where the logic chose 31 (note "Swallow missed in the whole loop at fast"; a diagnostic deck of the prescaler
 with 22 ``modin`` pulses 20 ps apart, schematic, outside CI, now swallows
 every one at typical, slow and fast).
 The prescaler's own bench holds ``modin`` static and cannot show this. The
 output buffer's third and fourth inverters are AC-coupled
 and held at their trip points by feedback resistors, so its duty cycle
 follows the tank's crossing at every corner. At slow its output swings 0.13
-to 0.98 V at 4.6 GHz (``doc/notes/outbuf-every-corner.rst``).
+to 0.98 V at 4.6 GHz (note "outbuf: toggling at every corner").
 
 3.6 Loop dynamics (model)
 -------------------------
@@ -574,7 +574,7 @@ The control logic ``ctrl`` is synthesisable SystemVerilog in three clock
 domains: the sequencer, band search and the stopped-clock watch on the
 reference, the accumulator, offset loop, LMS and the lost-reference watch on
 the divided clock, and the registers on ``pclk``. Its ports, registers,
-states and timing exceptions are in ``doc/logic_ports.rst``. The register
+states and timing exceptions are in document "ctrl: ports and registers". The register
 block is generated from ``rtl/chargeramp.rdl`` by PeakRDL regblock
 (``make -C rtl regs``).
 
@@ -599,7 +599,7 @@ cold starts settle the phase 2.6 to 3.6 us after the loop closes and end with
 g within 0.35 %, and the lock flag follows 7.7 to 8.6 us after closing. At
 slow the pump trim lands one Kvco count from the boundary between codes 1
 and 2, because a code is 12.5 to 14 % of the current near 200 MHz/V
-(``doc/notes/logic-trim-step.rst``). The lost reference
+(note "Logic: pump trim step at the present oscillator's gain"). The lost reference
 asserts ``hold`` 47 ns after the last edge and the loop relocks after the
 reference returns. The case whose DTC range is shorter than one oscillator
 period ends with ``fail`` set and no lock. The reset test finds every output
@@ -622,7 +622,7 @@ benches ended after 77 minutes (4608 s, spec step OPEN with 33 of 49 items
 passed, every failure on the pending list) and its planted faults after 21
 more (1276 s, 8 of 8 caught). The table gives the longest benches' runs (first
 to last file of each run folder, machine shared by up to eight runs); the
-full table is in ``doc/bench_times.rst``, written by ``tclsh
+full table is in document "Bench run times", written by ``tclsh
 scripts/bench_times.tcl`` from the run's folders.
 
 .. list-table::
@@ -683,9 +683,9 @@ and figure.
 
 - At slow the loop bench stops at the whole loop's operating point, whose
   detector-and-pump half fails at its first time point, so no loop row is
-  measured there (``doc/notes/loop-settle-op-slow.rst``). At slow the first
+  measured there (note "Settling run without an operating point at slow"). At slow the first
   CMOS cell also gives no modulus output in the rf part alone
-  (``doc/notes/div23-cmos-modout-slow.rst``).
+  (note "First CMOS cell gives no modout at slow").
 - At typical and fast the five cycles after the reference step count as pump
   sign errors, the whole loop's charge gain is 21 to 31 % below the settling
   run's fit, and at fast its Kvco is 5.7 % off the fit.
@@ -701,7 +701,7 @@ and figure.
   level-shifted with Schmitt feedback, and the DAC is not yet built of unit
   capacitors.
 - At the corner crossings the DTC, the flop, the pump's offset, the prescaler
-  and the oscillator bench fail in some cases (``doc/crossings.rst``).
+  and the oscillator bench fail in some cases (document "Corner crossings").
 - The oscillator draws 8.3 mW at typical against its 5 mW budget.
 - At slow the output buffer swings 0.13 to 0.98 V at 4.6 GHz, not rail to
   rail.

@@ -264,7 +264,7 @@ the three corners (schematic).
        this work's CI run (schematic) the gap is 0.70 and 0.96 ps at
        typical and fast, and the check finds 5 of 10 cycles wrong at both:
        after the step the whole loop's pump gives under half the expected
-       charge (``doc/notes/loop-sign-after-step.rst``, pending).
+       charge (note "Pump sign errors after the reference step", pending).
    * - L2
      - Six slips planted in the loop bench's script passed the unit tests.
      - A
@@ -299,7 +299,7 @@ the three corners (schematic).
        solved apart and passed as ``.nodeset``, and where it solves, its own
        nodes are passed. The CMOS dividers start just after their output
        rose, so no divided edge comes before a full count
-       (``doc/notes/loop-divider-start.rst``). The rf decks start from the
+       (note "Divided clock before a full count in the held run"). The rf decks start from the
        oscillator's own operating point, so at slow the bench passes its
        coarse scan and settling operating point and stops at the whole
        loop's operating point (pending). In this work's CI run
@@ -330,7 +330,7 @@ the three corners (schematic).
        switches, and the comparator's tail bias carries 1.9 pF. The bow came
        from the sources' headroom at slow, bias lines that moved during the
        ramp and the switch order at the ramp's start
-       (``doc/notes/dtc-inl-slow.rst``).
+       (note "DTC: INL bow at the slow corner").
      - ``dtc`` bench (schematic, helper runs before the CI run): INL 0.57,
        0.83 and 0.63 ps at typical, slow and fast (1.20, 1.86 and 0.90
        before), 8 of 8 slow mismatch samples met. Superposition misses at
@@ -358,10 +358,10 @@ the three corners (schematic).
        tile the window.
      - Row ``vco_gain_ratio``: 1.40, 1.33 and 1.58 at typical, slow and
        fast (5.9 to 10.3 before; ``vco`` bench, schematic, this work's CI
-       run, ``doc/notes/vco-gain-flatness.rst``). The reference stack now
+       run, note "Oscillator gain across the control window"). The reference stack now
        carries 1 mA, so the tank is within 20 ppm of its final frequency
        5 ns after start-up at every corner (``tb_vco_settle``, outside CI,
-       ``doc/notes/vco-start-up-drift.rst``). Row ``vco_temperature_window``
+       note "Oscillator drift after start-up, gate reference and vctrl"). Row ``vco_temperature_window``
        still fails at ``vmid`` + 0.1 V (-104 to -58 mV), and at ``vmid``
        its margin fell to +21 to +71 mV because the new gate stack falls
        when hot (pending).
@@ -384,8 +384,8 @@ the three corners (schematic).
        ``bbpd_trim_late`` met at every corner, each with a planted fault.
        ``outbuf_duty``, ``outbuf_toggles`` and ``outbuf_power`` met at every
        corner (50.4 to 50.6 %, 6.4 to 10.9 mW; ``outbuf`` bench, schematic,
-       ``doc/notes/outbuf-every-corner.rst``). The blocks bench now runs
-       through at slow (``doc/notes/blocks-slow-converter.rst``).
+       note "outbuf: toggling at every corner"). The blocks bench now runs
+       through at slow (note "Prescaler stalled on the tank's own swing at slow").
    * - L10
      - Bench time put CI at 67 minutes.
      - B
@@ -396,12 +396,12 @@ the three corners (schematic).
        settling run and takes the whole loop's Kvco from the all-transistor
        run. The bbpd, pump and ref_loss benches were shortened with every
        figure within 0.02 ps, 0.001 fC and 0.2 mV
-       (``doc/notes/bench-run-time.rst``). Fewer DTC codes, a shorter DTC
+       (note "Bench run time: bbpd, pump, spur and ref_loss"). Fewer DTC codes, a shorter DTC
        period, a coarser step and fewer marks were measured and rejected
-       (``doc/notes/dtc-bench-time.rst``). The loop bench still takes about
+       (note "DTC: run time of the bench"). The loop bench still takes about
        50 minutes a corner, set by its settling run and all-transistor run
-       in series (``doc/notes/loop-bench-time.rst``).
-     - Bench times of this work's CI run in ``doc/bench_times.rst``
+       in series (note "Run time of the loop bench").
+     - Bench times of this work's CI run in document "Bench run times"
        (written by ``scripts/bench_times.tcl``) and the datasheet, section
        4; pending item ``bench_run_time``.
    * - L11

@@ -19,4 +19,4 @@ The rising edge of each output is therefore delayed by a chain of five
 minimum inverters, while its falling edge is not. The chain takes a
 gate-delay term off the pulse, which cancels most of the gate delay in the
 reset loop and leaves the RC term. The pulse is now 150 to 250 ps at every
-corner, with the figures in ``doc/notes/pfd-design.rst``.
+corner, with the figures in note "pfd: tri-state phase-frequency detector".

@@ -66,7 +66,7 @@ by ``tests/cases/pump_cases.tcl``.
 3. Results
 ----------
 
-The results are in ``doc/notes/cp-switch-drive.rst``. A run took 1 min 50 s
+The results are in note "Pump gain and offset set by the switching". A run took 1 min 50 s
 to 3 min on the shared machine, against the 1 to 2 min aimed at.
 
 4. Planted fault

@@ -39,7 +39,7 @@ The figures below come from the schematic, or from the phase-domain model
 with parameters that the blocks bench measured on the schematic at the same
 corner (no block is drawn yet), all from this work's CI run of a clean clone
 (`signoff run`). Each names its bench and corner; the full tables are in the
-datasheet (`doc/datasheet.rst`).
+datasheet (document "chargeramp-synth: 4.4 to 4.6 GHz fractional-N PLL").
 
 | Row | Specification | Figure | Bench, corner | Status |
 |---|---|---|---|---|
@@ -77,7 +77,7 @@ cycles after the reference step, and its charge gain in the whole loop is
 below the settling run's fit. The lock time misses its row on a
 near-integer channel, and the oscillator loses its control window between
 temperature extremes with band search at `vmid` + 0.1 V. The corner
-crossings (`make crossings`, `doc/crossings.rst`) show failures of the DTC,
+crossings (`make crossings`, document "Corner crossings") show failures of the DTC,
 flop, pump offset, prescaler and oscillator bench at some crossings. The
 logic's flow, the register map's C header, the bring-up code and the DTC's
 layout are not built yet. Each of these stands in `signoff/pending`.
@@ -100,7 +100,7 @@ bandwidth, peaking and phase margin of a loop, and four longer runs stay
 outside CI: `make loop-100ps` (the settling run from the plan's 100 ps start),
 `make dtc-full` (the DTC's full 512-code table), `make phase-noise` (the
 phase-noise plot by source from the blocks bench) and `make crossings` (each
-block's bench at the corner crossings, written to `doc/crossings.rst`).
+block's bench at the corner crossings, written to document "Corner crossings").
 
 `make swap` runs the loop's bring-up sequence (every block from its
 behavioural model in `models/bhv/` to transistors, one at a time), and
