@@ -92,6 +92,12 @@ cwout out  0 10f
 .tran 25p {stop} 0 25p
 
 .control
+* ---- operating point ----
+* At ss and -40 C the DC methods find no operating point, and the fallback
+* transient fails at its default 100 ns step, so it runs 1 us in 1 ns steps.
+* The sign-off corners converge before the fallback is reached.
+optran 1 1 1 1n 1u 0
+
 * ---- measured codes ----
 let codes = vector(512)
 let count = 0

@@ -111,6 +111,12 @@ xtnp  drn enb xdtc.rn vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 .tran 5p {stop} 0 5p
 
 .control
+* ---- operating point ----
+* At ss and -40 C the DC methods find no operating point, and the fallback
+* transient fails at its default 100 ns step, so it runs 1 us in 1 ns steps.
+* The sign-off corners converge before the fallback is reached.
+optran 1 1 1 1n 1u 0
+
 run
 let half = supply/2
 echo "# edge code set_lead_ps reset_lead_ps" > dtc_comparator.txt
