@@ -398,9 +398,13 @@ the three corners (schematic).
        figure within 0.02 ps, 0.001 fC and 0.2 mV
        (note "Bench run time: bbpd, pump, spur and ref_loss"). Fewer DTC codes, a shorter DTC
        period, a coarser step and fewer marks were measured and rejected
-       (note "DTC: run time of the bench"). The loop bench still takes about
-       50 minutes a corner, set by its settling run and all-transistor run
-       in series (note "Run time of the loop bench").
+       (note "DTC: run time of the bench"). The loop bench's all-transistor
+       run now runs beside the settling run, placed from the lock point of a
+       copy of the settling run that ends after cycle 20 (0.15 ps from the
+       whole run's at typical, 0.32 ps at fast), and every settling table is
+       unchanged byte for byte. At typical the bench fell from 1558 to
+       1352 s run alone (note "Run time of the loop bench", sections 12 and
+       13); in CI it took about 50 minutes a corner before this change.
      - Bench times of this work's CI run in document "Bench run times"
        (written by ``scripts/bench_times.tcl``) and the datasheet, section
        4; pending item ``bench_run_time``.
