@@ -599,11 +599,24 @@ proc vctrl_load {band vlock c2} {
     set source [format "vctl vctl_src 0 pwl(0 %.6f %.4e %.6f %.4e %.6f)" \
         $vlock $step_at $vlock [expr {$step_at + 50e-12}] $high]
     if {![regsub -line {^vctl vctl_src 0 .*$} [rf_lines] $source lines]} { fail "rf part without vctl" }
-    set body [list [deck_head "oscillator control port"] "vsupply vdd 0 {vdd}" [tie_lines] $lines \
-        {*}[c2_lines] [rf_start_line $band] ".save v(tankp) v(tankn) v(vctrl) v(vctl_src)" \
+    set tail [list ".save v(tankp) v(tankn) v(vctrl) v(vctl_src)" \
         ".control" [band_alters $band] "set wr_singlescale" "set wr_vecnames" "set numdgt=12" \
         "tran 4p $stop" "wrdata vctrl_load.txt v(tankp) v(tankn) v(vctrl) v(vctl_src)" ".endc" ".end"]
-    simulate vctrl_load [join $body \n]
+    set head [list [deck_head "oscillator control port"] "vsupply vdd 0 {vdd}" [tie_lines] $lines {*}[c2_lines]]
+    set body [list {*}$head [rf_start_line $band] {*}$tail]
+    if {[simulate_tried [simulate_start vctrl_load [join $body \n]]]} {
+        # At slow the operating point fails with C2 on vctrl, although the
+        # same rf part without it solves. That part's nodes are passed as
+        # .nodeset and the deck runs again.
+        file rename -force [file join $work vctrl_load.log] [file join $work vctrl_load_first.log]
+        set op_body [list [deck_head "oscillator control port, operating point"] "vsupply vdd 0 {vdd}" \
+            [tie_lines] $lines [rf_start_line $band] ".tran 1p 1p" ".control" [band_alters $band] "run" \
+            "set filetype=ascii" "write vctrl_load_op.raw" ".endc" ".end"]
+        simulate vctrl_load_op [join $op_body \n]
+        set nodesets [nodeset_lines "" [read_op [file join $work vctrl_load_op.raw]]]
+        note "vctrl_load: again with [llength $nodesets] nodes set from the rf part without C2"
+        simulate vctrl_load [join [list {*}$head {*}$nodesets {*}$tail] \n]
+    }
 
     set table [measure::read_table [file join $work vctrl_load.txt]]
     set f [tank_frequency_window $table 4e-9 $step_at]
