@@ -608,7 +608,7 @@ proc vctrl_load {band vlock c2} {
         # At slow the operating point fails with C2 on vctrl, although the
         # same rf part without it solves. That part's nodes are passed as
         # .nodeset and the deck runs again.
-        file rename -force [file join $work vctrl_load.log] [file join $work vctrl_load_first.log]
+        keep_op_failure vctrl_load vctrl_load_first
         set op_body [list [deck_head "oscillator control port, operating point"] "vsupply vdd 0 {vdd}" \
             [tie_lines] $lines [rf_start_line $band] ".tran 1p 1p" ".control" [band_alters $band] "run" \
             "set filetype=ascii" "write vctrl_load_op.raw" ".endc" ".end"]
@@ -919,6 +919,20 @@ proc settle_nodesets {name vlock fit vvp c1node} {
     return [join $lines \n]
 }
 
+# A deck that failed in its operating point keeps its log under another
+# name for a second try; any other failure stops the bench.
+proc keep_op_failure {name kept} {
+    global work
+    set log [file join $work $name.log]
+    set fh [open $log]
+    set text [read $fh]
+    close $fh
+    if {![regexp {operating point could not be simulated|Transient op failed} $text]} {
+        fail "simulation $name failed; see $log"
+    }
+    file rename -force $log [file join $work $kept.log]
+}
+
 proc op_halves {name parts v c1node} {
     global work
     set rf [lsearch -all -inline -not -glob $parts "xcore *"]
@@ -941,14 +955,8 @@ proc op_halves {name parts v c1node} {
     if {[simulate_tried ${name}_core [join [list {*}$head $ic {*}[op_control ${name}_core]] \n]]} {
         # again with the DTC's edge flop reset
         set flop [dtc_flop_ic]
-        set log [file join $work ${name}_core.log]
-        set fh [open $log]
-        set text [read $fh]
-        close $fh
-        if {$flop eq "" || ![regexp {operating point could not be simulated|Transient op failed} $text]} {
-            fail "simulation ${name}_core failed; see $log"
-        }
-        file rename -force $log [file join $work ${name}_core_free.log]
+        if {$flop eq ""} { fail "simulation ${name}_core failed; see [file join $work ${name}_core.log]" }
+        keep_op_failure ${name}_core ${name}_core_free
         note "${name}_core: no operating point with the DTC's edge flop free (log ${name}_core_free.log), solving again with it reset"
         simulate ${name}_core [join [list {*}$head "$ic $flop" {*}[op_control ${name}_core]] \n]
     }
@@ -1139,14 +1147,8 @@ proc held_result {run v stop} {
 # and so keeps the held run's state of the DTC latch.
 proc xtor_retry {name deck nodesets v} {
     global work
-    set log [file join $work $name.log]
-    set fh [open $log]
-    set text [read $fh]
-    close $fh
-    if {$nodesets ne "" || ![regexp {operating point could not be simulated|Transient op failed} $text]} {
-        fail "simulation $name failed; see $log"
-    }
-    file rename -force $log [file join $work ${name}_whole.log]
+    if {$nodesets ne ""} { fail "simulation $name failed; see [file join $work $name.log]" }
+    keep_op_failure $name ${name}_whole
     set ic [lindex [regexp -inline -line {^\.ic .*$} $deck] 0]
     set lines [nodeset_lines $ic [read_op [file join $work xtor_op.raw]]]
     note "$name: no operating point solved whole at [format %.5f $v] V, $name again with the held run's [llength $lines] nodes set"
