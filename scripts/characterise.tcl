@@ -952,7 +952,7 @@ proc op_halves {name parts v c1node} {
     set head [list [deck_head "operating point $name, detector half"] {*}$core \
         [bias_sinks {ibias_vco ibias_cml ibias_buf}] [idle_reference_lines] \
         "vdivop div_src 0 [dict get $rf_nodes div]" "rdivop div_src div 1k"]
-    if {[simulate_tried ${name}_core [join [list {*}$head $ic {*}[op_control ${name}_core]] \n]]} {
+    if {[simulate_tried [simulate_start ${name}_core [join [list {*}$head $ic {*}[op_control ${name}_core]] \n]]]} {
         # again with the DTC's edge flop reset
         set flop [dtc_flop_ic]
         if {$flop eq ""} { fail "simulation ${name}_core failed; see [file join $work ${name}_core.log]" }
