@@ -77,20 +77,24 @@ the DTC at the corner, runs the settling run with the behavioural oscillator
 and dividers, compares it with the model, and then runs ten reference cycles
 with every block on transistors and the whole ``ctrl`` logic in d_cosim in
 its locked gear, so that the offset loop and the LMS act on the transistor
-flop's decisions. One held run of the whole loop, made beside the settling
-run, gives the frequency error and the first edges, and the all-transistor
-run's own start, held up to its first DTC edge, gives the whole loop's Kvco.
-The whole loop's operating point is passed to the held and all-transistor
-runs as ``.nodeset``, solved whole where it solves and from the
-oscillator-and-divider and detector-and-pump halves where it does not, and
-the rf decks start from the oscillator's own operating point. The CMOS
-dividers start just after their output rose, so that the first divided edge
-comes after a full count (note "Divided clock before a full count in the held run"). The figures
-below come from the schematic on channel N = 30.25 (4.5375 GHz), in this
-work's CI run of a clean clone. At slow the bench now passes its coarse scan,
-oscillator gain and settling operating point, and stops at the whole loop's
-operating point, whose detector-and-pump half fails at its first time point
-(note "Settling run without an operating point at slow"), so nothing is measured there.
+flop's decisions. One held run of the whole loop gives the frequency error
+and the first edges, and the all-transistor run's own start, held up to its
+first DTC edge, gives the whole loop's Kvco. The whole loop's operating point
+is passed to the held and all-transistor runs as ``.nodeset``, solved whole
+where it solves and from the oscillator-and-divider and detector-and-pump
+halves where it does not. At slow the detector half solves only with the
+DTC's edge flop started reset (note "Settling run without an operating point
+at slow"). The CMOS dividers start just after their output rose, so that the
+first divided edge comes after a full count (note "Divided clock before a
+full count in the held run").
+
+The oscillator's control port is measured on the rf part at the lock point,
+with the filter's C2 on vctrl and a 10 mV step through 1 kOhm. It takes
+1.18, 1.79 and 0.54 pF and draws 119, 115 and 134 nA at typical, slow and
+fast. Both runs count that capacitance in the filter's charge, and the
+settling run's behavioural oscillator carries the capacitance and the
+current, so that both runs rest at the same lock point (note "Pump sign
+errors after the reference step").
 
 The lock point is the static phase offset, the phase error at which the net
 charge into the filter over a reference cycle is zero, fitted over the
@@ -99,76 +103,102 @@ edge, the first one whose delay has settled. The all-transistor run starts
 5 ps late of the lock point, and the reference steps by -10 ps at cycle 6, so
 that the pump must correct errors of both signs inside the 10 ps band. A
 cycle counts as a sign error unless its charge has the right sign and at
-least half the size that the settling run's charge gain predicts.
+least half the size that the settling run's charge gain predicts. The
+all-transistor run is placed from the lock point of a copy of the settling
+run that ends after cycle 20, and runs beside the whole settling run, whose
+lock point it is judged against.
+
+The figures below come from the schematic on channel N = 30.25
+(4.5375 GHz), from this work's loop bench runs (``signoff sim
+signoff/chargeramp.toml loop --corner C --samples 0``, run folders
+``m2_typ_1p20V_27C``, ``m3_slow`` and ``m2_fast_1p26V_m40C``).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - typ_1p20V_27C
+     - slow_1p14V_125C
      - fast_1p26V_m40C
      - Limit
    * - Largest phase error from the lock point, last ten cycles (ps)
-     - 5.39
-     - 6.48
+     - 5.79
+     - 608.27
+     - 6.53
      - at most 10
    * - Divider count errors
      - 0
+     - 3
      - 0
      - 0
    * - Pump sign errors (judged cycles)
-     - 5 (10)
-     - 5 (10)
+     - 0 (10)
+     - 0 (10)
+     - 2 (10)
      - 0
    * - Supply power, output buffer loaded (mW)
      - 24.21
+     - 17.59
      - 30.11
      - at most 90 (typical)
    * - g and btrim, first and last divided edge
      - 20240 to 20240, 32 to 32
+     - 16504 to 16536, 32 to 32
      - 25245 to 25245, 32 to 32
      -
    * - Largest gap to the model from the same start (ps)
-     - 0.70
-     - 0.96
+     - 1.47
+     - 435.08
+     - 1.15
      - at most 2 (project row)
    * - Pump charge gain, run against the settling fit (%)
-     - -30.7
-     - -21.3
+     - -13.7
+     - -5.5
+     - -12.0
      - within 5 (project row)
    * - Kvco, whole loop against the rf part's fit (%)
      - +4.1
+     - +1.2
      - +5.7
      - within 5 (project row)
    * - Lock point (static phase offset, ps)
-     - -3.96
-     - -1.85
+     - -0.49
+     - -0.36
+     - +1.57
      -
    * - Settled within 10 ps of the lock point, and held
      - 1 (from cycle 24 of 46)
+     - 1 (from cycle 25 of 46)
      - 1 (from cycle 23 of 46)
      - 1
    * - Largest gap to the model's step response (% of the start)
-     - 2.02
-     - 8.85
+     - 2.22
+     - 11.22
+     - 9.15
      - at most 20
 
-With the oscillator's reference stack at 1 mA the tank no longer drifts
-after start-up, and at typical the all-transistor run holds within 5.4 ps of
-the lock point and within 0.7 ps of the model from the same start, so
-``first_lock`` is met. With the prescaler's widened swallow enable the
-divider counts every modulus right at fast too. In both runs the five cycles
-after the reference step sit 1.1 to 4.1 ps late in absolute phase, and there
-the whole loop's pump gives less than half the charge that the settling
-run's fit predicts, so they count as sign errors. The whole loop's charge
-gain is 21 to 31 % below the fit and its balance point lies about 5 ps later
-than the settling run's lock point, which is not traced yet. The settling
-run covers 46 reference cycles from a 50 ps start. From the plan's 100 ps
-start (``make loop-100ps``, outside CI, with the previous pump and
-oscillator) the settling run reached and held the band from cycle 76 with a
-12.8 ps overshoot, and the model's response stayed within 4.51 % of it.
-Phase errors of every cycle are printed in the bench's log and plotted with
-the model's response in ``doc/lock_transient.png``.
+At typical the all-transistor run holds within 5.8 ps of the lock point and
+every judged cycle pumps the right way with at least half the expected charge,
+so ``first_lock`` and ``loop_sign`` are met there. Before the port's current
+was carried by the settling run, the whole loop rested about 3.6 ps later than
+the settling run's lock point, and the five cycles after the step counted as
+sign errors at typical and fast. At fast two cycles still fail: the first
+after the start and the first after the step, where the charge lags the change
+of error. The same lag keeps the whole loop's charge gain 12 to 14 % under the
+settling fit. Without those cycles it lies within 4 % of the fit at typical
+and fast (note "Pump sign errors after the reference step"). At slow the
+divider counts 30 in cycles 1, 5 and 9, where the logic chose 31, because the
+first CMOS cell misses the swallow, so each of those cycles moves the phase by
+about one oscillator period and the run does not hold. Its charge gain there
+is fitted on those distorted errors. The copy of the settling run to cycle 20
+lay 2.40 ps from the whole run's lock point at slow, so the all-transistor run
+started 2.60 ps early of it instead of 5 ps. The settling run covers 46
+reference cycles from a 50 ps start. From the plan's 100 ps start (``make
+loop-100ps``, outside CI, with the previous pump and oscillator) the settling
+run reached and held the band from cycle 76 with a 12.8 ps overshoot, and the
+model's response stayed within 4.51 % of it. Phase errors of every cycle are
+printed in the bench's log and plotted with the model's response in
+``doc/lock_transient.png`` (typical, run ``m2_typ_1p20V_27C``).
 
 3.2 Oscillator
 --------------
@@ -681,14 +711,15 @@ whole CI run.
 The items below are open. Each stands in ``signoff/pending`` with its reason
 and figure.
 
-- At slow the loop bench stops at the whole loop's operating point, whose
-  detector-and-pump half fails at its first time point, so no loop row is
-  measured there (note "Settling run without an operating point at slow"). At slow the first
-  CMOS cell also gives no modulus output in the rf part alone
-  (note "First CMOS cell gives no modout at slow").
-- At typical and fast the five cycles after the reference step count as pump
-  sign errors, the whole loop's charge gain is 21 to 31 % below the settling
-  run's fit, and at fast its Kvco is 5.7 % off the fit.
+- At slow the first CMOS divider cell misses three swallows in the
+  all-transistor run, so the loop does not hold there, and in the rf part
+  alone it gives no modulus output (note "First CMOS cell gives no modout
+  at slow").
+- At fast two cycles count as pump sign errors, the first after the start
+  and the first after the reference step, where the charge lags the change
+  of error. The same lag keeps the whole loop's charge gain 12 to 14 % below
+  the settling run's fit at typical and fast, and at fast its Kvco is 5.7 %
+  off the fit.
 - The model's lock time misses 5 us on the near-integer channel
   N = 30.0037 at every corner (5.48 us at typical, about 9.2 us at slow and
   fast).

@@ -260,11 +260,15 @@ the three corners (schematic).
        and a reversed pump (only the first passes); ``loop`` bench at typical
        (errors -5.1 to +7.9 ps, 0 sign errors on 10 judged cycles, gap to the
        model 2.19 ps against the row's 2 ps with the accumulator alone in
-       d_cosim and 2.91 ps with the whole ``ctrl``, listed as pending). In
-       this work's CI run (schematic) the gap is 0.70 and 0.96 ps at
-       typical and fast, and the check finds 5 of 10 cycles wrong at both:
-       after the step the whole loop's pump gives under half the expected
-       charge (note "Pump sign errors after the reference step", pending).
+       d_cosim and 2.91 ps with the whole ``ctrl``, listed as pending). The
+       five sign errors after the step that the previous CI run found at
+       typical and fast came from the oscillator control port's DC current
+       (119 nA at typical), which the settling run did not carry; with the
+       port's capacitance and current measured and carried, this work's
+       loop runs (schematic) find 0, 0 and 2 sign errors of 10 at
+       typical, slow and fast, and a gap to the model of 1.47, 435 and
+       1.15 ps (note "Pump sign errors after the reference step", pending
+       for fast).
    * - L2
      - Six slips planted in the loop bench's script passed the unit tests.
      - A
@@ -300,11 +304,13 @@ the three corners (schematic).
        nodes are passed. The CMOS dividers start just after their output
        rose, so no divided edge comes before a full count
        (note "Divided clock before a full count in the held run"). The rf decks start from the
-       oscillator's own operating point, so at slow the bench passes its
-       coarse scan and settling operating point and stops at the whole
-       loop's operating point (pending). In this work's CI run
-       ``first_lock`` is met at typical (5.39 ps) and the settling run holds
-       from cycle 24 of 46 (2.02 % from the model).
+       oscillator's own operating point. At slow the detector half solves
+       with the DTC's edge flop started reset, so the bench runs to its end
+       there. In this work's loop runs (schematic) ``first_lock`` is met at
+       typical (5.79 ps), and the settling run holds from cycle 24, 25
+       and 23 of 46 at typical, slow and fast (2.22, 11.22 and 9.15 %
+       from the model). At slow the all-transistor run misses three
+       swallows of the first CMOS cell (pending).
    * - L5
      - The DTC comparator is neither level-shifted nor a Schmitt trigger.
      - A

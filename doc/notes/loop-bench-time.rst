@@ -747,3 +747,51 @@ With ``LOOP_DECKS=1`` the bench ran at typical in the order of section 10
 typ_1p20V_27C --samples 0 --out build/signoff/looptime_typ_one``,
 schematic, 2260 s). It ran no copy, and its all-transistor deck, its table,
 every row and every cycle line were the baseline's.
+
+14. Merged with the control port and the slow operating point
+--------------------------------------------------------------
+
+The early lock point was merged with the control port's load (note "Pump
+sign errors after the reference step") and the slow operating point (note
+"Settling run without an operating point at slow"), and the bench was run at
+the three corners (``signoff sim signoff/chargeramp.toml loop --corner C
+--samples 0``, schematic, run folders ``m2_typ_1p20V_27C``,
+``m2_fast_1p26V_m40C`` and ``m4_slow``, the three side by side).
+
+The first slow run (``m3_slow``) stopped at the whole loop's operating point
+with a Tcl error. ``simulate_tried`` had been changed to take a started run,
+while the slow fix called it with a deck's name and text, and neither side
+of the merge had run at slow. The call now starts its run first.
+
+The copy to cycle 20 gave the table below against the whole settling run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Copy to cycle 20
+     - Whole run
+     - Start of the all-transistor run from the whole run's lock point
+   * - typ_1p20V_27C
+     - -0.57 ps
+     - -0.49 ps
+     - -5.08 ps
+   * - slow_1p14V_125C
+     - +2.04 ps
+     - -0.36 ps
+     - -2.60 ps
+   * - fast_1p26V_m40C
+     - +1.87 ps
+     - +1.57 ps
+     - -4.69 ps
+
+At slow the copy lies 2.40 ps from the whole run, so K = 20, chosen at
+typical and fast, does not hold the 0.5 ps aim there, and the
+all-transistor run starts 2.6 ps rather than 5 ps early of the lock point.
+At slow its errors are dominated by three missed swallows of the first CMOS
+cell, so this does not change a row's outcome there. A K of 25 or a fit
+weighted towards the last cycles of the copy was not tried.
+
+The bench took 25 minutes at typical, about 30 at fast and 28 at slow with
+six ngspice processes on the machine (settle 871, 888 and 840 s; xtor 843,
+1044 and 498 s at typical, fast and slow).

@@ -215,3 +215,16 @@ the step (+0.54 fC against +1.12 fC at +4.09 ps), the same lag as at
 typical. Cycles 3 to 5 and 8 to 10 alone give 282 uA against the settling
 run's 275.0 uA. The port at fast (band 9, 0.5670 V) is 0.54 pF, under half
 of typical's.
+
+5. Control port deck at slow
+----------------------------
+
+At slow the control port's deck failed in its operating point (gmin and
+source stepping failed, "Timestep too small" at ``ibias_cml``) with C2 on
+vctrl, while the same rf part without C2 solved by gmin stepping in a few
+seconds (hand runs on copies of the deck from run ``m2_slow_1p14V_125C``).
+Where the first try fails in its operating point, the bench now solves the
+rf part without C2 and passes its 346 nodes as ``.nodeset``, and the deck
+then solves without stepping. At slow it measured 1.790 pF and 115.1 nA
+(run ``m4_slow``, schematic). At typical and fast the first try solves and
+nothing changes.

@@ -37,18 +37,19 @@ blocks bench at each corner and closes the logic bench's loops.
 
 The figures below come from the schematic, or from the phase-domain model
 with parameters that the blocks bench measured on the schematic at the same
-corner (no block is drawn yet), all from this work's CI run of a clean clone
-(`signoff run`). Each names its bench and corner; the full tables are in the
+corner (no block is drawn yet). The loop rows come from this work's loop
+bench runs at each corner (`signoff sim`, schematic), the others from the CI
+run of a clean clone (`signoff run`). Each names its bench and corner; the full tables are in the
 datasheet (document "chargeramp-synth: 4.4 to 4.6 GHz fractional-N PLL").
 
 | Row | Specification | Figure | Bench, corner | Status |
 |---|---|---|---|---|
-| First lock on transistors | within 10 ps over the last ten cycles | 5.39 ps from the lock point at worst | `loop` (all-transistor run, ctrl in d_cosim), typ_1p20V_27C | met |
+| First lock on transistors | within 10 ps over the last ten cycles | 5.79 ps from the lock point at worst | `loop` (all-transistor run, ctrl in d_cosim), typ_1p20V_27C | met |
 | Power, whole loop in lock | at most 90 mW | 24.2 mW | `loop` (all-transistor run), typ_1p20V_27C | met |
-| Divider count against the logic's moduli | no error | 0 / 0 | `loop` (all-transistor run), typ / fast | open: slow not measured |
-| Pump correction sign | no error | 5 of 10 / 5 of 10 | `loop` (all-transistor run), typ / fast | open: half-size charge after the step, slow not measured |
-| Settling from a 50 ps phase error | reaches and holds 10 ps | 1 / 1 (1 = held) | `loop` (settling run, behavioural oscillator), typ / fast | open: slow not measured |
-| Model against transistors | at most 20 % of the step | 2.02 / 8.85 % | `loop` (settling run against the model), typ / fast | open: slow not measured |
+| Divider count against the logic's moduli | no error | 0 / 3 / 0 | `loop` (all-transistor run), typ / slow / fast | open: three missed swallows at slow |
+| Pump correction sign | no error | 0 / 0 / 2 of 10 | `loop` (all-transistor run), typ / slow / fast | open: charge lags on two cycles at fast |
+| Settling from a 50 ps phase error | reaches and holds 10 ps | 1 / 1 (from cycle 25 of 46) / 1 (1 = held) | `loop` (settling run, behavioural oscillator), typ / slow / fast | met |
+| Model against transistors | at most 20 % of the step | 2.22 / 11.22 / 9.15 % | `loop` (settling run against the model), typ / slow / fast | met |
 | Lock time after band search | at most 5 us | 5.48 / 9.18 / 9.19 us, at the near-integer channel N = 30.0037 | `blocks` (model), typ / slow / fast | open |
 | Bandwidth | 1.0 to 2.2 MHz | 1.26 / 1.25 / 1.31 MHz | `blocks` (model), typ / slow / fast | met |
 | Peaking | at most 2.5 dB | 1.51 / 1.31 / 1.72 dB | `blocks` (model), typ / slow / fast | met |
@@ -70,16 +71,17 @@ datasheet (document "chargeramp-synth: 4.4 to 4.6 GHz fractional-N PLL").
 | Dividers divide correctly | no wrong period | 0 at every corner | `div23_cml`, `div23_cmos` | met |
 | Output buffer duty at 4.6 GHz | 48 to 52 % | 50.6 / 50.4 / 50.6 % | `outbuf`, typ / slow / fast | met |
 
-At slow the loop bench now reaches the whole loop's operating point, which
-fails in its detector-and-pump half, so no loop row is measured there. At
-typical and fast the pump gives less than half its expected charge on the
-cycles after the reference step, and its charge gain in the whole loop is
-below the settling run's fit. The lock time misses its row on a
-near-integer channel, and the oscillator loses its control window between
-temperature extremes with band search at `vmid` + 0.1 V. The corner
-crossings (`make crossings`, document "Corner crossings") show failures of the DTC,
-flop, pump offset, prescaler and oscillator bench at some crossings. The
-logic's flow, the register map's C header, the bring-up code and the DTC's
+At slow the all-transistor run misses three swallows of the first CMOS
+divider cell, so the loop does not hold there. At fast the pump's charge
+lags the change of error on the first cycle after the start and after the
+reference step, and in the whole loop its charge gain stays 12 to 14 %
+below the settling run's fit at typical and fast. The lock time misses its
+row on a near-integer channel, and the oscillator loses its control window
+between temperature extremes with band search at `vmid` + 0.1 V. The corner
+crossings (`make crossings`, document "Corner crossings") show failures of
+the DTC, flop, pump offset, prescaler and oscillator bench at some
+crossings. The logic's flow, the register map's C header, the bring-up code
+and the DTC's
 layout are not built yet. Each of these stands in `signoff/pending`.
 
 ## Use
