@@ -327,15 +327,26 @@ at 4.5 ns single codes move by up to 3 ps at slow.
      - 0.22
      - at most 0.2 (project row)
    * - Lead of the output NMOS over the PMOS when firing (ps)
-     - 43.52
-     - 56.61
-     - 33.95
+     - 43.92
+     - 57.07
+     - 34.37
      - at least 0 (project row)
    * - Lead of the output PMOS over the NMOS at reset (ps)
-     - 8.52
-     - 13.12
-     - 4.80
+     - 8.41
+     - 13.09
+     - 4.75
      - at least 0 (project row)
+   * - Comparator hysteresis, ramps driven apart at 1 mV/ns (mV)
+     - 71.10
+     - 73.36
+     - 72.44
+     - at least 0 (project row)
+
+The comparator bench runs the DTC six edges at codes 0 and 511 for the
+leads, then holds the reset off and drives both ramp nodes apart through kit
+transmission gates and 50 Ohm in a +-150 mV sweep, and reads the set and
+release thresholds (-3.9 and -75.0 mV at typical) from ``rp`` - ``rn``. The
+sweep reads the hysteresis about 2 mV high against a 5 mV/ns sweep.
 
 The ramp's sources and switches are sized to stay saturated over the start
 range, the comparator tails have their own decoupled bias (1.9 pF), and the
@@ -646,11 +657,11 @@ within 2 ns is not met, so the droop is stated here.
 4. Benches and run time
 =======================
 
-This work's ``.ci/run`` on a clean clone of commit fa5bd2e, with an empty
-HOME and nothing beside it, took 98.9 minutes on 8 cores. Its sign-off
-benches ended after 77 minutes (4608 s, spec step OPEN with 33 of 49 items
-passed, every failure on the pending list) and its planted faults after 21
-more (1276 s, 8 of 8 caught). The table gives the longest benches' runs (first
+This work's ``.ci/run`` on a clean clone of commit d420ae4, with an empty
+HOME and nothing beside it, took 59.0 minutes on 8 cores. Its sign-off
+benches ended after 51.3 minutes (3078 s, spec step OPEN with 37 of 51 items
+passed, every failure on the pending list) and its planted faults after 7.2
+more (433 s, 8 of 8 caught). The table gives the longest benches' runs (first
 to last file of each run folder, machine shared by up to eight runs); the
 full table is in document "Bench run times", written by ``tclsh
 scripts/bench_times.tcl`` from the run's folders.
@@ -665,45 +676,41 @@ scripts/bench_times.tcl`` from the run's folders.
      - Aim a run (min)
    * - ``loop``
      - 3
-     - 52.4
-     - 108.6
+     - 31.7
+     - 89.5
      - 20
    * - ``dtc``
      - 27
-     - 5.1
-     - 122.4
+     - 4.1
+     - 94.9
      - 2
    * - ``blocks``
      - 3
-     - 11.9
-     - 35.0
+     - 9.6
+     - 28.6
      - 8
    * - ``spur``
      - 11
-     - 2.5
-     - 23.9
+     - 1.9
+     - 18.8
      - 1
    * - ``vco``
      - 3
-     - 7.0
-     - 20.4
+     - 5.5
+     - 15.9
+     -
+   * - fault ``vco_band_bits_swapped``
      - 3
-   * - fault ``halved_pump_bias``
-     - 3
-     - 14.0
-     - 34.7
-     - -
+     - 4.9
+     - 12.0
+     -
 
-The loop bench starts about 26 minutes into the run, after the DTC's 27
-runs, and takes about 50 minutes a corner, set by its 46-cycle settling run
-and its all-transistor run in series. The planted fault ``halved_pump_bias``
-reran the blocks bench at the three corners one after another and set the
-faults step's length. After this run it was aimed at the new ``pump_current``
-row of the short pump bench, where it is caught at every corner (104, 91 and
-121 uA against 154 uA; 206, 179 and 240 uA without it; ``signoff sim
-signoff/chargeramp.toml pump`` on a patched copy, schematic), which should
-shorten the faults step by about 12 minutes. That change was not run in a
-whole CI run.
+The loop bench starts about 18 minutes into the run, after the DTC's 27
+runs, and takes 25 to 32 minutes a corner. Its all-transistor run now runs
+beside the settling run, and at slow it runs to its end. The runs sum to
+329.2 minutes against the 180 minute aim, and the CI run misses its 35 minute
+aim. The planted fault ``halved_pump_bias`` now reruns the short pump bench
+(1.9 minutes at worst), so the faults step fell from 21 to 7.2 minutes.
 
 5. Known limitations
 ====================

@@ -37,9 +37,10 @@ blocks bench at each corner and closes the logic bench's loops.
 
 The figures below come from the schematic, or from the phase-domain model
 with parameters that the blocks bench measured on the schematic at the same
-corner (no block is drawn yet). The loop rows come from this work's loop
-bench runs at each corner (`signoff sim`, schematic), the others from the CI
-run of a clean clone (`signoff run`). Each names its bench and corner; the full tables are in the
+corner (no block is drawn yet), all from this work's CI run of a clean clone
+(`signoff run`, 59.0 minutes on 8 cores). The loop rows are also those of
+this work's loop bench runs at each corner (`signoff sim`), in every printed
+figure. Each names its bench and corner; the full tables are in the
 datasheet (document "chargeramp-synth: 4.4 to 4.6 GHz fractional-N PLL").
 
 | Row | Specification | Figure | Bench, corner | Status |
