@@ -111,7 +111,8 @@ lock point it is judged against.
 The figures below come from the schematic on channel N = 30.25
 (4.5375 GHz), from this work's loop bench runs (``signoff sim
 signoff/chargeramp.toml loop --corner C --samples 0``, run folders
-``m2_typ_1p20V_27C``, ``m3_slow`` and ``m2_fast_1p26V_m40C``).
+``m2_typ_1p20V_27C``, ``m4_slow`` and ``m2_fast_1p26V_m40C``), and this
+work's CI run of a clean clone (commit d420ae4) gave the same figures.
 
 .. list-table::
    :header-rows: 1
