@@ -410,7 +410,8 @@ the three corners (schematic).
        whole run's at typical, 0.32 ps at fast), and every settling table is
        unchanged byte for byte. At typical the bench fell from 1558 to
        1352 s run alone (note "Run time of the loop bench", sections 12 and
-       13); in CI it took about 50 minutes a corner before this change.
+       13); in this work's CI run it took 25 to 32 minutes a corner, and
+       the whole CI 59.0 minutes on 8 cores against 98.9 before.
      - Bench times of this work's CI run in document "Bench run times"
        (written by ``scripts/bench_times.tcl``) and the datasheet, section
        4; pending item ``bench_run_time``.
