@@ -159,7 +159,9 @@ proc simulate_tried {run} {
         return 1
     }
     set seconds [expr {([clock milliseconds] - [dict get $run started]) / 1000.0}]
-    set seconds [expr {min($seconds, [file mtime $log] + 1 - [dict get $run started] / 1000.0)}]
+    if {[file exists $log]} {
+        set seconds [expr {min($seconds, [file mtime $log] + 1 - [dict get $run started] / 1000.0)}]
+    }
     note "$name took [format %.1f $seconds] s"
     return 0
 }
@@ -179,18 +181,10 @@ proc simulate_start {name text} {
 # from the last write to its log, to the second.
 proc simulate_finish {run} {
     global work
-    set name [dict get $run name]
-    set failed [spice::finish $run]
-    dict unset ::running_decks $name
-    set seconds [expr {([clock milliseconds] - [dict get $run started]) / 1000.0}]
-    set log [file join $work $name.log]
-    if {[file exists $log]} {
-        set seconds [expr {min($seconds, [file mtime $log] + 1 - [dict get $run started] / 1000.0)}]
+    set log [file join $work [dict get $run name].log]
+    if {[simulate_tried $run]} {
+        fail "simulation [dict get $run name] failed; see $log"
     }
-    if {$failed} {
-        fail "simulation $name failed; see $log"
-    }
-    note "$name took [format %.1f $seconds] s"
     return [spice::figures $log]
 }
 
@@ -224,10 +218,11 @@ proc figure {figures name} {
 # ---- filter capacitors, read from the lpf netlist ---------------------------------------
 # C2 sits from vctrl to ground; C1 from the resistor's far node to ground. The
 # sign check weighs each node's voltage step by its capacitance.
-proc filter_caps {} {
+# The lpf subcircuit's text and its vctrl and vss ports. Tcl makes a whole
+# expression greedy after its first quantifier, so the subcircuit is cut out
+# by index rather than by one lazy match.
+proc lpf_subckt {} {
     global cell_text
-    # Tcl makes a whole expression greedy after its first quantifier, so the
-    # subcircuit is cut out by index rather than by one lazy match.
     set start [string first ".subckt lpf " [string tolower $cell_text]]
     set stop [string first ".ends" [string tolower $cell_text] $start]
     if {$start < 0 || $stop < 0} {
@@ -235,6 +230,11 @@ proc filter_caps {} {
     }
     set body [string range $cell_text $start $stop]
     lassign [regexp -inline {^\S+\s+\S+\s+(\S+)\s+(\S+)} $body] -> port_vctrl port_vss
+    return [list $body $port_vctrl $port_vss]
+}
+
+proc filter_caps {} {
+    lassign [lpf_subckt] body port_vctrl port_vss
     set c1 0.0
     set c2 0.0
     set node1 ""
@@ -272,11 +272,7 @@ proc spice_number {text} {
 # kit's 260 ohm a square. The end resistance (about 18 ohm an end at 2 um)
 # is left out.
 proc filter_resistor {c1node} {
-    global cell_text
-    set start [string first ".subckt lpf " [string tolower $cell_text]]
-    set stop [string first ".ends" [string tolower $cell_text] $start]
-    set body [string range $cell_text $start $stop]
-    lassign [regexp -inline {^\S+\s+\S+\s+(\S+)} $body] -> port_vctrl
+    lassign [lpf_subckt] body port_vctrl
     set conductance 0.0
     foreach line [split $body \n] {
         if {![regexp -nocase {^\s*x\S*\s+(\S+)\s+(\S+)\s+\S+\s+rppd\s+(.*)$} $line -> node_a node_b params]} continue
@@ -610,8 +606,7 @@ proc vctrl_load {band vlock c2} {
         # .nodeset and the deck runs again.
         keep_op_failure vctrl_load vctrl_load_first
         set op_body [list [deck_head "oscillator control port, operating point"] "vsupply vdd 0 {vdd}" \
-            [tie_lines] $lines [rf_start_line $band] ".tran 1p 1p" ".control" [band_alters $band] "run" \
-            "set filetype=ascii" "write vctrl_load_op.raw" ".endc" ".end"]
+            [tie_lines] $lines [rf_start_line $band] {*}[op_control vctrl_load_op [list [band_alters $band]]]]
         simulate vctrl_load_op [join $op_body \n]
         set nodesets [nodeset_lines "" [read_op [file join $work vctrl_load_op.raw]]]
         note "vctrl_load: again with [llength $nodesets] nodes set from the rf part without C2"
@@ -638,11 +633,7 @@ proc vctrl_load {band vlock c2} {
 
 # The lpf's capacitors from vctrl to ground, placed on the top level's vctrl.
 proc c2_lines {} {
-    global cell_text
-    set start [string first ".subckt lpf " [string tolower $cell_text]]
-    set stop [string first ".ends" [string tolower $cell_text] $start]
-    set body [string range $cell_text $start $stop]
-    lassign [regexp -inline {^\S+\s+\S+\s+(\S+)\s+(\S+)} $body] -> port_vctrl port_vss
+    lassign [lpf_subckt] body port_vctrl port_vss
     set lines {}
     foreach line [split $body \n] {
         if {![regexp -nocase {^\s*(x\S*)\s+(\S+)\s+(\S+)\s+cap_cmim\s+(.*)$} $line -> name a b params]} continue
@@ -985,8 +976,8 @@ proc dtc_flop_ic {} {
 
 # The .ic lines hold only in a transient's operating point, so each solve is
 # the first point of a one-step transient.
-proc op_control {name} {
-    return [list ".tran 1p 1p" ".control" "run" "set filetype=ascii" "write $name.raw" ".endc" ".end"]
+proc op_control {name {setup {}}} {
+    return [list ".tran 1p 1p" ".control" {*}$setup "run" "set filetype=ascii" "write $name.raw" ".endc" ".end"]
 }
 
 # Node voltages at the first point of an ASCII raw file.
@@ -1183,6 +1174,23 @@ proc edges_at_frequency {first f_held f_new} {
     return [list $moved_div $moved_fb]
 }
 
+# A settling table's phase errors and lock point, the static phase offset
+# where the pump's net charge a cycle is zero. The first cycle starts from
+# the operating point and the last one's window runs past the end, so
+# neither is fitted. Returns {table ref fb errors {lock slope}}.
+proc settling_fit {name what c1 c2} {
+    global work tref
+    set table [measure::read_table [file join $work $name.txt]]
+    lassign [loop_edges $table] ref fb
+    set ref [lrange $ref 1 end]
+    set errors [lmap pair [measure::phase_errors $ref $fb $tref] {lindex $pair 1}]
+    set charges [cycle_charges $table [lrange $ref 1 end-1] $c1 $c2]
+    if {[catch {measure::balance_point [lrange $errors 1 end-1] $charges} balance]} {
+        fail "$what: $balance"
+    }
+    return [list $table $ref $fb $errors $balance]
+}
+
 proc loop_bench {{parts all}} {
     global work vdd tref fref fch nratio frac phase0 settle_cycles xtor_cycles hold_limit lockband
     global xtor_start xtor_step sign_deadband deck_limit settle_early
@@ -1283,14 +1291,7 @@ proc loop_bench {{parts all}} {
         set early [expr {[lindex $edges $settle_early] + 0.5 * $tref}]
         simulate_finish [simulate_start settle_early \
             [with_lines [settle_deck settle_early $vlock $fit [expr {-$phase0}] $edges $early $vvp $c1node] $settle_nodes]]
-        set table [measure::read_table [file join $work settle_early.txt]]
-        lassign [loop_edges $table] ref fb
-        set ref [lrange $ref 1 end]
-        set errors [lmap pair [measure::phase_errors $ref $fb $tref] {lindex $pair 1}]
-        set charges [cycle_charges $table [lrange $ref 1 end-1] $c1 $c2]
-        if {[catch {measure::balance_point [lrange $errors 1 end-1] $charges} balance]} {
-            fail "settling run to cycle $settle_early: $balance"
-        }
+        lassign [settling_fit settle_early "settling run to cycle $settle_early" $c1 $c2] table ref fb errors balance
         set lock_start [lindex $balance 0]
         note [format "settling run to cycle %d: zero at %.2f ps from cycles 2 to %d" \
             [llength $errors] [expr {$lock_start * 1e12}] [expr {[llength $errors] - 1}]]
@@ -1301,20 +1302,9 @@ proc loop_bench {{parts all}} {
     }
 
     simulate_finish $settle_run
-    set table [measure::read_table [file join $work settle.txt]]
-    lassign [loop_edges $table] ref fb
+    lassign [settling_fit settle "settling run" $c1 $c2] table ref fb errors balance
     if {[llength $fb] != $settle_cycles + 1} {
         note "settling run: [llength $fb] DTC edges, not [expr {$settle_cycles + 1}], so the held run's preset is not the accumulator's state at its end"
-    }
-    set ref [lrange $ref 1 end]
-    set errors [lmap pair [measure::phase_errors $ref $fb $tref] {lindex $pair 1}]
-
-    # The lock point is the static phase offset, where the pump's net charge
-    # a cycle is zero. The first cycle starts from the operating point and
-    # the last one's window runs past the end, so neither is fitted.
-    set charges [cycle_charges $table [lrange $ref 1 end-1] $c1 $c2]
-    if {[catch {measure::balance_point [lrange $errors 1 end-1] $charges} balance]} {
-        fail "settling run: $balance"
     }
     lassign $balance lock slope
     note [format "settling run: pump charge %.1f fC a ps of phase error, zero at %.2f ps" \
