@@ -136,10 +136,46 @@ module ctrl_harness #(
     assign analog_ref = {dut.state, en, vstep, hold, pfd_rst, div_rst, trim, band};
     assign analog_div = {p, code, btrim};
 
-    // time each sequencer state was last entered
-    longint state_entry_ps [0:15];
+    // time each sequencer state was last entered, and the exits from LOCKED
+    longint     state_entry_ps [0:15];
+    int         lock_exits = 0;
+    logic [3:0] state_last = 4'd0;
 
-    always @(dut.state) state_entry_ps[dut.state] = longint'($realtime * 1000.0);
+    always @(dut.state) begin
+        state_entry_ps[dut.state] = longint'($realtime * 1000.0);
+        if (state_last == 4'd5 && dut.state != 4'd5)
+            lock_exits = lock_exits + 1;
+        state_last = dut.state;
+    end
+
+    // Ones imbalance of the windows that the lock detector judged while lock
+    // was declared: the largest of one window, and the largest that two
+    // windows in a row on the same side both reached.
+    int   worst_imbalance = 0;
+    int   worst_pair      = 0;
+    int   window_imbalance;
+    int   pair_imbalance;
+    int   last_imbalance  = 0;
+    logic window_high;
+    logic last_high       = 1'b0;
+    logic last_locked     = 1'b0;
+
+    always @(posedge div)
+        if (dut.lock_watch.armed && !dut.lock_watch.fail &&
+                dut.lock_watch.edge_count == dut.lock_watch.WINDOW - 1) begin
+            window_imbalance = dut.lock_watch.imbalance;
+            window_high      = dut.lock_watch.ones_final > dut.lock_watch.WINDOW / 2;
+            if (dut.lock_watch.locked_div) begin
+                if (window_imbalance > worst_imbalance)
+                    worst_imbalance = window_imbalance;
+                pair_imbalance = window_imbalance < last_imbalance ? window_imbalance : last_imbalance;
+                if (last_locked && window_high == last_high && pair_imbalance > worst_pair)
+                    worst_pair = pair_imbalance;
+            end
+            last_imbalance = window_imbalance;
+            last_high      = window_high;
+            last_locked    = dut.lock_watch.locked_div;
+        end
 
     always @(analog_ref) ref_word = ((^analog_ref) === 1'bx) ? -1.0 : real'(analog_ref);
     always @(analog_div) div_word = ((^analog_div) === 1'bx) ? -1.0 : real'(analog_div);

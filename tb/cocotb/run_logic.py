@@ -63,6 +63,13 @@ GROUPS = [
         "parameters": {},
     },
     {
+        "name": "ctrl_hold",
+        "toplevel": "ctrl_harness",
+        "sources": CTRL_SOURCES,
+        "module": "test_ctrl_hold",
+        "parameters": {},
+    },
+    {
         "name": "ctrl_search",
         "toplevel": "ctrl_harness",
         "sources": CTRL_SOURCES,
