@@ -628,14 +628,19 @@ the CMOS dividers are held in reset and released with ``hold`` on one
 reference edge. The offset loop and the LMS then start at once. The LMS
 pairs the decision for edge k with r_k, correlates it against r through a
 first-order high-pass near the loop bandwidth, holds after 16 equal
-decisions, and shrinks its step from 2 codes to 1/4 code. A lost reference
-is flagged in the divided domain and asserts ``hold`` at once.
+decisions, and shrinks its step from 2 codes to 1/4 code. Lock is declared
+once g has settled and two windows of 64 BBPD decisions each hold 32 +- 12
+ones, and it ends when two windows in a row are each outside 32 +- 28 on the
+same side, so that a step of the offset loop in lock, which can swing one
+window that far where a trim code is large against the jitter at the flop,
+does not end it. A lost reference is flagged in the divided domain and
+asserts ``hold`` at once.
 
 The logic bench (``make -C tb logic``, cocotb on Icarus) closes every loop
 of ``ctrl`` around the model's event-driven plant with the typical, slow and
 fast parameter files in ``tests/cases`` (typed in from the block figures of
 the first loop, with the present oscillator's band curves at each corner
-typed in from its bench; not simulated). All 37 cases pass (``make -C tb
+typed in from its bench; not simulated). All 41 cases pass (``make -C tb
 logic``, model plant, this work's CI run). The
 cold starts settle the phase 2.6 to 3.6 us after the loop closes and end with
 g within 0.35 %, and the lock flag follows 7.7 to 8.6 us after closing. At
@@ -643,7 +648,15 @@ slow the pump trim lands one Kvco count from the boundary between codes 1
 and 2, because a code is 12.5 to 14 % of the current near 200 MHz/V
 (note "Logic: pump trim step at the present oscillator's gain"). The lost reference
 asserts ``hold`` 47 ns after the last edge and the loop relocks after the
-reference returns. The case whose DTC range is shorter than one oscillator
+reference returns. With the flop's offset, trim step and latency of each
+corner from section 3.6, 0.5 ps rms jitter on the DTC edges alone and no
+metastable window, lock at N = 29.7 holds for 500 us without a loss at
+typical, slow and fast; in lock one window reaches an imbalance of 27, 30
+and 21 and two windows in a row on one side 14, 15 and 15, against 28. When
+the oscillator drifts 3.25 % against its band table over 1 ms (typical),
+lock ends 1 us after the band can no longer reach the channel with vctrl at
+0 V, and band search picks band 8 and the loop relocks 72.4 us after the
+loss. The case whose DTC range is shorter than one oscillator
 period ends with ``fail`` set and no lock. The reset test finds every output
 known after reset with no divided clock. The planted fault
 ``lms_extra_latency`` (one more cycle of BBPD latency in the LMS pairing)

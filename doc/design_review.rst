@@ -232,6 +232,7 @@ is not built yet, as a rule for that part and an entry of the pending list.
 The landed first loop was reviewed by reading its netlists, benches and
 scripts and by running them. L1, L2, L4, L13 and L14 belong to the logic, the
 model and the loop bench. L3 and L5 to L12 concern the blocks at every corner.
+L15 was found later, in the logic bench with the flop's own trim step.
 What is still open stands in the pending list with its figure. Figures named
 "quick run" come from ``signoff sim signoff/chargeramp.toml hold_start
 ref_loss pump spur dtc dtc_comparator --samples 0`` on the merged blocks at
@@ -462,4 +463,10 @@ the three corners (schematic).
        misses its row (0.79 MHz at typical after this work's pump and
        oscillator changes), and it stands in the pending list. The logic
        fault ``lms_extra_latency`` is caught by ``logic_bench``.
+   * - L15
+     - At slow one offset-loop step in lock swung a window past 32 +- 28,
+       ending lock.
+     - A
+     - Lock ends on two windows in a row outside it on one side.
+     - Logic bench cases ``lock_held_*`` and ``lost_lock_drift``.
 

@@ -29,8 +29,13 @@ are asserted. Setting ``control.enable`` starts the sequence:
    edge of ``ref``.
 5. The offset loop and the LMS start at once from ``gain_init``. Lock is
    declared once the LMS reports g settled and the BBPD ones count of
-   two windows of 64 divided edges is each within 32 +- 12. A window
-   outside 32 +- 28 ends the lock.
+   two windows of 64 divided edges is each within 32 +- 12. Lock ends when
+   two windows in a row are each outside 32 +- 28 on the same side. A
+   single window is not enough, because in lock the offset loop dithers
+   ``btrim`` between two codes, and where one code moves the flop's
+   threshold by more than the jitter at the flop (1.05 ps a code at slow),
+   one window at a code can hold almost only ones or only zeros; the
+   dither turns the count over within about one window.
 
 Loss of lock, a lost reference (no reference edge in four divided periods)
 and a stopped divided clock (no divided edge in eight reference cycles while

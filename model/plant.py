@@ -37,9 +37,11 @@ class Plant:
 
     Inputs (attributes, set between events): band (0..31), p (modulus 16+p),
     code (DTC, 0..511), trim (pump, 0..7), btrim (BBPD delay, 0..63), hold,
-    vstep (-1, 0 or +1), bias (enable).  Methods: next_event(), run_until(),
-    step_reference(), stop_reference(), start_reference(), reset_pfd_divider(),
-    stall_divider(), release_divider(), charge_to_vmid().
+    vstep (-1, 0 or +1), bias (enable),
+    pull (the oscillator's frequency off its band table, relative, as from a
+    drift of temperature after band search).  Methods: next_event(),
+    run_until(), step_reference(), stop_reference(), start_reference(),
+    reset_pfd_divider(), stall_divider(), release_divider(), charge_to_vmid().
 
     next_event() returns (time, name, value) with name "ref", "div", "dtc"
     or "bbpd" (value q: 1 when the DTC edge came before the flop's clock).
@@ -95,6 +97,7 @@ class Plant:
         self.hold = True
         self.vstep = 0
         self.bias = False
+        self.pull = 0.0
 
         # state
         self.time = 0.0
@@ -127,7 +130,7 @@ class Plant:
 
     @property
     def frequency(self):
-        return self.table.frequency(self.band, self.v2) if self.bias else 0.0
+        return self._oscillator(self.v2)[0] if self.bias else 0.0
 
     @property
     def modulus(self):
@@ -229,12 +232,17 @@ class Plant:
         v2 = mean_end + self.share * diff_end
         return v2 - diff_end, v2, area
 
+    def _oscillator(self, vctrl):
+        """(frequency, Kvco) of the oscillator at vctrl, pull included."""
+        scale = 1.0 + self.pull
+        return (scale * self.table.frequency(self.band, vctrl),
+                scale * self.table.gain(self.band, vctrl))
+
     def _until_divided(self, current):
         """Seconds to the next divided edge, or None."""
         if not self.bias or self.divider_stalled:
             return None
-        f0 = self.table.frequency(self.band, self.v2)
-        slope = self.table.gain(self.band, self.v2)
+        f0, slope = self._oscillator(self.v2)
         if f0 <= 0:
             return None
         span = self.remaining / f0
@@ -254,8 +262,7 @@ class Plant:
         if span <= 0:
             return
         if self.bias:
-            f0 = self.table.frequency(self.band, self.v2)
-            slope = self.table.gain(self.band, self.v2)
+            f0, slope = self._oscillator(self.v2)
         v1, v2, area = self._evolve(span, current)
         if self.bias and not self.divider_stalled:
             self.remaining -= f0 * span + slope * (area - self.v2 * span)

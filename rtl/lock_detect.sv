@@ -9,6 +9,7 @@ module lock_detect #(
     parameter int LOCK_TOLERANCE = 12,
     parameter int LOSS_TOLERANCE = 28,
     parameter int LOCK_WINDOWS   = 2,
+    parameter int LOSS_WINDOWS   = 2,
     parameter int REF_WAIT       = 4,
     parameter int DIV_WAIT       = 8
 ) (
@@ -129,31 +130,55 @@ module lock_detect #(
     // Lock, from the BBPD ones density
     // ========================================================================
 
+    // In lock the offset loop dithers btrim between two codes, and where one
+    // trim step is large against the jitter at the flop, a single window at
+    // one of them can hold almost only ones or only zeros. The dither turns
+    // the count over within about one window, so lock ends only when
+    // LOSS_WINDOWS windows in a row are outside the loss tolerance on the
+    // same side.
     logic [WINDOW_BITS-1:0] edge_count;
     logic [WINDOW_BITS-1:0] ones;
     logic [WINDOW_BITS-1:0] ones_final;
     logic [WINDOW_BITS-1:0] imbalance;
+    logic                   high;
+    logic                   bad;
     logic [3:0]             good_windows;
+    logic [3:0]             bad_windows;
+    logic [3:0]             bad_windows_next;
+    logic                   bad_high;
     logic                   locked_div;
 
     assign ones_final = ones + WINDOW_BITS'(decision);
-    assign imbalance  = (ones_final > HALF) ? ones_final - WINDOW_BITS'(HALF)
-                                            : WINDOW_BITS'(HALF) - ones_final;
+    assign high       = ones_final > HALF;
+    assign imbalance  = high ? ones_final - WINDOW_BITS'(HALF)
+                             : WINDOW_BITS'(HALF) - ones_final;
+    assign bad        = imbalance > LOSS_TOLERANCE;
+
+    assign bad_windows_next = !bad                                         ? 4'd0
+                            : (bad_windows == 4'd0 || high != bad_high)    ? 4'd1
+                            : (bad_windows == 4'(LOSS_WINDOWS))            ? bad_windows
+                            :                                                bad_windows + 4'd1;
 
     always_ff @(posedge div or negedge div_rst_n) begin
         if (!div_rst_n) begin
             edge_count   <= '0;
             ones         <= '0;
             good_windows <= '0;
+            bad_windows  <= '0;
+            bad_high     <= 1'b0;
             locked_div   <= 1'b0;
         end else if (!armed || fail) begin
             edge_count   <= '0;
             ones         <= '0;
             good_windows <= '0;
+            bad_windows  <= '0;
+            bad_high     <= 1'b0;
             locked_div   <= 1'b0;
         end else if (edge_count == WINDOW_BITS'(WINDOW - 1)) begin
-            edge_count <= '0;
-            ones       <= '0;
+            edge_count  <= '0;
+            ones        <= '0;
+            bad_windows <= bad_windows_next;
+            bad_high    <= high;
 
             if (imbalance <= LOCK_TOLERANCE && settled) begin
                 if (good_windows == 4'(LOCK_WINDOWS - 1))
@@ -164,7 +189,7 @@ module lock_detect #(
                 good_windows <= '0;
             end
 
-            if (imbalance > LOSS_TOLERANCE)
+            if (bad_windows_next == 4'(LOSS_WINDOWS))
                 locked_div <= 1'b0;
         end else begin
             edge_count <= edge_count + 1'b1;

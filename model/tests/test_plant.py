@@ -26,6 +26,19 @@ def test_count_under_hold(typical):
     assert plant.vctrl == pytest.approx(0.575, abs=1e-4)
 
 
+@pytest.mark.parametrize("pull", [0.02, -0.02])
+def test_pull_moves_frequency(typical, pull):
+    plant = held(typical)
+    table_frequency = plant.frequency
+    plant.pull = pull
+    assert plant.frequency == pytest.approx(table_frequency * (1 + pull), rel=1e-12)
+    start = plant.time
+    events = plant.run_until(start + 1024 / 150e6)
+    count = sum(1 for event in events if event[1] == "div")
+    expected = table_frequency * (1 + pull) * 1024 / 150e6 / 30
+    assert abs(count - expected) <= 1
+
+
 def test_vstep_moves_vmid(typical):
     plant = held(typical)
     plant.vstep = 1

@@ -109,6 +109,7 @@ class LoopBench:
         self.outputs = None
         self.divider_stalled = False
         self.reference_on = True
+        self.pull = 0.0
         self.decision = 0
         self.plants = 0
 
@@ -130,13 +131,17 @@ class LoopBench:
             await Timer(target - now, unit="ps")
 
     # ---- start ----------------------------------------------------------------------
+    def load_periods(self):
+        """Oscillator periods of the harness's band table, pull included."""
+        for band in range(32):
+            for vstep, step in VSTEP.items():
+                frequency = self.table.frequency(band, self.vmid + 0.1 * step) * (1 + self.pull)
+                self.dut.period_as[(band << 2) | vstep].value = int(round(1e18 / frequency))
+
     async def start(self):
         """Reset asserted on a reference-period boundary, band table loaded."""
         dut = self.dut
-        for band in range(32):
-            for vstep, step in VSTEP.items():
-                frequency = self.table.frequency(band, self.vmid + 0.1 * step)
-                dut.period_as[(band << 2) | vstep].value = int(round(1e18 / frequency))
+        self.load_periods()
         dut.divider_stall.value = 0
         dut.rst_n.value = 0
         dut.bbq.value = 0
@@ -200,6 +205,7 @@ class LoopBench:
         plant.p = out.p
         plant.code = out.code
         plant.btrim = out.btrim
+        plant.pull = self.pull
         plant.charge_to_vmid()
         plant.run_until((now - self.origin_ps) * 1e-12)
         if not self.reference_on:
@@ -364,6 +370,13 @@ class LoopBench:
         await self.enable()
 
     # ---- faults of the plant -------------------------------------------------------
+    def pull_oscillator(self, pull):
+        """The oscillator's frequency off its band table, in the plant and the harness."""
+        self.pull = pull
+        self.load_periods()
+        if self.plant is not None:
+            self.plant.pull = pull
+
     def stall_divider(self):
         self.divider_stalled = True
         self.dut.divider_stall.value = 1

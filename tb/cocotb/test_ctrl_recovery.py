@@ -1,14 +1,19 @@
 # ============================================================================
-# test_ctrl_recovery.py   lost reference and stopped divider
+# test_ctrl_recovery.py   lost reference, stopped divider and lost lock
 # ============================================================================
 
 from bench import case
 from ctrl_cases import LOCKED, Outcome, close_and_lock, judge_lock, new_bench
+from loop_bench import REF_PERIOD_PS
 
 CHANNEL = 30 + 1 / 3
 RELOCK_LIMIT_S = 150e-6
 REF_LOST_LIMIT_S = 70e-9      # four divided periods, two synchroniser flops, margin
 DIV_STOPPED_LIMIT_S = 150e-9  # eight reference periods, synchroniser and sequencer
+DRIFT_REACH_S = 1e-3          # pull ramp: time to the band's reach at 0 V
+DRIFT_END = 1.25              # pull ramp: stops at this share of the reach
+LOSS_LIMIT_S = 20e-6          # loss of lock after the pull passes the reach
+HELD_SHARE = 0.9              # lock must hold until the pull passes this share
 
 
 # ---- lost reference and its return -------------------------------------------------
@@ -78,4 +83,58 @@ async def stopped_divider(dut):
         outcome.figure(f"relocked {(relocked - released) * 1e6:.1f} us after the divider restarted")
         await bench.run(1e-6)
         await judge_lock(bench, outcome, CHANNEL, bench.state_entry(4), settle=False)
+    outcome.finish()
+
+
+# ---- oscillator drifting out of its band ----------------------------------------------
+# After lock the oscillator's frequency rises slowly against its band table, as
+# from a drift of temperature, until the band cannot reach the channel even
+# with vctrl at 0 V. The loop then slips cycles, lock must end and band search
+# must run again and find a band that reaches the channel. The drift stops
+# where lock ended. The ramp, 3 % in about 1 ms, leaves a phase error of about
+# 2 ps while the band still reaches, which the offset loop takes up.
+@case
+async def lost_lock_drift(dut):
+    outcome = Outcome("lost_lock_drift")
+    bench = new_bench(dut)
+    await bench.cold_start(CHANNEL)
+    closed = await close_and_lock(bench, outcome, 20e-6)
+    if closed is None or bench.outputs.state != LOCKED:
+        outcome.check(False, "no lock before the drift")
+        outcome.finish()
+
+    band = bench.outputs.band
+    target = CHANNEL * 1e12 / REF_PERIOD_PS
+    reach = target / bench.table.frequency(band, 0.0) - 1
+    exits = int(dut.lock_exits.value)
+    start = bench.time
+
+    # The pull rises at each event of the plant, so the ramp has no steps.
+    def drift():
+        if int(dut.lock_exits.value) != exits or bench.plant is None:
+            return True
+        bench.plant.pull = min(DRIFT_END, (bench.time - start) / DRIFT_REACH_S) * reach
+        return False
+
+    await bench.run(DRIFT_END * DRIFT_REACH_S, until=drift)
+    lost = bench.time if int(dut.lock_exits.value) != exits else None
+    outcome.check(lost is not None or bench.plant is not None, "hold asserted without a loss of lock")
+    if lost is not None:
+        bench.pull_oscillator(min(DRIFT_END, (lost - start) / DRIFT_REACH_S) * reach)
+    outcome.figure(f"band {band}, reach {reach * 100:.2f} % of pull")
+    if not outcome.check(lost is not None, "lock never lost"):
+        outcome.finish()
+    share = (lost - start) / DRIFT_REACH_S
+    outcome.figure(f"lock lost at {share:.3f} of the reach")
+    outcome.check(share >= HELD_SHARE, f"lock lost at {share:.3f} of the reach, before {HELD_SHARE}")
+    outcome.check(lost - start <= DRIFT_REACH_S + LOSS_LIMIT_S,
+                  f"lock lost {(lost - start - DRIFT_REACH_S) * 1e6:.1f} us after the reach, over 20 us")
+
+    await bench.run(RELOCK_LIMIT_S, until=lambda: bench.outputs.state == LOCKED)
+    relocked = bench.state_entry(LOCKED)
+    if outcome.check(relocked is not None and relocked > lost, "no lock after the drift"):
+        outcome.figure(f"relocked {(relocked - lost) * 1e6:.1f} us after the loss")
+        await bench.run(1e-6)
+        await judge_lock(bench, outcome, CHANNEL, bench.state_entry(4), settle=False)
+        outcome.check(bench.outputs.band != band, "band search kept the band that cannot reach")
     outcome.finish()
