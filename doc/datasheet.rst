@@ -624,8 +624,8 @@ Band search counts divided edges over 1024 reference cycles with vctrl held
 at ``vmid`` + 0.1 V and keeps the nearer of the last two bands. Two counts of
 8192 cycles at ``vmid`` +- 0.1 V give Kvco, and the pump trim is the code
 whose (6 + trim) times the count difference is nearest 10 x 55. The PFD and
-the CMOS dividers are held in reset and released with ``hold`` on one
-reference edge. The offset loop and the LMS then start at once. The LMS
+the CMOS dividers have no reset, so the loop closes at the dividers'
+free-running phase when ``hold`` is released. The offset loop and the LMS then start at once. The LMS
 pairs the decision for edge k with r_k, correlates it against r through a
 first-order high-pass near the loop bandwidth, holds after 16 equal
 decisions, and shrinks its step from 2 codes to 1/4 code. Lock is declared

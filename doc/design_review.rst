@@ -205,13 +205,13 @@ is not built yet, as a rule for that part and an entry of the pending list.
      - The loop closes at an arbitrary divider phase after ``hold``; slewing a
        6.6 ns error, settling and calibrating take about 5.3 us, over the lock
        time row, while a 100 ps start passes it.
-     - The sequencer resets the PFD and the CMOS dividers and releases them on
-       a reference edge as ``hold`` ends; ``lock_time`` is measured from the
-       worst remaining phase, frequency and gain errors together.
-     - The sequencer asserts ``pfd_rst`` and ``div_rst`` and releases them
-       with ``hold`` on one reference edge (logic bench cold starts). The
-       model's ``lock_time`` starts from an error of up to 0.9 reference
-       periods with the preset g and the counted Kvco.
+     - The PFD and the CMOS dividers have no reset, so the loop closes at
+       an arbitrary divider phase when ``hold`` ends; ``lock_time`` is
+       measured from the worst remaining phase, frequency and gain errors
+       together.
+     - The model's ``lock_time`` starts from an arbitrary divider phase, an
+       error of up to 0.9 reference periods, with the preset g and the
+       counted Kvco.
    * - R5
      - A band chosen at -40 C with vctrl at 0.75 V leaves 0.10 V of window;
        warming to 125 C moves the tank's common mode and the varactor's bias
@@ -441,9 +441,11 @@ the three corners (schematic).
        sequencer only through a synchroniser clocked by the stopped reference,
        so ``hold`` never rises.
      - A
-     - The divided-domain flag asserts ``hold`` and ``pfd_rst`` directly; the
-       sequencer clears it through ``div_rst`` when the reference returns and
-       runs band search again.
+     - The divided-domain flag asserts ``hold`` directly (and ``pfd_rst``,
+       which reaches nothing: the PFD and the CMOS dividers have no reset);
+       the sequencer clears it through ``div_rst`` when the reference returns
+       and runs band search again, and the loop closes at an arbitrary
+       divider phase.
      - Logic bench case ``lost_reference`` (``hold`` 47 ns after the reference
        stops, relock after its return) and the ``ref_loss`` bench with the
        logic in d_cosim (``hold`` at the pump after 40 ns, vctrl back within

@@ -26,7 +26,7 @@ are asserted. Setting ``control.enable`` starts the sequence:
    ``vstep`` then returns to 00 for another 5 us.
 4. ``pfd_rst`` and ``div_rst`` are asserted for four reference cycles, then
    ``hold``, ``pfd_rst`` and ``div_rst`` are released on the same rising
-   edge of ``ref``.
+   edge of ``ref``. Neither output reaches an analog cell.
 5. The offset loop and the LMS start at once from ``gain_init``. Lock is
    declared once the LMS reports g settled and the BBPD ones count of
    two windows of 64 divided edges is each within 32 +- 12. Lock ends when
@@ -80,9 +80,10 @@ Port                Dir    Domain   Description
                                     10 -0.1 V
 ``hold``            out    both     vctrl held at ``vmid``, also asserted
                                     directly by a lost reference
-``pfd_rst``         out    both     PFD held in reset, also asserted
-                                    directly by a lost reference
-``div_rst``         out    ref_clk  CMOS dividers held in reset
+``pfd_rst``         out    both     not connected: the PFD has no reset
+``div_rst``         out    ref_clk  resets the divided-clock domain of
+                                    ``ctrl``; the CMOS dividers have no
+                                    reset
 ``trim[2:0]``       out    ref_clk  pump current 220 uA x (0.6 + 0.1 trim)
 ``band[4:0]``       out    ref_clk  oscillator band, higher code is faster
 ``p[3:0]``          out    div      divider modulus control (16 + p cycles)
@@ -173,14 +174,13 @@ edge k must be paired with the residue of edge k one divided cycle later. In
 lock the two edges are half a reference period apart.
 
 ``div_rst`` resets the divided domain directly, without a release
-synchroniser, because the dividers it holds are the source of ``div``. The
-first divided edge comes a whole divide period after the release, and the
-accumulator must start counting with the dividers.
+synchroniser. The CMOS dividers have no reset and keep running through
+``div_rst``, so its release is asynchronous to a running ``div``.
 
-The lost-reference flag is a ``div`` flop that asserts ``hold`` and
-``pfd_rst`` through an OR gate, so the pump stops without waiting for
-``ref_clk``. The sequencer clears it through ``div_rst`` when the reference
-returns.
+The lost-reference flag is a ``div`` flop that asserts ``hold`` (and
+``pfd_rst``, which reaches nothing) through an OR gate, so the pump stops
+without waiting for ``ref_clk``. The sequencer clears it through
+``div_rst`` when the reference returns.
 
 5. Sequencer states
 -------------------
@@ -193,7 +193,7 @@ Code   State        Outputs and exit
 0      ``IDLE``     bias off, everything held, waits for ``enable``
 1      ``SETTLE``   bias on, vctrl settles for 750 reference cycles
 2      ``SEARCH``   band search and Kvco counts, dividers running
-3      ``ALIGN``    PFD and dividers in reset for four reference cycles
+3      ``ALIGN``    ``pfd_rst`` and ``div_rst`` for four reference cycles
 4      ``TRACK``    loop closed, offset loop and LMS running, waits for lock
 5      ``LOCKED``   lock declared, watches for loss of lock
 6      ``RECOVER``  everything held for four cycles, then ``SETTLE``

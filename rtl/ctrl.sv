@@ -63,10 +63,10 @@ module ctrl #(
     reset_sync pclk_reset (.clk(pclk),    .rst_n(rst_n), .rst_n_out(pclk_rst_n));
     reset_sync div_reset  (.clk(div),     .rst_n(rst_n), .rst_n_out(div_sync_rst_n));
 
-    // The accumulator and the divided-domain watches are released with the
-    // dividers, without a synchroniser, because the dividers hold div still
-    // until a whole divide period after div_rst falls and the accumulator
-    // must count from their first edge.
+    // The accumulator, band search's edge count and the divided-domain
+    // watches are reset by div_rst and released without a synchroniser. The
+    // CMOS dividers have no reset and keep running through div_rst, so the
+    // release is asynchronous to div.
     logic sequencer_div_rst;
 
     assign div_run_rst_n = rst_n & ~sequencer_div_rst;

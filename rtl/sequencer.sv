@@ -95,8 +95,8 @@ module sequencer #(
     // ---- registers -----------------------------------------------------------
     // Every output is a flop set from the next state, so hold, pfd_rst and
     // div_rst all fall on the same reference edge when the loop closes. The
-    // PFD then sees its first reference edge one period later, about when the
-    // restarted dividers give their first edge.
+    // PFD and the CMOS dividers have no reset, so the loop closes at the
+    // dividers' free-running phase.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             current <= START;
