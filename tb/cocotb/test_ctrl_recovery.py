@@ -16,16 +16,35 @@ LOSS_LIMIT_S = 20e-6          # loss of lock after the pull passes the reach
 HELD_SHARE = 0.9              # lock must hold until the pull passes this share
 
 
-# ---- lost reference and its return -------------------------------------------------
-@case
-async def lost_reference(dut):
-    outcome = Outcome("lost_reference")
+# ---- shared steps ------------------------------------------------------------------------
+async def locked_bench(dut, outcome, before):
+    """A bench locked at CHANNEL after a cold start; the case ends if it is not."""
     bench = new_bench(dut)
     await bench.cold_start(CHANNEL)
     closed = await close_and_lock(bench, outcome, 20e-6)
     if closed is None or bench.outputs.state != LOCKED:
-        outcome.check(False, "no lock before the reference was stopped")
+        outcome.check(False, f"no lock before {before}")
         outcome.finish()
+    return bench
+
+
+async def judge_relock(bench, outcome, since, after):
+    """Lock again within RELOCK_LIMIT_S of since, then judged; True if it came."""
+    await bench.run(RELOCK_LIMIT_S, until=lambda: bench.outputs.state == LOCKED)
+    relocked = bench.state_entry(LOCKED)
+    if not outcome.check(relocked is not None and relocked > since, f"no lock after {after}"):
+        return False
+    outcome.figure(f"relocked {(relocked - since) * 1e6:.1f} us after {after}")
+    await bench.run(1e-6)
+    await judge_lock(bench, outcome, CHANNEL, bench.state_entry(4), settle=False)
+    return True
+
+
+# ---- lost reference and its return -------------------------------------------------
+@case
+async def lost_reference(dut):
+    outcome = Outcome("lost_reference")
+    bench = await locked_bench(dut, outcome, "the reference was stopped")
 
     await bench.stop_reference()
     stopped = bench.time
@@ -40,13 +59,7 @@ async def lost_reference(dut):
     outcome.check(status["ref_lost"], "status.ref_lost not set")
 
     await bench.start_reference()
-    returned = bench.time
-    await bench.run(RELOCK_LIMIT_S, until=lambda: bench.outputs.state == LOCKED)
-    relocked = bench.state_entry(LOCKED)
-    if outcome.check(relocked is not None and relocked > returned, "no lock after the reference returned"):
-        outcome.figure(f"relocked {(relocked - returned) * 1e6:.1f} us after the reference returned")
-        await bench.run(1e-6)
-        await judge_lock(bench, outcome, CHANNEL, bench.state_entry(4), settle=False)
+    await judge_relock(bench, outcome, bench.time, "the reference returned")
     status = await bench.status()
     outcome.check(status["ref_lost"], "status.ref_lost cleared without a restart")
     outcome.finish()
@@ -56,12 +69,7 @@ async def lost_reference(dut):
 @case
 async def stopped_divider(dut):
     outcome = Outcome("stopped_divider")
-    bench = new_bench(dut)
-    await bench.cold_start(CHANNEL)
-    closed = await close_and_lock(bench, outcome, 20e-6)
-    if closed is None or bench.outputs.state != LOCKED:
-        outcome.check(False, "no lock before the divider was stopped")
-        outcome.finish()
+    bench = await locked_bench(dut, outcome, "the divider was stopped")
 
     bench.stall_divider()
     stopped = bench.time
@@ -76,13 +84,7 @@ async def stopped_divider(dut):
     outcome.check(not status["lock"], "lock still reported with the divider stopped")
 
     bench.release_divider()
-    released = bench.time
-    await bench.run(RELOCK_LIMIT_S, until=lambda: bench.outputs.state == LOCKED)
-    relocked = bench.state_entry(LOCKED)
-    if outcome.check(relocked is not None and relocked > released, "no lock after the divider restarted"):
-        outcome.figure(f"relocked {(relocked - released) * 1e6:.1f} us after the divider restarted")
-        await bench.run(1e-6)
-        await judge_lock(bench, outcome, CHANNEL, bench.state_entry(4), settle=False)
+    await judge_relock(bench, outcome, bench.time, "the divider restarted")
     outcome.finish()
 
 
@@ -96,12 +98,7 @@ async def stopped_divider(dut):
 @case
 async def lost_lock_drift(dut):
     outcome = Outcome("lost_lock_drift")
-    bench = new_bench(dut)
-    await bench.cold_start(CHANNEL)
-    closed = await close_and_lock(bench, outcome, 20e-6)
-    if closed is None or bench.outputs.state != LOCKED:
-        outcome.check(False, "no lock before the drift")
-        outcome.finish()
+    bench = await locked_bench(dut, outcome, "the drift")
 
     band = bench.outputs.band
     target = CHANNEL * 1e12 / REF_PERIOD_PS
@@ -130,11 +127,6 @@ async def lost_lock_drift(dut):
     outcome.check(lost - start <= DRIFT_REACH_S + LOSS_LIMIT_S,
                   f"lock lost {(lost - start - DRIFT_REACH_S) * 1e6:.1f} us after the reach, over 20 us")
 
-    await bench.run(RELOCK_LIMIT_S, until=lambda: bench.outputs.state == LOCKED)
-    relocked = bench.state_entry(LOCKED)
-    if outcome.check(relocked is not None and relocked > lost, "no lock after the drift"):
-        outcome.figure(f"relocked {(relocked - lost) * 1e6:.1f} us after the loss")
-        await bench.run(1e-6)
-        await judge_lock(bench, outcome, CHANNEL, bench.state_entry(4), settle=False)
+    if await judge_relock(bench, outcome, lost, "the loss"):
         outcome.check(bench.outputs.band != band, "band search kept the band that cannot reach")
     outcome.finish()
