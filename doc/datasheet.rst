@@ -640,8 +640,9 @@ The logic bench (``make -C tb logic``, cocotb on Icarus) closes every loop
 of ``ctrl`` around the model's event-driven plant with the typical, slow and
 fast parameter files in ``tests/cases`` (typed in from the block figures of
 the first loop, with the present oscillator's band curves at each corner
-typed in from its bench; not simulated). All 41 cases pass (``make -C tb
-logic``, model plant, this work's CI run). The
+typed in from its bench; not simulated). All 41 cases pass, and every figure of
+this paragraph is the logic bench's in the CI run of a clean clone of
+b4a96a5 (``make -C tb logic``, model plant). The
 cold starts settle the phase 2.6 to 3.6 us after the loop closes and end with
 g within 0.35 %, and the lock flag follows 7.7 to 8.6 us after closing. At
 slow the pump trim lands one Kvco count from the boundary between codes 1
@@ -660,7 +661,7 @@ loss. The case whose DTC range is shorter than one oscillator
 period ends with ``fail`` set and no lock. The reset test finds every output
 known after reset with no divided clock. The planted fault
 ``lms_extra_latency`` (one more cycle of BBPD latency in the LMS pairing)
-makes 17 cases fail.
+makes 21 cases fail.
 
 With the reference stopped in lock, the ``ref_loss`` bench (bias, PFD, pump
 and filter on transistors, ``ctrl`` in d_cosim) sees ``hold`` at the pump

@@ -64,8 +64,9 @@ test or run that covers it. A finding whose test is not built yet says so.
        d_cosim. Logic bench cases ``fraction_*_gain_high`` and
        ``_low`` (fractions 1/150, 1/3, 1/2, 2/3, g preset +-10 %, BBPD
        latency 2 ns) end within 0.41 % of the fitted g; the planted fault
-       ``lms_extra_latency`` (one more cycle in the pairing) makes 17 cases
-       fail and is caught by ``logic_bench``.
+       ``lms_extra_latency`` (one more cycle in the pairing) makes 21 cases
+       fail (CI run of a clean clone of b4a96a5) and is caught by
+       ``logic_bench``.
    * - 5
      - LMS waits for a lock that the uncalibrated DTC prevents.
      - A
