@@ -106,18 +106,21 @@ async def lost_lock_drift(dut):
     exits = int(dut.lock_exits.value)
     start = bench.time
 
+    def pull_at(time):
+        return min(DRIFT_END, (time - start) / DRIFT_REACH_S) * reach
+
     # The pull rises at each event of the plant, so the ramp has no steps.
     def drift():
         if int(dut.lock_exits.value) != exits or bench.plant is None:
             return True
-        bench.plant.pull = min(DRIFT_END, (bench.time - start) / DRIFT_REACH_S) * reach
+        bench.plant.pull = pull_at(bench.time)
         return False
 
     await bench.run(DRIFT_END * DRIFT_REACH_S, until=drift)
     lost = bench.time if int(dut.lock_exits.value) != exits else None
     outcome.check(lost is not None or bench.plant is not None, "hold asserted without a loss of lock")
     if lost is not None:
-        bench.pull_oscillator(min(DRIFT_END, (lost - start) / DRIFT_REACH_S) * reach)
+        bench.pull_oscillator(pull_at(lost))
     outcome.figure(f"band {band}, reach {reach * 100:.2f} % of pull")
     if not outcome.check(lost is not None, "lock never lost"):
         outcome.finish()
