@@ -467,9 +467,10 @@ the three corners (schematic).
        oscillator changes), and it stands in the pending list. The logic
        fault ``lms_extra_latency`` is caught by ``logic_bench``.
    * - L15
-     - At slow one offset-loop step in lock swung a window past 32 +- 28,
+     - At slow one offset-loop step swung a window past 32 +- 28,
        ending lock.
      - A
      - Lock ends on two windows in a row outside it on one side.
-     - Logic bench cases ``lock_held_*`` and ``lost_lock_drift``.
+     - Cases ``lock_held_*``, ``lost_lock_drift`` (logic bench, model plant,
+       CI run of b4a96a5).
 

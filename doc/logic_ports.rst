@@ -33,7 +33,8 @@ are asserted. Setting ``control.enable`` starts the sequence:
    two windows in a row are each outside 32 +- 28 on the same side. A
    single window is not enough, because in lock the offset loop dithers
    ``btrim`` between two codes, and where one code moves the flop's
-   threshold by more than the jitter at the flop (1.05 ps a code at slow),
+   threshold by more than the jitter at the flop (1.05 ps a code at slow
+   in the blocks bench, schematic),
    one window at a code can hold almost only ones or only zeros; the
    dither turns the count over within about one window.
 

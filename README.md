@@ -38,7 +38,7 @@ blocks bench at each corner and closes the logic bench's loops.
 The figures below come from the schematic, or from the phase-domain model
 with parameters that the blocks bench measured on the schematic at the same
 corner (no block is drawn yet), all from this work's CI run of a clean clone
-(`signoff run`, 59.0 minutes on 8 cores). The loop rows are also those of
+(`signoff run`, 59.0 minutes on 8 cores) unless a row names another run. The loop rows are also those of
 this work's loop bench runs at each corner (`signoff sim`), in every printed
 figure. Each names its bench and corner; the full tables are in the
 datasheet (document "chargeramp-synth: 4.4 to 4.6 GHz fractional-N PLL").
@@ -64,7 +64,7 @@ datasheet (document "chargeramp-synth: 4.4 to 4.6 GHz fractional-N PLL").
 | DTC range | at least 240 ps | 352.5 / 431.3 / 282.7 ps | `dtc`, typ / slow / fast | met |
 | DTC LSB | under 2 ps | 0.690 / 0.844 / 0.553 ps | `dtc`, typ / slow / fast | met |
 | DTC INL after a least-squares line | at most 1.5 ps | 0.57 / 0.83 / 0.63 ps | `dtc`, typ / slow / fast | met |
-| Logic bench | no failure | 0 of 41 cases | `logic` (Icarus against the model's plant) | met |
+| Logic bench | no failure | 0 of 41 cases | `logic` (Icarus against the model's plant), CI run of a clean clone of b4a96a5 | met |
 | Logic reset | no unknown output | 0 | `logic` (Icarus) | met |
 | vctrl under hold | within 5 mV of vmid | 0.055 / 0.223 / 0.009 mV | `hold_start`, typ / slow / fast | met |
 | Pump charge gain over DC current | 0.9 to 1.1 | 0.980 / 0.990 / 0.966 | `pump`, typ / slow / fast | met |
