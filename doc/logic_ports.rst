@@ -120,13 +120,13 @@ ngspice-45's Icarus bridge never leaves time 0 with a 33-bit output vector,
 so decks instantiate one of two narrower wrappers of ``ctrl_cosim``, with
 the same input vector and parameters.
 
-=================  ===========================================================
-Wrapper            ``out``, top bit first
-=================  ===========================================================
-``loop_cosim``     ``code8..0 p3..0 btrim5..0`` (loop bench; prints g and
-                   ``btrim`` at every divided edge)
-``ref_loss_cosim`` ``hold pfd_rst`` (lost-reference bench)
-=================  ===========================================================
+==================  ==========================================================
+Wrapper             ``out``, top bit first
+==================  ==========================================================
+``loop_cosim``      ``code8..0 p3..0 btrim5..0`` (loop bench; prints g and
+                    ``btrim`` at every divided edge)
+``ref_loss_cosim``  ``hold pfd_rst`` (lost-reference bench)
+==================  ==========================================================
 
 3. Registers
 ------------
